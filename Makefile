@@ -1,0 +1,59 @@
+# hatchpump
+
+CORNER ?= tt
+VIN ?=
+ILOAD ?= 1m
+SEED ?= 1
+PYTHON ?= python3
+CONFIG := signoff/hatchpump.toml
+VVP := build/rtl/hatchpump_ctrl.vvp
+
+.PHONY: all rtl sim cal test signoff setup core model sweep-eff datasheet clean
+
+all: rtl
+
+# Compile the controller for d_cosim
+rtl: $(VVP)
+
+$(VVP): rtl/hatchpump_ctrl.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# Install the Python test runner
+setup:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+
+# Run the whole converter at one corner
+sim:
+	@echo "converter at $(CORNER)$(if $(VIN), VIN=$(VIN)), ILOAD=$(ILOAD)"
+	@signoff sim $(CONFIG) converter --corner $(CORNER) $(if $(VIN),--at vdd=$(VIN)) --at iload=$(ILOAD) --out build/sim > build/sim.log 2>&1 || { cat build/sim.log; exit 1; }
+	@$(PYTHON) -m hatchpump.report build/sim converter vout_mean_v ripple_pp_mv fsw_hz efficiency_pct
+
+# Run the VIN ramp, calibration and soft start with the logic in d_cosim
+cal: rtl
+	@echo "start-up at $(CORNER), mismatch seed $(SEED)"
+	@signoff sim $(CONFIG) startup --corner $(CORNER) --samples 1 --seed $(SEED) --out build/cal > build/cal.log 2>&1 || { cat build/cal.log; exit 1; }
+	@$(PYTHON) -m hatchpump.report build/cal startup settle_us vout_1m_v trim_code bottom_min_v
+
+# Run the project's own tests
+test: setup rtl
+	@echo "checking the configuration"
+	signoff validate $(CONFIG)
+	@echo "synthesising the controller"
+	yosys -q -p "read_slang rtl/hatchpump_ctrl.sv; synth -top hatchpump_ctrl"
+	@echo "running the measurement tests"
+	$(PYTHON) -m pytest -q tests
+
+# Sign off every configuration
+signoff: rtl
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+# Targets of parts not built yet
+core model sweep-eff datasheet:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+clean:
+	rm -rf build

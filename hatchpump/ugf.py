@@ -1,0 +1,69 @@
+"""Switching frequency over amplifier unity-gain frequency at 20 uA."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .measure import MeasureError, read_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def deck_body(path, root=ROOT):
+    """A bench deck's netlist without its title, .control block or .end, with project paths made whole."""
+    lines = Path(path).read_text().splitlines()[1:]
+    text = "\n".join(lines)
+    text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
+    text = re.sub(r"(?im)^\.end\s*$", "", text)
+    return text.replace("../circuits/", f"{root}/circuits/")
+
+
+def compose(title, header, netlist, body, tail):
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body, tail, ".end", ""])
+
+
+def simulate(deck, folder, name):
+    """Run one deck in batch and return its log; a failed or erroneous run raises."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    log = Path(folder) / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small", done.stdout + done.stderr):
+        raise MeasureError(f"{name}: ngspice failed, see {log}")
+    return log
+
+
+def main():
+    try:
+        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        print(f"error: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
+        return 1
+    try:
+        # Run the converter at 20 uA
+        print("converter at 20 uA", flush=True)
+        body = deck_body(ROOT / "benches/light_load.sp")
+        log = simulate(compose("* Converter at 20 uA", header, netlist, body, ".param iload=20u"), folder, "converter")
+        loop = read_figures(log, ["fsw_hz", "vctrl_v"])
+
+        # Open the amplifier at that VCTRL, AWAKE low
+        print(f"amplifier open loop at VCTRL = {loop['vctrl_v']:.4f} V", flush=True)
+        body = deck_body(ROOT / "benches/amp_ac.sp")
+        control = "\n".join([f".param vtarget={loop['vctrl_v']} boost=0", ".control", "op", "ac dec 20 1m 1g",
+                             "let mag = abs(v(vctrl)/v(vout))", "meas ac ugf_hz when mag=1 fall=1", ".endc"])
+        log = simulate(compose("* Amplifier at the 20 uA VCTRL", header, netlist, body, control), folder, "amplifier")
+        ugf = read_figures(log, ["ugf_hz"])["ugf_hz"]
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"fsw_20u_hz = {loop['fsw_hz']:.6g}")
+    print(f"ugf_20u_hz = {ugf:.6g}")
+    print(f"fsw_over_ugf = {loop['fsw_hz'] / ugf:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

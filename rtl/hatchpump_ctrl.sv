@@ -1,0 +1,129 @@
+// hatchpump start-up controller
+
+`timescale 1ns / 1ps
+
+module hatchpump_ctrl #(
+    parameter int WAIT_CYCLES = 4,
+    parameter int HIGH_STEP_CYCLES = 4,
+    parameter int LOW_STEP_CYCLES = 6,
+    parameter int PARK_CYCLES = 2,
+    parameter int RAMP_CYCLES = 24,
+    parameter int SETTLE_CYCLES = 20
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       awake,
+    input  logic       sense,
+    output logic [4:0] trim,
+    output logic       hold,
+    output logic       cal,
+    output logic       boost,
+    output logic       soft_start,
+    output logic       pre,
+    output logic       ready,
+    output logic       trim_fault
+);
+
+  typedef enum logic [2:0] {
+    RESET,
+    WAIT,
+    SEARCH,
+    PARK,
+    RAMP,
+    RUN
+  } state_t;
+
+  state_t       state;
+  logic   [5:0] count;
+  logic   [2:0] bit_index;
+  logic         boost_hold;
+  logic         run;
+
+  // Step length of the current search bit
+  logic   [5:0] step_cycles;
+  assign step_cycles = (bit_index >= 3) ? 6'(HIGH_STEP_CYCLES) : 6'(LOW_STEP_CYCLES);
+
+  // Sequence the start-up
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= RESET;
+      count      <= '0;
+      bit_index  <= 3'd4;
+      trim       <= 5'b10000;
+      hold       <= 1'b1;
+      cal        <= 1'b1;
+      soft_start       <= 1'b1;
+      pre        <= 1'b0;
+      boost_hold <= 1'b1;
+      run        <= 1'b0;
+      ready      <= 1'b0;
+      trim_fault <= 1'b0;
+    end else begin
+      count <= count + 6'd1;
+      case (state)
+        RESET: begin
+          state <= WAIT;
+          count <= '0;
+        end
+
+        WAIT: begin
+          if (count == 6'(WAIT_CYCLES - 2)) begin
+            state     <= SEARCH;
+            count     <= '0;
+            bit_index <= 3'd4;
+            trim      <= 5'b10000;
+            pre       <= 1'b1;
+          end
+        end
+
+        // Precharge in the first cycle of a step, then latch the sign at its end
+        SEARCH: begin
+          pre <= 1'b0;
+          if (count == step_cycles - 6'd1) begin
+            trim[bit_index] <= sense;
+            count <= '0;
+            if (bit_index == 3'd0) begin
+              state <= PARK;
+              cal   <= 1'b0;
+            end else begin
+              bit_index <= bit_index - 3'd1;
+              trim[bit_index-3'd1] <= 1'b1;
+              pre <= 1'b1;
+            end
+          end
+        end
+
+        // Release hold only once VCTRL reads low
+        PARK: begin
+          trim_fault <= (trim == 5'b00000) || (trim == 5'b11111);
+          if (count >= 6'(PARK_CYCLES - 1) && !sense) begin
+            state <= RAMP;
+            count <= '0;
+            hold  <= 1'b0;
+            soft_start  <= 1'b0;
+          end
+        end
+
+        RAMP: begin
+          if (count == 6'(RAMP_CYCLES - 1)) begin
+            state <= RUN;
+            count <= '0;
+            run   <= 1'b1;
+            ready <= 1'b1;
+          end
+        end
+
+        RUN: begin
+          if (boost_hold && count == 6'(SETTLE_CYCLES - 1)) boost_hold <= 1'b0;
+          if (!boost_hold) count <= count;
+        end
+
+        default: state <= RESET;
+      endcase
+    end
+  end
+
+  // Follow AWAKE without the clock once running
+  assign boost = boost_hold | (run & awake);
+
+endmodule
