@@ -45,10 +45,10 @@ let mag = abs(gain)
 let ph = 180/pi*cph(gain)
 meas ac ugf_min_hz when mag=1 fall=1
 meas ac phase_min find ph at=ugf_min_hz
-let pm_min_deg = 180 + phase_min
+let pm_min_deg = 180 + phase_min - 360*floor((phase_min + 180)/360)
 print pm_min_deg ugf_min_hz
 
-alterparam vtarget=1.1
+alterparam vtarget=0.8
 alterparam boost=1
 reset
 op
@@ -59,7 +59,7 @@ let mag = abs(gain)
 let ph = 180/pi*cph(gain)
 meas ac ugf_max_hz when mag=1 fall=1
 meas ac phase_max find ph at=ugf_max_hz
-let pm_max_deg = 180 + phase_max
+let pm_max_deg = 180 + phase_max - 360*floor((phase_max + 180)/360)
 print pm_max_deg ugf_max_hz
 .endc
 

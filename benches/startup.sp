@@ -47,10 +47,10 @@ XDUT PVIN AVIN VOUT 0 VREF VDDL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HOLD CAL BOOST SOF
 RLOAD VOUT 0 {rload}
 ISTEP VOUT 0 pwl(0 0 {tstep} 0 {tstep+10n} {1m-100u})
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12
 .save v(VOUT) v(xdut.VCTRL) v(PVIN) i(VPIN) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(READY) v(FAULT)
 .save v(xdut.xpc1.bota) v(xdut.xpc1.botb) v(xdut.xpc2.bota) v(xdut.xpc2.botb)
-.tran 5n {tend}
+.tran 1n {tend}
 
 * Final trim code and flags
 .meas tran b4 find v(TRIM4) at={tend}

@@ -20,10 +20,17 @@ XRC RS GND GND rhigh w=0.5u l=560u                     $ 1.7 Mohm, 40 nA at tt
 * channel keeps its transit time well under the 1 us that the logic waits for the bias.
 XMS1 AVIN GND VBNC AVIN sg13_hv_pmos w=0.15u l=80u     $ about 40 nA, 0.6 us transit
 
+* Kick the core on a fast ramp
+* The leaker alone needs about 10 us to charge the 1 pF of core gates, so a supply step
+* couples STX high and pulls the PMOS gates down until VBNC rises and releases it.
+XSK1 AVIN STX cap_cmim w=6u l=6u                       $ 54 fF against 3 fF on STX
+XSK2 STX VBNC GND GND sg13_hv_nmos w=1u l=0.45u        $ clears the kick once the core runs
+XSK3 VBPC STX GND GND sg13_hv_nmos w=1u l=0.45u        $ about 20 uA into the core while kicked
+
 * Adaptive bias line
 XMPA IREF_TRIM IREF_TRIM AVIN AVIN sg13_hv_pmos w=4u l=8u m=4   $ four units, master of the line
 XMCA IREF_TRIM VBNC GND GND sg13_hv_nmos w=8u l=2u     $ copy of the core, floor of the line
-XMN9 IREF_TRIM G9 GND GND sg13_hv_nmos w=0.8u l=4u     $ 0.4x MNC, 2.4 uA at 1.1 V
+XMN9 IREF_TRIM G9 GND GND sg13_hv_nmos w=6u l=4u       $ 3x MNC, 3 uA of amplifier at the 1 mA VCTRL (0.7 V, tt)
 XMCB BSW VBNC GND GND sg13_hv_nmos w=8u l=2u m=2       $ boost adds twice the core
 XMBS IREF_TRIM BOOST_H BSW GND sg13_hv_nmos w=1u l=0.45u
 
@@ -65,7 +72,7 @@ XMN4 TRIMN NG GND GND sg13_hv_nmos w=8u l=2u
 * Compensation
 XCCS VCTRL CALB CCT GND sg13_hv_nmos w=2u l=0.45u
 XCCP VCTRL CAL_H CCT AVIN sg13_hv_pmos w=2u l=0.4u
-XCC CCT CCB cap_cmim w=258u l=258u                     $ C_c 100 pF
+XCC CCT CCB cap_cmim w=182.5u l=182.5u                 $ C_c 50 pF, slews 0.06 V/us on one 3 uA unit
 XRZ CCB NG GND GND sg13_hv_nmos w=3u l=2u              $ R_z, triode, 0.375x MN3 for gm R_z near 0.5
 
 * Slew boost reference
@@ -96,6 +103,14 @@ XSD1 PDX VBNB GND GND sg13_hv_nmos w=4u l=2u m=50      $ 50 uA
 XSD2 VCTRL DP PDX GND sg13_hv_nmos w=10u l=0.45u
 XSU1 PUX VBPB AVIN AVIN sg13_hv_pmos w=4u l=2u m=50    $ 50 uA
 XSU2 VCTRL UP PUX AVIN sg13_hv_pmos w=10u l=0.4u
+
+* Park the boost nodes while BOOST is low
+* Without these the detector tail and both output sources float between off devices, which
+* stalled the simulator's time step next to the inputs.
+XPK1 DTAIL BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
+XPK2 PDX BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
+XPK3 PUX BOOST_H AVIN AVIN sg13_hv_pmos w=0.3u l=0.4u
+XPK4 BPS BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
 
 * Wire loads
 XW1 VCTRL GND cparasitic c=10f

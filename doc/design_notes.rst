@@ -48,9 +48,46 @@ Trim bench failed to converge
    some codes. It now holds VCTRL with a source and sweeps VOUT in DC for the zero crossing of the
    output current.
 
+Bias core slow to start
+   With the leaker alone, the core took about 10 us to charge its 1 pF of gates after a supply
+   step, and on a 5 us ramp it started only after the ramp had ended. The logic waits 1 us for the
+   bias, so the leaker is now one short device, and a 54 fF capacitor from AVIN kicks a start-up
+   NMOS that pulls the PMOS gates down until VBNC rises. The core now runs 130 ns after a 100 ns
+   supply step and at about 1 V on a 5 us ramp (amplifier alone, tt).
+
+Adaptive bias too small at the VCO's operating point
+   The adaptive device was sized for VCTRL near 1.1 V at 1 mA, but the ring reaches 6 to 8 MHz at
+   about 0.7 V (tt), where the amplifier drew only 0.75 uA and could not hold the loop: VOUT fell
+   from 0.9 V to 0.47 V in 4 us while VCTRL barely moved. MN9 is now 3 times MNC (6 um / 4 um),
+   which gives 2.9 uA at VCTRL = 0.7 V and leaves 0.44 uA at the low end, and C_c is 50 pF.
+
 Slew boost idles or fights itself
    The detector's narrow sink devices conduct about 1.5 times what their size ratio says, so at the
    present sizes the boost never fires (about 3 uA into C_c at 50 mV of error), and with lighter
    sinks the pull-up and pull-down fought and the phase margin at ff fell to -65 degrees. The idle
    sizes are kept and the boost is open; the fix is to build the sinks and the tail from repeated
    units of their reference devices.
+
+Clock shifter
+-------------
+
+No output at the top of the VCTRL range
+   The shifter's sink, three times MNC, overpowered the input PMOS above about 1.4 V of VCTRL, so
+   the clock stopped. A loop that ever drove VCTRL that high would then lose its clock and latch.
+   A long series NMOS with its gate on AVIN now limits the sink near 50 uA, and the shifter
+   toggles at 187 MHz with VCTRL = 1.8 V (VCO and shifters alone, tt).
+
+Converter bench
+---------------
+
+No DC operating point
+   ngspice found no operating point for the whole converter, since VOUT has no DC path while the
+   stage switches and the ring has no stable point, and its transient fallback ignores .ic and
+   left the bias core off. The converter benches now start with the supplies ramped in 100 ns from
+   initial conditions on VOUT, VCTRL, C_c, the soft-start node and the flying capacitors, and
+   release HOLD after 1 us.
+
+Time steps collapse in long runs
+   With the default tolerances, runs of the whole converter stopped with "timestep too small"
+   after 2 to 11 us, each time at a different node (an isolbox diode, VREF, a switch). The runs
+   complete with vntol = 1e-5 and abstol = 1e-11 in the bench options.

@@ -11,13 +11,22 @@ from .measure import MeasureError, read_figures
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def deck_body(path, root=ROOT):
-    """A bench deck's netlist without its title, .control block or .end, with project paths made whole."""
-    lines = Path(path).read_text().splitlines()[1:]
-    text = "\n".join(lines)
+def inline(path):
+    """A file's text with its relative .include lines replaced by the files they name."""
+    path = Path(path)
+
+    def expand(match):
+        name = match[1].strip("'\"")
+        return match[0] if Path(name).is_absolute() else inline(path.parent / name)
+
+    return re.sub(r"(?im)^\.include\s+(\S+)\s*$", expand, path.read_text())
+
+
+def deck_body(path):
+    """A bench deck's netlist without its title, .control block or .end, with its includes read in."""
+    text = inline(path).split("\n", 1)[1]
     text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", text)
-    text = re.sub(r"(?im)^\.end\s*$", "", text)
-    return text.replace("../circuits/", f"{root}/circuits/")
+    return re.sub(r"(?im)^\.end\s*$", "", text)
 
 
 def compose(title, header, netlist, body, tail):
@@ -46,7 +55,7 @@ def main():
         # Run the converter at 20 uA
         print("converter at 20 uA", flush=True)
         body = deck_body(ROOT / "benches/light_load.sp")
-        log = simulate(compose("* Converter at 20 uA", header, netlist, body, ".param iload=20u"), folder, "converter")
+        log = simulate(compose("* Converter at 20 uA", header, netlist, body, ".param iload=20u vctrl0={0.47-0.6*(vdd-2.2)}"), folder, "converter")
         loop = read_figures(log, ["fsw_hz", "vctrl_v"])
 
         # Open the amplifier at that VCTRL, AWAKE low

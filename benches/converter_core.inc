@@ -1,0 +1,44 @@
+* Converter held near its operating point
+
+.include ../circuits/hatchpump.spice
+
+* Supplies and reference, ramped from a state set by initial conditions
+* The full circuit has no DC solution that ngspice finds, since VOUT has no DC path and the ring
+* has no stable point, so the run starts from the nodes that matter set near their operating point.
+VPIN PVIN 0 pwl(0 0 {tup} {vdd})
+VAIN AVIN 0 pwl(0 0 {tup} {vdd})
+VDDL VDDL 0 pwl(0 0 {tup} {vlogic})
+VREFS VREFS 0 pwl(0 0 {tup} {vref})
+RREF VREFS VREF 10k
+
+* Logic held static through its drivers' resistance
+VT4 LT4 0 {t4*vlogic}
+VT3 LT3 0 {t3*vlogic}
+VT2 LT2 0 {t2*vlogic}
+VT1 LT1 0 {t1*vlogic}
+VT0 LT0 0 {t0*vlogic}
+VBST LBOOST 0 {awake*vlogic}
+RT4 LT4 TRIM4 1k
+RT3 LT3 TRIM3 1k
+RT2 LT2 TRIM2 1k
+RT1 LT1 TRIM1 1k
+RT0 LT0 TRIM0 1k
+RBST LBOOST BOOST 1k
+* Hold the switches off until the supplies are up and the bias core runs
+VHOLD LHOLD 0 pwl(0 {vlogic} {trelease} {vlogic} {trelease+0.2n} 0)
+RHOLD LHOLD HOLD 1k
+RCAL CAL 0 1k
+RSOFT SOFT 0 1k
+RPRE PRE 0 1k
+CSENSE SENSE 0 5f
+
+* Converter and load
+XDUT PVIN AVIN VOUT 0 VREF VDDL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HOLD CAL BOOST SOFT PRE SENSE hatchpump
+ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})
+
+.ic v(VOUT)={vref} v(xdut.xtank.1)={vref} v(xdut.VCTRL)={vctrl0} v(xdut.xamp.CCT)={vctrl0} v(xdut.xamp.xcc.1)={vctrl0}
+.ic v(xdut.xamp.SS)={vref+0.2} v(xdut.xamp.xcss.1)={vref+0.2}
+.ic v(xdut.xpc1.topa)={vref} v(xdut.xpc1.xca.1)={vref} v(xdut.xpc1.topb)={vref} v(xdut.xpc1.xcb.1)={vref} v(xdut.xpc2.topa)={vref} v(xdut.xpc2.xca.1)={vref} v(xdut.xpc2.topb)={vref} v(xdut.xpc2.xcb.1)={vref}
+.option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12
+.save v(VOUT) v(xdut.VCTRL) v(xdut.CLK1) v(xdut.xpc1.bota) v(xdut.xpc1.botb) v(xdut.xpc2.bota) v(xdut.xpc2.botb) i(VPIN) i(VAIN) i(VDDL)
+.tran {tmax} {tstop} uic

@@ -1,0 +1,122 @@
+hatchpump datasheet
+===================
+
+hatchpump is a 2:1 switched-capacitor step-down converter for the always-on domain of a low-power
+radio on IHP SG13G2. Two interleaved symmetric power cells with 200 pF of flying MIM capacitance
+charge a 2.6 nF MIM tank. The error amplifier compares VOUT with VREF, and its output VCTRL sets
+the frequency of a 15-stage ring VCO and the bias of the amplifier and of the clock level
+shifters, so the controller current follows the load. This is adaptively-biased pulse-frequency
+modulation, after "A fully-integrated 2.0 V to 0.9 V switched-capacitor DC-DC converter with
+adaptively-biased pulse-frequency modulation" (Section 2).
+
+Every figure on this page is from the transistor schematics with estimated junction areas and
+wire loads, simulated in ngspice. None is from an extracted layout or from the model, which do
+not exist yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - PVIN
+     - supply
+     - power stage and drivers, 2.0 to 2.4 V
+   * - AVIN
+     - supply
+     - controller (amplifier, VCO, shifters); tie to PVIN outside the block
+   * - VOUT
+     - output
+     - 0.90 V, 5 uA to 1 mA; the amplifier senses it directly and draws no current from it
+   * - GND
+     - supply
+     - ground and substrate
+   * - VREF
+     - input
+     - 0.90 V reference
+   * - VDDL
+     - supply
+     - 1.2 V logic rail for the level shifters and the controller logic
+   * - TRIM4..TRIM0, HOLD, CAL, BOOST, SOFT, PRE
+     - input, VDDL
+     - controls from ``hatchpump_ctrl``, shifted to AVIN by ten ``bit_shifter`` copies
+   * - SENSE
+     - output, VDDL
+     - high when VCTRL is above the trip point of the sense inverter
+
+Operation
+---------
+
+In normal operation (HOLD, CAL and SOFT low) each power cell moves two packets of charge from PVIN
+to VOUT per period, and the second cell runs 90 degrees behind the first. The loop sets the
+switching frequency so that VIN/2 - VOUT equals the load current times the output resistance of
+the stage. Raising BOOST (AWAKE) raises the amplifier bias ahead of a load step.
+
+The start-up controller ``hatchpump_ctrl`` runs from VDDL on a 4 MHz clock and sequences the
+converter after ``rst_n`` rises (which the system releases when VIN reaches 2.0 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Outputs
+     - Length
+   * - RESET
+     - hold, cal, boost and soft high, trim = 10000
+     - while rst_n is low
+   * - WAIT
+     - as RESET
+     - 4 cycles
+   * - SEARCH
+     - for bit 4 down to 0, set the bit and raise pre for one cycle, then latch sense at the end of the step and keep the bit if sense is high
+     - 4 cycles for bits 4 and 3, 6 for bits 2 to 0
+   * - PARK
+     - cal low; boost, soft and hold stay high until sense reads VCTRL low
+     - 2 cycles or more
+   * - RAMP
+     - hold and soft low, the soft-start node rises past VREF with the loop closed
+     - 24 cycles
+   * - RUN
+     - ready high; boost stays high for 20 more cycles, then equals ``awake`` through a path that needs no clock
+     - until reset
+
+A final code of 00000 or 11111 sets ``trim_fault``; the start-up goes on.
+
+Ports of hatchpump_ctrl
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - input
+     - 4 MHz calibration clock, asynchronous active-low reset
+   * - awake
+     - input
+     - raises BOOST in RUN, also with the clock stopped
+   * - sense
+     - input
+     - sign of VCTRL from the sense shifter
+   * - trim[4:0], hold, cal, boost, soft_start, pre
+     - output
+     - controls of the analog core (``soft_start`` drives the SOFT pin)
+   * - ready, trim_fault
+     - output
+     - start-up done, trim code at either end
+
+Results
+-------
+
+RESULTS_TABLE
+
+Open items
+----------
+
+The rows that are not met and the parts that are not built yet are listed, with their reasons,
+in ``signoff/pending``, which CI prints on every run.

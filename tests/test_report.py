@@ -1,0 +1,33 @@
+"""Tests of the figure report used by make sim and make cal."""
+
+from hatchpump import report
+
+
+def make_run(root, bench, corner, text, post=None):
+    folder = root / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+    if post is not None:
+        (folder / "post.log").write_text(post)
+
+
+def test_prints_each_figure(tmp_path, capsys):
+    make_run(tmp_path, "converter", "tt", "vout_mean_v = 9.05e-01 from= 1 to= 2\nfsw_hz = 6.4e+06\n")
+    assert report.main([str(tmp_path), "converter", "vout_mean_v", "fsw_hz"]) == 0
+    out = capsys.readouterr().out
+    assert "vout_mean_v = 0.905" in out and "fsw_hz = 6.4e+06" in out
+
+
+def test_reads_the_post_log(tmp_path, capsys):
+    make_run(tmp_path, "startup", "ss", "trim_code = 17\n", post="settle_us = 21.5\n")
+    assert report.main([str(tmp_path), "startup", "trim_code", "settle_us"]) == 0
+    assert "settle_us = 21.5" in capsys.readouterr().out
+
+
+def test_missing_figure_fails(tmp_path):
+    make_run(tmp_path, "converter", "tt", "vout_mean_v = 9.05e-01\n")
+    assert report.main([str(tmp_path), "converter", "vout_mean_v", "fsw_hz"]) == 1
+
+
+def test_missing_run_fails(tmp_path):
+    assert report.main([str(tmp_path), "converter", "vout_mean_v"]) == 1

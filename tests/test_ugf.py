@@ -1,0 +1,62 @@
+"""Tests of the deck handling and ratio of the 20 uA bench."""
+
+import pytest
+
+from hatchpump import ugf
+
+
+def test_inline_reads_relative_includes(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "inner.inc").write_text("* inner\nR1 a b 1k\n")
+    (tmp_path / "core.inc").write_text("* core\n.include sub/inner.inc\nC1 a 0 1p\n")
+    (tmp_path / "deck.sp").write_text("* title\n.include core.inc\n.include /abs/header.spice\n.end\n")
+    text = ugf.inline(tmp_path / "deck.sp")
+    assert "R1 a b 1k" in text and "C1 a 0 1p" in text
+    assert ".include /abs/header.spice" in text
+
+
+def test_deck_body_drops_title_control_and_end(tmp_path):
+    (tmp_path / "deck.sp").write_text("* title\nV1 a 0 1\n.control\nrun\n.endc\n.end\n")
+    body = ugf.deck_body(tmp_path / "deck.sp")
+    assert "title" not in body and "run" not in body and ".end" not in body
+    assert "V1 a 0 1" in body
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("* title\n.include nothing.inc\n")
+    with pytest.raises(FileNotFoundError):
+        ugf.inline(tmp_path / "deck.sp")
+
+
+def test_main_fails_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert ugf.main() == 1
+
+
+def test_ratio_of_figures(tmp_path, monkeypatch, capsys):
+    logs = {"converter": "fsw_hz = 1.5e+05\nvctrl_v = 0.41 from= 0 to= 1\n", "amplifier": "ugf_hz = 1.0e+04\n"}
+
+    def fake(deck, folder, name):
+        path = tmp_path / f"{name}.log"
+        path.write_text(logs[name])
+        return path
+
+    monkeypatch.setattr(ugf, "simulate", fake)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    assert ugf.main() == 0
+    out = capsys.readouterr().out
+    assert "fsw_over_ugf = 15" in out
+
+
+def test_failed_measure_fails(tmp_path, monkeypatch):
+    def fake(deck, folder, name):
+        path = tmp_path / f"{name}.log"
+        path.write_text("fsw_hz = failed\nvctrl_v = 0.41\n")
+        return path
+
+    monkeypatch.setattr(ugf, "simulate", fake)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    assert ugf.main() == 1
