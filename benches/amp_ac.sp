@@ -33,6 +33,9 @@ RSTIM STIM VOUT 1k
 * Gate loads on VCTRL
 CLOAD VCTRL 0 0.3p
 
+* Start the operating point at the target, since the adaptive bias makes it hard to find
+.nodeset v(VCTRL)={vtarget} v(VOUT)={vref}
+
 XAMP AVIN 0 VOUT VREF VCTRL BOOST_H CAL_H SOFT_H TRIMP TRIMN IREF_TRIM error_amp
 XDAC AVIN 0 IREF_TRIM TRIMP TRIMN T0_H T1_H T2_H T3_H T4_H trim_dac
 

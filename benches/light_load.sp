@@ -21,6 +21,4 @@
 .meas tran vctrl_start avg v(xdut.VCTRL) from={tsettle-20u} to={tsettle}
 .meas tran vctrl_v avg v(xdut.VCTRL) from={tstop-20u} to={tstop}
 .meas tran vout_mean_v avg v(VOUT) from={tsettle} to={tstop}
-.meas tran ipin avg i(VPIN) from={tsettle} to={tstop}
-.meas tran efficiency_pct param='100*vout_mean_v*iload/(-(ipin+iain)*vdd-iddl*vlogic)'
 .end

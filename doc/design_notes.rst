@@ -89,5 +89,14 @@ No DC operating point
 
 Time steps collapse in long runs
    With the default tolerances, runs of the whole converter stopped with "timestep too small"
-   after 2 to 11 us, each time at a different node (an isolbox diode, VREF, a switch). The runs
-   complete with vntol = 1e-5 and abstol = 1e-11 in the bench options.
+   after 2 to 11 us, each time at a different node (an isolbox diode, VREF, a switch), and
+   looser tolerances only moved the failure. Three changes hold the runs to their end: the slew
+   boost's tail and output sources, which floated between off devices while BOOST was low, are now
+   parked by small switches; the converter bench limits the time step to 0.5 ns with vntol = 1e-5
+   and abstol = 1e-11; and the light-load bench, which runs 100 us, integrates by trapezoids with a
+   2 ns step, where gear still stalled after 7 us.
+
+Amplifier operating point not found at mid bias
+   The open-loop bench found no operating point with the output servoed to 0.47 V or 0.8 V at tt,
+   since the adaptive bias loop gives the solver several candidate states. A .nodeset at the target
+   VCTRL lets it converge at every corner.
