@@ -3,11 +3,11 @@
 .param tp=150n
 .include ../circuits/hatchpump.spice
 
-* Supplies and reference
-VPIN PVIN 0 {vdd}
-VAIN AVIN 0 {vdd}
-VDDL VDDL 0 {vlogic}
-VREF VREF 0 {vref}
+* Supplies and reference, ramped from zero so the operating point is trivial
+VPIN PVIN 0 pwl(0 0 100n {vdd})
+VAIN AVIN 0 pwl(0 0 100n {vdd})
+VDDL VDDL 0 pwl(0 0 100n {vlogic})
+VREF VREF 0 pwl(0 0 100n {vref})
 
 * Toggle each control in turn
 VT4 LT4 0 pulse(0 {vlogic} {1*tp} 0.2n 0.2n {tp/2} 10)
@@ -40,15 +40,15 @@ RLOAD VOUT 0 9k
 .tran 1n {12*tp}
 
 * Swing of each shifted control
-.meas tran s4 pp v(xdut.T4_H) from={tp/2} to={12*tp}
-.meas tran s3 pp v(xdut.T3_H) from={tp/2} to={12*tp}
-.meas tran s2 pp v(xdut.T2_H) from={tp/2} to={12*tp}
-.meas tran s1 pp v(xdut.T1_H) from={tp/2} to={12*tp}
-.meas tran s0 pp v(xdut.T0_H) from={tp/2} to={12*tp}
-.meas tran shold pp v(xdut.HOLD_H) from={tp/2} to={12*tp}
-.meas tran scal pp v(xdut.CAL_H) from={tp/2} to={12*tp}
-.meas tran sboost pp v(xdut.BOOST_H) from={tp/2} to={12*tp}
-.meas tran ssoft pp v(xdut.SOFT_H) from={tp/2} to={12*tp}
-.meas tran spre pp v(xdut.PRE_H) from={tp/2} to={12*tp}
+.meas tran s4 pp v(xdut.T4_H) from={0.8*tp} to={12*tp}
+.meas tran s3 pp v(xdut.T3_H) from={0.8*tp} to={12*tp}
+.meas tran s2 pp v(xdut.T2_H) from={0.8*tp} to={12*tp}
+.meas tran s1 pp v(xdut.T1_H) from={0.8*tp} to={12*tp}
+.meas tran s0 pp v(xdut.T0_H) from={0.8*tp} to={12*tp}
+.meas tran shold pp v(xdut.HOLD_H) from={0.8*tp} to={12*tp}
+.meas tran scal pp v(xdut.CAL_H) from={0.8*tp} to={12*tp}
+.meas tran sboost pp v(xdut.BOOST_H) from={0.8*tp} to={12*tp}
+.meas tran ssoft pp v(xdut.SOFT_H) from={0.8*tp} to={12*tp}
+.meas tran spre pp v(xdut.PRE_H) from={0.8*tp} to={12*tp}
 .meas tran swing_min_v param='min(min(min(s4,s3),min(s2,s1)),min(min(s0,shold),min(min(scal,sboost),min(ssoft,spre))))'
 .end

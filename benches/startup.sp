@@ -53,13 +53,13 @@ ISTEP VOUT 0 pwl(0 0 {tstep} 0 {tstep+10n} {1m-100u})
 .tran 1n {tend}
 
 * Final trim code and flags
-.meas tran b4 find v(TRIM4) at={tend}
-.meas tran b3 find v(TRIM3) at={tend}
-.meas tran b2 find v(TRIM2) at={tend}
-.meas tran b1 find v(TRIM1) at={tend}
-.meas tran b0 find v(TRIM0) at={tend}
+.meas tran b4 find v(TRIM4) at={tend-10n}
+.meas tran b3 find v(TRIM3) at={tend-10n}
+.meas tran b2 find v(TRIM2) at={tend-10n}
+.meas tran b1 find v(TRIM1) at={tend-10n}
+.meas tran b0 find v(TRIM0) at={tend-10n}
 .meas tran trim_code param='16*(b4>vlogic/2?1:0)+8*(b3>vlogic/2?1:0)+4*(b2>vlogic/2?1:0)+2*(b1>vlogic/2?1:0)+(b0>vlogic/2?1:0)'
-.meas tran fault_v find v(FAULT) at={tend}
+.meas tran fault_v find v(FAULT) at={tend-10n}
 .meas tran ready_s when v(READY)={vlogic/2} rise=1
 
 * Load step and the 1 mA level
@@ -83,5 +83,8 @@ run
 * Hand the output record to the settling measurement
 linearize v(VOUT)
 wrdata vout.txt v(VOUT)
+
+* Stop here, since batch mode would otherwise run the deck a second time
+quit
 .endc
 .end

@@ -55,7 +55,7 @@ def main():
         # Run the converter at 20 uA
         print("converter at 20 uA", flush=True)
         body = deck_body(ROOT / "benches/light_load.sp")
-        log = simulate(compose("* Converter at 20 uA", header, netlist, body, ".param iload=20u vctrl0={0.47-0.6*(vdd-2.2)}"), folder, "converter")
+        log = simulate(compose("* Converter at 20 uA", header, netlist, body, ".param iload=20u vctrl0={0.47-0.6*(vdd-2.2)} tmax=1n tsettle=30u tmeas=30u"), folder, "converter")
         loop = read_figures(log, ["fsw_hz", "vctrl_v"])
 
         # Open the amplifier at that VCTRL, AWAKE low
