@@ -110,6 +110,42 @@ Ports of hatchpump_ctrl
      - output
      - start-up done, trim code at either end
 
+Blocks
+------
+
+Each block is one SPICE subcircuit in ``circuits/``; ``circuits/hatchpump.spice`` connects them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Notes
+   * - ``power_cell``
+     - PVIN VOUT GND G1A G2A G3A G4A G1B G2B G3B G4B
+     - two 50 pF halves in anti-phase; S2 and S3 in isolated p-wells, S4 with 3.1 times the conductance of S2
+   * - ``phase_driver``
+     - PVIN GND CLK HOLD_H G1A G2A G3A G4A G1B G2B G3B G4B
+     - every gate swings 0 to PVIN, so the block has no VOUT pin; S4 closes 0.2 to 0.3 ns before S2
+   * - ``error_amp``
+     - AVIN GND VOUT VREF VCTRL BOOST_H CAL_H SOFT_H TRIMP TRIMN IREF_TRIM
+     - C_c 50 pF; the adaptive device is 3 times MNC
+   * - ``trim_dac``
+     - AVIN GND IREF_TRIM TRIMP TRIMN T0_H T1_H T2_H T3_H T4_H
+     - a higher code moves VCTRL down, about 1 mV a step
+   * - ``ring_vco``
+     - AVIN GND VCTRL CAL_H CLK1R CLK2R
+     - CAL_H cuts MNC's gate from VCTRL and grounds it, which stops the ring
+   * - ``clock_shifter``
+     - AVIN GND VCTRL CAL_H IN OUT
+     - OUT is the inverse of IN; CAL_H cuts its bias mirror from VCTRL
+   * - ``bit_shifter``
+     - AVIN VDDL GND IN OUT_H
+     - ten copies, no static current
+   * - ``sense_shifter``
+     - VDDL GND VCTRL PRE_H SENSE
+     - PRE_H shorts the thick-oxide inverter's input to its output, which sets VCTRL to the trip point
+
 Results
 -------
 

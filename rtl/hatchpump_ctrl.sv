@@ -73,18 +73,21 @@ module hatchpump_ctrl #(
             bit_index <= 3'd4;
             trim      <= 5'b10000;
             pre       <= 1'b1;
+            soft_start <= 1'b0;
           end
         end
 
         // Precharge in the first cycle of a step, then latch the sign at its end
+        // SOFT is low here, since it also pulls VCTRL down, and CAL holds the soft-start node.
         SEARCH: begin
           pre <= 1'b0;
           if (count == step_cycles - 6'd1) begin
             trim[bit_index] <= sense;
             count <= '0;
             if (bit_index == 3'd0) begin
-              state <= PARK;
-              cal   <= 1'b0;
+              state      <= PARK;
+              cal        <= 1'b0;
+              soft_start <= 1'b1;
             end else begin
               bit_index <= bit_index - 3'd1;
               trim[bit_index-3'd1] <= 1'b1;

@@ -31,3 +31,9 @@ def test_missing_figure_fails(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     assert report.main([str(tmp_path), "converter", "vout_mean_v"]) == 1
+
+
+def test_plot_fails_without_record(tmp_path):
+    from hatchpump import plot
+
+    assert plot.main([str(tmp_path), str(tmp_path / "out.png")]) == 1
