@@ -71,10 +71,10 @@ converter after ``rst_n`` rises (which the system releases when VIN reaches 2.0 
      - as RESET
      - 4 cycles
    * - SEARCH
-     - for bit 4 down to 0, set the bit and raise pre for one cycle, then latch sense at the end of the step and keep the bit if sense is high
+     - soft low, since SOFT also pulls VCTRL down (CAL holds the soft-start node high); for bit 4 down to 0, set the bit and raise pre for one cycle, then latch sense at the end of the step and keep the bit if sense is high
      - 4 cycles for bits 4 and 3, 6 for bits 2 to 0
    * - PARK
-     - cal low; boost, soft and hold stay high until sense reads VCTRL low
+     - cal low, soft high again; boost and hold stay high until sense reads VCTRL low
      - 2 cycles or more
    * - RAMP
      - hold and soft low, the soft-start node rises past VREF with the loop closed
@@ -149,7 +149,63 @@ Each block is one SPICE subcircuit in ``circuits/``; ``circuits/hatchpump.spice`
 Results
 -------
 
-RESULTS_TABLE
+The table gives the figures of the schematic runs named in the README, one column a corner
+(tt: 2.2 V, 27 C; ss: 2.0 V, -20 C; ff: 2.4 V, 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Mean VOUT at 1 mA
+     - 0.875 to 0.925 V
+     - 0.905 V
+     - 0.897 V
+     - 0.914 V
+   * - Efficiency at 1 mA
+     - 60% or more
+     - 73.9%
+     - 75.7%
+     - 69.2%
+   * - Ripple at 1 mA
+     - 30 mV or less
+     - 12.2 mV
+     - 4.1 mV
+     - 21.9 mV
+   * - Switching frequency at 1 mA
+     -
+     - 6.39 MHz
+     - 11.7 MHz
+     - 4.78 MHz
+   * - Controller current at 5 uA, AWAKE low
+     - 1 uA or less
+     - 0.83 uA
+     -
+     -
+   * - Amplifier phase margin, minimum and maximum bias
+     - 60 degrees or more
+     - 117.7 and 133.4
+     - 117.1 and 131.6
+     - 118.5 and 134.5
+   * - Dead time between phases
+     - 0.5 ns or more at ff, 1.5 ns or less at ss
+     - 0.90 to 1.19 ns
+     - 1.05 to 1.43 ns
+     - 0.83 to 1.06 ns
+
+The dead times are from the ``stage`` block bench (one cell, tt at 8 MHz, ss at 20 MHz, ff at
+4 MHz). The controller current at 5 uA was taken while VCTRL was still falling slowly (0.370 V to
+0.355 V over the window), so the settled figure is lower. The start-up rows are not met yet; the
+reasons are in ``signoff/pending``.
+
+.. image:: startup_ss.png
+   :alt: VOUT during start-up at ss
+
+VOUT through start-up at ss (mismatch sample 2 of the startup bench, schematic), made by
+``python3 -m hatchpump.plot``. The dotted line marks AWAKE, 2 us before the step to 1 mA.
 
 Open items
 ----------

@@ -100,3 +100,17 @@ Amplifier operating point not found at mid bias
    The open-loop bench found no operating point with the output servoed to 0.47 V or 0.8 V at tt,
    since the adaptive bias loop gives the solver several candidate states. A .nodeset at the target
    VCTRL lets it converge at every corner.
+
+Start-up controller
+-------------------
+
+Trim search ended at 00000
+   The first controller kept SOFT high through the search, as in RESET, but SOFT also pulls VCTRL
+   to ground in the amplifier, so SENSE read low at every step and each start-up run at tt and ss
+   ended with code 00000 and trim_fault set. SOFT now falls when the search starts, while CAL holds
+   the soft-start node high, and rises again in PARK.
+
+Start-up deck ran twice
+   In batch mode ngspice ran the start-up deck a second time after its control block, and the
+   second run found the Icarus simulation already used, which doubled the run time to 17.7 minutes
+   at ss and failed the run. The control block now ends with quit.

@@ -25,7 +25,32 @@ adaptively-biased pulse-frequency modulation" (Sections 2.1 and 2.2).
                                                          SENSE (1.2 V) --> hatchpump_ctrl (VDDL, clk, rst_n, awake)
 ```
 
-RESULTS_TABLE
+## Results
+
+All figures are from the transistor schematics (no layout is drawn and no model exists yet), with
+estimated junction areas and wire loads, from `signoff sim signoff/hatchpump.toml BENCH --corner C`
+runs of the benches named in the table, made while this version was built. CI reruns every row
+with `signoff run` and prints each figure; `signoff/pending` lists what is not met and why.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Mean VOUT at 1 mA | 0.875 to 0.925 V | 0.905 | 0.897 | 0.914 | converter |
+| Efficiency at 1 mA | 60% or more | 73.9% | 75.7% | 69.2% | converter |
+| Ripple at 1 mA | 30 mV or less | 12.2 mV | 4.1 mV | 21.9 mV | converter |
+| Switching frequency at 1 mA | | 6.39 MHz | 11.7 MHz | 4.78 MHz | converter |
+| Lowest bottom plate at 1 mA | -0.3 V or higher | -0.10 V | -0.07 V | -0.17 V | converter |
+| Controller (AVIN) current at 1 mA | | 6.0 uA | 10.4 uA | 5.3 uA | converter |
+| Amplifier phase margin, minimum bias | 60 deg or more | 117.7 | 117.1 | 118.5 | amp_ac |
+| Amplifier phase margin, maximum bias | 60 deg or more | 133.4 | 131.6 | 134.5 | amp_ac |
+| fsw over amplifier UGF at 20 uA | 10 or more | 69 | 115 | not measured | ugf_20u |
+| Controller current at 5 uA, AWAKE low | 1 uA or less | 0.83 uA | | | light_load |
+| Amplifier current after a 100 us ramp | 50 nA or more | 438 nA | 328 nA | 593 nA | bias_start |
+| Settling after VIN reaches 2.0 V, 100 uA | 25 us or less | not settled by 27 us | not settled by 27 us | | startup |
+| Mean VOUT at 1 mA after calibration | 0.875 to 0.925 V | 0.849 (one sample) | 0.709 (one sample) | | startup |
+
+The start-up rows miss: the loop rings at 100 uA after the soft start, and after the step to 1 mA
+the amplifier cannot slew its compensation capacitor because the slew boost does not fire yet.
+The model, the logic bench, the controller's flow and the layout core are not built yet.
 
 ## Quick start
 
@@ -60,3 +85,7 @@ Other targets:
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | the datasheet, design notes and design review |
 | `tests/` | tests of the Python measurements |
+
+The block benches `benches/stage.sp` (power cell and phase driver), `benches/amp_trim.sp` (trim
+step) and `benches/vco.sp` (ring and clock shifters) were used while the blocks were designed and
+are not part of the sign-off configuration. The VCO bench has not completed a run yet.
