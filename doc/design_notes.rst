@@ -113,4 +113,14 @@ Trim search ended at 00000
 Start-up deck ran twice
    In batch mode ngspice ran the start-up deck a second time after its control block, and the
    second run found the Icarus simulation already used, which doubled the run time to 17.7 minutes
-   at ss and failed the run. The control block now ends with quit.
+   at ss and failed the run. The control block now ends with quit. One ss start-up run then takes
+   about 9 minutes alone and 13 minutes or more beside seven others, against the 10 minutes of the
+   plan, so the bench is capped at 15 minutes and the run time is listed as open.
+
+Start-up relaxes instead of ramping (open)
+   In the start-up runs at tt and ss, VOUT jumps to about 0.8 V when HOLD falls, decays, and then
+   rises in bursts, because VCTRL moves through C_c at the amplifier's bias-limited rate while
+   the stage pumps hard. After the step to 1 mA VOUT falls below 0 V at ss before it recovers, and
+   the bottom plates reach -0.35 to -0.51 V in the first cycles. The fix belongs in the amplifier
+   (a working slew boost and an output branch that BOOST raises) and in the first cycles after
+   HOLD; both rows are listed.

@@ -22,7 +22,7 @@ open items are listed in ``signoff/pending``.
    * - Start-up cannot settle at ff within 25 us with an integrator alone
      - high
      - The compensation zero, soft start as a closed-loop ramp on a second input device of ``error_amp``
-     - The ``startup`` row at every corner; the model run is not built yet
+     - The ``startup`` row at every corner, which still misses (listed); the model run is not built yet
    * - Controller charge of 8 pC a cycle gives 57% at ss
      - high
      - The VCO and clock shifters are budgeted at 1.5 pC a cycle
@@ -66,7 +66,7 @@ open items are listed in ``signoff/pending``.
    * - With BOOST low the soft start cannot charge C_c within 25 us
      - high
      - BOOST stays high through PARK and RAMP and for 5 us of RUN, then follows AWAKE
-     - The ``startup`` row at every corner
+     - The ``startup`` row at every corner, which still misses (listed); BOOST adds only twice the core current, so the slew boost is what this case needs
    * - AWAKE stops working if the calibration clock stops after start-up
      - high
      - In RUN, ``boost`` is ``boost_hold | (run & awake)``, a path that needs no clock
