@@ -58,11 +58,11 @@ The machine needs the sign-off tool `signoff`, ngspice with d_cosim, Icarus Veri
 the IHP SG13G2 kit under `PDK_ROOT`. `signoff` is a tool that this project needs and does not ship.
 Its last line is its verdict, and only `SIGNOFF PASS` is signed off.
 
-Run the whole converter on transistors at one corner (this installs what it needs):
+Run the whole converter on transistors at one corner (it needs nothing beyond the tools above, and takes about 9 minutes):
 
     make sim CORNER=tt VIN=2.2 ILOAD=1m
 
-Run the tests:
+Run the tests (this installs pytest where it is missing):
 
     make test
 
