@@ -149,7 +149,7 @@ Each block is one SPICE subcircuit in ``circuits/``; ``circuits/hatchpump.spice`
 Results
 -------
 
-The table gives the figures of the schematic runs named in the README, one column a corner
+The table gives the figures of the clean-clone CI run named in the README, one column a corner
 (tt: 2.2 V, 27 C; ss: 2.0 V, -20 C; ff: 2.4 V, 85 C).
 
 .. list-table::

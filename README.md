@@ -28,9 +28,10 @@ adaptively-biased pulse-frequency modulation" (Sections 2.1 and 2.2).
 ## Results
 
 All figures are from the transistor schematics (no layout is drawn and no model exists yet), with
-estimated junction areas and wire loads, from `signoff sim signoff/hatchpump.toml BENCH --corner C`
-runs of the benches named in the table, made while this version was built. CI reruns every row
-with `signoff run` and prints each figure; `signoff/pending` lists what is not met and why.
+estimated junction areas and wire loads, from the `signoff run signoff/hatchpump.toml` of a
+clean-clone `.ci/run` on 2026-12-21 (SIGNOFF OPEN), except the frequency and controller current
+at 1 mA, which the same converter runs print beside the rows. CI reruns every row and prints each
+figure; `signoff/pending` lists what is not met and why.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -42,14 +43,16 @@ with `signoff run` and prints each figure; `signoff/pending` lists what is not m
 | Controller (AVIN) current at 1 mA | | 6.0 uA | 10.4 uA | 5.3 uA | converter |
 | Amplifier phase margin, minimum bias | 60 deg or more | 117.7 | 117.1 | 118.5 | amp_ac |
 | Amplifier phase margin, maximum bias | 60 deg or more | 133.4 | 131.6 | 134.5 | amp_ac |
-| fsw over amplifier UGF at 20 uA | 10 or more | 69 | 115 | not measured | ugf_20u |
+| fsw over amplifier UGF at 20 uA | 10 or more | not measured | 115 | not measured | ugf_20u |
 | Controller current at 5 uA, AWAKE low | 1 uA or less | 0.83 uA | | | light_load |
 | Amplifier current after a 100 us ramp | 50 nA or more | 438 nA | 328 nA | 593 nA | bias_start |
-| Settling after VIN reaches 2.0 V, 100 uA | 25 us or less | not settled by 27 us | not settled by 27 us | | startup |
-| Mean VOUT at 1 mA after calibration | 0.875 to 0.925 V | 0.849 (one sample) | 0.709 (one sample) | | startup |
+| Settling after VIN reaches 2.0 V, 100 uA | 25 us or less | run limit | not settled by 27 us (sample 2) | run limit | startup |
+| Mean VOUT at 1 mA after calibration | 0.875 to 0.925 V | run limit | 0.709 V (sample 2) | run limit | startup |
 
-The start-up rows miss: the loop rings at 100 uA after the soft start, and after the step to 1 mA
-the amplifier cannot slew its compensation capacitor because the slew boost does not fire yet.
+"Run limit" marks runs that did not finish within the 15-minute bench limit. The start-up rows
+miss: the loop relaxes at 100 uA after the soft start instead of ramping, and after the step to
+1 mA the amplifier cannot slew its compensation capacitor because the slew boost does not fire
+yet. At 20 uA the bench window holds fewer than three switching periods at tt and ff.
 The model, the logic bench, the controller's flow and the layout core are not built yet.
 
 ## Quick start
