@@ -72,7 +72,7 @@ XMN4 TRIMN NG GND GND sg13_hv_nmos w=8u l=2u
 * Compensation
 XCCS VCTRL CALB CCT GND sg13_hv_nmos w=2u l=0.45u
 XCCP VCTRL CAL_H CCT AVIN sg13_hv_pmos w=2u l=0.4u
-XCC CCT CCB cap_cmim w=182.5u l=182.5u                 $ C_c 50 pF, slews 0.06 V/us on one 3 uA unit
+XCC CCT CCB cap_cmim w=182.5u l=182.5u                 $ C_c 50 pF, the low end of the range, for slew
 XRZ CCB NG GND GND sg13_hv_nmos w=3u l=2u              $ R_z, triode, 0.375x MN3 for gm R_z near 0.5
 
 * Slew boost reference

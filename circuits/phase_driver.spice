@@ -36,7 +36,7 @@ XP2 PH2 PH2B PVIN GND GND pd_inv wn=1u wp=2u
 XA1 PH1B G1A PVIN GND GND pd_drive wn=1.5u wp=3u wnf=6u wpf=12u        $ 76 um PMOS gate, about 120 fF
 XA3 PH1 G3A PVIN GND GND pd_drive wn=1.5u wp=3u wnf=6u wpf=12u         $ 72 um NMOS gate, about 150 fF
 XA4 PH2 G4A PVIN GND GND pd_drive wn=1u wp=2u wnf=4u wpf=8u            $ 42 um NMOS gate
-XA2 LATE2B G2A PVIN GND GND pd_inv wn=4u wp=8u    $ 48 um NMOS gate, NAND drives it directly to lead S4 off
+XA2 LATE2B G2A PVIN GND GND pd_inv wn=4u wp=8u    $ 48 um NMOS gate, NAND drives it directly so S2 turns off with S4
 
 * Drive half B, series on PH2
 XB1 PH2B G1B PVIN GND GND pd_drive wn=1.5u wp=3u wnf=6u wpf=12u
