@@ -41,16 +41,21 @@ def read_figures(path, names):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such log")
+    return parse_figures(path.read_text(errors="replace"), names, path)
+
+
+def parse_figures(text, names, source):
+    """The named figures in a log's text; source names the log in errors."""
     found = {}
-    for line in path.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
         if match and match[1] in names:
             try:
                 found[match[1]] = float(match[2])
             except ValueError:
-                raise MeasureError(f"{path}: {match[1]} is {match[2]!r}, not a number") from None
+                raise MeasureError(f"{source}: {match[1]} is {match[2]!r}, not a number") from None
     if missing := [name for name in names if name not in found]:
-        raise MeasureError(f"{path}: no figure {', '.join(missing)}")
+        raise MeasureError(f"{source}: no figure {', '.join(missing)}")
     return found
 
 

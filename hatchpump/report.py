@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from .measure import MeasureError, read_figures
+from .measure import MeasureError, parse_figures
 
 
 def main(argv=None):
@@ -22,10 +22,8 @@ def main(argv=None):
         post = log.with_name("post.log")
         if post.is_file():
             text += post.read_text(errors="replace")
-        merged = log.with_name("figures.txt")
-        merged.write_text(text)
         try:
-            figures = read_figures(merged, names)
+            figures = parse_figures(text, names, log)
         except MeasureError as error:
             print(f"error: {error}", file=sys.stderr)
             status = 1
