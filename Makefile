@@ -25,15 +25,19 @@ setup:
 
 # Run the whole converter at one corner
 sim:
+	@mkdir -p build
 	@echo "converter at $(CORNER)$(if $(VIN), VIN=$(VIN)), ILOAD=$(ILOAD)"
 	@signoff sim $(CONFIG) converter --corner $(CORNER) $(if $(VIN),--at vdd=$(VIN)) --at iload=$(ILOAD) --out build/sim > build/sim.log 2>&1 || { cat build/sim.log; exit 1; }
 	@$(PYTHON) -m hatchpump.report build/sim converter vout_mean_v ripple_pp_mv fsw_hz efficiency_pct
 
 # Run the VIN ramp, calibration and soft start with the logic in d_cosim
+# signoff draws a chosen seed only as a run of two samples beside the nominal one, so the three
+# runs go in parallel and the first sample is the one reported.
 cal: rtl
+	@mkdir -p build
 	@echo "start-up at $(CORNER), mismatch seed $(SEED)"
-	@signoff sim $(CONFIG) startup --corner $(CORNER) --samples 1 --seed $(SEED) --out build/cal > build/cal.log 2>&1 || { cat build/cal.log; exit 1; }
-	@$(PYTHON) -m hatchpump.report build/cal startup settle_us vout_1m_v trim_code bottom_min_v
+	@signoff sim $(CONFIG) startup --corner $(CORNER) --samples 2 --seed $(SEED) -j 3 --out build/cal > build/cal.log 2>&1 || { cat build/cal.log; exit 1; }
+	@$(PYTHON) -m hatchpump.report build/cal startup trim_code settle_us vout_1m_v bottom_min_v --first-sample
 
 # Run the project's own tests
 test: setup rtl

@@ -17,7 +17,7 @@ XSPRE AVIN VDDL GND PRE PRE_H bit_shifter
 * Error amplifier and trim
 XAMP AVIN GND VOUT VREF VCTRL BOOST_H CAL_H SOFT_H TRIMP TRIMN IREF_TRIM error_amp
 XDAC AVIN GND IREF_TRIM TRIMP TRIMN T0_H T1_H T2_H T3_H T4_H trim_dac
-XSENSE VDDL GND VCTRL PRE_H SENSE sense_shifter
+XSENSE VDDL GND VCTRL HOLD_H PRE_H SENSE sense_shifter
 
 * Oscillator and clock shifters
 XVCO AVIN GND VCTRL CAL_H CLK1R CLK2R ring_vco

@@ -1,10 +1,16 @@
 * Sense shifter, VCTRL sign to 1.2 V
 
-.subckt sense_shifter VDDL GND VCTRL PRE_H SENSE
+.subckt sense_shifter VDDL GND VCTRL HOLD_H PRE_H SENSE
 
 * Compare VCTRL with the trip point
-XN1 X1 VCTRL GND GND sg13_hv_nmos w=1u l=0.45u      $ thick oxide, VCTRL reaches VIN
+XN1 X1 VCTRL NF GND sg13_hv_nmos w=1u l=0.45u      $ thick oxide, VCTRL reaches VIN
 XP1 X1 VCTRL VDDL VDDL sg13_hv_pmos w=2u l=0.40u
+
+* Disable once HOLD has fallen
+* In RUN VCTRL sits near the inverter's trip point, where it drew up to 16 uA at ff. The footer
+* opens and the pull-up parks X1 high, so SENSE reads low and nothing flows from VDDL.
+XNF NF HOLD_H GND GND sg13_hv_nmos w=2u l=0.45u    $ twice XN1, shifts the trip point by a few mV only
+XPH X1 HOLD_H VDDL VDDL sg13_hv_pmos w=0.5u l=0.40u $ off while HOLD_H sits above VDDL
 
 * Short input to output for the precharge
 XNP VCTRL PRE_H X1 GND sg13_hv_nmos w=0.5u l=0.45u  $ sets VCTRL to the true trip point, 1 fF on VCTRL
@@ -20,5 +26,6 @@ XP4 SENSE X3 VDDL VDDL sg13_lv_pmos w=1u l=0.13u
 * Wire loads
 XW1 VCTRL GND cparasitic c=2f
 XW2 X1 GND cparasitic c=2f
+XW3 NF GND cparasitic c=1f
 
 .ends sense_shifter

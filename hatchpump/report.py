@@ -1,21 +1,36 @@
 """Figures of one bench run, read from its log."""
 
+import argparse
 import sys
 from pathlib import Path
 
 from .measure import MeasureError, parse_figures
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 3:
-        print("usage: python3 -m hatchpump.report OUT BENCH FIGURE...", file=sys.stderr)
-        return 2
-    out, bench, names = Path(argv[0]), argv[1], argv[2:]
+def pick_logs(out, bench, first_sample):
+    """The run logs of a bench; with first_sample, only that of the first mismatch sample."""
     logs = sorted((out / "spec" / bench).glob("*/run.log"))
+    if first_sample:
+        logs = [log for log in logs if "_sample_" in log.parent.name][:1]
+    return logs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the named figures of each run of a bench.")
+    parser.add_argument("out", help="the folder given to signoff sim --out")
+    parser.add_argument("bench")
+    parser.add_argument("figures", nargs="+")
+    parser.add_argument("--first-sample", action="store_true", help="report only the first mismatch sample")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
+
+    out = Path(args.out)
+    logs = pick_logs(out, args.bench, args.first_sample)
     if not logs:
-        print(f"error: no run of {bench} under {out}", file=sys.stderr)
+        kind = "mismatch sample" if args.first_sample else "run"
+        print(f"error: no {kind} of {args.bench} under {out}", file=sys.stderr)
         return 1
+
+    # Print each run's figures, failing on any that is missing
     status = 0
     for log in logs:
         text = log.read_text(errors="replace")
@@ -23,13 +38,13 @@ def main(argv=None):
         if post.is_file():
             text += post.read_text(errors="replace")
         try:
-            figures = parse_figures(text, names, log)
+            figures = parse_figures(text, args.figures, log)
         except MeasureError as error:
             print(f"error: {error}", file=sys.stderr)
             status = 1
             continue
         print(f"{log.parent.name} (schematic):")
-        for name in names:
+        for name in args.figures:
             print(f"  {name} = {figures[name]:.6g}")
     return status
 

@@ -37,3 +37,18 @@ def test_plot_fails_without_record(tmp_path):
     from hatchpump import plot
 
     assert plot.main([str(tmp_path), str(tmp_path / "out.png")]) == 1
+
+
+def test_first_sample_skips_the_nominal_run(tmp_path, capsys):
+    make_run(tmp_path, "startup", "ss", "trim_code = 16\n")
+    make_run(tmp_path, "startup", "ss_sample_30002", "trim_code = 18\n")
+    make_run(tmp_path, "startup", "ss_sample_30001", "trim_code = 14\n")
+    assert report.main([str(tmp_path), "startup", "trim_code", "--first-sample"]) == 0
+    out = capsys.readouterr().out
+    assert "ss_sample_30001" in out and "trim_code = 14" in out
+    assert "trim_code = 16" not in out and "trim_code = 18" not in out
+
+
+def test_first_sample_fails_without_samples(tmp_path):
+    make_run(tmp_path, "startup", "ss", "trim_code = 16\n")
+    assert report.main([str(tmp_path), "startup", "trim_code", "--first-sample"]) == 1
