@@ -143,8 +143,8 @@ Each block is one SPICE subcircuit in ``circuits/``; ``circuits/hatchpump.spice`
      - AVIN VDDL GND IN OUT_H
      - ten copies, no static current
    * - ``sense_shifter``
-     - VDDL GND VCTRL PRE_H SENSE
-     - PRE_H shorts the thick-oxide inverter's input to its output, which sets VCTRL to the trip point
+     - VDDL GND VCTRL HOLD_H PRE_H SENSE
+     - PRE_H shorts the thick-oxide inverter's input to its output, which sets VCTRL to the trip point; once HOLD_H falls the inverter is cut off and SENSE reads low
 
 Results
 -------
