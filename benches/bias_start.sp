@@ -11,9 +11,12 @@ VREFS REFS 0 {vref}
 RREF REFS VREF 1k
 RVOUT REFS VOUT 1k
 
-* Controls low through the shifter output resistance
+* Controls as in reset, with BOOST low
+* CAL_H follows the ramp as it does before the logic starts. It holds MN9's gate low, so
+* the bias is at its minimum, and it keeps the VCTRL floor off, which would otherwise
+* feed the holding resistor and read as amplifier current.
 RBOOST BOOST_H 0 10k
-RCAL CAL_H 0 10k
+RCAL AVIN CAL_H 10k
 RSOFT SOFT_H 0 10k
 
 * Trim code 10000, bit 4 follows the ramp
