@@ -13,7 +13,10 @@ RREF VREFS VREF 10k
 
 * Calibration clock, reset and AWAKE through their drivers
 VCK CKS 0 pulse(0 {vlogic} 20n 1n 1n 124n 250n)
-VRST RSTS 0 pwl(0 0 {t0} 0 {t0+1n} {vlogic})
+* Assert reset by an edge at 10 ns
+* d_cosim hands the controller no input until one changes, so a reset held low from time zero
+* leaves rst_n unknown, and the search then ran during the VIN ramp.
+VRST RSTS 0 pwl(0 {vlogic} 10n {vlogic} 11n 0 {t0} 0 {t0+1n} {vlogic})
 VAW AWS 0 pwl(0 0 {tawake} 0 {tawake+1n} {vlogic})
 RCK CKS CK 1k
 RRST RSTS RSTN 1k

@@ -122,7 +122,7 @@ XDSN DN VBNB GND GND sg13_hv_nmos w=4u l=2u m=3        $ three reference units
 XDSP DP VBNB GND GND sg13_hv_nmos w=4u l=2u m=3
 XDLN DN BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
 XDLP DP BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
-XDU UP DN GND GND sg13_hv_nmos w=0.5u l=4u            $ weak, trips after XRB1 has shorted R_z
+XDU UP DN GND GND sg13_hv_nmos w=2u l=0.5u             $ trips with DN near the detector tail, since at start-up VOUT holds DTAIL low
 XDUL UP VBPB AVIN AVIN sg13_hv_pmos w=4u l=2u m=2      $ two reference units against XDU
 XDUH UP BOOST_H AVIN AVIN sg13_hv_pmos w=0.5u l=0.4u
 
