@@ -49,12 +49,13 @@ XICN VREF CAL_H VN GND sg13_hv_nmos w=1u l=0.45u
 XICP VREF CALB VN AVIN sg13_hv_pmos w=1u l=0.4u
 
 * Soft start
-* A steering pair charges SS while SS is below VREF and hands its current to ground as SS
-* passes VREF, so the ramp slows over the last 0.2 V and rounds off into VREF.
-XMSS SST VBPC AVIN AVIN sg13_hv_pmos w=2u l=8u         $ core copy, sets the ramp rate
-XSSA SS SS SST SST sg13_hv_pmos w=1u l=16u             $ strong inversion, steers over about 0.3 V
-XSSB GND VREF SST SST sg13_hv_pmos w=1u l=16u
-XSSL SS VBPC AVIN AVIN sg13_hv_pmos w=1u l=32u         $ 5 nA, takes SS on to AVIN after the ramp
+* A core copy charges SS, and an NMOS pair on SS and VREF takes three quarters of that
+* current from SS as SS passes VREF, so the ramp slows over its last 0.2 V and rounds off
+* into VREF. The rest carries SS on to AVIN.
+XMSS SS VBPC AVIN AVIN sg13_hv_pmos w=2u l=8u          $ core copy, sets the ramp rate
+XSNA SS SS NT GND sg13_hv_nmos w=1u l=40u              $ strong inversion, steers over about 0.3 V
+XSNB AVIN VREF NT GND sg13_hv_nmos w=1u l=40u
+XSNT NT VBNC GND GND sg13_hv_nmos w=2u l=2u            $ 0.75x XMSS, VBNC copies also carry the leaker share
 XCSS SS GND cap_cmim w=12u l=12u                       $ 0.22 pF, 0.9 V in about 5 us at tt
 XSSU SS CALB AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
 XSSD1 SS SOFT_H SSD GND sg13_hv_nmos w=0.6u l=0.45u
