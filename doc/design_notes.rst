@@ -117,6 +117,14 @@ Start-up deck ran twice
    about 9 minutes alone and 13 minutes or more beside seven others, against the 10 minutes of the
    plan, so the bench is capped at 15 minutes and the run time is listed as open.
 
+Search ran during the VIN ramp
+   The start-up bench held rst_n low from time zero, but d_cosim hands the controller no input
+   until one changes, so rst_n stayed unknown in Icarus and ``if (!rst_n)`` was never taken. The
+   controller ran its search while AVIN was still ramping and released HOLD 4 us after VIN reached
+   2.0 V instead of 8 us (start-up bench, tt, read from the HOLD and SS records). The earlier
+   tt search that ended at 11111 ran under the same fault. The bench now asserts reset with an
+   edge at 10 ns.
+
 Start-up relaxes instead of ramping (open)
    In the start-up runs at tt and ss, VOUT jumps to about 0.8 V when HOLD falls, decays, and then
    rises in bursts, because VCTRL moves through C_c at the amplifier's bias-limited rate while

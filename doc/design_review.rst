@@ -79,3 +79,64 @@ open items are listed in ``signoff/pending``.
      - high
      - Not built yet: a configuration of kind analog for the layout core that reruns ``converter`` and ``startup`` on the extracted netlist
      - Pending: the layout core is not drawn yet
+
+Review of the first circuit
+---------------------------
+
+The first circuit regulated at 1 mA at every corner, but its start-up relaxed and the step to
+1 mA limit-cycled. Its netlists were read as at a design review, the amplifier was run alone in
+short block decks, and the revised plan was read once more for faults at mode changes. The
+findings and their fixes as built are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R_z saturates near 0.6 of the tail, so large currents skip C_c and VCTRL jumps from 0.6 V to 2.2 V in 100 ns
+     - high
+     - R_z is a triode copy of a diode that carries half the tail (gm R_z near 0.5 in every mode); the folding sources are half the tail, below R_z's limit; both firing nodes of the slew detector short R_z while the boost drives C_c, and the floor's sense node shorts it while the floor lifts VCTRL
+     - Own row ``amp_slew_up`` and the zero-node drop printed by ``amp_slew``; ``load_step`` and ``startup`` at every corner
+   * - The slew detector compares VOUT with VREF alone and pulls VCTRL up with 47 uA as soon as HOLD falls
+     - high
+     - A soft-start twin (XDS) of the detector's VREF device, so the detector sees the lower of SS and VREF, as the input pair does
+     - ``startup`` at every corner
+   * - BOOST scales the bias line 31 times and the tail 3 times, which moves the offset by up to ten times its trimmed value
+     - high
+     - BOOST opens two of the three master units of the bias line, so the tail, the folding sources, the zero device's bias and the trim units all scale by 3
+     - Own row ``trim_search`` (``trim_check``: the calibration code against the best code at the RUN bias, 4 samples a corner)
+   * - Offset sigma of 8.6 mV against a trim range of +16.3/-15.2 mV
+     - high
+     - Mirror bottom devices of 16 um / 4 um (64 um2) carrying the tail, with folding sources of half the tail
+     - Own row ``amp_offset`` (sigma over 8 samples at tt); the 100-seed run at tt is in the design notes
+   * - The band is narrower than one packet at ff and 2.4 V, so the boost fires on ripple
+     - high
+     - The detector's tail is four PMOS reference units and each sink three NMOS units, so a side fires at 0.75 of the tail, about 40 mV of error
+     - ``load_step`` at every corner
+   * - RAMP starts from VCTRL = 0 V, where the amplifier alone moves C_c at about 1 mV/us
+     - high
+     - BOOST is high from reset through RAMP; the pull-up's trip device (XDU) trips with DN at the detector tail's level, which VOUT near 0 V holds low at the start of RAMP; the soft-start node rounds into VREF through an NMOS steering pair
+     - ``startup`` at every corner
+   * - C_c is one MIM of 33,306 um2 against the 5,625 um2 of rule MIM.g, and its 0.4 pF bottom plate is missing
+     - high, for the core
+     - C_c is six cap_cmim units of 75 um square, with a 405 fF Metal5 estimate on the zero node
+     - ``make core`` (DRC and LVS of ``error_amp``) and ``amp_ac``
+   * - The sense shifter draws 0.62 uA at tt and up to 16 uA at ff in RUN
+     - low
+     - HOLD_H opens a footer under the sense inverter and parks its output high once HOLD has fallen
+     - Own row ``sense_idle`` (``sense`` bench, every corner) and the planted fault ``sense_footer_on_vddl``
+   * - Run time: 11.6 to 13.5 minutes for a 16 us converter run, 11 of 12 start-up runs at the 15-minute limit, 34 minutes of CI
+     - medium
+     - Time steps and CPU time are recorded for each bench and corner, and each change of step limit or deck length is judged by its figures and its time together
+     - The run-time table in the design notes and CI's wall time
+   * - Two phase margins measured at the wrong operating point (VCTRL railed at 2.19 V at tt, 0.087 V at ss)
+     - high
+     - ``amp_ac`` finds the input that gives the target VCTRL by a DC sweep, runs AC there and prints the operating point's error
+     - Own rows ``amp_op_min`` and ``amp_op_max`` (within 10 mV), every corner
+   * - Steady-state windows read a transient: VOUT 48 mV low and still creeping at 0.85 mV/us
+     - high
+     - ``converter``, ``light_load`` and the 20 uA run print the slope of VOUT over whole switching periods of their window
+     - Own rows on the drift of each window (0.2 mV/us or less), every corner
