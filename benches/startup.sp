@@ -13,10 +13,7 @@ RREF VREFS VREF 10k
 
 * Calibration clock, reset and AWAKE through their drivers
 VCK CKS 0 pulse(0 {vlogic} 20n 1n 1n 124n 250n)
-* Assert reset by an edge at 10 ns
-* d_cosim hands the controller no input until one changes, so a reset held low from time zero
-* leaves rst_n unknown, and the search then ran during the VIN ramp.
-VRST RSTS 0 pwl(0 {vlogic} 10n {vlogic} 11n 0 {t0} 0 {t0+1n} {vlogic})
+VRST RSTS 0 pwl(0 0 {t0} 0 {t0+1n} {vlogic})
 VAW AWS 0 pwl(0 0 {tawake} 0 {tawake+1n} {vlogic})
 RCK CKS CK 1k
 RRST RSTS RSTN 1k
@@ -27,7 +24,10 @@ CAW AW 0 5f
 
 * Controller in Icarus
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hatchpump_ctrl.vvp"]
-.model tolog adc_bridge in_low={0.3*vlogic} in_high={0.7*vlogic} rise_delay=50p fall_delay=50p
+* Read each input at one threshold
+* Between two thresholds the bridge gives an unknown, and Verilog counts 0 to X and X to 1 as
+* two rising edges, so the controller ran at twice the clock rate.
+.model tolog adc_bridge in_low={0.5*vlogic} in_high={0.5*vlogic} rise_delay=50p fall_delay=50p
 .model toana dac_bridge out_low=0 out_high={vlogic} t_rise=0.2n t_fall=0.2n
 ABRIN [CK RSTN AW SENSE] [DCK DRSTN DAW DSENSE] tolog
 ACTRL [DCK DRSTN DAW DSENSE] [DT4 DT3 DT2 DT1 DT0 DHOLD DCAL DBOOST DSOFT DPRE DREADY DFAULT] ctrl

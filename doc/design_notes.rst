@@ -117,13 +117,13 @@ Start-up deck ran twice
    about 9 minutes alone and 13 minutes or more beside seven others, against the 10 minutes of the
    plan, so the bench is capped at 15 minutes and the run time is listed as open.
 
-Search ran during the VIN ramp
-   The start-up bench held rst_n low from time zero, but d_cosim hands the controller no input
-   until one changes, so rst_n stayed unknown in Icarus and ``if (!rst_n)`` was never taken. The
-   controller ran its search while AVIN was still ramping and released HOLD 4 us after VIN reached
-   2.0 V instead of 8 us (start-up bench, tt, read from the HOLD and SS records). The earlier
-   tt search that ended at 11111 ran under the same fault. The bench now asserts reset with an
-   edge at 10 ns.
+Controller ran at twice the clock rate
+   The start-up bench read the logic inputs through an ADC bridge with thresholds at 30% and 70%
+   of VDDL, and between them the bridge hands d_cosim an unknown. Verilog counts 0 to X and X to 1
+   as two rising edges, so every clock edge advanced the controller twice. HOLD fell 4.0 us after
+   rst_n instead of 8.1 us (start-up bench, tt, read from the HOLD and SS records, against an
+   Icarus run of the controller alone), the search steps were half their length and RAMP lasted
+   3 us. The bridge now has one threshold at half of VDDL.
 
 Start-up relaxes instead of ramping (open)
    In the start-up runs at tt and ss, VOUT jumps to about 0.8 V when HOLD falls, decays, and then
