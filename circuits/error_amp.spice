@@ -142,11 +142,11 @@ XPK3 PUX BOOST_H AVIN AVIN sg13_hv_pmos w=0.3u l=0.4u
 XPK4 BPS BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
 
 * VCTRL floor
-* A copy of MN9 on G9 compares its current with a fixed fraction of the core. Below the
+* A 12x copy of MNC on G9 compares its current with a fixed fraction of the core. Below the
 * floor, FX rises and the follower lifts VCTRL until the copy carries the reference again.
 * Both enable devices are off while CAL_H or SOFT_H is high, and FX is then held low.
-XFI FX VBPC AVIN AVIN sg13_hv_pmos w=1u l=50u          $ about 4 nA, ring below 20 kHz at the floor
-XFR FX G9 GND GND sg13_hv_nmos w=6u l=4u               $ copy of MN9, 3x MNC
+XFI FX VBPC AVIN AVIN sg13_hv_pmos w=1u l=50u          $ about 4 nA of reference
+XFR FX G9 GND GND sg13_hv_nmos w=24u l=4u              $ 12x MNC, ring near 15 kHz at ff on the floor
 XFE1 FE1 CAL_H AVIN AVIN sg13_hv_pmos w=1u l=1u
 XFE2 FE2 SOFT_H FE1 AVIN sg13_hv_pmos w=1u l=1u
 XFP FE2 FX VCTRL GND sg13_hv_nmos w=2u l=0.5u          $ small, 2 fF on VCTRL during calibration

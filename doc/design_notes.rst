@@ -64,9 +64,81 @@ Adaptive bias too small at the VCO's operating point
 Slew boost idles or fights itself
    The detector's narrow sink devices conduct about 1.5 times what their size ratio says, so at the
    present sizes the boost never fires (about 3 uA into C_c at 50 mV of error), and with lighter
-   sinks the pull-up and pull-down fought and the phase margin at ff fell to -65 degrees. The idle
-   sizes are kept and the boost is open; the fix is to build the sinks and the tail from repeated
-   units of their reference devices.
+   sinks the pull-up and pull-down fought and the phase margin at ff fell to -65 degrees. The tail
+   is now four PMOS reference units and each sink three NMOS reference units, so a side fires once
+   it carries 0.75 of the tail, and at balance both sides are off.
+
+Zero resistor saturated under large currents
+   R_z was a triode copy of the mirror's bottom devices on NG, so its bias moved with the signal and
+   it saturated near 0.6 of the tail. Larger currents skipped C_c and VCTRL jumped rail to rail. R_z
+   is now a weak-inversion copy, 1.4 times wider, of a diode that carries half the tail, and the
+   folding sources carry half the tail, so the amplifier's own pull-up stays below R_z's limit.
+   gm R_z is 0.41 to 0.54 at minimum and maximum bias at every corner (``amp_ac``). The boost current
+   does not pass R_z, since both firing nodes of the slew detector short it.
+
+Boost switched R_z after its own outputs
+   In the first slew runs the pull-up tripped at the same detector level as the bypass of R_z, and
+   the drop across R_z reached 458 mV at the start of an upward step (``amp_slew``, tt), which
+   showed as a step of VCTRL. At the end of a step the pull-up still conducted after the bypass had
+   opened, and VCTRL rose 0.15 V before it settled. The pull-up's inverter is now a weak device
+   against two reference units, so it trips only once the bypass conducts, the pull-down's switch
+   is a tenth of its bypass, and the floor's sense node also shorts R_z while the floor lifts
+   VCTRL. With VCTRL below 1.2 V the drop now stays within 21 to 33 mV at every corner.
+
+Slew detector blind to the soft start
+   The detector compared VOUT with VREF alone, so with SS and VOUT at 0 V it pulled VCTRL up as soon
+   as HOLD fell. Its positive side now has a twin device on SS, as the input pair has, so both see
+   the lower of SS and VREF. A DC sweep of the output current against error, with VCTRL held at
+   0.6 V and BOOST high, put the band edge (1 uA of boost) at 40 mV at ss, 46 mV at tt and 55 to
+   58 mV at ff.
+
+BOOST changed the amplifier's ratios
+   BOOST added core current to the bias line, which raised the line 31 times and the tail 3 times
+   at minimum bias, so the fold-to-tail ratio and the offset moved between calibration and RUN.
+   The line's master is now three units, and BOOST opens two of them, so the tail, the folding
+   sources, the zero device's bias and the trim units all carry three times their share of the
+   same line current. The trim step is 1.01 mV at the calibration bias and 1.05 mV at minimum
+   bias (``amp_trim``, tt), and over ten mismatch samples the best code moved by one step at most.
+
+Offset beyond the trim range
+   The mirror's bottom devices carried 1.5 times the tail, so their mismatch reached the input three
+   times over, and the offset sigma was about 8.6 mV against a trim range of +16.3/-15.2 mV. The
+   folding sources are now half the tail, so the bottom devices carry the tail, and they are
+   16 um / 4 um (64 um2). The results table below gives the sigma over 100 samples.
+
+C_c drawn as one MIM device
+   C_c was one cap_cmim of 33,306 um2, above the kit's 5,625 um2 per MIM device (MIM.g), and its
+   bottom plate was missing. C_c is now six 75 um square units (50.7 pF), and a cparasitic of
+   405 fF on the zero-resistor node stands for the Metal5 bottom plate at 12 aF/um2.
+
+Open-loop bench measured another circuit state
+   The DC servo of ``amp_ac`` fell back to a transient operating point at two corners, which left
+   VCTRL railed with the boost on. The bench now holds VCTRL at its target through a 1 GH inductor,
+   sweeps VOUT in DC for zero output current, checks the result by sweeping the held VCTRL at that
+   input for the open-loop zero crossing, and prints the difference as ``op_error_min_mv`` and
+   ``op_error_max_mv``. No operating point of the bench falls back to a transient one.
+
+Soft start stopped the converter bench at its first time point
+   The first rounding circuit steered the soft-start current with a PMOS pair whose tail and well
+   floated. The converter bench starts with SS at 1.1 V and the supplies at 0 V, and that run
+   stopped at its first time point. An NMOS pair on SS and VREF now takes three quarters of the
+   charging current from SS as SS passes VREF. SS rises at 0.16 V/us (tt), slows over its last
+   0.3 V and reaches 0.9 V 5.9 us after SOFT falls, then continues to AVIN at a quarter of that
+   rate. At ss the ramp takes 9.9 us and at ff 3.3 us, since its current follows the bias core.
+
+VCTRL floor above the light-load frequency
+   The first floor held the ring at 33 kHz at tt and 62 kHz at ff, but at ff the 5 uA load needs
+   only about 21 kHz (R_SSL at 2.4 V), so the floor would have lifted VOUT at light load. The floor's
+   copy of MNC is now 12 times MNC, and the ring runs at 14.0 kHz (ff), 8.6 kHz (tt) and 4.7 kHz
+   (ss) with VCTRL at the floor. The floor follows the bias core, while the light-load frequency
+   falls with VIN, so it cannot sit at the 5 uA level at every corner. At ss it is 96 mV of VCTRL
+   below that level, at ff 15 mV.
+
+Floor fed the benches' holding sources
+   The floor is on while CAL_H and SOFT_H are low, so it fed ``amp_trim``'s source at
+   VCTRL = 0.15 V and ``bias_start``'s holding resistor. The trim bench now holds VCTRL 30 mV above
+   the floor it finds, and the bias start-up bench keeps CAL_H high with the ramp, as in reset,
+   which also holds MN9's gate low.
 
 Clock shifter
 -------------
