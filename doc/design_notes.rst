@@ -98,7 +98,7 @@ BOOST changed the amplifier's ratios
    The line's master is now three units, and BOOST opens two of them, so the tail, the folding
    sources, the zero device's bias and the trim units all carry three times their share of the
    same line current. The trim step is 1.01 mV at the calibration bias and 1.05 mV at minimum
-   bias (``amp_trim``, tt), and over ten mismatch samples the best code moved by one step at most.
+   bias (``amp_trim``, tt), and over 100 mismatch samples the best code moved by one step at most.
 
 Offset beyond the trim range
    The mirror's bottom devices carried 1.5 times the tail, so their mismatch reached the input three
@@ -139,6 +139,121 @@ Floor fed the benches' holding sources
    VCTRL = 0.15 V and ``bias_start``'s holding resistor. The trim bench now holds VCTRL 30 mV above
    the floor it finds, and the bias start-up bench keeps CAL_H high with the ramp, as in reset,
    which also holds MN9's gate low.
+
+Error amplifier results
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the schematic of ``error_amp`` at commit 2469c0c, with ``trim_dac`` at code
+10000, run by ``signoff sim`` with the bench named in each table. Each run folder is under ``build/``.
+In the ``amp_ac``, ``amp_slew`` and ``bias_start`` runs no operating point was reached by ngspice's
+transient fallback.
+
+Open loop (``amp_ac``). Minimum bias is VCTRL 30 mV above the floor with BOOST low, and maximum bias
+is VCTRL = 0.8 V with BOOST high.
+
+======================  =========  =========  =========  ===========  ===========
+Figure                  tt         ss         ff         ff, 2.0 V    ss, 2.4 V
+======================  =========  =========  =========  ===========  ===========
+pm_min_deg              114.0      114.1      113.6      113.4        114.4
+pm_max_deg              120.1      121.0      119.1      118.2        120.1
+op_error_min_mv         0.002      0.003      0.002      0.003        0.006
+op_error_max_mv         0.0003     0          0          0            0.0005
+gm R_z, minimum bias    0.42       0.43       0.42       0.41         0.43
+gm R_z, maximum bias    0.52       0.54       0.51       0.49         0.52
+ugf_min_hz              1737       1400       2128       1600         2154
+ugf_max_hz              81,057     49,278     116,320    103,310      50,833
+VCTRL floor (V)         0.370      0.476      0.242      0.239        0.478
+Supply at minimum (uA)  0.49       0.37       0.67       0.52         0.55
+Run folder              amp_ac_tt  amp_ac_ss  amp_ac_ff  amp_ac_ff20  amp_ac_ss24
+======================  =========  =========  =========  ===========  ===========
+
+Slew (``amp_slew``). The boost figures are taken between VCTRL = 0.4 V and 0.9 V (up) and 0.9 V and
+0.5 V (down) for 100 mV of error. The drop across R_z is the largest while VCTRL is below 1.2 V.
+
+============================  ===========  ===========  ===========  =============  =============
+Figure                        tt           ss           ff           ff, 2.0 V      ss, 2.4 V
+============================  ===========  ===========  ===========  =============  =============
+slew_up_v_per_us              1.24         0.71         2.43         2.06           0.88
+slew_down_v_per_us            1.06         0.61         1.88         1.72           0.70
+R_z drop, BOOST high (mV)     20.9         21.8         23.4         21.2           33.0
+Inside the band, up (mV/us)   12.6         11.6         32.9         26.1           11.1
+BOOST low, 100 mV up (mV/us)  0.97         0.71         1.33         1.05           1.03
+Run folder                    amp_slew_tt  amp_slew_ss  amp_slew_ff  amp_slew_ff20  amp_slew_ss24
+============================  ===========  ===========  ===========  =============  =============
+
+The bench lifts VCTRL for 0.5 us before its two steps inside the band. At ss that lift ends below
+the floor, so the downward figure inside the band there reads the floor and is left out.
+
+Bias start-up (``bias_start``, VIN ramped over 100 us with CAL_H high): 490 nA (tt), 367 nA (ss) and
+664 nA (ff), in ``build/bias_start_tt``, ``_ss`` and ``_ff``.
+
+Slew detector band, from a DC sweep of the output current with VCTRL held at 0.6 V and BOOST high
+(a scratch deck in ``build/amp_scratch``, at 1 uA of boost current):
+
+=======================  ===  ===  ===
+Edge                     tt   ss   ff
+=======================  ===  ===  ===
+Pull-down fires at (mV)  +47  +41  +57
+Pull-up fires at (mV)    -54  -44  -70
+=======================  ===  ===  ===
+
+The pull-up's edge sits further out than the pull-down's, since its inverter trips only after the
+bypass of R_z conducts. At ff it fires only beyond 70 mV of undershoot, which the load-step bench
+should be checked against.
+
+VCTRL floor. In a scratch deck in ``build/amp_scratch``, with VCTRL held at 0.2 V and 20 mV of
+error, the floor sources 18 uA (tt), 13 uA (ss) and 22 uA (ff) while CAL_H and SOFT_H are low. With
+either of them high, its sense node sits at 0 V and it sources nothing. With VCTRL held at the
+floor level, the ring alone runs at 8.6 kHz (tt), 4.7 kHz (ss) and 14.0 kHz (ff) in runs of the
+ring's schematic in the same folder.
+
+Trim and offset (``amp_trim``, tt, ``--samples 100 --seed 1``, run ``build/amp_trim_mc100``). This
+run outside CI used the netlist of commit a217ff5, which has the same input pair, mirror, folding
+sources and trim connections as the present one.
+
+================================================  =====  =====  =================
+Figure (mV)                                       Mean   Sigma  Lowest to highest
+================================================  =====  =====  =================
+Offset before trim, code 10000, calibration bias  0.31   3.29   -6.06 to 8.68
+Offset before trim, code 10000, minimum bias      0.26   3.58   -6.86 to 9.30
+Offset after trim, magnitude, calibration bias    0.26   0.15   0.02 to 0.50
+Offset at minimum bias with the calibration code  0.33   0.23   0.01 to 0.84
+Trim step, calibration bias                       1.013  0.015  0.976 to 1.046
+Trim range above code 10000                       16.20  0.18   15.74 to 16.59
+Trim range below code 10000                       15.19  0.32   14.43 to 15.86
+================================================  =====  =====  =================
+
+The sigma before trim, 3.29 mV, is a fifth of the trim range. No sample ended its search at 00000
+or 11111 (codes 10 to 25), and the best code at minimum bias was the calibration code in 74 samples
+and one step away in the other 26. The ``amp_offset`` row holds the sigma within 5 mV on 8 samples
+in CI.
+
+The first point of each DC sweep in the trim bench, at -40 mV of error with BOOST high, sits at the
+edge of the slew band and is reached by ngspice's transient fallback. The sweep continues from it,
+and each crossing lies within the sweep, near zero error. The crossings step evenly by about 1 mV
+a code. A sweep from -35 mV still fell back in each of eight samples (``build/amp_trim_tt``), so the
+fallback stays open.
+
+Run times on this machine, shared with other runs: ``amp_ac`` 6 to 9 s, ``amp_slew`` 7 to 8 s,
+``bias_start`` 2 to 3 s and ``amp_trim`` about 40 s a sample, at each corner.
+
+Whole converter at tt, 1 mA, with this amplifier (run ``build/amp_conv``): VOUT mean 0.906 V, ripple
+14.8 mV peak to peak, efficiency 74.2%, VCTRL 0.689 V, fsw 6.42 MHz, AVIN current 6.18 uA and the
+lowest bottom plate -0.100 V. The run used a copy of the converter bench whose initial conditions
+name the six C_c units, since ``benches/converter_core.inc`` still names the single ``xcc`` of
+the first circuit and stops with an ``.ic`` error on this netlist. The bench does not print the
+slope of VOUT over its window, so this run does not show that VOUT had stopped moving.
+
+Open items of the amplifier:
+
+- ``benches/converter_core.inc`` must set its C_c initial condition on ``xcc1`` to ``xcc6``; until
+  then ``converter``, ``light_load`` and ``ugf_20u`` stop at their first line on this netlist.
+- The soft-start ramp follows the bias core, so it takes 9.9 us at ss against 5.9 us at tt, which
+  spends part of the start-up budget at ss.
+- The floor follows the bias core while the light-load frequency falls with VIN, so at ss the floor
+  sits 96 mV of VCTRL below the 5 uA level.
+- No ``load_step`` or ``startup`` run has checked the repaired large-signal path on the whole
+  converter.
 
 Clock shifter
 -------------
