@@ -1,0 +1,312 @@
+# Controller core layout
+
+import os
+import sys
+
+KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[0:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
+
+import pya
+import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
+
+GATPOLY, CONT, METAL1, VIA1, METAL2 = (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
+NWELL, PSD, THICK_OXIDE = (31, 0), (14, 0), (44, 0)
+TEXT = {METAL1: (8, 25), METAL2: (10, 25)}
+
+
+class Sheet:
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.layout.layer(*layer)).insert(box)
+
+    def place(self, pcell, x, y, **params):
+        cell = self.layout.create_cell(pcell, "SG13_dev", params)
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+
+    def label(self, net, layer, x, y):
+        self.top.shapes(self.layout.layer(*TEXT[layer])).insert(pya.DText(net, x, y))
+
+    def via(self, x, y):
+        self.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.rect(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+        self.rect(METAL2, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+    def strip(self, x, y1, y2):
+        self.rect(METAL1, x - 0.08, y1, x + 0.08, y2)
+
+    def track(self, y, x1, x2):
+        self.rect(METAL2, x1 - 0.145, y - 0.13, x2 + 0.145, y + 0.13)
+
+    def bus(self, x, y1, y2):
+        self.rect(METAL2, x - 0.13, y1 - 0.145, x + 0.13, y2 + 0.145)
+
+    def gate_contact(self, x, y):
+        self.rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+        self.rect(METAL1, x - 0.08, y - 0.13, x + 0.08, y + 0.13)
+
+    def write(self, path):
+        self.layout.write(path)
+
+
+class Mos:
+    """One PCell transistor; x, y is the lower left corner of its active area."""
+
+    def __init__(self, sheet, kind, x, y, w, l, ng=1):
+        sheet.place({"n": "nmosHV", "p": "pmosHV"}[kind], x, y, w=f"{w:.3f}u", l=f"{l:.3f}u", ng=ng)
+        pitch = l + 0.38
+        self.x, self.y, self.l = x, y, l
+        self.top = y + w / ng
+        self.strips = [x + 0.15 + i * pitch for i in range(ng + 1)]
+        self.gates = [x + 0.34 + l / 2 + i * pitch for i in range(ng)]
+
+
+# Rows of the ring VCO, in um
+TAP_Y = 0.0
+VS_Y = 1.9
+NMOS_TOP = 5.0
+GATE_Y = 5.5
+TRACKS = [6.1, 6.65, 7.2, 7.75]
+PMOS_BOTTOM = 8.6
+NTAP_Y = 12.6
+COLUMN = 1.5
+
+
+def column(sheet, x, nmos, pmos):
+    """An NMOS below a PMOS on one gate, with the output strip and the gate contact between."""
+    n = Mos(sheet, "n", x, NMOS_TOP - nmos[0], *nmos)
+    p = Mos(sheet, "p", x, PMOS_BOTTOM, *pmos)
+    gate = x + 0.34 + min(nmos[1], pmos[1]) / 2
+    sheet.rect(GATPOLY, x + 0.34, NMOS_TOP, x + 0.34 + min(nmos[1], pmos[1]), PMOS_BOTTOM)
+    sheet.gate_contact(gate, GATE_Y)
+    return n, p, gate
+
+
+def output(sheet, x):
+    sheet.rect(METAL1, x + 0.85, NMOS_TOP - 0.3, x + 1.06, PMOS_BOTTOM + 0.3)
+    return x + 0.955
+
+
+def ring_vco():
+    sheet = Sheet("ring_vco")
+    tie_gnd = []
+
+    # Place the calibration inverter
+    xa = 0.0
+    n, p, gate_a = column(sheet, xa, (0.3, 0.45), (0.3, 0.4))
+    tie_gnd.append(n.strips[0])
+    sheet.strip(p.strips[0], PMOS_BOTTOM, NTAP_Y + 0.5)
+    out_a = output(sheet, xa)
+
+    # Place the gate hold device under the high-side pass device
+    xb = COLUMN
+    n, p, gate_b = column(sheet, xb, (0.3, 0.45), (0.3, 0.4))
+    tie_gnd.append(n.strips[0])
+    sheet.strip(p.strips[0], TRACKS[0], PMOS_BOTTOM + 0.3)
+    sheet.via(p.strips[0], TRACKS[0])
+    out_b = output(sheet, xb)
+
+    # Place the low-side pass device alone
+    xc = 2 * COLUMN
+    n = Mos(sheet, "n", xc, NMOS_TOP - 0.3, 0.3, 0.45)
+    gate_c = n.gates[0]
+    sheet.rect(GATPOLY, xc + 0.34, NMOS_TOP, xc + 0.79, GATE_Y + 0.15)
+    sheet.gate_contact(gate_c, GATE_Y)
+    sheet.strip(n.strips[0], NMOS_TOP - 0.3, TRACKS[0])
+    sheet.via(n.strips[0], TRACKS[0])
+    sheet.strip(n.strips[1], NMOS_TOP - 0.3, TRACKS[3])
+    sheet.via(n.strips[1], TRACKS[3])
+    pass_c = n.strips[1]
+
+    # Join the calibration nets
+    sheet.strip(gate_a, GATE_Y, TRACKS[1])
+    sheet.strip(gate_b, GATE_Y, TRACKS[1])
+    sheet.via(gate_a, TRACKS[1])
+    sheet.via(gate_b, TRACKS[1])
+    sheet.track(TRACKS[1], gate_a, gate_b)
+    sheet.label("CAL_H", METAL2, (gate_a + gate_b) / 2, TRACKS[1])
+    sheet.via(out_a, TRACKS[2])
+    sheet.strip(gate_c, GATE_Y, TRACKS[2])
+    sheet.via(gate_c, TRACKS[2])
+    sheet.track(TRACKS[2], out_a, gate_c)
+    sheet.track(TRACKS[0], xb + 0.15, xc + 0.15)
+    sheet.label("VCTRL", METAL2, (xb + xc) / 2 + 0.15, TRACKS[0])
+    sheet.via(out_b, TRACKS[3])
+    sheet.track(TRACKS[3], out_b, pass_c)
+
+    # Place MNC, its gate fed from the pass devices
+    xm = 3 * COLUMN
+    mnc = Mos(sheet, "n", xm, NMOS_TOP - 2.0, 2.0, 4.0)
+    sheet.rect(GATPOLY, xm + 0.34, NMOS_TOP, xm + 4.34, GATE_Y + 0.15)
+    sheet.gate_contact(mnc.gates[0], GATE_Y)
+    sheet.rect(METAL1, pass_c - 0.08, GATE_Y - 0.1, mnc.gates[0], GATE_Y + 0.1)
+    tie_gnd.append(mnc.strips[0])
+    tie_vs = [mnc.strips[1]]
+    tie_avin = []
+
+    # Place the ring, the first-stage load after stage 1
+    nets = ["N1", "N2", "N3", "CLK1R", "N5", "N6", "N7", "N8", "N9", "N10", "N11", "CLK2R", "N13", "N14", "N15"]
+    x = xm + 4.68 + 0.6
+    outputs, gates = [], []
+    for stage, net in enumerate(nets):
+        n, p, gate = column(sheet, x, (0.4, 0.45), (0.6, 0.4))
+        tie_vs.append(n.strips[0])
+        tie_avin.append(p.strips[0])
+        gates.append(gate)
+        outputs.append(output(sheet, x))
+        if net.startswith("CLK"):
+            sheet.label(net, METAL1, outputs[-1], TRACKS[2])
+        x += COLUMN
+        if stage == 0:
+            n, p, gate = column(sheet, x, (2.0, 0.45), (3.0, 0.4))
+            tie_vs += n.strips
+            tie_avin += p.strips
+            x += COLUMN
+    width = x - COLUMN + 1.13
+
+    # Chain each output to the next gate
+    for out, gate in zip(outputs, gates[1:]):
+        sheet.rect(METAL1, out - 0.1, GATE_Y - 0.1, gate + 0.08, GATE_Y + 0.1)
+    sheet.strip(gates[0], GATE_Y, TRACKS[0])
+    sheet.via(gates[0], TRACKS[0])
+    sheet.via(outputs[-1], TRACKS[0])
+    sheet.track(TRACKS[0], gates[0], outputs[-1])
+
+    # Tie sources to the rails
+    for strip in tie_gnd:
+        sheet.strip(strip, TAP_Y + 0.4, NMOS_TOP - 0.2)
+    for strip in tie_vs:
+        sheet.strip(strip, VS_Y - 0.2, NMOS_TOP - 0.2)
+        sheet.via(strip, VS_Y)
+    for strip in tie_avin:
+        sheet.strip(strip, PMOS_BOTTOM + 0.2, NTAP_Y + 0.5)
+    sheet.rect(METAL2, tie_vs[0] - 0.145, VS_Y - 0.25, tie_vs[-1] + 0.145, VS_Y + 0.25)
+
+    # Tie the substrate and the well
+    sheet.place("ptap1", 0, TAP_Y, w=f"{width:.3f}u", l="0.78u")
+    sheet.place("ntap1", 0, NTAP_Y, w=f"{width:.3f}u", l="1u")
+    sheet.label("GND", METAL1, width / 2, TAP_Y + 0.39)
+    sheet.label("AVIN", METAL1, width / 2, NTAP_Y + 0.5)
+    sheet.rect(NWELL, -0.62, PMOS_BOTTOM - 0.62, width + 0.62, NTAP_Y + 1.62)
+    sheet.rect(PSD, -0.18, PMOS_BOTTOM - 0.4, width + 0.18, PMOS_BOTTOM + 3.4)
+    sheet.rect(THICK_OXIDE, -0.9, TAP_Y - 0.6, width + 0.9, NTAP_Y + 2.0)
+    return sheet
+
+
+# Rows of the trim array, in um
+UNIT_L = 86.0
+UNIT_W = 0.4
+ROW = 0.7
+ARRAY_Y = NTAP_Y + 1.8
+LEFT_BUSES = {"AVIN": -0.7, "S0": -1.3, "S1": -1.9, "S2": -2.5, "S3": -3.1, "S4": -3.7}
+RIGHT_BUSES = {"TRIMN": UNIT_L + 1.3, "TRIMP": UNIT_L + 1.9}
+
+
+def trim_rows():
+    """Unit order from the bottom: b0 in the centre, each half a mirror of the other, two dummies at each end."""
+    counts = {"F": 8, "B4": 8, "B3": 4, "B2": 2, "B1": 1}
+    half = sorted(((index + 0.5) / count, rank, name) for rank, (name, count) in enumerate(counts.items())
+                  for index in range(count))
+    half = [name for _, _, name in half]
+    return ["D", "D"] + half[::-1] + ["B0"] + half + ["D", "D"]
+
+
+def trim_dac():
+    sheet = Sheet("trim_dac")
+    rows = trim_rows()
+    left = min(LEFT_BUSES.values()) - 0.7
+    right = UNIT_L + 0.68
+
+    # Place the bit inverters and switches
+    tie_gnd, tie_avin = [], []
+    for bit in range(5):
+        x = 0.5 + 2 * bit * COLUMN
+        n, p, gate = column(sheet, x, (0.3, 0.45), (0.6, 0.4))
+        tie_gnd.append(n.strips[0])
+        tie_avin.append(p.strips[0])
+        out = output(sheet, x)
+        sheet.strip(gate, GATE_Y, TRACKS[1])
+        sheet.label(f"T{bit}_H", METAL1, gate, TRACKS[1])
+        x += COLUMN
+        switch = Mos(sheet, "p", x, PMOS_BOTTOM, 0.6, 0.4)
+        sheet.rect(GATPOLY, x + 0.34, GATE_Y - 0.15, x + 0.74, PMOS_BOTTOM)
+        sheet.gate_contact(switch.gates[0], GATE_Y)
+        sheet.rect(METAL1, out - 0.1, GATE_Y - 0.1, switch.gates[0] + 0.08, GATE_Y + 0.1)
+        tie_avin.append(switch.strips[0])
+        track = NTAP_Y - 0.8 - 0.55 * bit
+        sheet.strip(switch.strips[1], PMOS_BOTTOM + 0.3, track)
+        sheet.via(switch.strips[1], track)
+        sheet.track(track, LEFT_BUSES[f"S{bit}"], switch.strips[1])
+    width = x + 1.08
+    for strip in tie_gnd:
+        sheet.strip(strip, TAP_Y + 0.4, NMOS_TOP - 0.2)
+    for strip in tie_avin:
+        sheet.strip(strip, PMOS_BOTTOM + 0.2, NTAP_Y + 0.5)
+    sheet.place("ptap1", 0, TAP_Y, w=f"{width + 0.5:.3f}u", l="0.78u")
+    sheet.label("GND", METAL1, width / 2, TAP_Y + 0.39)
+    sheet.rect(PSD, 0.32, PMOS_BOTTOM - 0.4, width + 0.18, PMOS_BOTTOM + 1.0)
+
+    # Place the current units, one gate plate for all
+    sources, drains, lowest = {}, {}, {}
+    for row, name in enumerate(rows):
+        y = ARRAY_Y + row * ROW
+        unit = Mos(sheet, "p", 0, y, UNIT_W, UNIT_L)
+        middle = y + UNIT_W / 2
+        source = {"D": "AVIN", "F": "AVIN"}.get(name, "S" + name[1:])
+        drain = {"D": "AVIN", "F": "TRIMN"}.get(name, "TRIMP")
+        if name == "D":
+            end = ARRAY_Y - 0.3 if row < 2 else ARRAY_Y + len(rows) * ROW - ROW + UNIT_W + 0.3
+            sheet.strip(unit.strips[0], middle, end)
+            sheet.strip(unit.strips[1], middle, end)
+            continue
+        sheet.rect(METAL1, LEFT_BUSES[source] - 0.1, middle - 0.1, unit.strips[0], middle + 0.1)
+        sheet.via(LEFT_BUSES[source], middle)
+        sheet.rect(METAL1, unit.strips[1], middle - 0.1, RIGHT_BUSES[drain] + 0.1, middle + 0.1)
+        sheet.via(RIGHT_BUSES[drain], middle)
+        sources[source] = max(sources.get(source, 0), middle)
+        drains[drain] = max(drains.get(drain, 0), middle)
+        lowest[drain] = min(lowest.get(drain, 1e9), middle)
+    top = ARRAY_Y + len(rows) * ROW - ROW + UNIT_W
+    sheet.rect(GATPOLY, 0.34, ARRAY_Y - 0.37, 0.34 + UNIT_L, top + 0.37)
+
+    # Contact the gate plate along both edges
+    # The dummies tie drain, source and gate to this line, so the compare drops them as shorted devices.
+    for edge in (ARRAY_Y - 0.22, top + 0.22):
+        sheet.rect(METAL1, 0.07, edge - 0.13, UNIT_L + 0.61, edge + 0.13)
+        for index in range(int(UNIT_L) - 1):
+            x = 1.0 + index
+            sheet.rect(CONT, x - 0.08, edge - 0.08, x + 0.08, edge + 0.08)
+    sheet.label("IREF_TRIM", METAL1, UNIT_L / 2, top + 0.22)
+
+    # Run the buses
+    for bit in range(5):
+        sheet.bus(LEFT_BUSES[f"S{bit}"], NTAP_Y - 0.8 - 0.55 * bit, sources[f"S{bit}"])
+    ntap_top = top + 0.9
+    sheet.bus(LEFT_BUSES["AVIN"], NTAP_Y + 0.5, ntap_top + 0.5)
+    sheet.via(LEFT_BUSES["AVIN"], NTAP_Y + 0.5)
+    sheet.via(LEFT_BUSES["AVIN"], ntap_top + 0.5)
+    for net, x in RIGHT_BUSES.items():
+        sheet.bus(x, lowest[net], drains[net])
+        sheet.label(net, METAL2, x, drains[net])
+
+    # Tie the wells
+    sheet.place("ntap1", left, NTAP_Y, w=f"{max(width, right) - left:.3f}u", l="1u")
+    sheet.place("ntap1", left, ntap_top, w=f"{right - left:.3f}u", l="1u")
+    sheet.label("AVIN", METAL1, width / 2, NTAP_Y + 0.5)
+    sheet.rect(NWELL, left - 0.62, PMOS_BOTTOM - 0.62, max(width, right) + 0.62, ntap_top + 1.62)
+    sheet.rect(THICK_OXIDE, left - 0.9, TAP_Y - 0.6, max(width, right) + 0.9, ntap_top + 2.0)
+    return sheet
+
+
+CELLS = {"ring_vco": ring_vco, "trim_dac": trim_dac}
+
+if __name__ == "__main__":
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout_gds"
+    os.makedirs(folder, exist_ok=True)
+    for name in sys.argv[2:] or CELLS:
+        print(f"drawing {name}")
+        CELLS[name]().write(os.path.join(folder, f"{name}.gds"))
