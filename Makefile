@@ -7,6 +7,9 @@ SEED ?= 1
 PYTHON ?= python3
 CONFIG := signoff/hatchpump.toml
 VVP := build/rtl/hatchpump_ctrl.vvp
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+LAYOUT := build/layout_gds
+CORE_CELLS := ring_vco trim_dac
 
 .PHONY: all rtl sim cal test signoff setup core model sweep-eff datasheet clean
 
@@ -51,8 +54,22 @@ signoff: rtl
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
+# Draw the controller core, sign off each drawn cell, then rerun the converter on it
+# The drawn cells are compared with their schematics less the estimated wire loads, which
+# the extracted capacitance replaces.
+core:
+	@echo "drawing $(CORE_CELLS)"
+	@mkdir -p $(LAYOUT)
+	$(KLAYOUT_PYTHON) layout/core.py $(LAYOUT) $(CORE_CELLS)
+	@for cell in $(CORE_CELLS); do sed '/ cparasitic /d' circuits/$$cell.spice > $(LAYOUT)/$$cell.spice; done
+	@for cell in $(CORE_CELLS); do echo "signoff run signoff/$$cell.toml"; signoff run signoff/$$cell.toml || exit 1; done
+	@echo "converter at $(CORNER), ILOAD=$(ILOAD), on the extracted core"
+	@signoff sim $(CONFIG) converter --corner $(CORNER) --at iload=$(ILOAD) --out build/layout_converter > build/layout_converter.log 2>&1 || { cat build/layout_converter.log; exit 1; }
+	@grep -q "Extracted netlists" build/layout_converter.log || { echo "make core: $(CONFIG) gives no layout for the core cells"; exit 1; }
+	@$(PYTHON) -m hatchpump.report build/layout_converter converter vout_mean_v ripple_pp_mv fsw_hz efficiency_pct
+
 # Targets of parts not built yet
-core model sweep-eff datasheet:
+model sweep-eff datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

@@ -2,19 +2,21 @@
 
 .param vmid=0.7
 
-* Supply
-VAVIN AVIN 0 {vdd}
+* Supply, ramped from zero
+* A stopped ring leaves its starved source node floating, so the deck starts from zero
+* with uic instead of an operating point.
+VAVIN AVIN 0 pwl(0 0 100n {vdd})
 
 * Control voltages through the amplifier's output resistance
-VTOP TOPS 0 {vdd-0.4}
+VTOP TOPS 0 pwl(0 0 100n {vdd-0.4})
 RTOP TOPS VTOP 10k
-CTOP VTOP 0 50p
-VMID MIDS 0 {vmid}
+CTOP VTOP 0 1p
+VMID MIDS 0 pwl(0 0 100n {vmid})
 RMID MIDS VMID 10k
-CMID VMID 0 50p
+CMID VMID 0 1p
 
-* Calibration ends at 5 ns, through its shifter resistance
-VCAL CALS 0 pwl(0 {vdd} 5n {vdd} 6n 0)
+* Calibration follows the supply and ends at 200 ns, through its shifter resistance
+VCAL CALS 0 pwl(0 0 100n {vdd} 200n {vdd} 201n 0)
 RCAL CALS CAL_H 1k
 
 * Devices under test
@@ -31,7 +33,7 @@ XLM2 AVIN M2 AVIN AVIN sg13_hv_pmos w=3u l=0.4u
 .save v(T1) v(M1) i(VAVIN)
 
 .control
-tran 0.2n 2.5u 0 0.2n
+tran 0.2n 2.5u 0 0.2n uic
 
 * Take each tap's crossings at the middle of its own swing
 * The ring is starved from below only, so its low level sits well above ground at low VCTRL.
