@@ -9,7 +9,7 @@ CONFIG := signoff/hatchpump.toml
 VVP := build/rtl/hatchpump_ctrl.vvp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT := build/layout_gds
-CORE_CELLS := ring_vco trim_dac
+CORE_CELLS := ring_vco trim_dac error_amp
 
 .PHONY: all rtl sim cal test signoff setup core model sweep-eff datasheet clean
 
@@ -65,7 +65,7 @@ core:
 	@for cell in $(CORE_CELLS); do echo "signoff run signoff/$$cell.toml"; signoff run signoff/$$cell.toml || exit 1; done
 	@echo "converter at $(CORNER), ILOAD=$(ILOAD), on the extracted core"
 	@signoff sim $(CONFIG) converter --corner $(CORNER) --at iload=$(ILOAD) --out build/layout_converter > build/layout_converter.log 2>&1 || { cat build/layout_converter.log; exit 1; }
-	@grep -q "Extracted netlists" build/layout_converter.log || { echo "make core: $(CONFIG) gives no layout for the core cells"; exit 1; }
+	@for cell in $(CORE_CELLS); do grep -qs "^\* $$cell, extracted" build/layout_converter/spec/converter/*/cells.spice || { echo "make core: the converter ran $$cell from its schematic; $(CONFIG) gives it no layout"; exit 1; }; done
 	@$(PYTHON) -m hatchpump.report build/layout_converter converter vout_mean_v ripple_pp_mv fsw_hz efficiency_pct
 
 # Targets of parts not built yet
