@@ -124,3 +124,102 @@ Start-up relaxes instead of ramping (open)
    the bottom plates reach -0.35 to -0.51 V in the first cycles. The fix belongs in the amplifier
    (a working slew boost and an output branch that BOOST raises) and in the first cycles after
    HOLD; both rows are listed.
+
+Layout core
+-----------
+
+The error amplifier, the trim DAC and the ring VCO are drawn by ``layout/core.py``, which places
+the kit's PCells and draws each wire at coordinates that the script sets. ``make core`` draws all
+three into ``build/layout_gds``, signs off ``signoff/error_amp.toml``, ``signoff/trim_dac.toml``
+and ``signoff/ring_vco.toml`` (DRC in the kit's KLayout deck, LVS, capacitance extraction and
+each cell's own bench at tt, ss and ff), and then reruns the converter at one corner through
+``signoff/hatchpump.toml``. That last step fails unless the main configuration gives the drawn
+cells their ``layout`` keys. The amplifier is drawn from its first repaired schematic.
+The picture ``doc/core_layout.png`` is written by ``layout/core_png.py`` from the drawn GDS files.
+
+.. image:: core_layout.png
+
+The figures below come from the extracted layouts, in the runs of ``make core`` under
+``build/signoff/CELL``.
+
+========== ========== ===== ===== ========= ==========================================================
+Cell       Area       DRC   LVS   Wiring    Own row
+========== ========== ===== ===== ========= ==========================================================
+error_amp  106206 um2 clean match 2850 fF   phase margin at maximum bias: 120 (tt), 121 (ss), 119 (ff) deg
+trim_dac   4975 um2   clean match 367 fF    mid-scale step error: -0.11 to 0.12 steps, 8 samples a corner
+ring_vco   535 um2    clean match 31 fF     f at VCTRL = VIN - 0.4 V: 189 (tt), 149 (ss), 215 (ff) MHz
+========== ========== ===== ===== ========= ==========================================================
+
+Most of the amplifier's wiring capacitance is the Metal5 plate under C_c, and most of the trim
+DAC's is IREF_TRIM under the gate plate. The amplifier's unity-gain frequency at maximum bias is
+82 kHz (tt), 50 kHz (ss) and 117 kHz (ff). The ring runs at 7.3 MHz (tt), 2.2 MHz (ss) and
+16.6 MHz (ff) at VCTRL = 0.7 V. With a line current of 400 nA, one trim step is 1.08 to 1.10 nA
+at ff, 1.22 to 1.25 nA at tt and 1.35 to 1.38 nA at ss over the mismatch samples, which is 1.07
+to 1.39% of a tail unit.
+
+Floor plans
+~~~~~~~~~~~
+
+The ring's 15 stages sit in one row beside MNC, with the first-stage load after stage 1 and the
+calibration inverter and pass devices at the left end.
+
+The 47 trim units are rows of one 86 um gate plate. B0 sits at the centre, every other bit and the
+fixed half-scale units are mirrored about it, and two dummy rows close each end. The dummies tie
+drain and source to IREF_TRIM, the plate's own net, so the compare drops them as shorted devices
+and the schematic needs no dummy lines.
+
+The amplifier is seven rows of devices above C_c. Each row has a channel of Metal2 tracks, one a
+net, and each terminal rises on Metal1 to its net's track. Nets that leave their channel run on
+Metal3 buses along the left edge, where the ports are labelled. The input pair is one row in its
+own well on TAIL, in the order MPN MPR MPS MPS MPR MPN with a dummy at each end. MN1 and MN2 are
+16 pieces of 12.5 um in the order 1 2 2 1, and MN3 and MN4 are four pieces of 8 um in the order
+3 4 4 3, each group closed by dummies on GND. C_c is six 75 um units in three columns, with the
+bottom plates on one Metal5 plate and the top plates joined on TopMetal1. The core resistor RC is
+20 straight segments of 28 um in series, which the compare merges into one.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+Estimated wire loads refused by LVS
+   The compare refuses the schematics' ``cparasitic`` wire loads as elements that cannot be
+   drawn. ``make core`` therefore compares each drawn cell with its schematic less those lines,
+   written to ``build/layout_gds/CELL.spice``, because the extracted capacitance takes their place.
+
+Well tie short of the tap
+   In the first inverter trial the PMOS source strip ended 30 nm below the n-tap's metal, so the
+   tap and the well formed a net of their own and LVS found the PMOS body off AVIN. Each strip now
+   runs into the tap's metal.
+
+N-tap too close to the well edge
+   The tap PCell encloses its active area in NWell by 0.24 um, but inside thick oxide rule NW.e1
+   asks for 0.62 um. The drawn NWell now reaches 0.62 um past each tap.
+
+Trim dummies counted as a device
+   The first dummy rows had source and drain on AVIN and their gate on the shared plate, so the
+   compare kept them and found 17 device groups against 16. Tying all three terminals to IREF_TRIM
+   keeps the plate whole and the row pitch even.
+
+Gate extension off a narrow finger
+   The PCell keeps the gate 30 nm further from the contacts when a finger is narrower than a
+   contact, as in the 0.15 um start-up leaker, and the script drew its gate extension at the usual
+   place, which left a notch (Gat.b) and poly close to the active area (Gat.d). The script now uses
+   the PCell's spacing for such fingers.
+
+Bent core resistor
+   With 19 bends the resistor PCell drew one straight body 560 um long. RC is now drawn as straight
+   segments joined on Metal1.
+
+Amplifier rows wider than C_c
+   The first floor plan put the boost reference and the pull-up source, 168 um and 143 um wide, in
+   one row of 320 um, and the cell took 137,000 um2. Split over two rows, every row fits within
+   the width of C_c and the cell takes 106,000 um2.
+
+VCO crossings missed at VIN/2
+   The ring is starved from below only, so at VCTRL = 0.7 V its taps swing from about 1.27 V to
+   2.24 V (tt) and never cross 1.1 V. The VCO bench takes each crossing at the middle of the
+   tap's own swing.
+
+VCO bench operating point by transient fallback
+   While CAL_H stops the ring, MNC is off and the ring's source node floats, so the operating
+   point was reached only by ngspice's transient fallback. The bench now ramps the supply from
+   zero in 100 ns with ``uic`` and releases CAL_H at 200 ns.
