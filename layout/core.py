@@ -64,11 +64,10 @@ class Mos:
 
     def __init__(self, sheet, kind, x, y, w, l, ng=1):
         sheet.place({"n": "nmosHV", "p": "pmosHV"}[kind], x, y, w=f"{w:.3f}u", l=f"{l:.3f}u", ng=ng)
-        # Fingers narrower than a contact keep their gate further from it
+
+        # Keep the gate further from the contacts on a finger narrower than a contact, as the PCell does
         gap = 0.11 if w / ng >= 0.3 else 0.14
         pitch = l + 0.16 + 2 * gap
-        self.x, self.y, self.l = x, y, l
-        self.top = y + w / ng
         self.right = x + 0.3 + ng * pitch
         self.strips = [x + 0.15 + i * pitch for i in range(ng + 1)]
         self.gates = [x + 0.23 + gap + l / 2 + i * pitch for i in range(ng)]
@@ -311,7 +310,6 @@ def trim_dac():
     return sheet
 
 
-
 # Amplifier floor plan
 # Each row lists its devices from the left. A plain name is the whole device, with m or ng as
 # fingers; (name, share, fingers) is one piece of it; (DUMMY, kind, w, l, net) ties drain, gate
@@ -388,6 +386,8 @@ def amp_device(sheet, channel, entry, devices, x, top):
     mos = Mos(sheet, kind, x, top - height, width, l, fingers)
     right = mos.right
     drain, gate, source = nets
+
+    # Take each strip and the gate, contacted past the last strip, up into the channel
     for index, strip in enumerate(mos.strips):
         channel.add(source if index % 2 == 0 else drain, strip, top - 0.2)
     for poly in mos.gates:
@@ -395,7 +395,7 @@ def amp_device(sheet, channel, entry, devices, x, top):
     sheet.rect(GATPOLY, mos.gates[0] - l / 2, top + 0.25, right + 0.5, top + 0.55)
     sheet.rect(CONT, right + 0.27, top + 0.32, right + 0.43, top + 0.48)
     channel.add(gate, right + 0.35, top + 0.27)
-    return kind, right + 1.2
+    return right + 1.2
 
 
 def amp_row(sheet, kind, entries, devices, bottom):
@@ -422,7 +422,7 @@ def amp_row(sheet, kind, entries, devices, bottom):
             if groups:
                 x += 3.2
             groups.append([body, x, x])
-        _, x = amp_device(sheet, channel, entry, devices, x, top)
+        x = amp_device(sheet, channel, entry, devices, x, top)
         groups[-1][2] = x
     for body, left, right in groups:
         tie = right - 0.1
@@ -432,10 +432,6 @@ def amp_row(sheet, kind, entries, devices, bottom):
         if kind == "p":
             sheet.rect(NWELL, left - 0.62, tap_y - 0.62, tie + 1.02, top + 0.62)
     return channel, top, max(right for _, _, right in groups)
-
-
-def amp_buses(nets):
-    return {net: -1.0 - 0.8 * index for index, net in enumerate(nets)}
 
 
 def error_amp():
@@ -502,7 +498,8 @@ def error_amp():
             places[net] = places.get(net, 0) + 1
     for net, _, _ in pins:
         places[net] = places.get(net, 0) + 1
-    buses = amp_buses([net for net in sorted(places) if places[net] > 1 or net in AMP_PORTS])
+    shared = [net for net in sorted(places) if places[net] > 1 or net in AMP_PORTS]
+    buses = {net: -1.0 - 0.8 * index for index, net in enumerate(shared)}
     spans = {}
     for channel, tracks in channels:
         for net, x, y in channel.terminals:
