@@ -214,6 +214,19 @@ Amplifier rows wider than C_c
    one row of 320 um, and the cell took 137,000 um2. Split over two rows, every row fits within
    the width of C_c and the cell takes 106,000 um2.
 
+Converter rerun stopped by the bench's initial conditions (open)
+   The converter bench presets C_c and the soft-start capacitor through the inner nodes of their
+   schematic instances (``xdut.xamp.xcc.1`` and ``xdut.xamp.xcss.1``). The repaired amplifier has
+   six C_c units, and an extracted netlist renames every instance, so with the extracted
+   amplifier ngspice stopped on that line with ".ic syntax error". With those two terms left out,
+   C_c starts discharged, VCTRL falls, the ring stops and VOUT collapses, so the run says nothing
+   about the layout. A trial that preset the extracted units by their new instance names did not
+   finish within the bench's 30 minutes at tt. The bench needs a preset that names nets only, or
+   a start that charges C_c.
+   Before the amplifier was drawn, ``make core`` reran the converter at tt and 1 mA with the
+   extracted ring VCO and trim DAC and the amplifier's earlier schematic: VOUT 0.904 V, ripple
+   11.4 mV, fsw 6.35 MHz and efficiency 74.1%.
+
 VCO crossings missed at VIN/2
    The ring is starved from below only, so at VCTRL = 0.7 V its taps swing from about 1.27 V to
    2.24 V (tt) and never cross 1.1 V. The VCO bench takes each crossing at the middle of the
