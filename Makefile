@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT := build/layout_gds
 CORE_CELLS := ring_vco trim_dac error_amp
 
-.PHONY: all rtl sim cal test signoff setup core model sweep-eff datasheet clean
+.PHONY: all rtl sim cal test signoff setup layout core model sweep-eff datasheet clean
 
 all: rtl
 
@@ -52,20 +52,23 @@ test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 # Sign off every configuration
-signoff: rtl
+signoff: rtl layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
 	done
 
-# Draw the controller core, sign off each drawn cell, then rerun the converter on it
+# Draw the controller core
 # The drawn cells are compared with their schematics less the estimated wire loads, which
 # the extracted capacitance replaces.
-core:
+layout:
 	@echo "drawing $(CORE_CELLS)"
 	@mkdir -p $(LAYOUT)
 	$(KLAYOUT_PYTHON) layout/core.py $(LAYOUT) $(CORE_CELLS)
 	@for cell in $(CORE_CELLS); do sed '/ cparasitic /d' circuits/$$cell.spice > $(LAYOUT)/$$cell.spice; done
+
+# Sign off each drawn cell, then rerun the converter on the extracted core
+core: layout
 	@for cell in $(CORE_CELLS); do echo "signoff run signoff/$$cell.toml"; signoff run signoff/$$cell.toml || exit 1; done
 	@echo "converter at $(CORNER), ILOAD=$(ILOAD), on the extracted core"
 	@signoff sim $(CONFIG) converter --corner $(CORNER) --at iload=$(ILOAD) --out build/layout_converter > build/layout_converter.log 2>&1 || { cat build/layout_converter.log; exit 1; }

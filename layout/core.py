@@ -321,17 +321,18 @@ AMP_ROWS = [
      + [(DUMMY, "n", 12.5, 1.0, "GND"), (DUMMY, "n", 8.0, 4.0, "GND"),
         ("XMN3", 2, 1), ("XMN4", 2, 1), ("XMN4", 2, 1), ("XMN3", 2, 1), (DUMMY, "n", 8.0, 4.0, "GND"),
         ("XZD", 1, 2), ("XRZ", 1, 2), ("XRB1", 1, 2), ("XRB2", 1, 2), "XRB3"]),
-    ("n", ["XMC1", "XMC2", "XMCA", "XMN9", "XFR", "XBR2", "XBR3", "XDSN", "XDSP", "XSD1", "XSD2",
+    ("n", ["XMC1", "XMC2", "XMCA", "XMN9", ("XFR", 1, 2), "XBR2", "XBR3", "XDSN", "XDSP", "XSD1", "XSD2",
            "XSK2", "XSK3"]),
     ("n", ["XCI2", "XBI2", "XG9N", "XG9L", "XINN", "XICN", "XSSD1", "XSSD2", "XVCD", "XCCS", "XBR5",
-           "XDLN", "XDLP", "XDU", "XPK1", "XPK2", "XPK4", "XFP", "XFD1", "XFD2"]),
+           "XDLN", "XDLP", "XDU", "XPK1", "XPK2", "XPK4", "XFP", "XFD1", "XFD2",
+           "XSNA", "XSNB", "XSNT"]),
     ("p", ["XMPA", "XMPB", "XMPT", "XMPO1", "XMPO2", "XZP", "XMPW", "XMPK", "XCI1", "XBI1", "XG9P",
            "XINP", "XICP", "XSSU", "XCCP", "XFE1", "XFE2", "XDUH", "XBR6", "XPK3", "XBR0"]),
     ("p", ["XBR1", "XBR4", "XMC3", "XMC4", "XMSS"]),
-    ("p", ["XSU1", "XSU2", "XDT", "XDUL", "XSSL"]),
+    ("p", ["XSU1", "XSU2", "XDT", "XDUL"]),
     ("p", [(DUMMY, "p", 10.0, 2.0, "TAIL"), ("XMPN", 2, 1), ("XMPR", 2, 1), ("XMPS", 2, 1),
            ("XMPS", 2, 1), ("XMPR", 2, 1), ("XMPN", 2, 1), (DUMMY, "p", 10.0, 2.0, "TAIL"),
-           ("XDN", 1, 4), ("XDP", 1, 4), ("XDS", 1, 4), "XSSA", "XSSB", "XFI", "XMS1"]),
+           ("XDN", 1, 4), ("XDP", 1, 4), ("XDS", 1, 4), "XFI", "XMS1"]),
 ]
 AMP_PORTS = ["AVIN", "GND", "VOUT", "VREF", "VCTRL", "BOOST_H", "CAL_H", "SOFT_H", "TRIMP", "TRIMN", "IREF_TRIM"]
 PITCH = 0.6
