@@ -6,6 +6,10 @@
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
 .include converter_core.inc
 
+* AWAKE and load
+VBST LBOOST 0 {awake*vlogic}
+ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})
+
 * Output
 .meas tran vout_mean_v avg v(VOUT) from={tsettle} to={tstop}
 .meas tran vout_pp pp v(VOUT) from={tsettle} to={tstop}
@@ -30,4 +34,21 @@
 .meas tran avin_ua param='-iain*1e6'
 .meas tran pvin_ma param='-ipin*1e3'
 .meas tran efficiency_pct param='100*vout_mean_v*iload/(-(ipin+iain)*vdd-iddl*vlogic)'
+
+* Window of the drift fit
+.meas tran drift_from_s param='tsettle'
+.meas tran drift_to_s param='tstop'
+.meas tran clock_level_v param='vdd/2'
+
+.control
+run
+
+* Hand VOUT and the clock to the drift fit
+linearize v(VOUT) v(xdut.CLK1) v(xdut.VCTRL)
+wrdata vout.txt v(VOUT)
+wrdata clk1.txt v(xdut.CLK1)
+wrdata vctrl.txt v(xdut.VCTRL)
+rusage trantime traniter tranpoints accept rejected
+quit
+.endc
 .end

@@ -17,7 +17,6 @@ VT3 LT3 0 {t3*vlogic}
 VT2 LT2 0 {t2*vlogic}
 VT1 LT1 0 {t1*vlogic}
 VT0 LT0 0 {t0*vlogic}
-VBST LBOOST 0 {awake*vlogic}
 RT4 LT4 TRIM4 1k
 RT3 LT3 TRIM3 1k
 RT2 LT2 TRIM2 1k
@@ -32,13 +31,18 @@ RSOFT SOFT 0 1k
 RPRE PRE 0 1k
 CSENSE SENSE 0 5f
 
-* Converter and load
+* Converter
 XDUT PVIN AVIN VOUT 0 VREF VDDL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HOLD CAL BOOST SOFT PRE SENSE hatchpump
-ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})
 
 .ic v(VOUT)={vref} v(xdut.xtank.1)={vref} v(xdut.VCTRL)={vctrl0} v(xdut.xamp.CCT)={vctrl0} v(xdut.xamp.xcc.1)={vctrl0}
 .ic v(xdut.xamp.SS)={vref+0.2} v(xdut.xamp.xcss.1)={vref+0.2}
 .ic v(xdut.xpc1.topa)={vref} v(xdut.xpc1.xca.1)={vref} v(xdut.xpc1.topb)={vref} v(xdut.xpc1.xcb.1)={vref} v(xdut.xpc2.topa)={vref} v(xdut.xpc2.xca.1)={vref} v(xdut.xpc2.topb)={vref} v(xdut.xpc2.xcb.1)={vref}
+
+* Start the ring with one wavefront
+* From equal node voltages the ring starts with several wavefronts at once, which at 20 uA gave
+* a burst of 11 edges near 8 MHz that lifted VOUT to 1.08 V before the loop had a say.
+.ic v(xdut.xvco.N1)={vdd} v(xdut.xvco.N2)=0 v(xdut.xvco.N3)={vdd} v(xdut.xvco.CLK1R)=0 v(xdut.xvco.N5)={vdd} v(xdut.xvco.N6)=0 v(xdut.xvco.N7)={vdd} v(xdut.xvco.N8)=0 v(xdut.xvco.N9)={vdd} v(xdut.xvco.N10)=0 v(xdut.xvco.N11)={vdd} v(xdut.xvco.CLK2R)=0 v(xdut.xvco.N13)={vdd} v(xdut.xvco.N14)=0 v(xdut.xvco.N15)={vdd}
+
 .option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12
 .save v(VOUT) v(xdut.VCTRL) v(xdut.CLK1) v(xdut.xpc1.bota) v(xdut.xpc1.botb) v(xdut.xpc2.bota) v(xdut.xpc2.botb) i(VPIN) i(VAIN) i(VDDL)
 .tran {tmax} {tstop} uic

@@ -1,10 +1,14 @@
 * Converter at light load, controller current
 
-.param iload=5u trim=16 awake=0 vctrl0={0.42-0.6*(vdd-2.2)} tsettle=60u tmeas=40u tmax=2n
+.param iload=5u trim=16 awake=0 vctrl0={0.42-0.6*(vdd-2.2)} tsettle=60u tmeas=100u tmax=2n
 .param tstop={tsettle+tmeas} tup=100n trelease=1u
 .param t4={floor(trim/16)} t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
 .include converter_core.inc
+
+* AWAKE and load
+VBST LBOOST 0 {awake*vlogic}
+ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})
 
 * Integrate by trapezoids, which held the long light-load runs where gear stalled
 .option method=trap
@@ -21,4 +25,21 @@
 .meas tran vctrl_start avg v(xdut.VCTRL) from={tsettle-20u} to={tsettle}
 .meas tran vctrl_v avg v(xdut.VCTRL) from={tstop-20u} to={tstop}
 .meas tran vout_mean_v avg v(VOUT) from={tsettle} to={tstop}
+
+* Window of the drift fit
+.meas tran drift_from_s param='tsettle'
+.meas tran drift_to_s param='tstop'
+.meas tran clock_level_v param='vdd/2'
+
+.control
+run
+
+* Hand VOUT and the clock to the drift fit
+linearize v(VOUT) v(xdut.CLK1) v(xdut.VCTRL)
+wrdata vout.txt v(VOUT)
+wrdata clk1.txt v(xdut.CLK1)
+wrdata vctrl.txt v(xdut.VCTRL)
+rusage trantime traniter tranpoints accept rejected
+quit
+.endc
 .end

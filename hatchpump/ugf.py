@@ -6,9 +6,22 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .drift import measure_folder
 from .measure import MeasureError, read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# The window holds three periods or more at the lowest fsw of the 20 uA plan (80 kHz), counted
+# from the first clock edge inside it.
+CONVERTER_TAIL = "\n".join([
+    ".param iload=20u vctrl0={0.47-0.6*(vdd-2.2)} tmax=1n tsettle=30u tmeas=50u",
+    ".control", "run",
+    "linearize v(VOUT) v(xdut.CLK1) v(xdut.VCTRL)",
+    "wrdata converter_vout.txt v(VOUT)",
+    "wrdata converter_clk1.txt v(xdut.CLK1)",
+    "wrdata converter_vctrl.txt v(xdut.VCTRL)",
+    "rusage trantime traniter tranpoints accept rejected",
+    "quit", ".endc"])
 
 
 def inline(path):
@@ -55,8 +68,9 @@ def main():
         # Run the converter at 20 uA
         print("converter at 20 uA", flush=True)
         body = deck_body(ROOT / "benches/light_load.sp")
-        log = simulate(compose("* Converter at 20 uA", header, netlist, body, ".param iload=20u vctrl0={0.47-0.6*(vdd-2.2)} tmax=1n tsettle=30u tmeas=30u"), folder, "converter")
+        log = simulate(compose("* Converter at 20 uA", header, netlist, body, CONVERTER_TAIL), folder, "converter")
         loop = read_figures(log, ["fsw_hz", "vctrl_v"])
+        slope, periods = measure_folder(folder, "converter.log", "converter_vout.txt", "converter_clk1.txt")
 
         # Open the amplifier at that VCTRL, AWAKE low
         print(f"amplifier open loop at VCTRL = {loop['vctrl_v']:.4f} V", flush=True)
@@ -68,6 +82,9 @@ def main():
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    print(f"drift_periods = {periods}")
+    print(f"vout_drift_mv_per_us = {abs(slope) * 1e-3:.5f}")
+    print(f"vout_drift_signed_mv_per_us = {slope * 1e-3:.5f}")
     print(f"fsw_20u_hz = {loop['fsw_hz']:.6g}")
     print(f"ugf_20u_hz = {ugf:.6g}")
     print(f"fsw_over_ugf = {loop['fsw_hz'] / ugf:.6g}")

@@ -43,11 +43,27 @@ def test_ratio_of_figures(tmp_path, monkeypatch, capsys):
         return path
 
     monkeypatch.setattr(ugf, "simulate", fake)
+    monkeypatch.setattr(ugf, "measure_folder", lambda *names: (-1.5e2, 7))
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path))
     assert ugf.main() == 0
     out = capsys.readouterr().out
     assert "fsw_over_ugf = 15" in out
+    assert "vout_drift_mv_per_us = 0.15000" in out
+
+
+def test_missing_drift_record_fails(tmp_path, monkeypatch):
+    print("checking that a 20 uA run without its VOUT record fails")
+
+    def fake(deck, folder, name):
+        path = tmp_path / f"{name}.log"
+        path.write_text("fsw_hz = 1.5e+05\nvctrl_v = 0.41\ndrift_from_s = 3e-05\ndrift_to_s = 8e-05\nclock_level_v = 1.1\n")
+        return path
+
+    monkeypatch.setattr(ugf, "simulate", fake)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    assert ugf.main() == 1
 
 
 def test_failed_measure_fails(tmp_path, monkeypatch):

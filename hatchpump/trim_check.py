@@ -1,0 +1,212 @@
+"""Trim code of the calibration search against the best code at the RUN bias."""
+
+import os
+import sys
+from pathlib import Path
+
+from .measure import MeasureError, parse_figures, read_record
+from .ugf import ROOT, simulate
+
+VVP = ROOT / "build/rtl/hatchpump_ctrl.vvp"
+CODES = range(32)
+SWEEP_MV = 60
+STEP_MV = 0.25
+
+# VCTRL low enough to keep the adaptive device off, so BOOST alone sets the bias as in calibration
+CAL_VCTRL = 0.15
+
+# Controller timing at the 4 MHz bench clock: reset cycle, wait, 4 + 4 + 6 + 6 + 6 search cycles
+CLOCK_PERIOD = 250e-9
+SEARCH_END_CYCLES = 1 + 4 + 26
+
+
+def run_vctrl(vdd):
+    """VCTRL at 1 mA, the same level that the converter bench starts from."""
+    return 0.70 - 0.6 * (vdd - 2.2)
+
+
+def deck(header, netlist, vdd, vlogic, vref, folder):
+    """The trim check deck: calibration with the controller in d_cosim, then the DC search."""
+    ramp = 2e-6
+    release = ramp * 2.0 / vdd
+    search_end = release + SEARCH_END_CYCLES * CLOCK_PERIOD
+    end = search_end + 2 * CLOCK_PERIOD
+    vctrl = run_vctrl(vdd)
+    lines = [
+        "* Trim check",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        "* Supplies and reference, ramped in the transient and fixed in DC",
+        f"VAIN AVIN 0 dc {vdd} pwl(0 0 {ramp} {vdd})",
+        f"VDDL VDDL 0 dc {vlogic} pwl(0 0 {ramp} {vlogic})",
+        f"VREFS REFS 0 dc {vref} pwl(0 0 {ramp} {vref})",
+        "RREF REFS VREF 10k",
+        "XWR VREF 0 cparasitic c=20f",
+        "",
+        "* Output node, swept about VREF in DC through the tank's wiring",
+        "VSW SWP REFS dc 0",
+        "RSW SWP VOUT 1k",
+        "",
+        "* Clock, reset and AWAKE through their drivers",
+        f"VCK CKS 0 pulse(0 {vlogic} 20n 1n 1n 124n 250n)",
+        f"VRST RSTS 0 pwl(0 0 {release} 0 {release + 1e-9} {vlogic})",
+        "RCK CKS CK 1k",
+        "RRST RSTS RSTN 1k",
+        "RAW AW 0 1k",
+        "CCK CK 0 5f",
+        "CRST RSTN 0 5f",
+        "",
+        "* Controller in Icarus",
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{VVP}"]',
+        f".model tolog adc_bridge in_low={0.3 * vlogic} in_high={0.7 * vlogic} rise_delay=50p fall_delay=50p",
+        f".model toana dac_bridge out_low=0 out_high={vlogic} t_rise=0.2n t_fall=0.2n",
+        "ABRIN [CK RSTN AW SENSE] [DCK DRSTN DAW DSENSE] tolog",
+        "ACTRL [DCK DRSTN DAW DSENSE] [DT4 DT3 DT2 DT1 DT0 DHOLD DCAL DBOOST DSOFT DPRE DREADY DFAULT] ctrl",
+        "ABROUT [DT4 DT3 DT2 DT1 DT0 DHOLD DCAL DBOOST DSOFT DPRE DREADY DFAULT] "
+        "[LT4 LT3 LT2 LT1 LT0 LHOLD LCAL LBOOST LSOFT LPRE READY FAULT] toana",
+        "CREADY READY 0 5f",
+        "CFAULT FAULT 0 5f",
+        "CHOLD LHOLD 0 5f",
+        "",
+        "* Logic nets from the controller or from static drivers",
+        "* Each net has both drivers behind resistors; the DC search swaps the values, so the",
+        "* controller and its Icarus run stay in the circuit and no reset redraws anything.",
+    ]
+    for net, logic in (("TRIM4", "LT4"), ("TRIM3", "LT3"), ("TRIM2", "LT2"), ("TRIM1", "LT1"), ("TRIM0", "LT0"),
+                       ("CAL", "LCAL"), ("BOOST", "LBOOST"), ("SOFT", "LSOFT"), ("PRE", "LPRE")):
+        lines += [f"RL{net} {logic} {net} 200", f"VS{net} S{net} 0 dc 0", f"RS{net} S{net} {net} 1e12"]
+    lines += [
+        "",
+        "* Shift the controls to VIN",
+        "XST4 AVIN VDDL 0 TRIM4 T4_H bit_shifter",
+        "XST3 AVIN VDDL 0 TRIM3 T3_H bit_shifter",
+        "XST2 AVIN VDDL 0 TRIM2 T2_H bit_shifter",
+        "XST1 AVIN VDDL 0 TRIM1 T1_H bit_shifter",
+        "XST0 AVIN VDDL 0 TRIM0 T0_H bit_shifter",
+        "XSCAL AVIN VDDL 0 CAL CAL_H bit_shifter",
+        "XSBOOST AVIN VDDL 0 BOOST BOOST_H bit_shifter",
+        "XSSOFT AVIN VDDL 0 SOFT SOFT_H bit_shifter",
+        "XSPRE AVIN VDDL 0 PRE PRE_H bit_shifter",
+        "",
+        "* Amplifier, trim and sense",
+        "XAMP AVIN 0 VOUT VREF VCTRL BOOST_H CAL_H SOFT_H TRIMP TRIMN IREF_TRIM error_amp",
+        "XDAC AVIN 0 IREF_TRIM TRIMP TRIMN T0_H T1_H T2_H T3_H T4_H trim_dac",
+        "XSENSE VDDL 0 VCTRL PRE_H SENSE sense_shifter",
+        "",
+        "* Loads on VCTRL and CAL_H from the stopped ring and both clock shifters",
+        "* Estimated as the junctions of their three cut switches and the CAL inverters' gates.",
+        "XWV VCTRL 0 cparasitic c=26f",
+        "XWCAL CAL_H 0 cparasitic c=40f",
+        "",
+        "* VCTRL held at its 1 mA level in DC only",
+        f"VHOLD VH 0 dc {vctrl}",
+        "RHOLD VH VCTRL 1e12",
+        "",
+        ".option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11",
+        ".control",
+        "* Run the calibration search",
+        f"tran 1n {end:.6g}",
+        "rusage trantime traniter tranpoints",
+        "wrdata search.txt v(VCTRL) v(SENSE) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(PRE) v(CAL)",
+    ]
+    for bit in range(5):
+        lines.append(f"meas tran cal_b{bit} find v(TRIM{bit}) at={search_end + CLOCK_PERIOD:.6g}")
+    lines += [
+        f"meas tran cal_fault find v(FAULT) at={end - 1e-9:.6g}",
+        "",
+        "* Hand the logic nets to the static drivers at the RUN bias",
+    ]
+    for net in ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "CAL", "BOOST", "SOFT", "PRE"):
+        lines += [f"alter RL{net} = 1e12", f"alter RS{net} = 200"]
+    lines += ["alter RHOLD = 1", ""]
+    lines.append("* Search all codes in DC at the RUN bias, then with BOOST high and the adaptive device off")
+    for prefix, boost, held in (("code", 0, vctrl), ("boost", vlogic, CAL_VCTRL)):
+        lines += [f"alter VSBOOST dc = {boost}", f"alter VHOLD dc = {held}"]
+        for code in CODES:
+            for bit in range(5):
+                level = vlogic if code >> bit & 1 else 0
+                lines.append(f"alter VSTRIM{bit} dc = {level}")
+            lines += [f"dc VSW {-SWEEP_MV}m {SWEEP_MV}m {STEP_MV}m", f"wrdata {prefix}_{code:02d}.txt i(VHOLD)"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def crossing(sweep, current):
+    """The sweep value at which the current first changes sign, by linear interpolation."""
+    for (x1, y1), (x2, y2) in zip(zip(sweep, current), zip(sweep[1:], current[1:])):
+        if y1 == 0:
+            return x1
+        if (y1 < 0) != (y2 < 0) and y2 != 0:
+            return x1 + y1 * (x2 - x1) / (y1 - y2)
+        if y2 == 0:
+            return x2
+    return None
+
+
+def offsets(folder, prefix="code"):
+    """Input-referred offset of every code in volts, None where the sweep finds none."""
+    found = {}
+    for code in CODES:
+        sweep, current = read_record(Path(folder) / f"{prefix}_{code:02d}.txt")
+        found[code] = crossing(sweep, current)
+    if all(value is None for value in found.values()):
+        raise MeasureError(f"no code crosses zero within +/-{SWEEP_MV} mV")
+    return found
+
+
+def best_code(found):
+    """The code of the smallest offset magnitude, the lower code on a tie."""
+    candidates = [(abs(value), code) for code, value in found.items() if value is not None]
+    return min(candidates)[1]
+
+
+def calibration_code(figures, vlogic):
+    """The code that the controller latched, from its five trim nets."""
+    code = 0
+    for bit in range(5):
+        level = figures[f"cal_b{bit}"]
+        if 0.2 * vlogic < level < 0.8 * vlogic:
+            raise MeasureError(f"trim bit {bit} sits at {level:.3f} V, neither low nor high")
+        code |= (level > vlogic / 2) << bit
+    return code
+
+
+def main():
+    try:
+        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        vdd, vlogic, vref = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VLOGIC", "SIGNOFF_VREF"))
+    except (KeyError, ValueError) as missing:
+        print(f"error: {missing} is not set as a number; run this as a signoff command bench", file=sys.stderr)
+        return 1
+    if not VVP.is_file():
+        print(f"error: {VVP} is missing; run make rtl", file=sys.stderr)
+        return 1
+    try:
+        print("calibration search, then all 32 codes in DC at the RUN bias", flush=True)
+        log = simulate(deck(header, netlist, vdd, vlogic, vref, folder), folder, "trim")
+        text = log.read_text(errors="replace")
+        figures = parse_figures(text, [f"cal_b{bit}" for bit in range(5)] + ["cal_fault"], log)
+        calibrated = calibration_code(figures, vlogic)
+        found = offsets(folder)
+        best = best_code(found)
+        boosted = best_code(offsets(folder, "boost"))
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    at_calibrated = found[calibrated]
+    print(f"cal_code = {calibrated}")
+    print(f"best_code = {best}")
+    print(f"boost_best_code = {boosted}")
+    print(f"trim_fault = {int(figures['cal_fault'] > vlogic / 2)}")
+    print(f"best_offset_mv = {found[best] * 1e3:.4f}")
+    if at_calibrated is None:
+        print(f"note: code {calibrated} has no offset within +/-{SWEEP_MV} mV at the RUN bias", file=sys.stderr)
+    else:
+        print(f"cal_offset_mv = {at_calibrated * 1e3:.4f}")
+    print(f"trim_error_codes = {abs(calibrated - best)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

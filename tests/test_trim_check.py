@@ -1,0 +1,104 @@
+"""Tests of the trim check's code search."""
+
+import pytest
+
+from hatchpump import trim_check
+from hatchpump.measure import MeasureError
+
+
+def test_crossing_interpolates():
+    print("finding the zero crossing of a falling current")
+    sweep = [-0.01, 0.0, 0.01, 0.02]
+    current = [3e-9, 1e-9, -1e-9, -3e-9]
+    assert trim_check.crossing(sweep, current) == pytest.approx(0.005)
+
+
+def test_crossing_of_rising_current():
+    print("finding the zero crossing of a rising current")
+    assert trim_check.crossing([0.0, 0.01], [-1e-9, 3e-9]) == pytest.approx(0.0025)
+
+
+def test_no_crossing_is_none():
+    print("checking that a current of one sign has no crossing")
+    assert trim_check.crossing([0.0, 0.01, 0.02], [1e-9, 2e-9, 3e-9]) is None
+
+
+@pytest.mark.parametrize("first, second", [(-0.4e-3, 0.9e-3), (0.9e-3, -0.4e-3)])
+def test_best_code_in_either_order(first, second):
+    print(f"choosing between offsets {first * 1e3:+.1f} and {second * 1e3:+.1f} mV")
+    found = {code: 0.01 for code in trim_check.CODES}
+    found[11], found[12] = first, second
+    found[0] = None
+    assert trim_check.best_code(found) == (11 if abs(first) < abs(second) else 12)
+
+
+def test_calibration_code_reads_bits():
+    print("reading code 10110 from the trim nets")
+    figures = {"cal_b4": 1.2, "cal_b3": 0.0, "cal_b2": 1.19, "cal_b1": 1.2, "cal_b0": 0.01}
+    assert trim_check.calibration_code(figures, 1.2) == 0b10110
+
+
+def test_calibration_code_rejects_a_middle_level():
+    print("checking that a trim net halfway between levels fails")
+    figures = {"cal_b4": 1.2, "cal_b3": 0.6, "cal_b2": 0.0, "cal_b1": 0.0, "cal_b0": 0.0}
+    with pytest.raises(MeasureError):
+        trim_check.calibration_code(figures, 1.2)
+
+
+def write_codes(folder, offset_of, prefix="code"):
+    for code in trim_check.CODES:
+        sweep = [n * 1e-3 for n in range(-60, 61)]
+        current = [(x - offset_of(code)) * 1e-6 for x in sweep]
+        (folder / f"{prefix}_{code:02d}.txt").write_text("".join(f" {x:.6e} {y:.6e}\n" for x, y in zip(sweep, current)))
+
+
+def test_offsets_find_the_best_code(tmp_path):
+    print("searching 32 codes of 1 mV a step about an offset of 3.4 mV")
+    write_codes(tmp_path, lambda code: 3.4e-3 - (code - 16) * 1e-3)
+    found = trim_check.offsets(tmp_path)
+    assert found[16] == pytest.approx(3.4e-3)
+    assert trim_check.best_code(found) == 19
+
+
+def test_missing_code_record_fails(tmp_path):
+    print("checking that a missing code record fails")
+    write_codes(tmp_path, lambda code: 0.0)
+    (tmp_path / "code_07.txt").unlink()
+    with pytest.raises(MeasureError):
+        trim_check.offsets(tmp_path)
+
+
+def test_no_crossing_anywhere_fails(tmp_path):
+    print("checking that a search with no crossing at any code fails")
+    write_codes(tmp_path, lambda code: 0.2)
+    with pytest.raises(MeasureError):
+        trim_check.offsets(tmp_path)
+
+
+def test_main_fails_outside_signoff(monkeypatch):
+    print("checking that the bench fails outside signoff")
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert trim_check.main() == 1
+
+
+def test_main_reports_the_distance(tmp_path, monkeypatch, capsys):
+    print("running the bench on a simulated log and records")
+    write_codes(tmp_path, lambda code: 2.2e-3 - (code - 16) * 1e-3)
+    write_codes(tmp_path, lambda code: 1.2e-3 - (code - 16) * 1e-3, "boost")
+
+    def fake(deck, folder, name):
+        path = tmp_path / f"{name}.log"
+        path.write_text("cal_b4 = 1.2\ncal_b3 = 0\ncal_b2 = 0\ncal_b1 = 0\ncal_b0 = 1.2\ncal_fault = 0\n")
+        return path
+
+    monkeypatch.setattr(trim_check, "simulate", fake)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    for name, value in (("SIGNOFF_VDD", "2.2"), ("SIGNOFF_VLOGIC", "1.2"), ("SIGNOFF_VREF", "0.9")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(trim_check, "VVP", tmp_path / "code_00.txt")
+    assert trim_check.main() == 0
+    out = capsys.readouterr().out
+    assert "cal_code = 17" in out and "\nbest_code = 18" in out and "boost_best_code = 17" in out
+    assert "trim_error_codes = 1" in out
