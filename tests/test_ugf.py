@@ -35,7 +35,8 @@ def test_main_fails_outside_signoff(monkeypatch):
 
 
 def test_ratio_of_figures(tmp_path, monkeypatch, capsys):
-    logs = {"converter": "fsw_hz = 1.5e+05\nvctrl_v = 0.41 from= 0 to= 1\n", "amplifier": "ugf_hz = 1.0e+04\n"}
+    logs = {"converter": "fsw_hz = 1.5e+05\nvctrl_v = 0.41 from= 0 to= 1\n",
+            "amplifier": "ugf_hz = 1.0e+04\nop_vctrl_v = 0.41\nop_current_na = 1e-07\nop_input_mv = 0.08\n"}
 
     def fake(deck, folder, name):
         path = tmp_path / f"{name}.log"
