@@ -43,6 +43,9 @@ ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})
 .control
 run
 
+* Keep the clock on the run's own time points for the step census
+wrdata steps.txt v(xdut.CLK1)
+
 * Hand VOUT and the clock to the drift fit
 linearize v(VOUT) v(xdut.CLK1) v(xdut.VCTRL)
 wrdata vout.txt v(VOUT)

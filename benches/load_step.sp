@@ -52,6 +52,9 @@ ISTEP VOUT 0 pwl(0 0 {tstep} 0 {tstep+10n} 0.98m {trel} 0.98m {trel+10n} 0)
 
 .control
 run
+
+* Keep the clock on the run's own time points for the step census
+wrdata steps.txt v(xdut.CLK1)
 rusage trantime traniter tranpoints accept rejected
 quit
 .endc

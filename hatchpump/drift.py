@@ -96,8 +96,8 @@ def main(argv=None):
         print(f"note: the window holds {periods} whole switching periods, so VOUT is fitted on its own points",
               file=sys.stderr)
     print(f"drift_periods = {periods}")
-    print(f"vout_drift_mv_per_us = {abs(slope) * 1e-3:.5f}")
-    print(f"vout_drift_signed_mv_per_us = {slope * 1e-3:.5f}")
+    print(f"vout_drift_mv_per_us = {abs(slope) * 1e-3:.4g}")
+    print(f"vout_drift_signed_mv_per_us = {slope * 1e-3:.4g}")
     return 0
 
 

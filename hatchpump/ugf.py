@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONVERTER_TAIL = "\n".join([
     ".param iload=20u vctrl0={0.47-0.6*(vdd-2.2)} tmax=1n tsettle=30u tmeas=50u",
     ".control", "run",
+    "wrdata converter_steps.txt v(xdut.CLK1)",
     "linearize v(VOUT) v(xdut.CLK1) v(xdut.VCTRL)",
     "wrdata converter_vout.txt v(VOUT)",
     "wrdata converter_clk1.txt v(xdut.CLK1)",
@@ -159,8 +160,8 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"drift_periods = {periods}")
-    print(f"vout_drift_mv_per_us = {abs(slope) * 1e-3:.5f}")
-    print(f"vout_drift_signed_mv_per_us = {slope * 1e-3:.5f}")
+    print(f"vout_drift_mv_per_us = {abs(slope) * 1e-3:.4g}")
+    print(f"vout_drift_signed_mv_per_us = {slope * 1e-3:.4g}")
     print(f"op_error_mv = {error_mv:.4f}")
     print(f"op_current_na = {amplifier['op_current_na']:.4g}")
     print(f"fsw_20u_hz = {loop['fsw_hz']:.6g}")

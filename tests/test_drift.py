@@ -103,8 +103,8 @@ def test_folder_prints_magnitude(tmp_path, capsys):
     write_run(tmp_path, slope=-150.0)
     assert drift.main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "vout_drift_mv_per_us = 0.150" in out
-    assert "vout_drift_signed_mv_per_us = -0.150" in out
+    assert "vout_drift_mv_per_us = 0.15\n" in out
+    assert "vout_drift_signed_mv_per_us = -0.15\n" in out
 
 
 def test_missing_record_fails(tmp_path):

@@ -50,7 +50,7 @@ def test_ratio_of_figures(tmp_path, monkeypatch, capsys):
     assert ugf.main() == 0
     out = capsys.readouterr().out
     assert "fsw_over_ugf = 15" in out
-    assert "vout_drift_mv_per_us = 0.15000" in out
+    assert "vout_drift_mv_per_us = 0.15\n" in out
 
 
 def test_missing_drift_record_fails(tmp_path, monkeypatch):
@@ -77,3 +77,11 @@ def test_failed_measure_fails(tmp_path, monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path))
     assert ugf.main() == 1
+
+
+def test_amplifier_deck_holds_vctrl_at_the_target():
+    print("checking that the open-loop deck holds VCTRL at the 20 uA level")
+    deck = ugf.amplifier_deck("/h/header.spice", "/h/cells.spice", 0.4711)
+    assert "VHOLD VCTRL 0 dc 0.4711 ac 0" in deck
+    assert "meas dc fine when i(VHOLD)=0" in deck
+    assert deck.index("alter VHOLD acmag = 1") > deck.index("let drive_in = i(VHOLD)")
