@@ -40,6 +40,9 @@ ISTEP VOUT 0 pwl(0 0 {tstep} 0 {tstep+10n} 0.98m {trel} 0.98m {trel+10n} 0)
 .meas tran awake_low_min_v min v(VOUT) from={tdrop} to={tend}
 .meas tran awake_low_min_s min_at v(VOUT) from={tdrop} to={tend}
 .meas tran vctrl_end_min_v min v(xdut.VCTRL) from={tdrop} to={tend}
+
+* Level at the end, which shows whether the window reached the dip after the overshoot
+.meas tran vout_end_v avg v(VOUT) from={tend-1u} to={tend}
 .meas tran trel_s param='trel'
 .meas tran tdrop_s param='tdrop'
 
@@ -55,6 +58,11 @@ run
 
 * Keep the clock on the run's own time points for the step census
 wrdata steps.txt v(xdut.CLK1)
+
+* Keep VOUT and VCTRL for reading the waveform
+linearize v(VOUT) v(xdut.VCTRL)
+wrdata vout.txt v(VOUT)
+wrdata vctrl.txt v(xdut.VCTRL)
 rusage trantime traniter tranpoints accept rejected
 quit
 .endc

@@ -75,7 +75,19 @@ def deck(header, netlist, vdd, vlogic, vref, folder):
     ]
     for net, logic in (("TRIM4", "LT4"), ("TRIM3", "LT3"), ("TRIM2", "LT2"), ("TRIM1", "LT1"), ("TRIM0", "LT0"),
                        ("CAL", "LCAL"), ("BOOST", "LBOOST"), ("SOFT", "LSOFT"), ("PRE", "LPRE")):
-        lines += [f"RL{net} {logic} {net} 200", f"VS{net} S{net} 0 dc 0", f"RS{net} S{net} {net} 1e12"]
+        lines += [f"RL{net} {logic} {net} 200", f"RS{net} S{net} {net} 1e12"]
+        if not net.startswith("TRIM"):
+            lines.append(f"VS{net} S{net} 0 dc 0")
+    lines += [
+        "",
+        "* Static trim drivers, decoding one code source so that one DC sweep covers every code",
+        "* Each analysis after the transient starts the Icarus instance again, and 64 single",
+        "* sweeps ended in an Icarus error, so the search takes two nested sweeps.",
+        "VCODE CODE 0 dc 0",
+    ]
+    for bit in range(5):
+        lines.append(f"BSTRIM{bit} STRIM{bit} 0 v={vlogic}*(floor((v(CODE)+0.25)/{2 ** bit})"
+                     f"-2*floor((v(CODE)+0.25)/{2 ** (bit + 1)}))")
     lines += [
         "",
         "* Shift the controls to VIN",
@@ -121,13 +133,10 @@ def deck(header, netlist, vdd, vlogic, vref, folder):
         lines += [f"alter RL{net} = 1e12", f"alter RS{net} = 200"]
     lines += ["alter RHOLD = 1", ""]
     lines.append("* Search all codes in DC at the RUN bias, then with BOOST high and the adaptive device off")
-    for prefix, boost, held in (("code", 0, vctrl), ("boost", vlogic, CAL_VCTRL)):
-        lines += [f"alter VSBOOST dc = {boost}", f"alter VHOLD dc = {held}"]
-        for code in CODES:
-            for bit in range(5):
-                level = vlogic if code >> bit & 1 else 0
-                lines.append(f"alter VSTRIM{bit} dc = {level}")
-            lines += [f"dc VSW {-SWEEP_MV}m {SWEEP_MV}m {STEP_MV}m", f"wrdata {prefix}_{code:02d}.txt i(VHOLD)"]
+    for name, boost, held in (("code", 0, vctrl), ("boost", vlogic, CAL_VCTRL)):
+        lines += [f"alter VSBOOST dc = {boost}", f"alter VHOLD dc = {held}",
+                  f"dc VSW {-SWEEP_MV}m {SWEEP_MV}m {STEP_MV}m VCODE 0 {len(CODES) - 1} 1",
+                  f"wrdata {name}.txt i(VHOLD)"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -144,12 +153,32 @@ def crossing(sweep, current):
     return None
 
 
-def offsets(folder, prefix="code"):
+def read_sweeps(path):
+    """The inner sweeps of a nested DC record, split where the swept value starts again."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    sweeps = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            value, current = (float(word) for word in line.split())
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: expected 'sweep current', got {line.strip()!r}") from None
+        if not sweeps or value <= sweeps[-1][0][-1]:
+            sweeps.append(([], []))
+        sweeps[-1][0].append(value)
+        sweeps[-1][1].append(current)
+    return sweeps
+
+
+def offsets(folder, name="code"):
     """Input-referred offset of every code in volts, None where the sweep finds none."""
-    found = {}
-    for code in CODES:
-        sweep, current = read_record(Path(folder) / f"{prefix}_{code:02d}.txt")
-        found[code] = crossing(sweep, current)
+    sweeps = read_sweeps(Path(folder) / f"{name}.txt")
+    if len(sweeps) != len(CODES):
+        raise MeasureError(f"{name}.txt holds {len(sweeps)} sweeps, not {len(CODES)}")
+    found = {code: crossing(*sweeps[code]) for code in CODES}
     if all(value is None for value in found.values()):
         raise MeasureError(f"no code crosses zero within +/-{SWEEP_MV} mV")
     return found

@@ -45,11 +45,12 @@ def test_calibration_code_rejects_a_middle_level():
         trim_check.calibration_code(figures, 1.2)
 
 
-def write_codes(folder, offset_of, prefix="code"):
-    for code in trim_check.CODES:
+def write_codes(folder, offset_of, name="code", codes=trim_check.CODES):
+    lines = []
+    for code in codes:
         sweep = [n * 1e-3 for n in range(-60, 61)]
-        current = [(x - offset_of(code)) * 1e-6 for x in sweep]
-        (folder / f"{prefix}_{code:02d}.txt").write_text("".join(f" {x:.6e} {y:.6e}\n" for x, y in zip(sweep, current)))
+        lines += [f" {x:.6e} {(x - offset_of(code)) * 1e-6:.6e}\n" for x in sweep]
+    (folder / f"{name}.txt").write_text("".join(lines))
 
 
 def test_offsets_find_the_best_code(tmp_path):
@@ -62,8 +63,20 @@ def test_offsets_find_the_best_code(tmp_path):
 
 def test_missing_code_record_fails(tmp_path):
     print("checking that a missing code record fails")
-    write_codes(tmp_path, lambda code: 0.0)
-    (tmp_path / "code_07.txt").unlink()
+    with pytest.raises(MeasureError):
+        trim_check.offsets(tmp_path)
+
+
+def test_short_record_fails(tmp_path):
+    print("checking that a record of 31 codes fails")
+    write_codes(tmp_path, lambda code: 0.0, codes=range(31))
+    with pytest.raises(MeasureError):
+        trim_check.offsets(tmp_path)
+
+
+def test_garbled_record_fails(tmp_path):
+    print("checking that a garbled record fails")
+    (tmp_path / "code.txt").write_text(" 0.0 1e-9\n 1e-3 nothing\n")
     with pytest.raises(MeasureError):
         trim_check.offsets(tmp_path)
 
@@ -97,7 +110,7 @@ def test_main_reports_the_distance(tmp_path, monkeypatch, capsys):
         monkeypatch.setenv(name, str(tmp_path))
     for name, value in (("SIGNOFF_VDD", "2.2"), ("SIGNOFF_VLOGIC", "1.2"), ("SIGNOFF_VREF", "0.9")):
         monkeypatch.setenv(name, value)
-    monkeypatch.setattr(trim_check, "VVP", tmp_path / "code_00.txt")
+    monkeypatch.setattr(trim_check, "VVP", tmp_path / "code.txt")
     assert trim_check.main() == 0
     out = capsys.readouterr().out
     assert "cal_code = 17" in out and "\nbest_code = 18" in out and "boost_best_code = 17" in out
