@@ -77,8 +77,8 @@ No output at the top of the VCTRL range
    A long series NMOS with its gate on AVIN now limits the sink near 50 uA, and the shifter
    toggles at 187 MHz with VCTRL = 1.8 V (VCO and shifters alone, tt).
 
-Converter bench
----------------
+Converter benches
+-----------------
 
 No DC operating point
    ngspice found no operating point for the whole converter, since VOUT has no DC path while the
@@ -100,6 +100,39 @@ Amplifier operating point not found at mid bias
    The open-loop bench found no operating point with the output servoed to 0.47 V or 0.8 V at tt,
    since the adaptive bias loop gives the solver several candidate states. A .nodeset at the target
    VCTRL lets it converge at every corner.
+
+Steady-state windows still moving
+   A mean taken over a window proves nothing while VOUT is still on its way, so ``converter``,
+   ``light_load`` and the 20 uA run of ``ugf_20u`` print ``vout_drift_mv_per_us``, the slope of VOUT
+   over their window, and own rows hold it at 0.2 mV/us or less. The window is cut at the first and
+   last rising edge of CLK1 inside it, each whole period is reduced to its mean, and the means are
+   fitted by a straight line (``hatchpump/drift.py``). On the 1 mA run at tt a plain fit of the
+   samples gives 0.30 to 0.35 mV/us as the window's ends move by a fraction of a period, while the
+   period means give 0.323 mV/us.
+   A window with one whole period is fitted on its own samples, and a window with none is fitted
+   over its whole length, since VOUT is then falling at the load's rate. The 20 uA window is now
+   50 us long (three periods at 80 kHz from the first edge), and the 5 uA window 100 us (two whole
+   periods down to 30 kHz).
+
+Open-loop point of the 20 uA run on a folded transfer
+   The 20 uA run reused the servo of the open-loop bench, whose operating point at VCTRL = 0.47 V
+   (tt) was reached only by gmin stepping or by the transient fallback, and was never printed. A
+   DC sweep of the input shows why: with AWAKE low the amplifier's transfer folds, and VCTRL jumps
+   from 1.22 V to 0.42 V between +0.120 mV and +0.145 mV of input, so no input gives 0.47 V on a
+   stable branch. The run now holds VCTRL at its 20 uA level with a source, finds the input that
+   nulls the source's current by two DC sweeps, prints that current (``op_current_na``), and takes
+   the open-loop gain as the ratio of the source's current with the input driven to its current
+   with VCTRL driven. At tt this gives a unity-gain frequency of 1.61 kHz against 1.60 kHz from the
+   servo.
+
+VCTRL runs away at light load (open)
+   In the 5 uA and 20 uA runs VCTRL climbs from 0.41 V to 0.80 V within 2.5 us of HOLD falling
+   while VOUT is 10 to 20 mV above VREF, then falls back to 0.39 V within 0.25 us. The ring runs
+   ten fast cycles on the way, which lift VOUT to 1.09 V (tt) or 1.17 V (ff), and the stage then
+   stays idle for 50 to 60 us while the load discharges the tank. This is the folded transfer of
+   the entry above, acting in the loop. Until the amplifier is mended, the 5 uA window at tt and
+   the 20 uA windows at tt and ff read a recovery and not a steady state, so their drift rows miss
+   and the controller current of ``light_load`` is taken with the stage idle.
 
 Start-up controller
 -------------------

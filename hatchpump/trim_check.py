@@ -61,7 +61,14 @@ def deck(header, netlist, vdd, vlogic, vref, folder):
         f'.model ctrl d_cosim simulation="ivlng" sim_args=["{VVP}"]',
         f".model tolog adc_bridge in_low={0.3 * vlogic} in_high={0.7 * vlogic} rise_delay=50p fall_delay=50p",
         f".model toana dac_bridge out_low=0 out_high={vlogic} t_rise=0.2n t_fall=0.2n",
-        "ABRIN [CK RSTN AW SENSE] [DCK DRSTN DAW DSENSE] tolog",
+        "ABRIN [CK RSTN AW SENSEB] [DCK DRSTN DAW DSENSE] tolog",
+        "CSENSE SENSE 0 5f",
+        "",
+        "* Sense into the controller in the transient only",
+        "* With VCTRL held near the sense inverter's trip point in DC, the bridge toggled between",
+        "* analog and event solutions and the sweep aborted, so DC ties its input low instead.",
+        "RSENSE SENSE SENSEB 1",
+        "RSENSEL SENSEB 0 1e12",
         "ACTRL [DCK DRSTN DAW DSENSE] [DT4 DT3 DT2 DT1 DT0 DHOLD DCAL DBOOST DSOFT DPRE DREADY DFAULT] ctrl",
         "ABROUT [DT4 DT3 DT2 DT1 DT0 DHOLD DCAL DBOOST DSOFT DPRE DREADY DFAULT] "
         "[LT4 LT3 LT2 LT1 LT0 LHOLD LCAL LBOOST LSOFT LPRE READY FAULT] toana",
@@ -126,17 +133,28 @@ def deck(header, netlist, vdd, vlogic, vref, folder):
         lines.append(f"meas tran cal_b{bit} find v(TRIM{bit}) at={search_end + CLOCK_PERIOD:.6g}")
     lines += [
         f"meas tran cal_fault find v(FAULT) at={end - 1e-9:.6g}",
+        f"meas tran trip_v find v(VCTRL) when v(PRE)={vlogic / 2} fall=1",
+        "set trip_v = \"$&trip_v\"",
         "",
         "* Hand the logic nets to the static drivers at the RUN bias",
     ]
     for net in ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "CAL", "BOOST", "SOFT", "PRE"):
         lines += [f"alter RL{net} = 1e12", f"alter RS{net} = 200"]
-    lines += ["alter RHOLD = 1", ""]
+    lines += ["alter RHOLD = 1", "alter RSENSE = 1e12", "alter RSENSEL = 1", ""]
     lines.append("* Search all codes in DC at the RUN bias, then with BOOST high and the adaptive device off")
     for name, boost, held in (("code", 0, vctrl), ("boost", vlogic, CAL_VCTRL)):
         lines += [f"alter VSBOOST dc = {boost}", f"alter VHOLD dc = {held}",
                   f"dc VSW {-SWEEP_MV}m {SWEEP_MV}m {STEP_MV}m VCODE 0 {len(CODES) - 1} 1",
                   f"wrdata {name}.txt i(VHOLD)"]
+    lines += [
+        "",
+        "* Take the sign of the output current at every code in the calibration state itself",
+        "* CAL high shorts the inputs, so VCTRL is held at the precharge level and only the code moves.",
+        "alter VSCAL dc = " + str(vlogic),
+        "alter VHOLD dc = $trip_v",
+        f"dc VCODE 0 {len(CODES) - 1} 1",
+        "wrdata decision.txt i(VHOLD)",
+    ]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -184,6 +202,39 @@ def offsets(folder, name="code"):
     return found
 
 
+def read_decisions(path):
+    """Output current at each code in the calibration state, positive where VCTRL would rise."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    currents = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            code, current = (float(word) for word in line.split())
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: expected 'code current', got {line.strip()!r}") from None
+        currents[round(code)] = current
+    if sorted(currents) != list(CODES):
+        raise MeasureError(f"{path}: the record does not hold every code once")
+    return currents
+
+
+def ideal_search(currents):
+    """The code that the successive-approximation search reaches when every decision is right.
+
+    Each bit is set and kept where the output current at that code would lift VCTRL, as the
+    controller keeps a bit when SENSE reads VCTRL high.
+    """
+    code = 0
+    for bit in reversed(range(5)):
+        trial = code | 1 << bit
+        if currents[trial] > 0:
+            code = trial
+    return code
+
+
 def best_code(found):
     """The code of the smallest offset magnitude, the lower code on a tie."""
     candidates = [(abs(value), code) for code, value in found.items() if value is not None]
@@ -220,6 +271,7 @@ def main():
         found = offsets(folder)
         best = best_code(found)
         boosted = best_code(offsets(folder, "boost"))
+        ideal = ideal_search(read_decisions(Path(folder) / "decision.txt"))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -227,6 +279,7 @@ def main():
     print(f"cal_code = {calibrated}")
     print(f"best_code = {best}")
     print(f"boost_best_code = {boosted}")
+    print(f"ideal_search_code = {ideal}")
     print(f"trim_fault = {int(figures['cal_fault'] > vlogic / 2)}")
     print(f"best_offset_mv = {found[best] * 1e3:.4f}")
     if at_calibrated is None:
