@@ -271,7 +271,6 @@ def main():
         found = offsets(folder)
         best = best_code(found)
         boosted = best_code(offsets(folder, "boost"))
-        ideal = ideal_search(read_decisions(Path(folder) / "decision.txt"))
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -279,7 +278,12 @@ def main():
     print(f"cal_code = {calibrated}")
     print(f"best_code = {best}")
     print(f"boost_best_code = {boosted}")
-    print(f"ideal_search_code = {ideal}")
+    # The calibration-state sweep often aborts, since ngspice falls back to a transient operating
+    # point at each code there, so it is a diagnostic that is printed where it completes.
+    try:
+        print(f"ideal_search_code = {ideal_search(read_decisions(Path(folder) / 'decision.txt'))}")
+    except MeasureError as error:
+        print(f"note: no ideal search, {error}", file=sys.stderr)
     print(f"trim_fault = {int(figures['cal_fault'] > vlogic / 2)}")
     print(f"best_offset_mv = {found[best] * 1e3:.4f}")
     if at_calibrated is None:
