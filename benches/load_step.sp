@@ -1,7 +1,7 @@
 * Load step from 20 uA to 1 mA and back
 
 .param trim=16 vctrl0={0.47-0.6*(vdd-2.2)} tmax=0.5n tup=100n trelease=1u
-.param tawake=5u tstep={tawake+2u} trel={tstep+10u} tdrop={trel+0.3u} tend={tdrop+8u}
+.param tawake=2u tstep={tawake+2u} trel={tstep+8u} tdrop={trel+0.3u} tend={tdrop+6u}
 .param t4={floor(trim/16)} t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
 .param tstop={tend}
@@ -15,8 +15,8 @@ ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} 20u)
 ISTEP VOUT 0 pwl(0 0 {tstep} 0 {tstep+10n} 0.98m {trel} 0.98m {trel+10n} 0)
 
 * Operating point at 20 uA
-.meas tran vout_20u_v avg v(VOUT) from={tawake-2u} to={tawake}
-.meas tran vctrl_20u_v avg v(xdut.VCTRL) from={tawake-2u} to={tawake}
+.meas tran vout_20u_v avg v(VOUT) from={trelease} to={tawake}
+.meas tran vctrl_20u_v avg v(xdut.VCTRL) from={trelease} to={tawake}
 .meas tran vout_pre_v avg v(VOUT) from={tstep-1u} to={tstep}
 
 * Step to 1 mA

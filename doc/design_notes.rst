@@ -134,6 +134,41 @@ VCTRL runs away at light load (open)
    the 20 uA windows at tt and ff read a recovery and not a steady state, so their drift rows miss
    and the controller current of ``light_load`` is taken with the stage idle.
 
+Load-step bench
+   ``load_step`` runs the whole converter from 20 uA near its operating point, releases HOLD at
+   1 us, raises AWAKE at 2 us, steps the load to 1 mA at 4 us, returns it to 20 uA at 12 us and
+   lowers AWAKE 0.3 us later, during the release overshoot, then runs 6 us more. It prints the undershoot and
+   overshoot against the mean level before each step, the peak-to-peak VOUT over the last 2 us at
+   1 mA (``settled_pp_mv``, where a limit cycle shows), the lowest and highest VOUT from 6 us after
+   the step until the release (``band_min_v``, ``band_max_v``, and ``band_excess_mv`` beyond the
+   band of the specification), the lowest VOUT after AWAKE falls (``awake_low_min_v``) and the mean
+   VOUT over the last 1 us (``vout_end_v``). The last one has a row of its own, because the lowest
+   VOUT after AWAKE falls means nothing while VOUT is still coming down from the overshoot at the
+   end of the run.
+
+Trim check bench
+   ``trim_check`` (``hatchpump/trim_check.py``) runs the amplifier, the trim DAC, the sense shifter
+   and nine bit shifters with ``hatchpump_ctrl`` in d_cosim, as the start-up bench wires them, for
+   the calibration search. It then hands the logic nets from the controller to static drivers by
+   swapping resistor values and searches every code in one nested DC sweep at the RUN bias (CAL
+   and BOOST low, VCTRL held at its 1 mA level), for the code whose input offset is smallest. The
+   difference from the calibration code is ``trim_error_codes``. The same sweep with BOOST high
+   and VCTRL at 0.15 V, where the adaptive device is off, gives ``boost_best_code``. The whole run
+   is one ngspice process, so the mismatch draw is the same for both parts. Each analysis after
+   the transient starts the Icarus instance again, and a search of 64 single sweeps ended in an
+   Icarus error, so the codes are decoded from one swept source. With VCTRL held near the sense
+   inverter's trip point the input bridge of SENSE toggled between analog and event solutions and
+   aborted the sweep, so DC ties it low.
+
+Calibration search ends at 11100 (open)
+   All four mismatch samples at tt end their search at code 28 (11100), while the best codes at
+   the RUN bias are 24, 14, 18 and 27 and those with BOOST high are 26, 15, 19 and 31, so
+   ``trim_error_codes`` is 4, 14, 10 and 1. Every sample takes the same five decisions: after the
+   first three precharges VCTRL rises by 0.13 to 0.35 V and after the last two it falls, whatever
+   the offset, so the decisions follow the released node's own movement and not the input offset. The difference between the
+   BOOST and RUN codes (1 to 4 codes) is the bias dependence of the offset. Both belong to the
+   amplifier and the sense path.
+
 Start-up controller
 -------------------
 
