@@ -160,14 +160,79 @@ Trim check bench
    inverter's trip point the input bridge of SENSE toggled between analog and event solutions and
    aborted the sweep, so DC ties it low.
 
-Calibration search ends at 11100 (open)
+Calibration search ends at one code (open)
    All four mismatch samples at tt end their search at code 28 (11100), while the best codes at
    the RUN bias are 24, 14, 18 and 27 and those with BOOST high are 26, 15, 19 and 31, so
-   ``trim_error_codes`` is 4, 14, 10 and 1. Every sample takes the same five decisions: after the
+   ``trim_error_codes`` is 4, 14, 10 and 1. At ss three samples end at 15 (01111) and one at 31
+   with trim_fault set, against best codes of 24, 14, 18 and 26, so the errors are 9, 17, 3 and
+   11. At tt the record of the search shows the same five decisions in every sample: after the
    first three precharges VCTRL rises by 0.13 to 0.35 V and after the last two it falls, whatever
-   the offset, so the decisions follow the released node's own movement and not the input offset. The difference between the
+   the offset, so the decisions follow the released node's own movement and not the input offset.
+   At ff the samples end at 24, 24, 24 and 28 against best codes of 23, 14, 18 and 27, so the
+   errors are 1, 10, 6 and 1. A last sweep takes the sign of the output current in the
+   calibration state itself (CAL and BOOST high, VCTRL held at the precharge level) at every
+   code, and a search with every decision right on those signs (``ideal_search_code``) reaches
+   23, 13, 17 and 28 at ff, within one code of the best RUN codes. The bias shift is therefore
+   small at ff, and the error lies in the transient decisions. That sweep aborted at code 17 at
+   ss, since ngspice fell back to a transient operating point at every code there, and printed
+   no figure. The tt runs were made before the sweep was added. The difference between the
    BOOST and RUN codes (1 to 4 codes) is the bias dependence of the offset. Both belong to the
    amplifier and the sense path.
+
+Run time of the converter benches
+   The table gives each run's simulated length, step limit, accepted and rejected time points
+   and the CPU time of its transient, as ngspice's ``rusage`` prints them. The runs shared the
+   machine's eight cores with up to eleven other simulations, so the CPU times are what such a
+   load gives and not a clean machine's. A trim check sample takes about 2 minutes, most of it in
+   the DC sweeps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corner
+        - Simulated
+        - Step limit
+        - Accepted
+        - Rejected
+        - CPU
+        - Run folder
+@@ROWS@@
+
+   In the 1 mA runs 25 to 35% of the accepted steps sit at the 0.5 ns step limit between
+   switching edges, and the rest cluster at the edges: about 180 steps for each edge of CLK1 at
+   tt and ss, counting those of the CLK2 edges in between (``hatchpump/steps.py`` on the run's own
+   time points). Between a quarter and a third of all attempted steps are rejected. In the 5 uA and
+   20 uA runs 88% of the steps sit at the step limit, so their time follows the limit and the
+   deck length.
+
+   Two trials of the 1 mA run at tt were judged by their figures and time together, against the
+   run of the committed deck (``build/bench_converter_tt4``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Trial
+        - Outcome
+        - Run folder
+      * - reltol = 1e-3 and 0.1 fF from every node to ground (``cshunt = 1e-16``)
+        - stopped with "timestep too small" at 13.9 us in the ``dinner`` diode of S2's isolbox
+          (``xpc1.xia2``), as the earlier trials at 12 to 13 us did; 44,677 steps accepted up to
+          there, 65 for each CLK1 edge against 177
+        - ``build/bench_trial_t2_reltol_cshunt``
+      * - step limit 1 ns
+        - ran to its end with 80,026 steps accepted and 33,280 rejected in 14.8 minutes, against
+          92,175, 30,850 and 14.7 minutes; mean VOUT moved by 0.07 mV, ripple by 0.09 mV,
+          efficiency by 0.12 points and the drift from 0.323 to 0.295 mV/us
+        - ``build/bench_trial_t1_tmax1n``
+
+   Neither is kept. The first does not finish. The second saves no time, since the steps it
+   leaves out between edges return as rejected steps at the edges, and its drift moves by more
+   than a tenth of the row's 0.2 mV/us. The diode that stops the looser runs is the p-well to
+   deep n-well junction of the isolbox, which the kit models with a 5e5 ohm series resistance and
+   no capacitance of its own. The kit's own model card is not changed here, and the trial shows
+   that a small shunt capacitance is not enough, so the tolerances stay at reltol = 1e-4 with the
+   0.5 ns limit.
 
 Start-up controller
 -------------------

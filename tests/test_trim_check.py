@@ -138,3 +138,12 @@ def test_decisions_must_hold_every_code(tmp_path):
     (tmp_path / "decision.txt").write_text("".join(f" {code} 1e-9\n" for code in range(31)))
     with pytest.raises(MeasureError):
         trim_check.read_decisions(tmp_path / "decision.txt")
+
+
+def test_deck_hands_the_nets_over_before_the_sweeps(tmp_path):
+    print("checking the order of the calibration, the handover and the DC sweeps")
+    deck = trim_check.deck("/h/header.spice", "/h/cells.spice", 2.2, 1.2, 0.9, tmp_path)
+    assert deck.index("tran 1n") < deck.index("alter RLCAL = 1e12") < deck.index("dc VSW")
+    assert "dc VSW -60m 60m 0.25m VCODE 0 31 1" in deck
+    assert "VHOLD VH 0 dc 0.7" in deck
+    assert deck.count("dc VSW") == 2
