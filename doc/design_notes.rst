@@ -146,6 +146,17 @@ Load-step bench
    VOUT after AWAKE falls means nothing while VOUT is still coming down from the overshoot at the
    end of the run.
 
+Load step misses its band (open)
+   In the first load-step run at tt (``build/bench_load_step_tt3``, an earlier 25.3 us deck with
+   AWAKE at 5 us, the step at 7 us and the release at 17 us) VOUT sat at 0.906 V at 20 uA and
+   rose to 0.991 V in the 2 us after AWAKE rose, since BOOST lifts VCTRL. The step then took VOUT
+   down by 192 mV to 0.800 V, and from 6 us after the step it stayed between 0.862 and 0.881 V
+   (13 mV below the band), with 15.9 mV peak to peak over the last 2 us at 1 mA, so no limit
+   cycle. After the release VOUT climbed for 7.4 us, 213 mV above its 1 mA level to 1.088 V, and
+   was still high when the run ended, so its lowest VOUT after AWAKE fell (0.950 V, at the moment
+   AWAKE fell) shows no dip. Both follow from the slew boost that does not fire. The deck was then
+   shortened to 18.3 us, because the 25.3 us run at ss stopped at the 30-minute bench limit.
+
 Trim check bench
    ``trim_check`` (``hatchpump/trim_check.py``) runs the amplifier, the trim DAC, the sense shifter
    and nine bit shifters with ``hatchpump_ctrl`` in d_cosim, as the start-up bench wires them, for
@@ -197,14 +208,84 @@ Run time of the converter benches
         - Rejected
         - CPU
         - Run folder
-@@ROWS@@
+      * - ``converter``
+        - tt
+        - 16 us
+        - 0.5 ns
+        - 92,175
+        - 30,850
+        - 14.7 min
+        - ``build/bench_converter_tt4``
+      * - ``converter``
+        - ss
+        - 16 us
+        - 0.5 ns
+        - 104,943
+        - 36,707
+        - 17.4 min
+        - ``build/bench_converter_ss``
+      * - ``converter``
+        - ff
+        - 16 us
+        - 0.5 ns
+        - 80,236
+        - 26,037
+        - 13.4 min
+        - ``build/bench_converter_ff``
+      * - ``light_load``
+        - tt
+        - 160 us
+        - 2 ns
+        - 85,636
+        - 2,735
+        - 7.6 min
+        - ``build/bench_light_load_tt3``
+      * - ``ugf_20u``
+        - tt
+        - 80 us
+        - 1 ns
+        - 87,475
+        - 3,696
+        - 7.0 min
+        - ``build/bench_ugf_20u_tt3``
+      * - ``ugf_20u``
+        - ss
+        - 80 us
+        - 1 ns
+        - 90,190
+        - 4,926
+        - 7.9 min
+        - ``build/bench_ugf_20u_ss``
+      * - ``ugf_20u``
+        - ff
+        - 80 us
+        - 1 ns
+        - 86,410
+        - 3,505
+        - 8.4 min
+        - ``build/bench_ugf_20u_ff``
+      * - ``load_step`` (25.3 us deck)
+        - tt
+        - 25.3 us
+        - 0.5 ns
+        - 181,629
+        - 63,531
+        - 28.4 min
+        - ``build/bench_load_step_tt3``
+      * - ``load_step`` (25.3 us deck)
+        - ss
+        - 25.3 us
+        - 0.5 ns
+        - n/a
+        - n/a
+        - stopped at the 30-minute bench limit
+        - ``build/bench_load_step_ss``
 
-   In the 1 mA runs 25 to 35% of the accepted steps sit at the 0.5 ns step limit between
-   switching edges, and the rest cluster at the edges: about 180 steps for each edge of CLK1 at
-   tt and ss, counting those of the CLK2 edges in between (``hatchpump/steps.py`` on the run's own
-   time points). Between a quarter and a third of all attempted steps are rejected. In the 5 uA and
-   20 uA runs 88% of the steps sit at the step limit, so their time follows the limit and the
-   deck length.
+   In the 1 mA runs 24 to 35% of the accepted steps sit at the 0.5 ns step limit between
+   switching edges, and the rest cluster at the edges: 157 to 185 steps for each edge of CLK1,
+   counting those of the CLK2 edges in between (``hatchpump/steps.py`` on the run's own time
+   points). A quarter of all attempted steps are rejected. In the 20 uA runs at ss and ff 88 and
+   92% of the steps sit at the 1 ns limit, so their time follows the limit and the deck length.
 
    Two trials of the 1 mA run at tt were judged by their figures and time together, against the
    run of the committed deck (``build/bench_converter_tt4``).
