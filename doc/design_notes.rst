@@ -155,7 +155,9 @@ Load step misses its band (open)
    cycle. After the release VOUT climbed for 7.4 us, 213 mV above its 1 mA level to 1.088 V, and
    was still high when the run ended, so its lowest VOUT after AWAKE fell (0.950 V, at the moment
    AWAKE fell) shows no dip. Both follow from the slew boost that does not fire. The deck was then
-   shortened to 18.3 us, because the 25.3 us run at ss stopped at the 30-minute bench limit.
+   shortened to 18.3 us, because the 25.3 us run at ss stopped at the 30-minute bench limit, but
+   the 18.3 us runs at ss and ff stopped there too, so the bench has no figure at ss or ff yet
+   and needs a shorter or lighter run before it can stand in CI.
 
 Trim check bench
    ``trim_check`` (``hatchpump/trim_check.py``) runs the amplifier, the trim DAC, the sense shifter
@@ -280,6 +282,22 @@ Run time of the converter benches
         - n/a
         - stopped at the 30-minute bench limit
         - ``build/bench_load_step_ss``
+      * - ``load_step``
+        - ss
+        - 18.3 us
+        - 0.5 ns
+        - n/a
+        - n/a
+        - stopped at the 30-minute bench limit
+        - ``build/bench_load_step_ss2``
+      * - ``load_step``
+        - ff
+        - 18.3 us
+        - 0.5 ns
+        - n/a
+        - n/a
+        - stopped at the 30-minute bench limit
+        - ``build/bench_load_step_ff``
 
    In the 1 mA runs 24 to 35% of the accepted steps sit at the 0.5 ns step limit between
    switching edges, and the rest cluster at the edges: 157 to 185 steps for each edge of CLK1,
