@@ -132,7 +132,10 @@ VCTRL runs away at light load (open)
    stays idle for 50 to 60 us while the load discharges the tank. This is the folded transfer of
    the entry above, acting in the loop. Until the amplifier is mended, the 5 uA window at tt and
    the 20 uA windows at tt and ff read a recovery and not a steady state, so their drift rows miss
-   and the controller current of ``light_load`` is taken with the stage idle.
+   (1.50 mV/us at 5 uA and 0.89 mV/us at 20 uA, tt), the 20 uA run at ff holds too few periods to
+   give fsw, and the controller current of ``light_load`` at tt (0.555 uA) is taken with the stage
+   idle. At ss the 20 uA window is steady (drift below 0.001 mV/us, VOUT 0.882 V) and the 5 uA
+   window is not (0.46 mV/us).
 
 Load-step bench
    ``load_step`` runs the whole converter from 20 uA near its operating point, releases HOLD at
@@ -242,6 +245,22 @@ Run time of the converter benches
         - 2,735
         - 7.6 min
         - ``build/bench_light_load_tt3``
+      * - ``light_load``
+        - ss
+        - 160 us
+        - 2 ns
+        - 87,446
+        - 3,573
+        - 8.6 min
+        - ``build/bench_light_load_ss``
+      * - ``light_load``
+        - ff
+        - 160 us
+        - 2 ns
+        - n/a
+        - n/a
+        - stopped with "timestep too small" at node VREF at 1.1 us
+        - ``build/bench_light_load_ff``
       * - ``ugf_20u``
         - tt
         - 80 us
