@@ -126,11 +126,12 @@ Open-loop point of the 20 uA run on a folded transfer
    servo.
 
 VCTRL runs away at light load (open)
-   In the 5 uA and 20 uA runs VCTRL climbs from 0.41 V to 0.80 V within 2.5 us of HOLD falling
-   while VOUT is 10 to 20 mV above VREF, then falls back to 0.39 V within 0.25 us. The ring runs
+   In the 5 uA and 20 uA runs VCTRL starts to climb about 2 us after HOLD falls and goes from
+   0.41 V to 0.80 V in about 4.5 us while VOUT is 10 to 20 mV above VREF, then falls back to
+   0.39 V within 0.25 us (5 uA at tt, ``build/bench_diag_ring``). The ring runs
    ten fast cycles on the way, which lift VOUT to 1.09 V (tt) or 1.17 V (ff), and the stage then
-   stays idle for 50 to 60 us while the load discharges the tank. This is the folded transfer of
-   the entry above, acting in the loop. Until the amplifier is mended, the 5 uA window at tt and
+   stays idle for 50 to 60 us while the load discharges the tank. This is most likely the folded
+   transfer of the entry above acting in the loop. Until the amplifier is mended, the 5 uA window at tt and
    the 20 uA windows at tt and ff read a recovery and not a steady state, so their drift rows miss
    (1.50 mV/us at 5 uA and 0.89 mV/us at 20 uA, tt), the 20 uA run at ff holds too few periods to
    give fsw, and the controller current of ``light_load`` at tt (0.555 uA) is taken with the stage
