@@ -161,7 +161,11 @@ Load step misses its band (open)
    AWAKE fell) shows no dip. Both follow from the slew boost that does not fire. The deck was then
    shortened to 18.3 us, because the 25.3 us run at ss stopped at the 30-minute bench limit, but
    the 18.3 us runs at ss and ff stopped there too, so the bench has no figure at ss or ff yet
-   and needs a shorter or lighter run before it can stand in CI.
+   and needs a shorter or lighter run before it can stand in CI. The 18.3 us run at tt
+   (``build/bench_load_step_tt4``, 26.2 minutes) gives an undershoot of 107 mV to 0.803 V,
+   VOUT between 0.854 and 0.871 V from 6 us after the step (21 mV below the band), 16.8 mV peak
+   to peak at 1 mA, an overshoot of 219 mV to 1.084 V, and 1.082 V at the end of the run, so its
+   ``load_step_end`` row misses and the 0.943 V after AWAKE falls does not count.
 
 Trim check bench
    ``trim_check`` (``hatchpump/trim_check.py``) runs the amplifier, the trim DAC, the sense shifter
@@ -302,6 +306,14 @@ Run time of the converter benches
         - n/a
         - stopped at the 30-minute bench limit
         - ``build/bench_load_step_ss``
+      * - ``load_step``
+        - tt
+        - 18.3 us
+        - 0.5 ns
+        - 145,961
+        - 52,603
+        - 26.2 min
+        - ``build/bench_load_step_tt4``
       * - ``load_step``
         - ss
         - 18.3 us
