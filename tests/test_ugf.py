@@ -35,7 +35,8 @@ def test_main_fails_outside_signoff(monkeypatch):
 
 
 def test_ratio_of_figures(tmp_path, monkeypatch, capsys):
-    logs = {"converter": "fsw_hz = 1.5e+05\nvctrl_v = 0.41 from= 0 to= 1\n", "amplifier": "ugf_hz = 1.0e+04\n"}
+    logs = {"converter": "fsw_hz = 1.5e+05\nvctrl_v = 0.41 from= 0 to= 1\n",
+            "amplifier": "ugf_hz = 1.0e+04\nop_vctrl_v = 0.41\nop_current_na = 1e-07\nop_input_mv = 0.08\n"}
 
     def fake(deck, folder, name):
         path = tmp_path / f"{name}.log"
@@ -43,11 +44,27 @@ def test_ratio_of_figures(tmp_path, monkeypatch, capsys):
         return path
 
     monkeypatch.setattr(ugf, "simulate", fake)
+    monkeypatch.setattr(ugf, "measure_folder", lambda *names: (-1.5e2, 7))
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path))
     assert ugf.main() == 0
     out = capsys.readouterr().out
     assert "fsw_over_ugf = 15" in out
+    assert "vout_drift_mv_per_us = 0.15\n" in out
+
+
+def test_missing_drift_record_fails(tmp_path, monkeypatch):
+    print("checking that a 20 uA run without its VOUT record fails")
+
+    def fake(deck, folder, name):
+        path = tmp_path / f"{name}.log"
+        path.write_text("fsw_hz = 1.5e+05\nvctrl_v = 0.41\ndrift_from_s = 3e-05\ndrift_to_s = 8e-05\nclock_level_v = 1.1\n")
+        return path
+
+    monkeypatch.setattr(ugf, "simulate", fake)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    assert ugf.main() == 1
 
 
 def test_failed_measure_fails(tmp_path, monkeypatch):
@@ -60,3 +77,11 @@ def test_failed_measure_fails(tmp_path, monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path))
     assert ugf.main() == 1
+
+
+def test_amplifier_deck_holds_vctrl_at_the_target():
+    print("checking that the open-loop deck holds VCTRL at the 20 uA level")
+    deck = ugf.amplifier_deck("/h/header.spice", "/h/cells.spice", 0.4711)
+    assert "VHOLD VCTRL 0 dc 0.4711 ac 0" in deck
+    assert "meas dc fine when i(VHOLD)=0" in deck
+    assert deck.index("alter VHOLD acmag = 1") > deck.index("let drive_in = i(VHOLD)")
