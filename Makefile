@@ -27,7 +27,7 @@ setup:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
 
 # Run the whole converter at one corner
-sim:
+sim: layout
 	@mkdir -p build
 	@echo "converter at $(CORNER)$(if $(VIN), VIN=$(VIN)), ILOAD=$(ILOAD)"
 	@signoff sim $(CONFIG) converter --corner $(CORNER) $(if $(VIN),--at vdd=$(VIN)) --at iload=$(ILOAD) --out build/sim > build/sim.log 2>&1 || { cat build/sim.log; exit 1; }
@@ -36,7 +36,7 @@ sim:
 # Run the VIN ramp, calibration and soft start with the logic in d_cosim
 # signoff draws a chosen seed only as a run of two samples beside the nominal one, so the three
 # runs go in parallel and the first sample is the one reported.
-cal: rtl
+cal: rtl layout
 	@mkdir -p build
 	@echo "start-up at $(CORNER), mismatch seed $(SEED)"
 	@signoff sim $(CONFIG) startup --corner $(CORNER) --samples 2 --seed $(SEED) -j 3 --out build/cal > build/cal.log 2>&1 || { cat build/cal.log; exit 1; }

@@ -68,6 +68,18 @@ Slew boost idles or fights itself
    is now four PMOS reference units and each sink three NMOS reference units, so a side fires once
    it carries 0.75 of the tail, and at balance both sides are off.
 
+Repaired amplifier held back from the converter
+   The entries from here to the results table describe the repaired amplifier, whose netlist is
+   ``circuits/error_amp.spice`` as of commit 2469c0c, with the slew pull-up's trip device XDU
+   widened to 2 um / 0.5 um afterwards (commit 9bb6e6f) so that it trips at the start-up common
+   mode. ``circuits/error_amp.spice`` holds the first amplifier again. With the repaired one the
+   whole converter at 1 mA stopped with "timestep too small" in the p-well diode of S2's isolbox
+   (``xpc1.xia2``) at 2.6 us at tt and 7.8 us at ss, after VOUT overshot to 1.0 V, and with a
+   precharge of C_c in place of the initial conditions VOUT collapsed to -0.58 V at tt (runs
+   ``build/me_conv3`` and ``build/me_conv_tt``). The function, efficiency and ripple rows, which
+   the first amplifier meets at every corner, would then be lost. The repair comes back once the
+   converter runs with it at every corner.
+
 Zero resistor saturated under large currents
    R_z was a triode copy of the mirror's bottom devices on NG, so its bias moved with the signal and
    it saturated near 0.6 of the tail. Larger currents skipped C_c and VCTRL jumped rail to rail. R_z
@@ -385,7 +397,10 @@ Calibration search ends at one code (open)
    ss, since ngspice fell back to a transient operating point at every code there, and printed
    no figure. The tt runs were made before the sweep was added. The difference between the
    BOOST and RUN codes (1 to 4 codes) is the bias dependence of the offset. Both belong to the
-   amplifier and the sense path.
+   amplifier and the sense path. These runs read the controller's inputs through bridges with two
+   thresholds, which clocked the controller twice an edge (see "Controller ran at twice the clock
+   rate"), so each search step lasted half its intended time. The bench now reads them at one
+   threshold.
 
 Run time of the converter benches
    The table gives each run's simulated length, step limit, accepted and rejected time points
@@ -577,23 +592,44 @@ Controller ran at twice the clock rate
    3 us. The bridge now has one threshold at half of VDDL.
 
 Start-up relaxes instead of ramping (open)
-   In the start-up runs at tt and ss, VOUT jumps to about 0.8 V when HOLD falls, decays, and then
-   rises in bursts, because VCTRL moves through C_c at the amplifier's bias-limited rate while
-   the stage pumps hard. After the step to 1 mA VOUT falls below 0 V at ss before it recovers, and
-   the bottom plates reach -0.35 to -0.51 V in the first cycles. The fix belongs in the amplifier
-   (a working slew boost and an output branch that BOOST raises) and in the first cycles after
-   HOLD; both rows are listed.
+   The start-up row has had three recorded attempts, each at tt with nominal devices.
+
+   1. First amplifier (runs of the first circuit). VOUT jumps to about 0.8 V when HOLD falls,
+      decays and rises in bursts, because VCTRL moves through C_c at the amplifier's
+      bias-limited rate while the stage pumps hard. The one ss mismatch sample that finished was
+      not settled 27 us after VIN reached 2.0 V and held 0.709 V at 1 mA. The bottom plates reach
+      -0.35 to -0.51 V in the first cycles.
+   2. Repaired amplifier with XDU widened, bench still clocking the controller twice an edge
+      (``build/me_diag2``, to 22 us). The pull-up fired 2 us after the ramp started, once SS
+      had run 0.5 V ahead of VOUT, lifted VCTRL to 0.92 V and VOUT overshot to 1.08 V. The
+      pull-down then took VCTRL to the floor, and after BOOST fell VOUT drooped to 0.74 V at
+      22 us, since the amplifier alone moves C_c at about 5 mV/us at the floor.
+   3. Repaired amplifier with the soft start of commit 003aa6c and the bridges at one threshold
+      (``build/me_diag6``, to 34 us). HOLD falls 8.0 us after VIN reaches 2.0 V. The pull-up
+      fires within 1 us of the ramp's start but lifts VCTRL to 1.0 V, VOUT overshoots to 0.97 V,
+      and the loop relaxes between 0.83 V and 1.07 V with a period of about 5 us. SS jumps by up
+      to 0.5 V when the detector fires, since the gates of XMPS and XDS on SS (80 um2 together)
+      outweigh its 0.22 pF capacitor and couple the moving tails into it.
+
+   The analysis points at two faults of the large-signal path. The boost is a fixed 50 uA with
+   R_z shorted, so VCTRL slews past the level the ramp needs before VOUT answers through the
+   tank. SS must also be stiffer than the gates on it. A boost whose current grows with the error
+   beyond the band, and a larger SS capacitor with a ramp current that BOOST switches, are the
+   next steps. Each run took 15 to 30 minutes of CPU, most of it in the bursts after HOLD falls.
 
 Layout core
 -----------
 
-The error amplifier, the trim DAC and the ring VCO are drawn by ``layout/core.py``, which places
-the kit's PCells and draws each wire at coordinates that the script sets. ``make core`` draws all
-three into ``build/layout_gds``, signs off ``signoff/error_amp.toml``, ``signoff/trim_dac.toml``
-and ``signoff/ring_vco.toml`` (DRC in the kit's KLayout deck, LVS, capacitance extraction and
-each cell's own bench at tt, ss and ff), and then reruns the converter at one corner through
-``signoff/hatchpump.toml``. That last step fails unless the main configuration gives the drawn
-cells their ``layout`` keys. The amplifier is drawn from its first repaired schematic.
+The trim DAC and the ring VCO are drawn by ``layout/core.py``, which places the kit's PCells
+and draws each wire at coordinates that the script sets. ``make layout`` draws them into
+``build/layout_gds`` beside a copy of each schematic less its estimated wire loads, and ``make
+core`` then signs off ``signoff/trim_dac.toml`` and ``signoff/ring_vco.toml`` (DRC in the kit's
+KLayout deck, LVS, capacitance extraction and each cell's own bench at tt, ss and ff) and reruns
+the converter at one corner through ``signoff/hatchpump.toml``, where both cells have their
+``layout`` keys, so every bench there simulates them extracted. The repaired amplifier was drawn
+as well (six C_c units of 75 um, input pair common-centroid, mirror interdigitated, DRC clean and
+LVS matched), but that drawing left the script with the amplifier itself (commit c5c0107), and
+``error_amp`` stays schematic until the repaired amplifier is back in the converter.
 The picture ``doc/core_layout.png`` is written by ``layout/core_png.py`` from the drawn GDS files.
 
 .. image:: core_layout.png
@@ -609,7 +645,8 @@ trim_dac   4975 um2   clean match 367 fF    mid-scale step error: -0.11 to 0.12 
 ring_vco   535 um2    clean match 31 fF     f at VCTRL = VIN - 0.4 V: 189 (tt), 149 (ss), 215 (ff) MHz
 ========== ========== ===== ===== ========= ==========================================================
 
-Most of the amplifier's wiring capacitance is the Metal5 plate under C_c, and most of the trim
+The error_amp row is the repaired amplifier's drawing, signed off in ``make core`` before it left
+the script. Most of that amplifier's wiring capacitance is the Metal5 plate under C_c, and most of the trim
 DAC's is IREF_TRIM under the gate plate. The amplifier's unity-gain frequency at maximum bias is
 82 kHz (tt), 50 kHz (ss) and 117 kHz (ff). The ring runs at 7.3 MHz (tt), 2.2 MHz (ss) and
 16.6 MHz (ff) at VCTRL = 0.7 V. With a line current of 400 nA, one trim step is 1.08 to 1.10 nA
@@ -627,7 +664,7 @@ fixed half-scale units are mirrored about it, and two dummy rows close each end.
 drain and source to IREF_TRIM, the plate's own net, so the compare drops them as shorted devices
 and the schematic needs no dummy lines.
 
-The amplifier is seven rows of devices above C_c. Each row has a channel of Metal2 tracks, one a
+The repaired amplifier's drawing was seven rows of devices above C_c. Each row has a channel of Metal2 tracks, one a
 net, and each terminal rises on Metal1 to its net's track. Nets that leave their channel run on
 Metal3 buses along the left edge, where the ports are labelled. The input pair is one row in its
 own well on TAIL, in the order MPN MPR MPS MPS MPR MPN with a dummy at each end. MN1 and MN2 are

@@ -86,7 +86,12 @@ Review of the first circuit
 The first circuit regulated at 1 mA at every corner, but its start-up relaxed and the step to
 1 mA limit-cycled. Its netlists were read as at a design review, the amplifier was run alone in
 short block decks, and the revised plan was read once more for faults at mode changes. The
-findings and their fixes as built are below.
+findings and their fixes are below. The amplifier's fixes are built in the repaired amplifier,
+which meets its block rows at every corner but is held back from the converter, since the
+whole-converter runs with it stopped with "timestep too small" (design notes, "Repaired amplifier
+held back from the converter"). Until it returns, ``circuits/error_amp.spice`` holds the first
+amplifier, and each row that names an amplifier fix is open (``amp-repair`` in
+``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +128,7 @@ findings and their fixes as built are below.
    * - C_c is one MIM of 33,306 um2 against the 5,625 um2 of rule MIM.g, and its 0.4 pF bottom plate is missing
      - high, for the core
      - C_c is six cap_cmim units of 75 um square, with a 405 fF Metal5 estimate on the zero node
-     - ``make core`` (DRC and LVS of ``error_amp``) and ``amp_ac``
+     - The repaired amplifier was drawn DRC clean and LVS matched; ``error_amp`` stays undrawn while it is held back (``layout-core``)
    * - The sense shifter draws 0.62 uA at tt and up to 16 uA at ff in RUN
      - low
      - HOLD_H opens a footer under the sense inverter and parks its output high once HOLD has fallen
@@ -134,9 +139,9 @@ findings and their fixes as built are below.
      - The run-time table in the design notes and CI's wall time
    * - Two phase margins measured at the wrong operating point (VCTRL railed at 2.19 V at tt, 0.087 V at ss)
      - high
-     - ``amp_ac`` finds the input that gives the target VCTRL by a DC sweep, runs AC there and prints the operating point's error
-     - Own rows ``amp_op_min`` and ``amp_op_max`` (within 10 mV), every corner
+     - The repaired amplifier's ``amp_ac`` finds the input that gives the target VCTRL by a DC sweep and runs AC there; with the first amplifier the servo bench prints the operating point's error
+     - Own rows ``amp_op_min`` and ``amp_op_max`` (within 10 mV), every corner; with the first amplifier they miss at ss (63 mV) and tt (1.39 V) and are listed
    * - Steady-state windows read a transient: VOUT 48 mV low and still creeping at 0.85 mV/us
      - high
      - ``converter``, ``light_load`` and the 20 uA run print the slope of VOUT over whole switching periods of their window
-     - Own rows on the drift of each window (0.2 mV/us or less), every corner
+     - Own rows ``converter_drift``, ``light_load_drift`` and ``ugf_20u_drift`` (0.2 mV/us or less), every corner; they miss with the first amplifier and are listed

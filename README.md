@@ -57,13 +57,24 @@ The model, the logic bench, the controller's flow and the layout core are not bu
 
 ## Quick start
 
-The machine needs the sign-off tool `signoff`, ngspice with d_cosim, Icarus Verilog and Yosys, and
-the IHP SG13G2 kit under `PDK_ROOT`. `signoff` is a tool that this project needs and does not ship.
-Its last line is its verdict, and only `SIGNOFF PASS` is signed off.
+The machine needs the sign-off tool `signoff`, ngspice with d_cosim, Icarus Verilog, Yosys,
+KLayout's Python module and the IHP SG13G2 kit under `PDK_ROOT`. `signoff` is a tool that this
+project needs and does not ship. Its last line is its verdict, and only `SIGNOFF PASS` is signed
+off.
 
-Run the whole converter on transistors at one corner (it needs nothing beyond the tools above, and takes about 9 minutes):
+Run the whole converter on transistors at one corner. This first draws the layout core (a few
+seconds), since the ring VCO and trim DAC are simulated from their extracted layouts, and the
+converter run itself takes about 15 minutes of CPU:
 
     make sim CORNER=tt VIN=2.2 ILOAD=1m
+
+Run the VIN ramp, the offset calibration and the soft start with the logic in d_cosim. signoff
+draws a chosen mismatch seed only as two samples beside the nominal run, so this makes three runs
+in parallel and reports the first sample. Each run stops at the start-up bench's limit of 15
+minutes, and the start-up still relaxes instead of settling, so today it prints an error for each
+missing figure (see `signoff/pending`):
+
+    make cal CORNER=ss SEED=3
 
 Run the tests (this installs pytest where it is missing):
 
@@ -73,9 +84,20 @@ Other targets:
 
 | Target | What it does |
 |---|---|
-| `make cal CORNER=ss SEED=3` | VIN ramp, offset calibration and soft start in ngspice, with the logic in d_cosim |
-| `make signoff` | `signoff run` on each configuration in `signoff/` |
-| `make core`, `make model`, `make sweep-eff`, `make datasheet` | not built yet, they stop with an error (see `signoff/pending`) |
+| `make layout` | draws the ring VCO and trim DAC into `build/layout_gds` with the kit's PCells |
+| `make core` | draws the core, signs off `signoff/ring_vco.toml` and `signoff/trim_dac.toml` (DRC, LVS, extraction, each cell's own row at three corners) and reruns the converter at `CORNER` on the extracted cells, in about 20 minutes |
+| `make signoff` | `signoff run` on each configuration in `signoff/` (about 70 minutes on 8 cores) |
+| `make model`, `make sweep-eff`, `make datasheet` | not built yet, they stop with an error (see `signoff/pending`) |
+
+To run one bench while you work on a block, name it:
+
+    signoff sim signoff/hatchpump.toml load_step --corner tt --out build/load_step
+
+The block benches `benches/stage.sp` (power cell and phase driver) and `benches/amp_slew.sp`
+(VCTRL slew against error) run at the crossing corners of the specification's ranges through
+`benches/crossings.toml`, outside CI:
+
+    signoff sim benches/crossings.toml stage --corner ss_high_cold,ff_low_hot
 
 ## Layout of the project
 
@@ -83,12 +105,11 @@ Other targets:
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top level `hatchpump.spice` |
 | `rtl/` | `hatchpump_ctrl.sv`, the start-up controller |
-| `benches/` | ngspice benches |
+| `benches/` | ngspice benches and the crossing-corner configuration |
+| `layout/` | `core.py`, the drawing script of the layout core, and `core_png.py`, which draws its picture |
 | `hatchpump/` | Python measurements used by the benches |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations, the locked limits and the list of open items |
 | `doc/` | the datasheet, design notes and design review |
-| `tests/` | tests of the Python measurements |
+| `tests/` | tests of the Python measurements, and planted faults under `tests/faults` |
 
-The block benches `benches/stage.sp` (power cell and phase driver), `benches/amp_trim.sp` (trim
-step) and `benches/vco.sp` (ring and clock shifters) were used while the blocks were designed and
-are not part of the sign-off configuration. The VCO bench has not completed a run yet.
+The VCO bench `benches/vco.sp` has not completed a run yet.
