@@ -567,6 +567,15 @@ Run time of the converter benches
    that a small shunt capacitance is not enough, so the tolerances stay at reltol = 1e-4 with the
    0.5 ns limit.
 
+   The start-up deck at tt was timed the same way on the repaired amplifier. Its run to 26.5 us
+   (``build/me_diag2``, controller still clocked twice an edge) accepted 63,176 time points and
+   rejected 14,689 in 9.8 minutes, and the time points were spread at about 1,200 per
+   microsecond wherever the ring was stopped, set by the 1 ns limit, and at 27,800 in the
+   microsecond of the first boost burst. A 5 ns step limit on the same deck
+   (``build/me_diag7``) reached 36 us with 121,429 accepted points in the same 25 minutes as the
+   1 ns deck (``build/me_diag6``) took to reach 34 us with 91,354, while the loop relaxed, so the
+   limit stays at 1 ns and the time goes to the bursts, not to the quiet spans.
+
 Start-up controller
 -------------------
 
