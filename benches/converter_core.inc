@@ -41,6 +41,10 @@ XDUT PVIN AVIN VOUT 0 VREF VDDL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HOLD CAL BOOST SOF
 * Start the ring with one wavefront, as it runs, rather than with every node at 0 V
 .ic v(xdut.xvco.N1)={vdd} v(xdut.xvco.N2)=0 v(xdut.xvco.N3)={vdd} v(xdut.CLK1R)=0 v(xdut.xvco.N5)={vdd} v(xdut.xvco.N6)=0 v(xdut.xvco.N7)={vdd} v(xdut.xvco.N8)=0 v(xdut.xvco.N9)={vdd} v(xdut.xvco.N10)=0 v(xdut.xvco.N11)={vdd} v(xdut.CLK2R)=0 v(xdut.xvco.N13)={vdd} v(xdut.xvco.N14)=0 v(xdut.xvco.N15)={vdd}
 
-.option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12
+* Solver options
+* The isolbox's p-well diode (dinner) has a 5e5 ohm series resistance and no capacitance, and
+* its inner node stopped the runs with "timestep too small" at tt and ff. A junction conductance
+* of 1e-10 S carries it through, at about 1 nA of leakage over the four isolboxes.
+.option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12 gmin=1e-10
 .save v(VOUT) v(xdut.VCTRL) v(xdut.CLK1) v(xdut.xpc1.bota) v(xdut.xpc1.botb) v(xdut.xpc2.bota) v(xdut.xpc2.botb) i(VPIN) i(VAIN) i(VDDL)
 .tran {tmax} {tstop} uic
