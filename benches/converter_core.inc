@@ -43,8 +43,8 @@ XDUT PVIN AVIN VOUT 0 VREF VDDL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HOLD CAL BOOST SOF
 
 * Solver options
 * The isolbox's p-well diode (dinner) has a 5e5 ohm series resistance and no capacitance, and
-* its inner node stopped the runs with "timestep too small" at tt and ff. A junction conductance
-* of 1e-10 S carries it through, at about 1 nA of leakage over the four isolboxes.
-.option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12 gmin=1e-10
+* under gear its inner node stopped the 1 mA runs with "timestep too small" at tt and ff, also
+* with a junction conductance of 1e-10 S. Trapezoidal integration carries them through.
+.option method=trap reltol=1e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12 gmin=1e-10
 .save v(VOUT) v(xdut.VCTRL) v(xdut.CLK1) v(xdut.xpc1.bota) v(xdut.xpc1.botb) v(xdut.xpc2.bota) v(xdut.xpc2.botb) i(VPIN) i(VAIN) i(VDDL)
 .tran {tmax} {tstop} uic
