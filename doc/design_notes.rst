@@ -337,6 +337,17 @@ VCTRL runs away at light load (open)
    idle. At ss the 20 uA window is steady (drift below 0.001 mV/us, VOUT 0.882 V) and the 5 uA
    window is not (0.46 mV/us).
 
+Converter runs stopped on the isolbox diode
+   With the ring VCO and trim DAC extracted and the sense shifter's footer in place, the 1 mA
+   run stopped with "timestep too small" in the p-well diode of S2's isolbox (``xpc1.xia2``,
+   ``dinner``) at 0.76 us at tt and 7.4 us at ff, before HOLD had fallen at tt, while the same deck
+   on the schematic cells had run to its end. The diode has a 5e5 ohm series resistance and no
+   capacitance, so its inner node is held by conductances alone. In 2 us trials of the tt run
+   (``build/me_x_*``) ``itl4 = 100`` stopped at the same 0.76 us, and ``gmin = 1e-10`` passed it,
+   but the whole run then stopped at 4.4 us. Trapezoidal integration with ``gmin = 1e-10`` ran a
+   6 us trial to its end (``build/me_y_trap``), so the converter benches now integrate by
+   trapezoids. The light-load deck already did, for the same reason.
+
 Load-step bench
    ``load_step`` runs the whole converter from 20 uA near its operating point, releases HOLD at
    1 us, raises AWAKE at 2 us, steps the load to 1 mA at 4 us, returns it to 20 uA at 12 us and
