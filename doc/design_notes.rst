@@ -77,8 +77,12 @@ Repaired amplifier held back from the converter
    (``xpc1.xia2``) at 2.6 us at tt and 7.8 us at ss, after VOUT overshot to 1.0 V, and with a
    precharge of C_c in place of the initial conditions VOUT collapsed to -0.58 V at tt (runs
    ``build/me_conv3`` and ``build/me_conv_tt``). The function, efficiency and ripple rows, which
-   the first amplifier meets at every corner, would then be lost. The repair comes back once the
-   converter runs with it at every corner.
+   the first amplifier meets at every corner, would then be lost. The first amplifier later
+   stopped at the same diode once the ring and trim DAC were extracted (see "Converter runs
+   stopped on the isolbox diode"), so those two stops belong to the solver as much as to the
+   amplifier, and the repaired amplifier has not been run since the benches moved to trapezoidal
+   integration. The collapse with the precharge and the start-up relaxation below are the
+   amplifier's own. The repair comes back once the converter runs with it at every corner.
 
 Zero resistor saturated under large currents
    R_z was a triode copy of the mirror's bottom devices on NG, so its bias moved with the signal and
