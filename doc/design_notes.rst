@@ -350,7 +350,12 @@ Converter runs stopped on the isolbox diode
    (``build/me_x_*``) ``itl4 = 100`` stopped at the same 0.76 us, and ``gmin = 1e-10`` passed it,
    but the whole run then stopped at 4.4 us. Trapezoidal integration with ``gmin = 1e-10`` ran a
    6 us trial to its end (``build/me_y_trap``), so the converter benches now integrate by
-   trapezoids. The light-load deck already did, for the same reason.
+   trapezoids. The light-load deck already did, for the same reason. Against the gear runs of the
+   same deck on the schematic cells, CI's 1 mA runs moved mean VOUT by -0.9 mV (tt), -0.5 mV (ss)
+   and -1.7 mV (ff), ripple by -0.8, +0.1 and -1.2 mV, and efficiency by +0.2, +0.1 and -0.2
+   points. At ff the VOUT and ripple moves exceed a tenth of their margins (1.1 mV and 0.8 mV),
+   since that window is still moving at 0.79 mV/us, so the window's own drift is larger than the
+   change. The change is kept because gear no longer finishes the runs.
 
 Load-step bench
    ``load_step`` runs the whole converter from 20 uA near its operating point, releases HOLD at
