@@ -9,9 +9,9 @@ shifters, so the controller current follows the load. This is adaptively-biased 
 modulation, after "A fully-integrated 2.0 V to 0.9 V switched-capacitor DC-DC converter with
 adaptively-biased pulse-frequency modulation" (Section 2).
 
-Every figure on this page is from the transistor schematics with estimated junction areas and
-wire loads, simulated in ngspice. None is from an extracted layout or from the model, which do
-not exist yet.
+Every figure on this page is from ngspice runs of the transistor schematics with estimated
+junction areas and wire loads, except the ring VCO and trim DAC, which are simulated from their
+extracted layouts. None is from the model, which does not exist yet.
 
 Pins
 ----
@@ -150,56 +150,171 @@ Results
 -------
 
 The table gives the figures of the clean-clone CI run named in the README, one column a corner
-(tt: 2.2 V, 27 C; ss: 2.0 V, -20 C; ff: 2.4 V, 85 C).
+(tt: 2.2 V, 27 C; ss: 2.0 V, -20 C; ff: 2.4 V, 85 C). The ring VCO and trim DAC are simulated
+from their extracted layouts, and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Row
      - Limit
      - tt
      - ss
      - ff
+     - Bench
    * - Mean VOUT at 1 mA
      - 0.875 to 0.925 V
-     - 0.905 V
-     - 0.897 V
-     - 0.914 V
+     - 0.904
+     - 0.897
+     - 0.912
+     - converter
    * - Efficiency at 1 mA
      - 60% or more
-     - 73.9%
+     - 74.0%
      - 75.7%
-     - 69.2%
+     - 69.1%
+     - converter
    * - Ripple at 1 mA
      - 30 mV or less
-     - 12.2 mV
-     - 4.1 mV
-     - 21.9 mV
+     - 11.4 mV
+     - 4.2 mV
+     - 20.7 mV
+     - converter
+   * - Drift of VOUT over the 1 mA window
+     - 0.2 mV/us or less
+     - 0.26
+     - 0.20
+     - 0.79
+     - converter
    * - Switching frequency at 1 mA
      -
-     - 6.39 MHz
-     - 11.7 MHz
-     - 4.78 MHz
+     - 6.35 MHz
+     - 11.6 MHz
+     - 4.75 MHz
+     - converter
+   * - Lowest bottom plate at 1 mA
+     - -0.3 V or higher
+     - -0.10 V
+     - -0.07 V
+     - -0.17 V
+     - converter
+   * - Controller (AVIN) current at 1 mA
+     -
+     - 6.0 uA
+     - 10.3 uA
+     - 5.3 uA
+     - converter
+   * - Amplifier phase margin, minimum bias
+     - 60 deg or more
+     - 117.7
+     - 117.1
+     - 118.5
+     - amp_ac
+   * - Amplifier phase margin, maximum bias
+     - 60 deg or more
+     - 133.4
+     - 131.6
+     - 134.5
+     - amp_ac
+   * - Operating-point error, minimum / maximum bias
+     - 10 mV or less
+     - 0.97 / 0.001 mV
+     - 0.87 / 0.03 mV
+     - 1.63 / 0.07 mV
+     - amp_ac
+   * - Amplifier current after a 100 us ramp
+     - 50 nA or more
+     - 438 nA
+     - 328 nA
+     - 593 nA
+     - bias_start
    * - Controller current at 5 uA, AWAKE low
      - 1 uA or less
-     - 0.83 uA
+     - 0.59 uA
      -
      -
-   * - Amplifier phase margin, minimum and maximum bias
-     - 60 degrees or more
-     - 117.7 and 133.4
-     - 117.1 and 131.6
-     - 118.5 and 134.5
-   * - Dead time between phases
-     - 0.5 ns or more at ff, 1.5 ns or less at ss
-     - 0.90 to 1.19 ns
-     - 1.05 to 1.43 ns
-     - 0.83 to 1.06 ns
+     - light_load
+   * - Sense shifter current once HOLD has fallen
+     - 50 nA or less
+     - 0.14 nA
+     - 0.005 nA
+     - 9.7 nA
+     - sense
+   * - Least swing of the shifted controls
+     - 1.8 V or more
+     - 2.22 V
+     - 2.02 V
+     - 2.42 V
+     - controls
+   * - Offset sigma at code 10000, 8 samples
+     - 5 mV or less
+     - 9.5 mV
+     -
+     -
+     - amp_trim
+   * - Trim code against the best RUN code
+     - 1 code or less
+     - stopped
+     - 5 to 11
+     - 1 to 8
+     - trim_check
+   * - fsw over amplifier UGF at 20 uA
+     - 10 or more
+     - stopped
+     - stopped
+     - not measured
+     - ugf_20u
+   * - Settling after VIN reaches 2.0 V, 100 uA
+     - 25 us or less
+     - run limit
+     - run limit
+     - run limit
+     - startup
+   * - Mean VOUT at 1 mA after calibration
+     - 0.875 to 0.925 V
+     - run limit
+     - run limit
+     - run limit
+     - startup
+   * - Load step: VOUT peak to peak over the last 2 us at 1 mA
+     - 30 mV or less
+     - 15.6 mV
+     - run limit
+     - run limit
+     - load_step
+   * - Load step: VOUT from 6 us after the step to 1 mA
+     - 0.875 to 0.925 V
+     - 0.860 to 0.875 V
+     - run limit
+     - run limit
+     - load_step
+   * - Load step: lowest VOUT after AWAKE falls
+     - 0.875 V or more
+     - 0.946 V
+     - run limit
+     - run limit
+     - load_step
+   * - Load step: mean VOUT over the last 1 us
+     - 0.875 to 0.925 V
+     - 1.085 V
+     - run limit
+     - run limit
+     - load_step
+   * - Load step: undershoot and overshoot (printed)
+     -
+     - 111 and 216 mV
+     - run limit
+     - run limit
+     - load_step
 
-The dead times are from the ``stage`` block bench (one cell, tt at 8 MHz, ss at 20 MHz, ff at
-4 MHz). The controller current at 5 uA was taken while VCTRL was still falling slowly (0.370 V to
-0.355 V over the window), so the settled figure is lower. The start-up rows are not met yet; the
-reasons are in ``signoff/pending``.
+"Run limit" marks runs that did not finish within the bench's time limit, and "stopped" marks
+runs that ngspice stopped with "timestep too small" in an isolbox diode of the power stage. The
+dead times, from the ``stage`` block bench at the crossing corners, lie between 0.81 and 1.43 ns
+(ss at 20 MHz and ff at 4 MHz, with both supplies and both passive corners). The controller
+current at 5 uA was taken while the stage was idle, so it is not a settled figure. The start-up
+rows are not met yet. The reasons are in ``signoff/pending``.
+
+The start-up plot below is from the first circuit and is kept until a start-up run finishes.
 
 .. image:: startup_ss.png
    :alt: VOUT during start-up at ss

@@ -27,33 +27,46 @@ adaptively-biased pulse-frequency modulation" (Sections 2.1 and 2.2).
 
 ## Results
 
-All figures are from the transistor schematics (no layout is drawn and no model exists yet), with
-estimated junction areas and wire loads, from the `signoff run signoff/hatchpump.toml` of a
-clean-clone `.ci/run` on 2026-12-21 (SIGNOFF OPEN), except the frequency and controller current
-at 1 mA, which the same converter runs print beside the rows. CI reruns every row and prints each
-figure; `signoff/pending` lists what is not met and why.
+The figures come from the transistor schematics, with the ring VCO and trim DAC simulated from
+their extracted layouts and every other block with estimated junction areas and wire loads. They
+are from the `signoff run signoff/hatchpump.toml` of a clean-clone `.ci/run` on 2026-12-22 at
+commit 755de0a (SIGNOFF OPEN). No model exists yet. CI reruns every row and prints each figure,
+and `signoff/pending` lists what is not met and why.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Mean VOUT at 1 mA | 0.875 to 0.925 V | 0.905 | 0.897 | 0.914 | converter |
-| Efficiency at 1 mA | 60% or more | 73.9% | 75.7% | 69.2% | converter |
-| Ripple at 1 mA | 30 mV or less | 12.2 mV | 4.1 mV | 21.9 mV | converter |
-| Switching frequency at 1 mA | | 6.39 MHz | 11.7 MHz | 4.78 MHz | converter |
+| Mean VOUT at 1 mA | 0.875 to 0.925 V | 0.904 | 0.897 | 0.912 | converter |
+| Efficiency at 1 mA | 60% or more | 74.0% | 75.7% | 69.1% | converter |
+| Ripple at 1 mA | 30 mV or less | 11.4 mV | 4.2 mV | 20.7 mV | converter |
+| Drift of VOUT over the 1 mA window | 0.2 mV/us or less | 0.26 | 0.20 | 0.79 | converter |
+| Switching frequency at 1 mA | | 6.35 MHz | 11.6 MHz | 4.75 MHz | converter |
 | Lowest bottom plate at 1 mA | -0.3 V or higher | -0.10 V | -0.07 V | -0.17 V | converter |
-| Controller (AVIN) current at 1 mA | | 6.0 uA | 10.4 uA | 5.3 uA | converter |
+| Controller (AVIN) current at 1 mA | | 6.0 uA | 10.3 uA | 5.3 uA | converter |
 | Amplifier phase margin, minimum bias | 60 deg or more | 117.7 | 117.1 | 118.5 | amp_ac |
 | Amplifier phase margin, maximum bias | 60 deg or more | 133.4 | 131.6 | 134.5 | amp_ac |
-| fsw over amplifier UGF at 20 uA | 10 or more | not measured | 115 | not measured | ugf_20u |
-| Controller current at 5 uA, AWAKE low | 1 uA or less | 0.83 uA | | | light_load |
+| Operating-point error, minimum / maximum bias | 10 mV or less | 0.97 / 0.001 mV | 0.87 / 0.03 mV | 1.63 / 0.07 mV | amp_ac |
 | Amplifier current after a 100 us ramp | 50 nA or more | 438 nA | 328 nA | 593 nA | bias_start |
-| Settling after VIN reaches 2.0 V, 100 uA | 25 us or less | run limit | not settled by 27 us (sample 2) | run limit | startup |
-| Mean VOUT at 1 mA after calibration | 0.875 to 0.925 V | run limit | 0.709 V (sample 2) | run limit | startup |
+| Controller current at 5 uA, AWAKE low | 1 uA or less | 0.59 uA | | | light_load |
+| Sense shifter current once HOLD has fallen | 50 nA or less | 0.14 nA | 0.005 nA | 9.7 nA | sense |
+| Least swing of the shifted controls | 1.8 V or more | 2.22 V | 2.02 V | 2.42 V | controls |
+| Offset sigma at code 10000, 8 samples | 5 mV or less | 9.5 mV | | | amp_trim |
+| Trim code against the best RUN code | 1 code or less | stopped | 5 to 11 | 1 to 8 | trim_check |
+| fsw over amplifier UGF at 20 uA | 10 or more | stopped | stopped | not measured | ugf_20u |
+| Settling after VIN reaches 2.0 V, 100 uA | 25 us or less | run limit | run limit | run limit | startup |
+| Mean VOUT at 1 mA after calibration | 0.875 to 0.925 V | run limit | run limit | run limit | startup |
+| Load step: VOUT peak to peak over the last 2 us at 1 mA | 30 mV or less | 15.6 mV | run limit | run limit | load_step |
+| Load step: VOUT from 6 us after the step to 1 mA | 0.875 to 0.925 V | 0.860 to 0.875 V | run limit | run limit | load_step |
+| Load step: lowest VOUT after AWAKE falls | 0.875 V or more | 0.946 V | run limit | run limit | load_step |
+| Load step: mean VOUT over the last 1 us | 0.875 to 0.925 V | 1.085 V | run limit | run limit | load_step |
+| Load step: undershoot and overshoot (printed) | | 111 and 216 mV | run limit | run limit | load_step |
 
-"Run limit" marks runs that did not finish within the 15-minute bench limit. The start-up rows
-miss: the loop relaxes at 100 uA after the soft start instead of ramping, and after the step to
-1 mA the amplifier cannot slew its compensation capacitor because the slew boost does not fire
-yet. At 20 uA the bench window holds fewer than three switching periods at tt and ff.
-The model, the logic bench, the controller's flow and the layout core are not built yet.
+"Run limit" marks runs that did not finish within the bench's time limit, and "stopped" marks
+runs that ngspice stopped with "timestep too small" in an isolbox diode of the power stage. The
+controller current at 5 uA was taken while the stage was idle after a VCTRL excursion, so it is
+not a settled figure. Each figure is printed per corner in CI's log. The start-up and load-step
+rows miss because the first amplifier cannot slew C_c. The repaired amplifier meets its block
+rows but is held back from the converter (see `signoff/pending` and the design notes). The
+model, the logic bench and the controller's flow are not built yet.
 
 ## Quick start
 
