@@ -173,19 +173,27 @@ def crossing(sweep, current):
     return None
 
 
-def read_sweeps(path):
-    """The inner sweeps of a nested DC record, split where the swept value starts again."""
+def read_pairs(path, columns):
+    """The (first, second) number pairs of a two-column record; columns names them in errors."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such record")
-    sweeps = []
+    pairs = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
         try:
-            value, current = (float(word) for word in line.split())
+            first, second = (float(word) for word in line.split())
         except ValueError:
-            raise MeasureError(f"{path}:{number}: expected 'sweep current', got {line.strip()!r}") from None
+            raise MeasureError(f"{path}:{number}: expected '{columns}', got {line.strip()!r}") from None
+        pairs.append((first, second))
+    return pairs
+
+
+def read_sweeps(path):
+    """The inner sweeps of a nested DC record, split where the swept value starts again."""
+    sweeps = []
+    for value, current in read_pairs(path, "sweep current"):
         if not sweeps or value <= sweeps[-1][0][-1]:
             sweeps.append(([], []))
         sweeps[-1][0].append(value)
@@ -206,18 +214,7 @@ def offsets(folder, name="code"):
 
 def read_decisions(path):
     """Output current at each code in the calibration state, positive where VCTRL would rise."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such record")
-    currents = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            code, current = (float(word) for word in line.split())
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: expected 'code current', got {line.strip()!r}") from None
-        currents[round(code)] = current
+    currents = {round(code): current for code, current in read_pairs(path, "code current")}
     if sorted(currents) != list(CODES):
         raise MeasureError(f"{path}: the record does not hold every code once")
     return currents
