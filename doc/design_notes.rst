@@ -271,6 +271,35 @@ Open items of the amplifier:
 - No ``load_step`` or ``startup`` run has checked the repaired large-signal path on the whole
   converter.
 
+Sense shifter
+-------------
+
+Sense shifter drew current in RUN
+   In RUN VCTRL sits near the sense inverter's trip point, where the first circuit drew 0.62 uA
+   at tt and up to 16 uA at ff from VDDL. A footer on HOLD_H now opens and a PMOS parks X1 high
+   once HOLD has fallen. The ``sense`` bench gives 0.14 nA (tt), 0.005 nA (ss) and 9.7 nA (ff)
+   over VCTRL from 0 V to 2.0 V (schematic, ``build/me_sense_*``), with trip points of 0.605,
+   0.548 and 0.660 V while HOLD is high.
+
+Crossing corners
+----------------
+
+Each block bench below was run once on the schematic through ``benches/crossings.toml``
+(``build/me_x_stage_slow``, ``build/me_x_stage_fast`` and ``build/me_x_controls``). None of
+them stopped working or missed its row there.
+
+============= ========== ============== ==================== ===========
+Corner        ``stage``  dead time (ns) lowest plate (V)     ``controls``
+============= ========== ============== ==================== ===========
+ss_high_cold  20 MHz     0.81 to 1.09   -0.135               2.424 V
+ss_bcs        20 MHz     1.05 to 1.41   -0.073               2.021 V
+ff_low_hot    4 MHz      1.04 to 1.36   -0.079               2.018 V
+ff_wcs        4 MHz      0.83 to 1.07   -0.176               2.421 V
+============= ========== ============== ==================== ===========
+
+The ``sense`` bench gave 0.005 nA (ss_bcs) and 9.7 nA (ff_wcs) at the same crossings. The
+amplifier's crossings were run on the repaired amplifier only (see its results table).
+
 Clock shifter
 -------------
 
