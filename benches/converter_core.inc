@@ -34,7 +34,8 @@ CSENSE SENSE 0 5f
 * Converter
 XDUT PVIN AVIN VOUT 0 VREF VDDL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HOLD CAL BOOST SOFT PRE SENSE hatchpump
 
-.ic v(VOUT)={vref} v(xdut.xtank.1)={vref} v(xdut.VCTRL)={vctrl0} v(xdut.xamp.CCT)={vctrl0} v(xdut.xamp.xcc.1)={vctrl0}
+.ic v(VOUT)={vref} v(xdut.xtank.1)={vref} v(xdut.VCTRL)={vctrl0} v(xdut.xamp.CCT)={vctrl0}
+.ic v(xdut.xamp.xcc1.1)={vctrl0} v(xdut.xamp.xcc2.1)={vctrl0} v(xdut.xamp.xcc3.1)={vctrl0} v(xdut.xamp.xcc4.1)={vctrl0} v(xdut.xamp.xcc5.1)={vctrl0} v(xdut.xamp.xcc6.1)={vctrl0}
 .ic v(xdut.xamp.SS)={vref+0.2} v(xdut.xamp.xcss.1)={vref+0.2}
 .ic v(xdut.xpc1.topa)={vref} v(xdut.xpc1.xca.1)={vref} v(xdut.xpc1.topb)={vref} v(xdut.xpc1.xcb.1)={vref} v(xdut.xpc2.topa)={vref} v(xdut.xpc2.xca.1)={vref} v(xdut.xpc2.topb)={vref} v(xdut.xpc2.xcb.1)={vref}
 

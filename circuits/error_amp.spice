@@ -28,11 +28,14 @@ XSK2 STX VBNC GND GND sg13_hv_nmos w=1u l=0.45u        $ clears the kick once th
 XSK3 VBPC STX GND GND sg13_hv_nmos w=1u l=0.45u        $ about 20 uA into the core while kicked
 
 * Adaptive bias line
-XMPA IREF_TRIM IREF_TRIM AVIN AVIN sg13_hv_pmos w=4u l=8u m=4   $ four units, master of the line
+* BOOST opens two of the three master units, so the tail, the folding sources, the zero
+* device's bias and the trim units all carry three times their share of the same line.
+XMPA IREF_TRIM IREF_TRIM AVIN AVIN sg13_hv_pmos w=4u l=8u      $ master unit kept under BOOST
+XMPB IREF_TRIM IREF_TRIM MSW AVIN sg13_hv_pmos w=4u l=8u m=2   $ two master units that BOOST opens
+XMPW MSW BOOST_H AVIN AVIN sg13_hv_pmos w=4u l=0.4u    $ wide, 3 mV at the 2 uA of maximum bias
+XMPK MSW BOOSTB IREF_TRIM AVIN sg13_hv_pmos w=0.3u l=0.4u  $ parks the open units on the line
 XMCA IREF_TRIM VBNC GND GND sg13_hv_nmos w=8u l=2u     $ copy of the core, floor of the line
-XMN9 IREF_TRIM G9 GND GND sg13_hv_nmos w=6u l=4u       $ 3x MNC, 3 uA of amplifier at the 1 mA VCTRL (0.7 V, tt)
-XMCB BSW VBNC GND GND sg13_hv_nmos w=8u l=2u m=2       $ boost adds twice the core
-XMBS IREF_TRIM BOOST_H BSW GND sg13_hv_nmos w=1u l=0.45u
+XMN9 IREF_TRIM G9 GND GND sg13_hv_nmos w=6u l=4u       $ 3x MNC, adaptive share of the line
 
 * Adaptive gate switch
 XG9N VCTRL CALB G9 GND sg13_hv_nmos w=1u l=0.45u
@@ -46,71 +49,122 @@ XICN VREF CAL_H VN GND sg13_hv_nmos w=1u l=0.45u
 XICP VREF CALB VN AVIN sg13_hv_pmos w=1u l=0.4u
 
 * Soft start
-XMSS SS VBPC AVIN AVIN sg13_hv_pmos w=2u l=8u          $ core copy, 1.1 V in about 6 us
-XCSS SS GND cap_cmim w=10u l=10u                       $ 0.15 pF plus the MPS gate
+* A core copy charges SS, and an NMOS pair on SS and VREF takes three quarters of that
+* current from SS as SS passes VREF, so the ramp slows over its last 0.2 V and rounds off
+* into VREF. The rest carries SS on to AVIN.
+XMSS SS VBPC AVIN AVIN sg13_hv_pmos w=6u l=8u          $ three core copies, sets the ramp rate
+XSNA SS SS NT GND sg13_hv_nmos w=1u l=40u              $ strong inversion, steers over about 0.3 V
+XSNB AVIN VREF NT GND sg13_hv_nmos w=1u l=40u
+XSNT NT VBNC GND GND sg13_hv_nmos w=6u l=2u            $ 0.75x XMSS, VBNC copies also carry the leaker share
+XCSS SS GND cap_cmim w=21u l=21u                       $ 0.66 pF, three times the 0.2 pF of gates on SS
 XSSU SS CALB AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
 XSSD1 SS SOFT_H SSD GND sg13_hv_nmos w=0.6u l=0.45u
 XSSD2 SSD CALB GND GND sg13_hv_nmos w=0.6u l=0.45u
 XVCD VCTRL SOFT_H GND GND sg13_hv_nmos w=1u l=0.45u
 
 * Input pair
-XMPT TAIL IREF_TRIM AVIN AVIN sg13_hv_pmos w=4u l=8u   $ one unit, a quarter of the line
+XMPT TAIL IREF_TRIM AVIN AVIN sg13_hv_pmos w=4u l=8u   $ one line unit, the trim units' reference
 XMPR TRIMP VREF TAIL TAIL sg13_hv_pmos w=20u l=2u      $ weak inversion up to 0.3 uA
 XMPS TRIMP SS TAIL TAIL sg13_hv_pmos w=20u l=2u        $ soft-start twin of MPR
 XMPN TRIMN VN TAIL TAIL sg13_hv_pmos w=20u l=2u
 
-* Output branch
-XMPO1 NG IREF_TRIM AVIN AVIN sg13_hv_pmos w=4u l=8u    $ one unit, equal to the tail
-XMPO2 VCTRL IREF_TRIM AVIN AVIN sg13_hv_pmos w=4u l=8u
+* Folding sources
+XMPO1 NG IREF_TRIM AVIN AVIN sg13_hv_pmos w=4u l=16u   $ half the tail, caps the pull-up below R_z's limit
+XMPO2 VCTRL IREF_TRIM AVIN AVIN sg13_hv_pmos w=4u l=16u
 
 * Self-biased cascode mirror
-XMN1 NG NG TRIMP GND sg13_hv_nmos w=100u l=1u ng=4     $ 25x MN3, holds the folding nodes near 60 mV
+XMN1 NG NG TRIMP GND sg13_hv_nmos w=100u l=1u ng=4     $ 25x MN3, holds the folding nodes near 75 mV
 XMN2 VCTRL NG TRIMN GND sg13_hv_nmos w=100u l=1u ng=4
-XMN3 TRIMP NG GND GND sg13_hv_nmos w=8u l=2u           $ weak inversion up to 1 uA
-XMN4 TRIMN NG GND GND sg13_hv_nmos w=8u l=2u
+XMN3 TRIMP NG GND GND sg13_hv_nmos w=16u l=4u          $ 64 um2 for offset, carries the tail
+XMN4 TRIMN NG GND GND sg13_hv_nmos w=16u l=4u
 
-* Compensation
+* Compensation switch
 XCCS VCTRL CALB CCT GND sg13_hv_nmos w=2u l=0.45u
 XCCP VCTRL CAL_H CCT AVIN sg13_hv_pmos w=2u l=0.4u
-XCC CCT CCB cap_cmim w=182.5u l=182.5u                 $ C_c 50 pF, the low end of the range, for slew
-XRZ CCB NG GND GND sg13_hv_nmos w=3u l=2u              $ R_z, triode, 0.375x MN3 for gm R_z near 0.5
+
+* C_c, six units at the MIM.g limit
+XCC1 CCT CCB cap_cmim w=75u l=75u                      $ 8.4 pF, six make C_c of 50 pF
+XCC2 CCT CCB cap_cmim w=75u l=75u
+XCC3 CCT CCB cap_cmim w=75u l=75u
+XCC4 CCT CCB cap_cmim w=75u l=75u
+XCC5 CCT CCB cap_cmim w=75u l=75u
+XCC6 CCT CCB cap_cmim w=75u l=75u
+
+* Zero resistor
+* R_z is a weak-inversion triode copy of a diode that carries half the tail, so gm R_z
+* stays near 0.5 at every bias. It passes 0.7 of the tail before it saturates, so the
+* bypass devices, each larger than the boost output it serves, short it while the boost
+* drives C_c. XRB4 follows DN and turns on first; XRB1 follows the pull-up mirror, which is
+* the slower node, and lets go last. The floor's sense node shorts it while the floor lifts VCTRL.
+XZP ZG IREF_TRIM AVIN AVIN sg13_hv_pmos w=4u l=16u     $ half the tail
+XZD ZG ZG GND GND sg13_hv_nmos w=16u l=4u              $ bias diode of R_z
+XRZ CCB ZG GND GND sg13_hv_nmos w=22u l=4u             $ 1.4x the diode, gm R_z near 0.5
+XRB4 CCB DN GND GND sg13_hv_nmos w=200u l=0.5u ng=10   $ 200x the firing diode, 2.5x the pull-up
+XRB1 CCB RBN GND GND sg13_hv_nmos w=200u l=0.5u ng=10  $ held on by the pull-up mirror
+XRB2 CCB DP GND GND sg13_hv_nmos w=150u l=0.5u ng=10   $ 150x the firing diode, 2.5x the pull-down
+XRB3 CCB FX GND GND sg13_hv_nmos w=4u l=0.45u          $ shorts R_z while the floor lifts VCTRL
+XSC RBN PUG AVIN AVIN sg13_hv_pmos w=4u l=0.4u         $ copy of the pull-up diode
+XRD RBN RBN GND GND sg13_hv_nmos w=4u l=0.5u           $ gate diode of XRB1
 
 * Slew boost reference
 XBR0 BPS BOOSTB AVIN AVIN sg13_hv_pmos w=2u l=0.4u
-XBR1 VBNB VBPC BPS AVIN sg13_hv_pmos w=2u l=8u m=20    $ 20x core, 1 uA
-XBR2 VBNB VBNB GND GND sg13_hv_nmos w=4u l=2u
+XBR1 VBNB VBPC BPS AVIN sg13_hv_pmos w=2u l=8u m=20    $ 20x core, 0.8 uA unit
+XBR2 VBNB VBNB GND GND sg13_hv_nmos w=4u l=2u          $ NMOS reference unit
 XBR3 VBPB VBNB GND GND sg13_hv_nmos w=4u l=2u
-XBR4 VBPB VBPB AVIN AVIN sg13_hv_pmos w=4u l=2u
+XBR4 VBPB VBPB AVIN AVIN sg13_hv_pmos w=4u l=2u        $ PMOS reference unit
 XBR5 VBNB BOOSTB GND GND sg13_hv_nmos w=0.5u l=0.45u
 XBR6 VBPB BOOST_H AVIN AVIN sg13_hv_pmos w=0.5u l=0.4u
 
 * Slew detector
-* The sinks draw about the whole detector tail, so both sides stay low and the boost is
-* idle. A 20 mV threshold needs sinks at 65% of the tail, which these narrow devices miss.
-XDT DTAIL VBPB AVIN AVIN sg13_hv_pmos w=0.8u l=2u      $ 0.2 uA
-XDN DN VN DTAIL DTAIL sg13_hv_pmos w=4u l=1u
-XDP DP VREF DTAIL DTAIL sg13_hv_pmos w=4u l=1u
-XDSN DN VBNB GND GND sg13_hv_nmos w=0.52u l=2u         $ near the full tail, see above
-XDSP DP VBNB GND GND sg13_hv_nmos w=0.52u l=2u
+* The tail is four PMOS reference units and each sink three NMOS reference units, so a side
+* fires once it takes 0.75 of the tail, and its current beyond the sink flows into a firing
+* diode. The boost is then in proportion to the error beyond the band, up to the whole
+* tail. The positive side sees the lower of VREF and SS.
+XDT DTAIL VBPB AVIN AVIN sg13_hv_pmos w=4u l=2u m=4    $ four reference units
+XDN DN VN DTAIL DTAIL sg13_hv_pmos w=40u l=1u          $ near weak inversion, band about 40 mV
+XDP DP VREF DTAIL DTAIL sg13_hv_pmos w=40u l=1u
+XDS DP SS DTAIL DTAIL sg13_hv_pmos w=40u l=1u          $ soft-start twin of XDP
+XDSN DN VBNB GND GND sg13_hv_nmos w=4u l=2u m=3        $ three reference units
+XDSP DP VBNB GND GND sg13_hv_nmos w=4u l=2u m=3
+XDDN DN DN GND GND sg13_hv_nmos w=1u l=0.5u            $ firing diode, up to 0.8 uA
+XDDP DP DP GND GND sg13_hv_nmos w=1u l=0.5u
 XDLN DN BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
 XDLP DP BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
-XDU UP DN GND GND sg13_hv_nmos w=1u l=0.45u
-XDUL UP VBPB AVIN AVIN sg13_hv_pmos w=0.4u l=2u        $ 0.1 uA load
-XDUH UP BOOST_H AVIN AVIN sg13_hv_pmos w=0.5u l=0.4u
 
-* Slew outputs
-XSD1 PDX VBNB GND GND sg13_hv_nmos w=4u l=2u m=50      $ 50 uA
-XSD2 VCTRL DP PDX GND sg13_hv_nmos w=10u l=0.45u
-XSU1 PUX VBPB AVIN AVIN sg13_hv_pmos w=4u l=2u m=50    $ 50 uA
-XSU2 VCTRL UP PUX AVIN sg13_hv_pmos w=10u l=0.4u
+* Slew outputs into C_c
+* The pull-down mirrors DP's diode 60 times. The pull-up mirrors DN's diode 4 times into
+* a PMOS diode and that 20 times again, so it reaches about 64 uA with the whole tail.
+XSD CCT DP GND GND sg13_hv_nmos w=60u l=0.5u ng=6      $ 60x XDDP, about 48 uA at most
+XSN PUG DN GND GND sg13_hv_nmos w=4u l=0.5u            $ 4x XDDN
+XSP PUG PUG AVIN AVIN sg13_hv_pmos w=4u l=0.4u         $ pull-up diode
+XSU CCT PUG AVIN AVIN sg13_hv_pmos w=80u l=0.4u ng=8   $ 20x XSP
+XSL PUG GND AVIN AVIN sg13_hv_pmos w=0.15u l=50u       $ few-nA leak, holds PUG off between firings
 
 * Park the boost nodes while BOOST is low
-* Without these the detector tail and both output sources float between off devices, which
+* Without these the detector tail and the pull-up gate float between off devices, which
 * stalled the simulator's time step next to the inputs.
 XPK1 DTAIL BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
-XPK2 PDX BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
-XPK3 PUX BOOST_H AVIN AVIN sg13_hv_pmos w=0.3u l=0.4u
+XPK3 PUG BOOST_H AVIN AVIN sg13_hv_pmos w=0.3u l=0.4u
 XPK4 BPS BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
+
+* VCTRL floor
+* A 12x copy of MNC on G9 compares its current with a fixed fraction of the core. Below the
+* floor, FX rises and the follower lifts VCTRL until the copy carries the reference again.
+* Both enable devices are off while CAL_H or SOFT_H is high, and FX is then held low.
+XFI FX VBPC AVIN AVIN sg13_hv_pmos w=1u l=50u          $ about 4 nA of reference
+XFR FX G9 GND GND sg13_hv_nmos w=24u l=4u              $ 12x MNC, ring near 15 kHz at ff on the floor
+XFE1 FE1 CAL_H AVIN AVIN sg13_hv_pmos w=1u l=1u
+XFE2 FE2 SOFT_H FE1 AVIN sg13_hv_pmos w=1u l=1u
+XFP FE2 FX VCTRL GND sg13_hv_nmos w=2u l=0.5u          $ small, 2 fF on VCTRL during calibration
+XFD1 FX CAL_H GND GND sg13_hv_nmos w=0.3u l=0.45u
+XFD2 FX SOFT_H GND GND sg13_hv_nmos w=0.3u l=0.45u
+
+* Release the pull-down near the floor
+* FX moves only about 0.1 V/us, too slow to stop a boosted fall, so a faster copy at ten
+* times the floor's current shunts the pull-down's diode before VCTRL reaches the floor.
+XFS FB VBPC AVIN AVIN sg13_hv_pmos w=2u l=8u           $ core copy, about 40 nA
+XFQ FB G9 GND GND sg13_hv_nmos w=24u l=4u              $ same copy of MNC as XFR
+XFB DP FB GND GND sg13_hv_nmos w=1u l=0.45u
 
 * Wire loads
 XW1 VCTRL GND cparasitic c=10f
@@ -120,5 +174,14 @@ XW4 NG GND cparasitic c=5f
 XW5 IREF_TRIM GND cparasitic c=10f
 XW6 VN GND cparasitic c=5f
 XW7 SS GND cparasitic c=3f
+XW8 CCT GND cparasitic c=10f
+XW9 FX GND cparasitic c=2f
+XW10 DN GND cparasitic c=3f
+XW11 DP GND cparasitic c=3f
+XW12 PUG GND cparasitic c=3f
+XW13 FB GND cparasitic c=2f
+
+* C_c bottom plate, Metal5 to substrate, 12 aF/um2 over 33,750 um2
+XWCB CCB GND cparasitic c=405f
 
 .ends error_amp
