@@ -1,6 +1,6 @@
 * Converter at a fixed load
 
-.param iload=1m trim=16 awake=0 vctrl0={0.70-0.6*(vdd-2.2)} tsettle=12u tmeas=4u tmax=0.5n
+.param iload=1m trim=16 awake=0 vctrl0={0.69-0.69*(vdd-2.2)} tsettle=12u tmeas=4u tmax=0.5n
 .param tstop={tsettle+tmeas} tup=100n trelease=1u
 .param t4={floor(trim/16)} t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}

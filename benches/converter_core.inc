@@ -37,7 +37,7 @@ XDUT PVIN AVIN VOUT 0 VREF VDDL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HOLD CAL BOOST SOF
 .ic v(VOUT)={vref} v(xdut.xtank.1)={vref} v(xdut.VCTRL)={vctrl0} v(xdut.xamp.CCT)={vctrl0}
 .ic v(xdut.xamp.xcc1.1)={vctrl0} v(xdut.xamp.xcc2.1)={vctrl0} v(xdut.xamp.xcc3.1)={vctrl0} v(xdut.xamp.xcc4.1)={vctrl0} v(xdut.xamp.xcc5.1)={vctrl0} v(xdut.xamp.xcc6.1)={vctrl0}
 .ic v(xdut.xamp.SS)={vref+0.2} v(xdut.xamp.xcss.1)={vref+0.2}
-.ic v(xdut.xpc1.topa)={vref} v(xdut.xpc1.xca.1)={vref} v(xdut.xpc1.topb)={vref} v(xdut.xpc1.xcb.1)={vref} v(xdut.xpc2.topa)={vref} v(xdut.xpc2.xca.1)={vref} v(xdut.xpc2.topb)={vref} v(xdut.xpc2.xcb.1)={vref}
+.ic v(xdut.xpc1.topa)={vdd/2} v(xdut.xpc1.xca.1)={vdd/2} v(xdut.xpc1.topb)={vdd/2} v(xdut.xpc1.xcb.1)={vdd/2} v(xdut.xpc2.topa)={vdd/2} v(xdut.xpc2.xca.1)={vdd/2} v(xdut.xpc2.topb)={vdd/2} v(xdut.xpc2.xcb.1)={vdd/2}
 
 * Start the ring with one wavefront, as it runs, rather than with every node at 0 V
 .ic v(xdut.xvco.N1)={vdd} v(xdut.xvco.N2)=0 v(xdut.xvco.N3)={vdd} v(xdut.CLK1R)=0 v(xdut.xvco.N5)={vdd} v(xdut.xvco.N6)=0 v(xdut.xvco.N7)={vdd} v(xdut.xvco.N8)=0 v(xdut.xvco.N9)={vdd} v(xdut.xvco.N10)=0 v(xdut.xvco.N11)={vdd} v(xdut.CLK2R)=0 v(xdut.xvco.N13)={vdd} v(xdut.xvco.N14)=0 v(xdut.xvco.N15)={vdd}

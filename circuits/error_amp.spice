@@ -37,6 +37,16 @@ XMPK MSW BOOSTB IREF_TRIM AVIN sg13_hv_pmos w=0.3u l=0.4u  $ parks the open unit
 XMCA IREF_TRIM VBNC GND GND sg13_hv_nmos w=8u l=2u     $ copy of the core, floor of the line
 XMN9 IREF_TRIM G9 GND GND sg13_hv_nmos w=6u l=4u       $ 3x MNC, adaptive share of the line
 
+* Pull the line down in reset
+* The line carries only the core copy's 40 nA in calibration, so from AVIN it took about
+* 15 us to fall to its level after a 5 us supply ramp, and the search ran on a starved
+* amplifier. While CAL and SOFT are both high, as only in reset, four core copies pull it
+* below its level, so the search starts with more bias rather than less, and the master
+* units lift the line back to within 10 mV about 10 us later.
+XLK1 IREF_TRIM CAL_H LK1 GND sg13_hv_nmos w=1u l=0.45u
+XLK2 LK1 SOFT_H LK2 GND sg13_hv_nmos w=1u l=0.45u
+XLK3 LK2 VBNC GND GND sg13_hv_nmos w=8u l=2u m=4        $ four core copies, about 160 nA
+
 * Adaptive gate switch
 XG9N VCTRL CALB G9 GND sg13_hv_nmos w=1u l=0.45u
 XG9P VCTRL CAL_H G9 AVIN sg13_hv_pmos w=1u l=0.4u

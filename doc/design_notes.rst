@@ -156,6 +156,41 @@ Floor fed the benches' holding sources
    the floor it finds, and the bias start-up bench keeps CAL_H high with the ramp, as in reset,
    which also holds MN9's gate low.
 
+Fixed boost drove VCTRL past its level
+   The first repaired boost fired a fixed 50 uA pull-up or pull-down once the error left the
+   band, so in start-up VCTRL crossed its working level at full rate, and VOUT relaxed between
+   0.83 V and 1.07 V. Each detector side's current beyond its three-unit sink now flows into a
+   firing diode (1 um / 0.5 um), which the pull-down mirrors 60 times and the pull-up 4 times into
+   a PMOS diode and 20 times again. The boost thus grows with the error beyond the band, up to
+   the whole detector tail (about 48 uA down and 64 uA up). The slew figures are in the results
+   table below. Start-up still relaxes with this boost (see "Start-up relaxes instead of ramping").
+
+R_z bypass let go before the pull-up
+   Gated from DN alone, the bypass of R_z opened while the slower pull-up gate PUG still drove
+   C_c, and the tail of the pull-up current raised CCB by 0.26 V. With bypass devices smaller than
+   the boost outputs they served, the bypass itself saturated and CCB reached 0.42 V. Each bypass
+   is now 2.5 times its output (200 um and 150 um, 0.5 um long), and a second one on the pull-up
+   side follows a copy of the pull-up mirror, so it lets go last. The drop stays within 45 to
+   48 mV at every corner (``amp_slew``). The runs that showed the two faults were made on an
+   earlier netlist and their folders are not kept.
+
+Floating pull-up gate gave false operating points
+   With BOOST high and both detector sides off, PUG floated between off devices, and at ss
+   ``amp_ac`` found no real operating point. A PMOS of 0.15 um / 50 um now leaks a few nA and holds
+   PUG at AVIN.
+
+Soft-start node dropped when BOOST fell
+   The gates on SS (the input pair's twin and the detector's twin, about 0.2 pF) coupled the
+   detector tail's fall onto SS when BOOST fell, and SS dropped 0.25 V against its 0.22 pF. CSS is
+   now 0.66 pF (21 um square), and the ramp current and its rounding sink are three times larger,
+   so the ramp keeps its rate.
+
+Floor too slow to stop a boosted fall
+   The floor's sense node FX moves only about 0.1 V/us, so a pull-down at 0.5 V/us carried VCTRL
+   into the ring's dead span before the floor acted. A faster copy of the floor sense (node FB,
+   about 40 nA, the same copy of MNC) shunts the pull-down's firing diode once VCTRL nears the
+   floor.
+
 Error amplifier results
 ~~~~~~~~~~~~~~~~~~~~~~~
 
