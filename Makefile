@@ -9,7 +9,7 @@ CONFIG := signoff/hatchpump.toml
 VVP := build/rtl/hatchpump_ctrl.vvp
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT := build/layout_gds
-CORE_CELLS := ring_vco trim_dac
+CORE_CELLS := ring_vco trim_dac error_amp
 
 .PHONY: all rtl sim cal test signoff setup layout core model sweep-eff datasheet clean
 

@@ -191,6 +191,18 @@ Floor too slow to stop a boosted fall
    about 40 nA, the same copy of MNC) shunts the pull-down's firing diode once VCTRL nears the
    floor.
 
+Calibration ran before the bias line settled
+   The bias line IREF_TRIM carries only the core copy's 40 nA while CAL is high, and it must fall
+   about 0.77 V from AVIN after the supply ramp. With a 5 us ramp at tt it was still at 1.96 V
+   when the search started and 1.70 V when it ended, against 1.43 V settled, so the amplifier
+   had almost no current and the search ended at 00000 (start-up run ``build/st2_diag``). The
+   bias core itself had started within the ramp. While CAL and SOFT are both high, which happens
+   only in reset, four core copies (about 160 nA) now pull the line down. In a scratch deck of
+   the amplifier alone with the same ramp (``build/core_start``, tt), the line is 174 mV below
+   its level when the search starts and within 10 mV of it 10 us later, so the search starts
+   with more bias rather than less. Twenty copies pulled the line 0.8 V too low, one or two left
+   it above its level.
+
 Error amplifier results
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -703,6 +715,18 @@ Start-up relaxes instead of ramping (open)
       and the loop relaxes between 0.83 V and 1.07 V with a period of about 5 us. SS jumps by up
       to 0.5 V when the detector fires, since the gates of XMPS and XDS on SS (80 um2 together)
       outweigh its 0.22 pF capacitor and couple the moving tails into it.
+
+   4. Repaired amplifier with the proportional boost, the faster floor release and the 0.66 pF
+      soft-start capacitor (runs ``build/st1_diag``, to 42 us, and ``build/st2_diag``, to 22 us
+      with the amplifier's nodes saved). The search ended at 00000 with trim_fault set, since
+      the amplifier's bias line was still falling from AVIN through the whole search (IREF_TRIM
+      1.96 V to 1.70 V against about 1.43 V settled), so the amplifier had almost no current to
+      decide with. When the ramp started the boost lifted VCTRL to 0.70 V within 1 us and VOUT
+      jumped from 0.12 V to 0.85 V, well above SS. The pull-down took VCTRL back to the floor,
+      the loop relaxed once more (VOUT 0.78 V to 1.04 V at 18 us), and BOOST fell 5 us after
+      the ramp with VOUT above its target. From there the amplifier alone, at its floor bias,
+      could not lift VCTRL, and VOUT fell at the 100 uA rate to 0.63 V until AWAKE rose at
+      31.5 us. VOUT then settled at 0.90 V, and the lowest bottom plate was -0.50 V.
 
    The analysis points at two faults of the large-signal path. The boost is a fixed 50 uA with
    R_z shorted, so VCTRL slews past the level the ramp needs before VOUT answers through the

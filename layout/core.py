@@ -310,7 +310,222 @@ def trim_dac():
     return sheet
 
 
-CELLS = {"ring_vco": ring_vco, "trim_dac": trim_dac}
+# Amplifier floor plan
+# Each row lists its devices from the left. A plain name is the whole device, with m or ng as
+# fingers; (name, share, fingers) is one piece of it; (DUMMY, kind, w, l, net) ties drain, gate
+# and source to one net, so the compare drops it.
+DUMMY = "dummy"
+AMP_ROWS = [
+    ("n", [(DUMMY, "n", 12.5, 1.0, "GND")]
+     + [("XMN1", 8, 1), ("XMN2", 8, 1), ("XMN2", 8, 1), ("XMN1", 8, 1)] * 4
+     + [(DUMMY, "n", 12.5, 1.0, "GND"), (DUMMY, "n", 8.0, 4.0, "GND"),
+        ("XMN3", 2, 1), ("XMN4", 2, 1), ("XMN4", 2, 1), ("XMN3", 2, 1), (DUMMY, "n", 8.0, 4.0, "GND"),
+        ("XZD", 1, 2), ("XRZ", 1, 2), ("XRB1", 1, 20), ("XRB4", 1, 20), ("XRB2", 1, 15), "XRB3", "XRD"]),
+    ("n", ["XMC1", "XMC2", "XMCA", "XMN9", ("XFR", 1, 2), ("XFQ", 1, 2), "XBR2", "XBR3", "XDSN", "XDSP",
+           "XDDN", "XDDP", ("XSD", 1, 6), "XSN", "XSK2", "XSK3", "XLK3"]),
+    ("n", ["XCI2", "XBI2", "XG9N", "XG9L", "XINN", "XICN", "XSSD1", "XSSD2", "XVCD", "XCCS", "XBR5",
+           "XDLN", "XDLP", "XPK1", "XPK4", "XFP", "XFD1", "XFD2", "XFB", "XLK1", "XLK2",
+           "XSNA", "XSNB", "XSNT"]),
+    ("p", ["XMPA", "XMPB", "XMPT", "XMPO1", "XMPO2", "XZP", "XMPW", "XMPK", "XCI1", "XBI1", "XG9P",
+           "XINP", "XICP", "XSSU", "XCCP", "XFE1", "XFE2", "XBR6", "XPK3", "XBR0", "XSP", "XSC"]),
+    ("p", ["XBR1", "XBR4", "XMC3", "XMC4", "XMSS", "XFS"]),
+    ("p", [("XSU", 1, 8), "XDT", "XSL"]),
+    ("p", [(DUMMY, "p", 10.0, 2.0, "TAIL"), ("XMPN", 2, 1), ("XMPR", 2, 1), ("XMPS", 2, 1),
+           ("XMPS", 2, 1), ("XMPR", 2, 1), ("XMPN", 2, 1), (DUMMY, "p", 10.0, 2.0, "TAIL"),
+           ("XDN", 1, 4), ("XDP", 1, 4), ("XDS", 1, 4), "XFI", "XMS1"]),
+]
+AMP_PORTS = ["AVIN", "GND", "VOUT", "VREF", "VCTRL", "BOOST_H", "CAL_H", "SOFT_H", "TRIMP", "TRIMN", "IREF_TRIM"]
+PITCH = 0.6
+RESISTOR_SEGMENTS = 20
+
+
+def subcircuit(path, name):
+    """Devices of one subcircuit by name: model, nets and sizes."""
+    devices, inside = {}, False
+    for line in open(path):
+        words = line.split("$")[0].split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] and words[0].startswith(".ends"):
+            break
+        elif inside and words and words[0][0] in "Xx":
+            sizes = dict(word.split("=") for word in words if "=" in word)
+            nets = [word for word in words[1:] if "=" not in word]
+            devices[words[0]] = {"model": nets[-1], "nets": nets[:-1],
+                                 **{key: float(value.rstrip("u")) for key, value in sizes.items() if key in "wlmng"}}
+    return devices
+
+
+class Channel:
+    """Terminals of one row, each taken up by Metal1 to its net's Metal2 track."""
+
+    def __init__(self):
+        self.terminals = []
+
+    def add(self, net, x, y):
+        self.terminals.append((net, x, y))
+
+    def nets(self):
+        return sorted({net for net, _, _ in self.terminals})
+
+
+def amp_device(sheet, channel, entry, devices, x, top):
+    """Place one row entry with its top edge at top; return the x where the next may start."""
+    if entry[0] == DUMMY:
+        _, kind, w, l, net = entry
+        nets, fingers, width = [net, net, net], 1, w
+    else:
+        name, share, fingers = (entry, 1, 0) if isinstance(entry, str) else entry
+        device = devices[name]
+        kind = "n" if "nmos" in device["model"] else "p"
+        w, l = device["w"], device["l"]
+        total = w * device.get("m", 1)
+        fingers = fingers or int(device.get("m", 1) * device.get("ng", 1))
+        width = total / share
+        nets = device["nets"][:3]
+    height = max(width / fingers, 0.3)
+    mos = Mos(sheet, kind, x, top - height, width, l, fingers)
+    right = mos.right
+    drain, gate, source = nets
+
+    # Take each strip and the gate, contacted past the last strip, up into the channel
+    for index, strip in enumerate(mos.strips):
+        channel.add(source if index % 2 == 0 else drain, strip, top - 0.2)
+    for poly in mos.gates:
+        sheet.rect(GATPOLY, poly - l / 2, top, poly + l / 2, top + 0.55)
+    sheet.rect(GATPOLY, mos.gates[0] - l / 2, top + 0.25, right + 0.5, top + 0.55)
+    sheet.rect(CONT, right + 0.27, top + 0.32, right + 0.43, top + 0.48)
+    channel.add(gate, right + 0.35, top + 0.27)
+    return right + 1.2
+
+
+def amp_row(sheet, kind, entries, devices, bottom):
+    """Place one row of devices above bottom, with its taps and channel; return its channel and top."""
+    heights = []
+    for entry in entries:
+        if entry[0] == DUMMY:
+            heights.append(entry[2])
+        else:
+            name, share, fingers = (entry, 1, 0) if isinstance(entry, str) else entry
+            device = devices[name]
+            fingers = fingers or int(device.get("m", 1) * device.get("ng", 1))
+            heights.append(max(device["w"] * device.get("m", 1) / share / fingers, 0.3))
+    tap_height = 1.0 if kind == "p" else 0.78
+    tap_y = bottom + (0.62 if kind == "p" else 0.0)
+    top = tap_y + tap_height + 1.0 + max(heights)
+    channel = Channel()
+
+    # Group the devices by body net, each group over its own tap
+    groups, x = [], 0.0
+    for entry in entries:
+        body = entry[4] if entry[0] == DUMMY else devices[entry if isinstance(entry, str) else entry[0]]["nets"][3]
+        if not groups or groups[-1][0] != body:
+            if groups:
+                x += 3.2
+            groups.append([body, x, x])
+        x = amp_device(sheet, channel, entry, devices, x, top)
+        groups[-1][2] = x
+    for body, left, right in groups:
+        tie = right - 0.1
+        sheet.place("ntap1" if kind == "p" else "ptap1", left, tap_y,
+                    w=f"{tie + 0.4 - left:.3f}u", l=f"{tap_height}u")
+        channel.add(body, tie, tap_y + tap_height / 2)
+        if kind == "p":
+            sheet.rect(NWELL, left - 0.62, tap_y - 0.62, tie + 1.02, top + 0.62)
+    return channel, top, max(right for _, _, right in groups)
+
+
+def error_amp():
+    sheet = Sheet("error_amp")
+    devices = subcircuit(os.path.join(os.path.dirname(__file__), "..", "circuits", "error_amp.spice"), "error_amp")
+
+    # Place the rows, each with its channel above
+    channels, bottom, width = [], 0.0, 0.0
+    for kind, entries in AMP_ROWS:
+        channel, top, right = amp_row(sheet, kind, entries, devices, bottom)
+        count = len(channel.nets())
+        tracks = {net: top + 1.2 + PITCH * index for index, net in enumerate(channel.nets())}
+        channels.append((channel, tracks))
+        bottom = top + 1.2 + PITCH * count + 1.0
+        width = max(width, right)
+    height = bottom
+
+    # Place C_c as six units, bottom plates joined on Metal5 and top plates on TopMetal1
+    pins = []
+    units = [(6.0 + 80.0 * (index % 3), -170.0 + 80.0 * (index // 3)) for index in range(6)]
+    for x, y in units:
+        sheet.place("cmim", x, y, w="75u", l="75u")
+    sheet.rect(METAL5, 4.0, -171.0, 6.0 + 160.0 + 76.0, -14.0)
+    for y in (-170.0, -90.0):
+        sheet.rect(TOP_METAL1, 2.0, y + 35.0, 6.0 + 160.0 + 74.0, y + 40.0)
+    sheet.rect(TOP_METAL1, 6.0 + 35.0, -170.0 + 40.0, 6.0 + 40.0, -90.0 + 35.0)
+    sheet.place("via_stack", 2.5, -170.0 + 37.5, b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+    sheet.rect(METAL5, 4.0, -14.0, 12.0, -10.0)
+    sheet.place("via_stack", 8.0, -12.0, b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
+    pins += [("CCT", 2.5, -170.0 + 37.5), ("CCB", 8.0, -12.0)]
+
+    # Place the soft-start and kick capacitors below C_c
+    for name, x, y, size in (("XCSS", 10.0, -205.0, 21.0), ("XSK1", 40.0, -220.0, 6.0)):
+        top_net, bottom_net = devices[name]["nets"][:2]
+        sheet.place("cmim", x, y, w=f"{size}u", l=f"{size}u")
+        sheet.rect(TOP_METAL1, x + 0.48, y + size / 2 - 1.0, x - 4.0, y + size / 2 + 1.0)
+        sheet.place("via_stack", x - 4.0, y + size / 2, b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+        sheet.rect(METAL5, x - 0.6, y - 4.0, x + 2.0, y - 0.6)
+        sheet.place("via_stack", x + 1.0, y - 3.0, b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
+        pins += [(top_net, x - 4.0, y + size / 2), (bottom_net, x + 1.0, y - 3.0)]
+
+    # Fold the core resistor into series segments
+    rs, ground = devices["XRC"]["nets"][:2]
+    length = devices["XRC"]["l"] / RESISTOR_SEGMENTS
+    for index in range(RESISTOR_SEGMENTS):
+        x = 60.0 + 2.0 * index
+        sheet.place("rhigh", x, -240.0, w="0.5u", l=f"{length:.3f}u", b=0, ps="0.18u")
+        if index % 2 == 0 and index + 1 < RESISTOR_SEGMENTS:
+            sheet.rect(METAL1, x + 0.02, -240.0 + length + 0.15, x + 2.48, -240.0 + length + 0.41)
+        if index % 2 == 1 and index + 1 < RESISTOR_SEGMENTS:
+            sheet.rect(METAL1, x + 0.02, -240.41, x + 2.48, -240.15)
+    sheet.place("ptap1", 58.0, -244.0, w="44u", l="0.78u")
+    for net, x, y in ((rs, 60.25, -241.5), (ground, 60.25 + 2.0 * (RESISTOR_SEGMENTS - 1), -242.5)):
+        sheet.strip(x, y, -240.2)
+        sheet.via(x, y)
+        pins.append((net, x, y))
+    pins.append((ground, 80.0, -243.6))
+    sheet.via(80.0, -243.6)
+
+    # Run each net's track, and a bus for nets that leave their channel
+    places = {}
+    for channel, tracks in channels:
+        for net in tracks:
+            places[net] = places.get(net, 0) + 1
+    for net, _, _ in pins:
+        places[net] = places.get(net, 0) + 1
+    shared = [net for net in sorted(places) if places[net] > 1 or net in AMP_PORTS]
+    buses = {net: -1.0 - 0.8 * index for index, net in enumerate(shared)}
+    spans = {}
+    for channel, tracks in channels:
+        for net, x, y in channel.terminals:
+            sheet.strip(x, y, tracks[net])
+            sheet.via(x, tracks[net])
+        for net, y in tracks.items():
+            xs = [x for name, x, _ in channel.terminals if name == net]
+            sheet.track(y, min(xs + [buses.get(net, min(xs))]), max(xs))
+            if net in buses:
+                sheet.via2(buses[net], y)
+                spans.setdefault(net, []).append(y)
+    for net, x, y in pins:
+        sheet.track(y, buses[net], x)
+        sheet.via2(buses[net], y)
+        spans.setdefault(net, []).append(y)
+    for net, x in buses.items():
+        sheet.rect(METAL3, x - 0.13, min(spans[net]) - 0.145, x + 0.13, max(spans[net]) + 0.145)
+        if net in AMP_PORTS:
+            sheet.label(net, METAL3, x, max(spans[net]))
+
+    sheet.rect(THICK_OXIDE, min(buses.values()) - 1.0, -246.0, width + 2.0, height + 1.0)
+    return sheet
+
+
+CELLS = {"ring_vco": ring_vco, "trim_dac": trim_dac, "error_amp": error_amp}
 
 if __name__ == "__main__":
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout_gds"

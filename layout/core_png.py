@@ -16,7 +16,7 @@ def main(folder, picture):
     sheet.dbu = 0.001
     top = sheet.create_cell("core")
     x = 0.0
-    for name in ("trim_dac", "ring_vco"):
+    for name in ("error_amp", "trim_dac", "ring_vco"):
         path = os.path.join(folder, f"{name}.gds")
         if not os.path.exists(path):
             print(f"skipping {name}: {path} is not drawn")
