@@ -206,63 +206,53 @@ Calibration ran before the bias line settled
 Error amplifier results
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the schematic of ``error_amp`` at commit 2469c0c, with ``trim_dac`` at code
-10000, run by ``signoff sim`` with the bench named in each table. Each run folder is under ``build/``.
-In the ``amp_ac``, ``amp_slew`` and ``bias_start`` runs no operating point was reached by ngspice's
-transient fallback.
+The figures below come from the schematic of ``error_amp`` as it is now, with ``trim_dac`` at code
+10000, run by ``signoff sim`` at each corner with both benches in one run folder, ``build/f_amp_tt``,
+``build/f_amp_ss`` and ``build/f_amp_ff``. In these runs no operating point was reached by
+ngspice's transient fallback. The crossings (ff at 2.0 V, ss at 2.4 V) were run on an earlier
+netlist without the proportional boost and are not repeated here.
 
 Open loop (``amp_ac``). Minimum bias is VCTRL 30 mV above the floor with BOOST low, and maximum bias
 is VCTRL = 0.8 V with BOOST high.
 
-======================  =========  =========  =========  ===========  ===========
-Figure                  tt         ss         ff         ff, 2.0 V    ss, 2.4 V
-======================  =========  =========  =========  ===========  ===========
-pm_min_deg              114.0      114.1      113.6      113.4        114.4
-pm_max_deg              120.1      121.0      119.1      118.2        120.1
-op_error_min_mv         0.002      0.003      0.002      0.003        0.006
-op_error_max_mv         0.0003     0          0          0            0.0005
-gm R_z, minimum bias    0.42       0.43       0.42       0.41         0.43
-gm R_z, maximum bias    0.52       0.54       0.51       0.49         0.52
-ugf_min_hz              1737       1400       2128       1600         2154
-ugf_max_hz              81,057     49,278     116,320    103,310      50,833
-VCTRL floor (V)         0.370      0.476      0.242      0.239        0.478
-Supply at minimum (uA)  0.49       0.37       0.67       0.52         0.55
-Run folder              amp_ac_tt  amp_ac_ss  amp_ac_ff  amp_ac_ff20  amp_ac_ss24
-======================  =========  =========  =========  ===========  ===========
+======================  =========  =========  =========
+Figure                  tt         ss         ff
+======================  =========  =========  =========
+pm_min_deg              113.8      114.0      111.6
+pm_max_deg              119.5      120.5      118.4
+op_error_min_mv         0.003      0.009      0.002
+op_error_max_mv         0.0001     0          0
+gm R_z, minimum bias    0.42       0.43       0.39
+gm R_z, maximum bias    0.51       0.53       0.49
+ugf_min_hz              1731       1396       2088
+ugf_max_hz              80,103     48,860     114,790
+VCTRL floor (V)         0.370      0.476      0.242
+Supply at minimum (uA)  0.57       0.43       0.77
+======================  =========  =========  =========
 
-Slew (``amp_slew``). The boost figures are taken between VCTRL = 0.4 V and 0.9 V (up) and 0.9 V and
-0.5 V (down) for 100 mV of error. The drop across R_z is the largest while VCTRL is below 1.2 V.
+Slew (``amp_slew``). The boost figures are taken between VCTRL = 0.55 V and 0.95 V for 100 mV of
+error, both ways. The drop across R_z is the largest while VCTRL is below 1.2 V. The DC rows come
+from a sweep of the output current against error with VCTRL held at 0.6 V and BOOST high,
+divided by C_c.
 
-============================  ===========  ===========  ===========  =============  =============
-Figure                        tt           ss           ff           ff, 2.0 V      ss, 2.4 V
-============================  ===========  ===========  ===========  =============  =============
-slew_up_v_per_us              1.24         0.71         2.43         2.06           0.88
-slew_down_v_per_us            1.06         0.61         1.88         1.72           0.70
-R_z drop, BOOST high (mV)     20.9         21.8         23.4         21.2           33.0
-Inside the band, up (mV/us)   12.6         11.6         32.9         26.1           11.1
-BOOST low, 100 mV up (mV/us)  0.97         0.71         1.33         1.05           1.03
-Run folder                    amp_slew_tt  amp_slew_ss  amp_slew_ff  amp_slew_ff20  amp_slew_ss24
-============================  ===========  ===========  ===========  =============  =============
+===============================  ==================  ==================  ==================
+Figure                           tt                  ss                  ff
+===============================  ==================  ==================  ==================
+slew_up_v_per_us                 1.09                0.65                1.57
+slew_down_v_per_us               0.56                0.33                0.80
+R_z drop, BOOST high (mV)        47.3                45.1                44.6
+Inside the band, up (mV/us)      10.7                7.7                 26.3
+BOOST low, 100 mV up (mV/us)     0.97                0.71                1.34
+DC, up at 60 / 100 / 150 mV      0.39 / 1.13 / 1.57  0.34 / 0.74 / 0.91  0.17 / 1.49 / 2.47
+DC, down at 60 / 100 / 150 mV    0.16 / 0.50 / 0.72  0.15 / 0.32 / 0.41  0.08 / 0.67 / 1.18
+===============================  ==================  ==================  ==================
 
-The bench lifts VCTRL for 0.5 us before its two steps inside the band. At ss that lift ends below
-the floor, so the downward figure inside the band there reads the floor and is left out.
+The DC rows are in V/us. The boost grows with the error beyond the band, so at 60 mV it is about
+a third of its value at 100 mV. At ss the lift before the in-band steps ends near the floor, so the
+downward figure inside the band there reads the floor and is left out.
 
-Bias start-up (``bias_start``, VIN ramped over 100 us with CAL_H high): 490 nA (tt), 367 nA (ss) and
-664 nA (ff), in ``build/bias_start_tt``, ``_ss`` and ``_ff``.
-
-Slew detector band, from a DC sweep of the output current with VCTRL held at 0.6 V and BOOST high
-(a scratch deck in ``build/amp_scratch``, at 1 uA of boost current):
-
-=======================  ===  ===  ===
-Edge                     tt   ss   ff
-=======================  ===  ===  ===
-Pull-down fires at (mV)  +47  +41  +57
-Pull-up fires at (mV)    -54  -44  -70
-=======================  ===  ===  ===
-
-The pull-up's edge sits further out than the pull-down's, since its inverter trips only after the
-bypass of R_z conducts. At ff it fires only beyond 70 mV of undershoot, which the load-step bench
-should be checked against.
+Bias start-up (``bias_start``, VIN ramped over 100 us with CAL_H high): 558 nA (tt), 419 nA (ss) and
+754 nA (ff), in ``build/b1_bias_tt``, ``_ss`` and ``_ff``.
 
 VCTRL floor. In a scratch deck in ``build/amp_scratch``, with VCTRL held at 0.2 V and 20 mV of
 error, the floor sources 18 uA (tt), 13 uA (ss) and 22 uA (ff) while CAL_H and SOFT_H are low. With
@@ -289,7 +279,8 @@ Trim range below code 10000                       15.19  0.32   14.43 to 15.86
 The sigma before trim, 3.29 mV, is a fifth of the trim range. No sample ended its search at 00000
 or 11111 (codes 10 to 25), and the best code at minimum bias was the calibration code in 74 samples
 and one step away in the other 26. The ``amp_offset`` row holds the sigma within 5 mV on 8 samples
-in CI.
+in CI. On the present netlist those 8 samples (``build/t1_trim_tt``) give a sigma of 3.71 mV,
+codes 11 to 22 at both biases and a trimmed offset of 0.42 mV at most.
 
 The first point of each DC sweep in the trim bench, at -40 mV of error with BOOST high, sits at the
 edge of the slew band and is reached by ngspice's transient fallback. The sweep continues from it,
@@ -309,14 +300,11 @@ slope of VOUT over its window, so this run does not show that VOUT had stopped m
 
 Open items of the amplifier:
 
-- ``benches/converter_core.inc`` must set its C_c initial condition on ``xcc1`` to ``xcc6``; until
-  then ``converter``, ``light_load`` and ``ugf_20u`` stop at their first line on this netlist.
 - The soft-start ramp follows the bias core, so it takes 9.9 us at ss against 5.9 us at tt, which
   spends part of the start-up budget at ss.
 - The floor follows the bias core while the light-load frequency falls with VIN, so at ss the floor
   sits 96 mV of VCTRL below the 5 uA level.
-- No ``load_step`` or ``startup`` run has checked the repaired large-signal path on the whole
-  converter.
+- The start-up still relaxes (see "Start-up relaxes instead of ramping").
 
 Sense shifter
 -------------
