@@ -18,15 +18,22 @@ XI4N B4 T4_H GND GND sg13_hv_nmos w=0.3u l=0.45u
 XUF TRIMN IREF_TRIM AVIN AVIN sg13_hv_pmos w=0.4u l=86u m=16   $ 16 LSB, cancels code 10000
 
 * Switched bits
+* An open switch left its units' sources floating near VIN, and they kept feeding TRIMP with a
+* current that decays as 1/t, about 12 nA 2 us after bit 4 opened. The pull-downs turn them off.
 XS0 S0 B0 AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
+XD0 S0 B0 GND GND sg13_hv_nmos w=0.3u l=0.45u         $ empties the units' sources once the bit is off
 XU0 TRIMP IREF_TRIM S0 AVIN sg13_hv_pmos w=0.4u l=86u          $ 1 LSB, 0.93% of the tail unit
 XS1 S1 B1 AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
+XD1 S1 B1 GND GND sg13_hv_nmos w=0.3u l=0.45u
 XU1 TRIMP IREF_TRIM S1 AVIN sg13_hv_pmos w=0.4u l=86u m=2
 XS2 S2 B2 AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
+XD2 S2 B2 GND GND sg13_hv_nmos w=0.3u l=0.45u
 XU2 TRIMP IREF_TRIM S2 AVIN sg13_hv_pmos w=0.4u l=86u m=4
 XS3 S3 B3 AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
+XD3 S3 B3 GND GND sg13_hv_nmos w=0.3u l=0.45u
 XU3 TRIMP IREF_TRIM S3 AVIN sg13_hv_pmos w=0.4u l=86u m=8
 XS4 S4 B4 AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
+XD4 S4 B4 GND GND sg13_hv_nmos w=0.3u l=0.45u
 XU4 TRIMP IREF_TRIM S4 AVIN sg13_hv_pmos w=0.4u l=86u m=16
 
 * Wire loads

@@ -229,7 +229,7 @@ def trim_dac():
     left = min(LEFT_BUSES.values()) - 0.7
     right = UNIT_L + 0.68
 
-    # Place the bit inverters and switches
+    # Place the bit inverters, switches and pull-downs
     tie_gnd, tie_avin = [], []
     for bit in range(5):
         x = 0.5 + 2 * bit * COLUMN
@@ -240,10 +240,10 @@ def trim_dac():
         sheet.strip(gate, GATE_Y, TRACKS[1])
         sheet.label(f"T{bit}_H", METAL1, gate, TRACKS[1])
         x += COLUMN
-        switch = Mos(sheet, "p", x, PMOS_BOTTOM, 0.6, 0.4)
-        sheet.rect(GATPOLY, x + 0.34, GATE_Y - 0.15, x + 0.74, PMOS_BOTTOM)
-        sheet.gate_contact(switch.gates[0], GATE_Y)
-        sheet.rect(METAL1, out - 0.1, GATE_Y - 0.1, switch.gates[0] + 0.08, GATE_Y + 0.1)
+        pull_down, switch, gate = column(sheet, x, (0.3, 0.45), (0.6, 0.4))
+        sheet.rect(METAL1, out - 0.1, GATE_Y - 0.1, gate + 0.08, GATE_Y + 0.1)
+        output(sheet, x)
+        tie_gnd.append(pull_down.strips[0])
         tie_avin.append(switch.strips[0])
         track = NTAP_Y - 0.8 - 0.55 * bit
         sheet.strip(switch.strips[1], PMOS_BOTTOM + 0.3, track)
