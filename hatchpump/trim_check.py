@@ -11,13 +11,19 @@ VVP = ROOT / "build/rtl/hatchpump_ctrl.vvp"
 CODES = range(32)
 SWEEP_MV = 60
 STEP_MV = 0.25
+SWEEP_STEPS = round(2 * SWEEP_MV / STEP_MV)
 
 # VCTRL low enough to keep the adaptive device off, so BOOST alone sets the bias as in calibration
 CAL_VCTRL = 0.15
 
-# Controller timing at the 4 MHz bench clock: reset cycle, wait, 4 + 4 + 6 + 6 + 6 search cycles
+# Controller timing at the 4 MHz bench clock, as in the parameters of hatchpump_ctrl
 CLOCK_PERIOD = 250e-9
-SEARCH_END_CYCLES = 1 + 4 + 26
+WAIT_CYCLES = 12
+PRECHARGE_CYCLES = 3
+STEP_CYCLES = (6, 6, 7, 7, 7)
+
+# Latch of the last bit, counted from the first clock edge after reset
+SEARCH_END_CYCLES = 1 + WAIT_CYCLES + sum(STEP_CYCLES)
 
 
 def run_vctrl(vdd):
@@ -45,7 +51,10 @@ def deck(header, netlist, vdd, vlogic, vref, folder):
         "XWR VREF 0 cparasitic c=20f",
         "",
         "* Output node, swept about VREF in DC through the tank's wiring",
-        "VSW SWP REFS dc 0",
+        "* Even codes sweep up and odd codes down, so that every DC point starts from its neighbour.",
+        "* A sweep from -60 mV after each code's +60 mV stopped with \"timestep too small\".",
+        f"VX X 0 dc {SWEEP_STEPS // 2}",
+        f"BSW SWP REFS v=(1-2*(v(CODE)-2*floor((v(CODE)+0.25)/2)))*({STEP_MV}m*v(X)-{SWEEP_MV}m)",
         "RSW SWP VOUT 1k",
         "",
         "* Clock, reset and AWAKE through their drivers",
@@ -146,7 +155,7 @@ def deck(header, netlist, vdd, vlogic, vref, folder):
     lines.append("* Search all codes in DC at the RUN bias, then with BOOST high and the adaptive device off")
     for name, boost, held in (("code", 0, vctrl), ("boost", vlogic, CAL_VCTRL)):
         lines += [f"alter VSBOOST dc = {boost}", f"alter VHOLD dc = {held}",
-                  f"dc VSW {-SWEEP_MV}m {SWEEP_MV}m {STEP_MV}m VCODE 0 {len(CODES) - 1} 1",
+                  f"dc VX 0 {SWEEP_STEPS} 1 VCODE 0 {len(CODES) - 1} 1",
                   f"wrdata {name}.txt i(VHOLD)"]
     lines += [
         "",
@@ -201,12 +210,26 @@ def read_sweeps(path):
     return sweeps
 
 
+def sweep_volts(code, steps):
+    """The output's offset from VREF at each step of a code's sweep, up for even codes and down for odd."""
+    sign = -1 if code % 2 else 1
+    return [sign * (step * STEP_MV - SWEEP_MV) * 1e-3 for step in steps]
+
+
 def offsets(folder, name="code"):
     """Input-referred offset of every code in volts, None where the sweep finds none."""
     sweeps = read_sweeps(Path(folder) / f"{name}.txt")
     if len(sweeps) != len(CODES):
         raise MeasureError(f"{name}.txt holds {len(sweeps)} sweeps, not {len(CODES)}")
-    found = {code: crossing(*sweeps[code]) for code in CODES}
+    found = {}
+    for code in CODES:
+        steps, current = sweeps[code]
+        if round(steps[0]) != 0 or round(steps[-1]) != SWEEP_STEPS:
+            raise MeasureError(f"{name}.txt: the sweep of code {code} runs from step {steps[0]:g} to {steps[-1]:g}")
+        volts = sweep_volts(code, steps)
+        if code % 2:
+            volts, current = volts[::-1], current[::-1]
+        found[code] = crossing(volts, current)
     if all(value is None for value in found.values()):
         raise MeasureError(f"no code crosses zero within +/-{SWEEP_MV} mV")
     return found

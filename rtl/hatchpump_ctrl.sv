@@ -3,9 +3,10 @@
 `timescale 1ns / 1ps
 
 module hatchpump_ctrl #(
-    parameter int WAIT_CYCLES = 4,
-    parameter int HIGH_STEP_CYCLES = 4,
-    parameter int LOW_STEP_CYCLES = 6,
+    parameter int WAIT_CYCLES = 12,
+    parameter int PRECHARGE_CYCLES = 3,
+    parameter int HIGH_STEP_CYCLES = 6,
+    parameter int LOW_STEP_CYCLES = 7,
     parameter int PARK_CYCLES = 2,
     parameter int RAMP_CYCLES = 24,
     parameter int SETTLE_CYCLES = 20
@@ -77,10 +78,12 @@ module hatchpump_ctrl #(
           end
         end
 
-        // Precharge in the first cycle of a step, then latch the sign at its end
+        // Precharge in the first cycles of a step, then latch the sign at its end
         // SOFT is low here, since it also pulls VCTRL down, and CAL holds the soft-start node.
+        // The precharge lasts three cycles, because the folding nodes must recover from the
+        // rail that VCTRL reached in the previous step before VCTRL is released.
         SEARCH: begin
-          pre <= 1'b0;
+          if (count == 6'(PRECHARGE_CYCLES - 1)) pre <= 1'b0;
           if (count == step_cycles - 6'd1) begin
             trim[bit_index] <= sense;
             count <= '0;

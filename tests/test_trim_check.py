@@ -1,5 +1,7 @@
 """Tests of the trim check's code search."""
 
+import re
+
 import pytest
 
 from hatchpump import trim_check
@@ -48,9 +50,25 @@ def test_calibration_code_rejects_a_middle_level():
 def write_codes(folder, offset_of, name="code", codes=trim_check.CODES):
     lines = []
     for code in codes:
-        sweep = [n * 1e-3 for n in range(-60, 61)]
-        lines += [f" {x:.6e} {(x - offset_of(code)) * 1e-6:.6e}\n" for x in sweep]
+        steps = range(trim_check.SWEEP_STEPS + 1)
+        for step, x in zip(steps, trim_check.sweep_volts(code, steps)):
+            lines.append(f" {step:.6e} {(x - offset_of(code)) * 1e-6:.6e}\n")
     (folder / f"{name}.txt").write_text("".join(lines))
+
+
+def test_sweep_turns_at_every_code():
+    print("checking that even codes sweep up, odd codes down, and each starts where the last ended")
+    last = range(trim_check.SWEEP_STEPS + 1)
+    assert trim_check.sweep_volts(0, [0, trim_check.SWEEP_STEPS]) == pytest.approx([-0.06, 0.06])
+    assert trim_check.sweep_volts(1, [0, trim_check.SWEEP_STEPS]) == pytest.approx([0.06, -0.06])
+    for code in range(1, 32):
+        assert trim_check.sweep_volts(code, [0])[0] == pytest.approx(trim_check.sweep_volts(code - 1, last)[-1])
+
+
+def test_offsets_of_odd_codes_read_downward(tmp_path):
+    print("reading an offset of -7.3 mV from a code swept downward")
+    write_codes(tmp_path, lambda code: -7.3e-3 if code == 5 else 0.0)
+    assert trim_check.offsets(tmp_path)[5] == pytest.approx(-7.3e-3)
 
 
 def test_offsets_find_the_best_code(tmp_path):
@@ -143,7 +161,19 @@ def test_decisions_must_hold_every_code(tmp_path):
 def test_deck_hands_the_nets_over_before_the_sweeps(tmp_path):
     print("checking the order of the calibration, the handover and the DC sweeps")
     deck = trim_check.deck("/h/header.spice", "/h/cells.spice", 2.2, 1.2, 0.9, tmp_path)
-    assert deck.index("tran 1n") < deck.index("alter RLCAL = 1e12") < deck.index("dc VSW")
-    assert "dc VSW -60m 60m 0.25m VCODE 0 31 1" in deck
+    assert deck.index("tran 1n") < deck.index("alter RLCAL = 1e12") < deck.index("dc VX")
+    assert "dc VX 0 480 1 VCODE 0 31 1" in deck
+    assert "VX X 0 dc 240" in deck
     assert "VHOLD VH 0 dc 0.7" in deck
-    assert deck.count("dc VSW") == 2
+    assert deck.count("dc VX") == 2
+
+
+def test_timing_follows_the_controller():
+    print("checking the bench's search timing against the controller's parameters")
+    text = (trim_check.ROOT / "rtl/hatchpump_ctrl.sv").read_text()
+    parameters = {name: int(value) for name, value in re.findall(r"parameter int (\w+) = (\d+)", text)}
+    assert parameters["WAIT_CYCLES"] == trim_check.WAIT_CYCLES
+    assert parameters["PRECHARGE_CYCLES"] == trim_check.PRECHARGE_CYCLES
+    high, low = parameters["HIGH_STEP_CYCLES"], parameters["LOW_STEP_CYCLES"]
+    assert trim_check.STEP_CYCLES == (high, high, low, low, low)
+    assert trim_check.PRECHARGE_CYCLES < min(trim_check.STEP_CYCLES)
