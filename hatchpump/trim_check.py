@@ -145,7 +145,6 @@ def deck(header, netlist, vdd, vlogic, vref, folder):
     lines += [
         f"meas tran cal_fault find v(FAULT) at={end - 1e-9:.6g}",
         f"meas tran trip_v find v(VCTRL) when v(PRE)={vlogic / 2} fall=1",
-        "set trip_v = \"$&trip_v\"",
         "",
         "* Hand the logic nets to the static drivers at the RUN bias",
     ]
@@ -157,15 +156,6 @@ def deck(header, netlist, vdd, vlogic, vref, folder):
         lines += [f"alter VSBOOST dc = {boost}", f"alter VHOLD dc = {held}",
                   f"dc VX 0 {SWEEP_STEPS} 1 VCODE 0 {len(CODES) - 1} 1",
                   f"wrdata {name}.txt i(VHOLD)"]
-    lines += [
-        "",
-        "* Take the sign of the output current at every code in the calibration state itself",
-        "* CAL high shorts the inputs, so VCTRL is held at the precharge level and only the code moves.",
-        "alter VSCAL dc = " + str(vlogic),
-        "alter VHOLD dc = $trip_v",
-        f"dc VCODE 0 {len(CODES) - 1} 1",
-        "wrdata decision.txt i(VHOLD)",
-    ]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -235,28 +225,6 @@ def offsets(folder, name="code"):
     return found
 
 
-def read_decisions(path):
-    """Output current at each code in the calibration state, positive where VCTRL would rise."""
-    currents = {round(code): current for code, current in read_pairs(path, "code current")}
-    if sorted(currents) != list(CODES):
-        raise MeasureError(f"{path}: the record does not hold every code once")
-    return currents
-
-
-def ideal_search(currents):
-    """The code that the successive-approximation search reaches when every decision is right.
-
-    Each bit is set and kept where the output current at that code would lift VCTRL, as the
-    controller keeps a bit when SENSE reads VCTRL high.
-    """
-    code = 0
-    for bit in reversed(range(5)):
-        trial = code | 1 << bit
-        if currents[trial] > 0:
-            code = trial
-    return code
-
-
 def best_code(found):
     """The code of the smallest offset magnitude, the lower code on a tie."""
     candidates = [(abs(value), code) for code, value in found.items() if value is not None]
@@ -300,12 +268,6 @@ def main():
     print(f"cal_code = {calibrated}")
     print(f"best_code = {best}")
     print(f"boost_best_code = {boosted}")
-    # The calibration-state sweep often aborts, since ngspice falls back to a transient operating
-    # point at each code there, so it is a diagnostic that is printed where it completes.
-    try:
-        print(f"ideal_search_code = {ideal_search(read_decisions(Path(folder) / 'decision.txt'))}")
-    except MeasureError as error:
-        print(f"note: no ideal search, {error}", file=sys.stderr)
     print(f"trim_fault = {int(figures['cal_fault'] > vlogic / 2)}")
     print(f"best_offset_mv = {found[best] * 1e3:.4f}")
     if at_calibrated is None:

@@ -117,7 +117,6 @@ def test_main_reports_the_distance(tmp_path, monkeypatch, capsys):
     print("running the bench on a simulated log and records")
     write_codes(tmp_path, lambda code: 2.2e-3 - (code - 16) * 1e-3)
     write_codes(tmp_path, lambda code: 1.2e-3 - (code - 16) * 1e-3, "boost")
-    (tmp_path / "decision.txt").write_text("".join(f" {code} {(code - 16.5) * 1e-9:.3e}\n" for code in trim_check.CODES))
 
     def fake(deck, folder, name):
         path = tmp_path / f"{name}.log"
@@ -134,28 +133,7 @@ def test_main_reports_the_distance(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "cal_code = 17" in out and "\nbest_code = 18" in out and "boost_best_code = 17" in out
     assert "trim_error_codes = 1" in out
-    assert "ideal_search_code = 0" in out
 
-
-@pytest.mark.parametrize("boundary, expected", [(16.5, 0), (10.5, 31), (-0.5, 31), (31.5, 0)])
-def test_ideal_search_runs_to_a_rail_on_a_rising_current(boundary, expected):
-    print(f"running the search on a current that rises through zero at code {boundary}")
-    currents = {code: (code - boundary) * 1e-9 for code in trim_check.CODES}
-    assert trim_check.ideal_search(currents) == expected
-
-
-@pytest.mark.parametrize("boundary", [6.5, 21.5])
-def test_ideal_search_finds_the_sign_change(boundary):
-    print(f"running the search on a current that falls through zero at code {boundary}")
-    currents = {code: (boundary - code) * 1e-9 for code in trim_check.CODES}
-    assert trim_check.ideal_search(currents) == int(boundary)
-
-
-def test_decisions_must_hold_every_code(tmp_path):
-    print("checking that a decision record without code 31 fails")
-    (tmp_path / "decision.txt").write_text("".join(f" {code} 1e-9\n" for code in range(31)))
-    with pytest.raises(MeasureError):
-        trim_check.read_decisions(tmp_path / "decision.txt")
 
 
 def test_deck_hands_the_nets_over_before_the_sweeps(tmp_path):
