@@ -131,8 +131,8 @@ amplifier, and each row that names an amplifier fix is open (``amp-repair`` in
      - The repaired amplifier was drawn DRC clean and LVS matched; ``error_amp`` stays undrawn while it is held back (``layout-core``)
    * - The sense shifter draws 0.62 uA at tt and up to 16 uA at ff in RUN
      - low
-     - HOLD_H opens a footer under the sense inverter and parks its output high once HOLD has fallen
-     - Own row ``sense_idle`` (``sense`` bench, every corner) and the planted fault ``sense_footer_on_vddl``
+     - The sense comparator runs from HOLD_H, so it has no supply once HOLD has fallen, and its outputs are parked low
+     - Own row ``sense_idle`` (``sense`` bench, every corner) and the planted fault ``sense_comparator_on_vddl``
    * - Run time: 11.6 to 13.5 minutes for a 16 us converter run, 11 of 12 start-up runs at the 15-minute limit, 34 minutes of CI
      - medium
      - Time steps and CPU time are recorded for each bench and corner, and each change of step limit or deck length is judged by its figures and its time together
