@@ -68,11 +68,11 @@ converter after ``rst_n`` rises (which the system releases when VIN reaches 2.0 
      - hold, cal, boost and soft high, trim = 10000
      - while rst_n is low
    * - WAIT
-     - as RESET
-     - 4 cycles
+     - as RESET, while the bias settles
+     - 20 cycles
    * - SEARCH
-     - soft low, since SOFT also pulls VCTRL down (CAL holds the soft-start node high); for bit 4 down to 0, set the bit and raise pre for one cycle, then latch sense at the end of the step and keep the bit if sense is high
-     - 4 cycles for bits 4 and 3, 6 for bits 2 to 0
+     - soft low, since SOFT also pulls VCTRL down (CAL holds the soft-start node high); for bit 4 down to 0, set the bit and raise pre for three cycles, then latch sense at the end of the step and keep the bit if sense is high
+     - 6 cycles for bits 4 and 3, 7 for bits 2 to 0
    * - PARK
      - cal low, soft high again; boost and hold stay high until sense reads VCTRL low
      - 2 cycles or more
@@ -144,14 +144,15 @@ Each block is one SPICE subcircuit in ``circuits/``; ``circuits/hatchpump.spice`
      - ten copies, no static current
    * - ``sense_shifter``
      - VDDL GND VCTRL HOLD_H PRE_H SENSE
-     - PRE_H shorts the thick-oxide inverter's input to its output, which sets VCTRL to the trip point; once HOLD_H falls the inverter is cut off and SENSE reads low
+     - PRE_H shorts the comparator's input to its output, which sets VCTRL to the trip point; the comparator runs from HOLD_H, so once HOLD has fallen it has no supply and SENSE reads low
 
 Results
 -------
 
 The table gives the figures of the clean-clone CI run named in the README, one column a corner
 (tt: 2.2 V, 27 C; ss: 2.0 V, -20 C; ff: 2.4 V, 85 C). The ring VCO and trim DAC are simulated
-from their extracted layouts, and the other blocks from their schematics.
+from their extracted layouts, and the other blocks from their schematics. The sense-shifter and trim-code rows
+come from later runs of the repaired sense path, which the design notes name.
 
 .. list-table::
    :header-rows: 1
@@ -236,9 +237,9 @@ from their extracted layouts, and the other blocks from their schematics.
      - light_load
    * - Sense shifter current once HOLD has fallen
      - 50 nA or less
-     - 0.14 nA
-     - 0.005 nA
-     - 9.7 nA
+     - 0.058 nA
+     - 0.0014 nA
+     - 4.4 nA
      - sense
    * - Least swing of the shifted controls
      - 1.8 V or more
@@ -254,9 +255,9 @@ from their extracted layouts, and the other blocks from their schematics.
      - amp_trim
    * - Trim code against the best RUN code
      - 1 code or less
-     - stopped
-     - 5 to 11
-     - 1 to 8
+     - 1 to 3
+     - 0 to 3
+     - 1 to 3
      - trim_check
    * - fsw over amplifier UGF at 20 uA
      - 10 or more

@@ -281,6 +281,27 @@ Sense shifter drew current in RUN
    over VCTRL from 0 V to 2.0 V (schematic, ``build/me_sense_*``), with trip points of 0.605,
    0.548 and 0.660 V while HOLD is high.
 
+Precharge too weak at ss
+   The sense inverter ran from VDDL, and at ss (1.08 V, -20 C) both of its thick-oxide devices
+   sat in weak inversion at the trip point. Diode-connected through XNP for the precharge, it held
+   VCTRL through about 3.6 Mohm at ss, against 73 kohm at tt and 15 kohm at ff (nominal devices,
+   a current forced into VCTRL, ``build/kick/hold_ss``, ``hold_tt``, ``hold_ff``). The
+   amplifier's own current then set the precharge level, 50 to 120 mV above the trip point, and
+   the precharge did not settle within its three cycles, so the decisions at ss read where VCTRL
+   had been left and not where it went (``build/trim_ss_b``). A four times wider inverter lowered
+   the resistance only 1.7 times (``build/kick/hold_ss_x4``). The comparator is now two long
+   inverters that run from HOLD_H, which sits at VIN through the search, followed by a
+   thick-oxide inverter from VDDL that shifts the result down. Once HOLD has fallen, HOLD_H is at
+   ground and a VDDL inverter of HOLD_H parks both comparator outputs low, which replaces the
+   footer. The precharge now holds VCTRL through 82 kohm (tt), 113 kohm (ss) and 70 kohm (ff),
+   and the two stages draw 3.0, 1.4 and 4.9 uA from HOLD_H at the trip point, nothing from VDDL
+   (``build/kick/hv2_hold_*``). The trip points are 0.985, 0.908 and 1.061 V, and the residual
+   kick of XNP is +0.49, +0.80 and +0.06 mV on 50 fF (``build/kick/hv2_kick_*_0.3``).
+   ``sense_idle`` is 0.058 nA (tt), 0.0014 nA (ss) and 4.4 nA (ff) (``build/sense_hv_tt``,
+   ``sense_hv_ss``, ``sense_hv_ff``, schematic). The ss figure is 1.4 pA and is printed in nA
+   as it stands, so the bench lists it as printed. The crossing runs below were made with the
+   earlier sense shifter.
+
 Crossing corners
 ----------------
 
@@ -420,7 +441,9 @@ Trim check bench
    and nine bit shifters with ``hatchpump_ctrl`` in d_cosim, as the start-up bench wires them, for
    the calibration search. It then hands the logic nets from the controller to static drivers by
    swapping resistor values and searches every code in one nested DC sweep at the RUN bias (CAL
-   and BOOST low, VCTRL held at its 1 mA level), for the code whose input offset is smallest. The
+   and BOOST low, VCTRL held at its 1 mA level), for the code whose input offset is smallest.
+   Even codes sweep VOUT up and odd codes down, so that each DC point starts from its neighbour.
+   The
    difference from the calibration code is ``trim_error_codes``. The same sweep with BOOST high
    and VCTRL at 0.15 V, where the adaptive device is off, gives ``boost_best_code``. The whole run
    is one ngspice process, so the mismatch draw is the same for both parts. Each analysis after
@@ -429,7 +452,7 @@ Trim check bench
    inverter's trip point the input bridge of SENSE toggled between analog and event solutions and
    aborted the sweep, so DC ties it low.
 
-Calibration search ends at one code (open)
+Calibration search ends at one code
    All four mismatch samples at tt end their search at code 28 (11100), while the best codes at
    the RUN bias are 24, 14, 18 and 27 and those with BOOST high are 26, 15, 19 and 31, so
    ``trim_error_codes`` is 4, 14, 10 and 1. At ss three samples end at 15 (01111) and one at 31
@@ -449,7 +472,94 @@ Calibration search ends at one code (open)
    amplifier and the sense path. These runs read the controller's inputs through bridges with two
    thresholds, which clocked the controller twice an edge (see "Controller ran at twice the clock
    rate"), so each search step lasted half its intended time. The bench now reads them at one
-   threshold.
+   threshold. The causes found since are given below. The calibration-state sweep was dropped
+   from the bench, because its stops (now reported as "timestep too small") void the whole run.
+
+Precharge switch kicked VCTRL
+   The precharge switch XNP of the sense shifter dumped its channel charge onto VCTRL when PRE_H
+   fell. On 50 fF it moved the released node by -9.8 mV (tt), -13.1 mV (ss) and -12.1 mV (ff)
+   (block deck of a bit shifter driving the sense shifter, nominal devices, runs
+   ``build/kick/tt_0``, ``ss_0``, ``ff_0``), and by about -10 mV in the trim check
+   (``build/base_tt``), a third of what one code moves VCTRL in a decision. A shorted dummy of
+   0.6 times XNP now takes the charge back on the inverse edge, from an inverter on HOLD_H. With
+   the sense inverter still on VDDL the kick fell to -0.49, -1.02 and -0.07 mV
+   (``build/kick/tt_final``, ``ss_final``, ``ff_final``) and ``sense_idle`` stayed at 0.143,
+   0.005 and 9.7 nA (``build/sense_tt``, ``sense_ss``, ``sense_ff``). The figures of the present
+   comparator are under "Precharge too weak at ss".
+
+Search started before the bias settled
+   The first precharge began 0.95 us after rst_n. With rst_n held until 40 us (nominal devices,
+   tt, ``build/diag_late``), the cascode mirror's gate NG was still at 0.09 V 3 us after the
+   supply ramp started and reached 0.55 V only at 5 us, while the bias line and the core moved by
+   up to 40 mV and then crept by about 25 mV more with a time constant near 2 us. NG carries about
+   1 pF of gates and is charged by one quarter of the line current. In the first design
+   (``build/base_tt``) VCTRL rose by 0.76 V/us after the first two precharges, bits 4 and 3 were
+   kept, and the search ended at 24 against a best code of 16. A wait of 12 cycles (3 us) was
+   enough at tt but not at ss, where NG reached its level about 5 us after rst_n and VCTRL still
+   rose by 0.66 to 0.75 V/us after the first precharge (``build/trim_ss_c``, samples 10001 and
+   10002). The controller now waits 20 cycles (5 us). A kick of the bias line from the core's
+   start-up node was tried at ss (``build/diag_ss2_kick_t12``, sample 10002 with a 3 us wait) and
+   left out: the line then approached its level from below as slowly, and the search ended at 23
+   against 7.
+
+Open trim bits kept feeding TRIMP
+   A trim bit opened its source switch and left the sources of its units floating near VIN. The
+   units went on feeding TRIMP with a current that decayed roughly as 1/t, since each unit is
+   86 um long and deep in weak inversion, so a bit that had just opened still acted as partly
+   on. In a nominal tt run with a 5 us wait (``build/diag_w20``) VCTRL fell at every code below
+   16 and fell more slowly the lower the code, so the search ran down to 00000, while the DC
+   output current of the calibration state grows by about 1.2 nA for each code below 16
+   (``build/base_tt``). An NMOS now pulls each bit's sources to ground while the bit is open, and
+   is drawn under its switch. With it the decisions follow the code, with 74, 34, 15 and 7 mV/us
+   of rise at codes 8, 12, 14 and 15, and the search ends at 15 against 16 (nominal tt, trim DAC
+   from the schematic, ``build/diag_v2_t12_3_6_7``). The cell still signs off (DRC clean, LVS
+   match, 4975 um2, 369 fF of wiring, mid-scale step error -0.14 to 0.07 steps over 8 samples a
+   corner, ``build/trim_dac_pulldown``). One nominal tt run with the pull-downs and the old 1 us
+   wait stopped with "timestep too small" at a bit change (``build/diag_v2_t4_3_6_7``).
+
+Precharge lasted one cycle
+   Each bit change moves the bias line by about 8 mV, which settles over about 0.5 us at tt
+   (``build/diag_w20``). The search now precharges for three cycles and latches after 6 cycles
+   for bits 4 and 3 and 7 for bits 2 to 0, so each decision has 3 or 4 cycles. The one-cycle
+   precharge was not rerun with the pull-downs, so its share of the improvement is not known.
+   With the 5 us wait, calibration now ends 13.3 us after rst_n instead of 7.5 us, which leaves
+   11.7 us of the start-up row's 25 us for park, ramp and settling. The start-up bench was not
+   rerun.
+
+DC search stopped with "timestep too small"
+   Each code's sweep of VOUT started again at -60 mV after the previous code had ended at
+   +60 mV, and five samples stopped there. Even codes now sweep up and odd codes down. The code
+   and BOOST sweeps completed in every run below.
+
+Calibration code against the best RUN code (open)
+   The mismatch runs (``--samples 4 --seed 1``, trim DAC extracted, the rest schematic)
+   give ``trim_error_codes`` in sample order 10001 to 10004:
+
+   ============================================ ============ ============ ============
+   Design                                       tt           ss           ff
+   ============================================ ============ ============ ============
+   Pull-downs, inverter on VDDL, 3 us wait      0, 3, 2, 2   7, 17, 5, 5  1, 2, 1, 2
+   Comparator on HOLD_H, 3 us wait              1, 3, 1, 2   0, 9, 2, 5   not run
+   Comparator on HOLD_H, 5 us wait              1, 3, 1, 2   0, 3, 2, 2   1, 3, 1, 2
+   ============================================ ============ ============ ============
+
+   The runs are ``build/trim_tt_b``, ``trim_ss_b`` and ``trim_ff_b``, then ``build/trim_tt_c``
+   and ``trim_ss_c``, then ``build/trim_tt_d``, ``trim_ss_d`` and ``trim_ff_d``. The best RUN
+   codes are 21, 7, 23 and 11 at tt and ss and 20, 7, 23 and 11 at ff. At tt the decisions now
+   follow the code in every sample. Sample 10004 moves VCTRL by +12, +6.6, -3.7 and -20 mV/us at
+   codes 8, 9, 10 and 12 (``build/trim_tt_b``), so the search lands between 9 and 10, where the
+   calibration state balances, while the best code at the RUN bias is 11. Over the four samples
+   the balance of the calibration state (inputs shorted, BOOST high, VCTRL at the sense trip
+   point) lies 0 to about 2.5 codes from the best RUN code, in either direction, and this is what the
+   row still misses at tt. With the 5 us wait and the comparator on HOLD_H the same holds at ss
+   and ff. In the samples of ``build/trim_tt_d``, ``trim_ss_d`` and ``trim_ff_d`` VCTRL moves
+   faster the further the code is from one balance point, and the search ends within half a code
+   of it. The exception is ff sample 10001, where code 19 fell by 24 mV/us and code 20 by only
+   3.1 mV/us, which was not looked into (it still ends within one code). The misses are the
+   distance from that balance to the best RUN code, which belongs to the amplifier's bias
+   dependence (BOOST, CAL and the VCTRL level differ between the two states) and is left open. The comparator's trip point is
+   0.91 to 1.06 V, against 0.55 to 0.66 V before, and at ff sample 10002 the balance moved from
+   just above code 5 to just below it (``build/trim_ff_b`` against ``build/trim_ff_d``).
 
 Run time of the converter benches
    The table gives each run's simulated length, step limit, accepted and rejected time points
@@ -699,12 +809,13 @@ The figures below come from the extracted layouts, in the runs of ``make core`` 
 Cell       Area       DRC   LVS   Wiring    Own row
 ========== ========== ===== ===== ========= ==========================================================
 error_amp  106206 um2 clean match 2850 fF   phase margin at maximum bias: 120 (tt), 121 (ss), 119 (ff) deg
-trim_dac   4975 um2   clean match 367 fF    mid-scale step error: -0.11 to 0.12 steps, 8 samples a corner
+trim_dac   4975 um2   clean match 369 fF    mid-scale step error: -0.14 to 0.07 steps, 8 samples a corner
 ring_vco   535 um2    clean match 31 fF     f at VCTRL = VIN - 0.4 V: 189 (tt), 149 (ss), 215 (ff) MHz
 ========== ========== ===== ===== ========= ==========================================================
 
-The error_amp row is the repaired amplifier's drawing, signed off in ``make core`` before it left
-the script. Most of that amplifier's wiring capacitance is the Metal5 plate under C_c, and most of the trim
+The trim_dac row is from its sign-off with the pull-downs on the bit sources
+(``build/trim_dac_pulldown``). The error_amp row is the repaired amplifier's drawing, signed off in
+``make core`` before it left the script. Most of that amplifier's wiring capacitance is the Metal5 plate under C_c, and most of the trim
 DAC's is IREF_TRIM under the gate plate. The amplifier's unity-gain frequency at maximum bias is
 82 kHz (tt), 50 kHz (ss) and 117 kHz (ff). The ring runs at 7.3 MHz (tt), 2.2 MHz (ss) and
 16.6 MHz (ff) at VCTRL = 0.7 V. With a line current of 400 nA, one trim step is 1.08 to 1.10 nA

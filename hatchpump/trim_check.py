@@ -18,7 +18,7 @@ CAL_VCTRL = 0.15
 
 # Controller timing at the 4 MHz bench clock, as in the parameters of hatchpump_ctrl
 CLOCK_PERIOD = 250e-9
-WAIT_CYCLES = 12
+WAIT_CYCLES = 20
 PRECHARGE_CYCLES = 3
 STEP_CYCLES = (6, 6, 7, 7, 7)
 

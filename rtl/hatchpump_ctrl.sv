@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module hatchpump_ctrl #(
-    parameter int WAIT_CYCLES = 12,
+    parameter int WAIT_CYCLES = 20,
     parameter int PRECHARGE_CYCLES = 3,
     parameter int HIGH_STEP_CYCLES = 6,
     parameter int LOW_STEP_CYCLES = 7,
@@ -67,6 +67,7 @@ module hatchpump_ctrl #(
           count <= '0;
         end
 
+        // Wait 5 us for the bias, since NG reached its level about 5 us after rst_n at ss
         WAIT: begin
           if (count == 6'(WAIT_CYCLES - 2)) begin
             state     <= SEARCH;
@@ -80,8 +81,8 @@ module hatchpump_ctrl #(
 
         // Precharge in the first cycles of a step, then latch the sign at its end
         // SOFT is low here, since it also pulls VCTRL down, and CAL holds the soft-start node.
-        // The precharge lasts three cycles, because the folding nodes must recover from the
-        // rail that VCTRL reached in the previous step before VCTRL is released.
+        // The precharge lasts three cycles, so that the bias line recovers from the bit change
+        // (about 8 mV, settling over 0.5 us at tt) before VCTRL is released.
         SEARCH: begin
           if (count == 6'(PRECHARGE_CYCLES - 1)) pre <= 1'b0;
           if (count == step_cycles - 6'd1) begin

@@ -30,7 +30,8 @@ adaptively-biased pulse-frequency modulation" (Sections 2.1 and 2.2).
 The figures come from the transistor schematics, with the ring VCO and trim DAC simulated from
 their extracted layouts and every other block with estimated junction areas and wire loads. They
 are from the `signoff run signoff/hatchpump.toml` of a clean-clone `.ci/run` on 2026-12-22 at
-commit 755de0a (SIGNOFF OPEN). No model exists yet. CI reruns every row and prints each figure,
+commit 755de0a (SIGNOFF OPEN), except the sense-shifter and trim-code rows, which come from later
+runs of the repaired sense path named in the design notes. No model exists yet. CI reruns every row and prints each figure,
 and `signoff/pending` lists what is not met and why.
 
 | Row | Limit | tt | ss | ff | Bench |
@@ -47,10 +48,10 @@ and `signoff/pending` lists what is not met and why.
 | Operating-point error, minimum / maximum bias | 10 mV or less | 0.97 / 0.001 mV | 0.87 / 0.03 mV | 1.63 / 0.07 mV | amp_ac |
 | Amplifier current after a 100 us ramp | 50 nA or more | 438 nA | 328 nA | 593 nA | bias_start |
 | Controller current at 5 uA, AWAKE low | 1 uA or less | 0.59 uA | | | light_load |
-| Sense shifter current once HOLD has fallen | 50 nA or less | 0.14 nA | 0.005 nA | 9.7 nA | sense |
+| Sense shifter current once HOLD has fallen | 50 nA or less | 0.058 nA | 0.0014 nA | 4.4 nA | sense |
 | Least swing of the shifted controls | 1.8 V or more | 2.22 V | 2.02 V | 2.42 V | controls |
 | Offset sigma at code 10000, 8 samples | 5 mV or less | 9.5 mV | | | amp_trim |
-| Trim code against the best RUN code | 1 code or less | stopped | 5 to 11 | 1 to 8 | trim_check |
+| Trim code against the best RUN code | 1 code or less | 1 to 3 | 0 to 3 | 1 to 3 | trim_check |
 | fsw over amplifier UGF at 20 uA | 10 or more | stopped | stopped | not measured | ugf_20u |
 | Settling after VIN reaches 2.0 V, 100 uA | 25 us or less | run limit | run limit | run limit | startup |
 | Mean VOUT at 1 mA after calibration | 0.875 to 0.925 V | run limit | run limit | run limit | startup |
