@@ -299,8 +299,12 @@ Precharge too weak at ss
    kick of XNP is +0.49, +0.80 and +0.06 mV on 50 fF (``build/kick/hv2_kick_*_0.3``).
    ``sense_idle`` is 0.058 nA (tt), 0.0014 nA (ss) and 4.4 nA (ff) (``build/sense_hv_tt``,
    ``sense_hv_ss``, ``sense_hv_ff``, schematic). The ss figure is 1.4 pA and is printed in nA
-   as it stands, so the bench lists it as printed. The crossing runs below were made with the
-   earlier sense shifter.
+   as it stands, so the bench lists it as printed. With HOLD_H loaded by the comparator, the
+   least control swing is 2.22 V (tt), 2.02 V (ss) and 2.43 V (ff) (``build/controls_tt``,
+   ``controls_ss``, ``controls_ff``). The planted fault that runs the first stage from VDDL
+   fails ``sense_idle`` with 1.46 uA (tt), 0.63 uA (ss) and 2.43 uA (ff)
+   (``build/sense_hv_fault_*``). The crossing runs below were made with the earlier sense
+   shifter.
 
 Crossing corners
 ----------------
