@@ -17,7 +17,7 @@ XRC RS GND GND rhigh w=0.5u l=560u                     $ 1.7 Mohm, 40 nA at tt
 
 * Start the core
 * The leaker runs always and feeds MC1, so the core has no zero-current state. One short
-* channel keeps its transit time well under the 1 us that the logic waits for the bias.
+* channel keeps its transit time well under the 5 us that the logic waits for the bias.
 XMS1 AVIN GND VBNC AVIN sg13_hv_pmos w=0.15u l=80u     $ about 40 nA, 0.6 us transit
 
 * Kick the core on a fast ramp

@@ -45,8 +45,8 @@ open items are listed in ``signoff/pending``.
      - ``converter`` at ss; the run with VREF raised by 10 mV and the model's fsw are not built yet
    * - AWAKE adds gm but no slew
      - high
-     - BOOST arms a class-AB slew boost in ``error_amp``
-     - Pending: ``load_step`` is not built yet
+     - BOOST arms the slew boost in ``error_amp``, which drives C_c in proportion to the error beyond a band of about 40 mV
+     - Own rows ``amp_slew_up`` and ``amp_slew_down``; ``load_step`` at every corner
    * - HOLD released with CAL while VCTRL is high
      - medium
      - PARK state in ``hatchpump_ctrl`` releases HOLD only once SENSE reads VCTRL low
@@ -61,12 +61,12 @@ open items are listed in ``signoff/pending``.
      - The run time of one ss start-up run is in the design notes
    * - VOUT collapses after a load release if AWAKE is then lowered
      - high
-     - Not built yet: ``error_amp`` needs a floor on VCTRL near its 5 uA level in RUN
-     - Pending: ``load_step`` with AWAKE lowered during the overshoot
+     - A floor on VCTRL near its 5 uA level in RUN: a 12x copy of the ring's MNC compares its current with a core fraction and a follower lifts VCTRL; a faster copy releases the pull-down near the floor
+     - Own row ``load_step_awake_low`` (``load_step`` with AWAKE lowered during the overshoot)
    * - With BOOST low the soft start cannot charge C_c within 25 us
      - high
      - BOOST stays high through PARK and RAMP and for 5 us of RUN, then follows AWAKE
-     - The ``startup`` row at every corner, which still misses (listed); BOOST adds only twice the core current, so the slew boost is what this case needs
+     - The ``startup`` row at every corner, which still misses (listed); the slew boost is what this case needs, since BOOST scales the bias only three times
    * - AWAKE stops working if the calibration clock stops after start-up
      - high
      - In RUN, ``boost`` is ``boost_hold | (run & awake)``, a path that needs no clock
@@ -86,12 +86,10 @@ Review of the first circuit
 The first circuit regulated at 1 mA at every corner, but its start-up relaxed and the step to
 1 mA limit-cycled. Its netlists were read as at a design review, the amplifier was run alone in
 short block decks, and the revised plan was read once more for faults at mode changes. The
-findings and their fixes are below. The amplifier's fixes are built in the repaired amplifier,
-which meets its block rows at every corner but is held back from the converter, since the
-whole-converter runs with it stopped with "timestep too small" (design notes, "Repaired amplifier
-held back from the converter"). Until it returns, ``circuits/error_amp.spice`` holds the first
-amplifier, and each row that names an amplifier fix is open (``amp-repair`` in
-``signoff/pending``).
+findings and their fixes are below. The amplifier's fixes are built in ``circuits/error_amp.spice``,
+which the converter benches run. Its large-signal path was built twice: a fixed boost first, then
+a boost in proportion to the error beyond the band (design notes, "Fixed boost drove VCTRL past its
+level").
 
 .. list-table::
    :header-rows: 1
@@ -103,8 +101,8 @@ amplifier, and each row that names an amplifier fix is open (``amp-repair`` in
      - Covered by
    * - R_z saturates near 0.6 of the tail, so large currents skip C_c and VCTRL jumps from 0.6 V to 2.2 V in 100 ns
      - high
-     - R_z is a triode copy of a diode that carries half the tail (gm R_z near 0.5 in every mode); the folding sources are half the tail, below R_z's limit; both firing nodes of the slew detector short R_z while the boost drives C_c, and the floor's sense node shorts it while the floor lifts VCTRL
-     - Own row ``amp_slew_up`` and the zero-node drop printed by ``amp_slew``; ``load_step`` and ``startup`` at every corner
+     - R_z is a triode copy of a diode that carries half the tail (gm R_z near 0.5 in every mode); the folding sources are half the tail, below R_z's limit; bypass devices 2.5 times the boost outputs short R_z while the boost drives C_c, one following DN and one following a copy of the pull-up mirror so that it lets go last; the floor's sense node shorts it while the floor lifts VCTRL
+     - Own rows ``amp_slew_up`` and ``amp_slew_down`` and the zero-node drop printed by ``amp_slew`` (45 to 48 mV, every corner); ``load_step`` and ``startup``
    * - The slew detector compares VOUT with VREF alone and pulls VCTRL up with 47 uA as soon as HOLD falls
      - high
      - A soft-start twin (XDS) of the detector's VREF device, so the detector sees the lower of SS and VREF, as the input pair does
@@ -123,12 +121,12 @@ amplifier, and each row that names an amplifier fix is open (``amp-repair`` in
      - ``load_step`` at every corner
    * - RAMP starts from VCTRL = 0 V, where the amplifier alone moves C_c at about 1 mV/us
      - high
-     - BOOST is high from reset through RAMP; the pull-up's trip device (XDU) trips with DN at the detector tail's level, which VOUT near 0 V holds low at the start of RAMP; the soft-start node rounds into VREF through an NMOS steering pair
-     - ``startup`` at every corner
+     - BOOST is high from reset through RAMP; each detector side's current beyond its sink feeds a firing diode that the boost mirrors, so the pull-up acts from the first RAMP cycle in proportion to the error; the soft-start node rounds into VREF through an NMOS steering pair, on a 0.66 pF capacitor that the gates on it cannot pull
+     - ``startup`` (open: the start-up still relaxes, design notes "Start-up relaxes instead of ramping")
    * - C_c is one MIM of 33,306 um2 against the 5,625 um2 of rule MIM.g, and its 0.4 pF bottom plate is missing
      - high, for the core
      - C_c is six cap_cmim units of 75 um square, with a 405 fF Metal5 estimate on the zero node
-     - The repaired amplifier was drawn DRC clean and LVS matched; ``error_amp`` stays undrawn while it is held back (``layout-core``)
+     - ``signoff/error_amp.toml``: the drawn amplifier is DRC clean and LVS matched, with its own phase-margin row on the extracted netlist; the main configuration still runs its schematic (``layout-core``)
    * - The sense shifter draws 0.62 uA at tt and up to 16 uA at ff in RUN
      - low
      - The sense comparator runs from HOLD_H, so it has no supply once HOLD has fallen, and its outputs are parked low
@@ -139,9 +137,9 @@ amplifier, and each row that names an amplifier fix is open (``amp-repair`` in
      - The run-time table in the design notes and CI's wall time
    * - Two phase margins measured at the wrong operating point (VCTRL railed at 2.19 V at tt, 0.087 V at ss)
      - high
-     - The repaired amplifier's ``amp_ac`` finds the input that gives the target VCTRL by a DC sweep and runs AC there; with the first amplifier the servo bench prints the operating point's error
-     - Own rows ``amp_op_min`` and ``amp_op_max`` (within 10 mV), every corner; with the first amplifier they miss at ss (63 mV) and tt (1.39 V) and are listed
+     - ``amp_ac`` holds VCTRL at its target through a DC-only path, finds the input that gives zero output current by a DC sweep and runs AC there
+     - Own rows ``amp_op_min`` and ``amp_op_max`` (within 10 mV), every corner (0.009 mV at most)
    * - Steady-state windows read a transient: VOUT 48 mV low and still creeping at 0.85 mV/us
      - high
      - ``converter``, ``light_load`` and the 20 uA run print the slope of VOUT over whole switching periods of their window
-     - Own rows ``converter_drift``, ``light_load_drift`` and ``ugf_20u_drift`` (0.2 mV/us or less), every corner; they miss with the first amplifier and are listed
+     - Own rows ``converter_drift``, ``light_load_drift`` and ``ugf_20u_drift`` (0.2 mV/us or less), every corner; those still missed are listed in ``signoff/pending``
