@@ -1,7 +1,7 @@
 * Converter at a fixed load
 
 .param iload=1m trim=16 awake=0 vctrl0={0.70-0.6*(vdd-2.2)} tsettle=12u tmeas=4u tmax=0.5n
-.param tstop={tsettle+tmeas} tup=100n trelease=1u
+.param tstop={tsettle+tmeas} tup=100n trelease=1u powered=0
 .param t4={floor(trim/16)} t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
 .include converter_core.inc
@@ -39,6 +39,9 @@ ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})
 .meas tran drift_from_s param='tsettle'
 .meas tran drift_to_s param='tstop'
 .meas tran clock_level_v param='vdd/2'
+
+* Run from the initial conditions
+.tran {tmax} {tstop} uic
 
 .control
 run

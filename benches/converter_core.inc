@@ -2,13 +2,16 @@
 
 .include ../circuits/hatchpump.spice
 
-* Supplies and reference, ramped from a state set by initial conditions
-* The full circuit has no DC solution that ngspice finds, since VOUT has no DC path and the ring
-* has no stable point, so the run starts from the nodes that matter set near their operating point.
-VPIN PVIN 0 pwl(0 0 {tup} {vdd})
-VAIN AVIN 0 pwl(0 0 {tup} {vdd})
-VDDL VDDL 0 pwl(0 0 {tup} {vlogic})
-VREFS VREFS 0 pwl(0 0 {tup} {vref})
+* Supplies and reference
+* Alone, the full circuit has no DC solution that ngspice finds, since VOUT has no DC path and the
+* ring has no stable point, so the nodes that matter are set near their operating point. With
+* powered = 0 the supplies ramp from 0 V and the deck runs from these values (uic). With
+* powered = 1 the supplies start at their full value and the deck solves a DC operating point
+* with these nodes held, which sets every other node (the bias core among them) as it runs.
+VPIN PVIN 0 pwl(0 {powered*vdd} {tup} {vdd})
+VAIN AVIN 0 pwl(0 {powered*vdd} {tup} {vdd})
+VDDL VDDL 0 pwl(0 {powered*vlogic} {tup} {vlogic})
+VREFS VREFS 0 pwl(0 {powered*vref} {tup} {vref})
 RREF VREFS VREF 10k
 
 * Logic held static through its drivers' resistance
@@ -47,4 +50,3 @@ XDUT PVIN AVIN VOUT 0 VREF VDDL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HOLD CAL BOOST SOF
 * with a junction conductance of 1e-10 S. Trapezoidal integration carries them through.
 .option method=trap reltol=1e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12 gmin=1e-10
 .save v(VOUT) v(xdut.VCTRL) v(xdut.CLK1) v(xdut.xpc1.bota) v(xdut.xpc1.botb) v(xdut.xpc2.bota) v(xdut.xpc2.botb) i(VPIN) i(VAIN) i(VDDL)
-.tran {tmax} {tstop} uic

@@ -1,7 +1,7 @@
 * Converter at light load, controller current
 
-.param iload=5u trim=16 awake=0 vctrl0={0.42-0.6*(vdd-2.2)} tsettle=60u tmeas=100u tmax=2n
-.param tstop={tsettle+tmeas} tup=100n trelease=1u
+.param iload=5u trim=16 awake=0 vctrl0={0.42-(vdd-2.2)*(0.71+0.19*(vdd-2.2))} tsettle=60u tmeas=150u tmax=2n
+.param tstop={tsettle+tmeas} tup=100n trelease=1u powered=1
 .param t4={floor(trim/16)} t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
 .include converter_core.inc
@@ -10,8 +10,20 @@
 VBST LBOOST 0 {awake*vlogic}
 ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})
 
-* Integrate by trapezoids, which held the long light-load runs where gear stalled
-.option method=trap
+* Start from an operating point
+* From uic the bias core and the amplifier start from 0 V, and VCTRL ran away 2 us after HOLD fell,
+* so the window read a recovery. The operating point holds the initial conditions and solves the
+* rest. A gmin of 1e-12 keeps the junction shunts out of the controller's current.
+* With the default trtol of 7 the runs entered a switching edge with a whole step and then failed
+* to converge at every shorter step, naming an isolbox diode on VOUT, so trtol is 1.
+.option gmin=1e-12 trtol=1
+.tran {tmax} {tstop}
+
+* Operating point at the start
+.meas tran op_vctrl_v find v(xdut.VCTRL) at=0
+.meas tran op_vout_v find v(VOUT) at=0
+.meas tran avin_start find i(VAIN) at=0
+.meas tran op_avin_ua param='-avin_start*1e6'
 
 * Switching frequency over three periods
 .meas tran three_periods trig v(xdut.CLK1) val={vdd/2} rise=1 td={tsettle} targ v(xdut.CLK1) val={vdd/2} rise=4 td={tsettle}

@@ -1,6 +1,6 @@
 * Load step from 20 uA to 1 mA and back
 
-.param trim=16 vctrl0={0.47-0.6*(vdd-2.2)} tmax=0.5n tup=100n trelease=1u
+.param trim=16 vctrl0={0.47-0.6*(vdd-2.2)} tmax=0.5n tup=100n trelease=1u powered=0
 .param tawake=2u tstep={tawake+2u} trel={tstep+8u} tdrop={trel+0.3u} tend={tdrop+6u}
 .param t4={floor(trim/16)} t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
@@ -52,6 +52,9 @@ ISTEP VOUT 0 pwl(0 0 {tstep} 0 {tstep+10n} 0.98m {trel} 0.98m {trel+10n} 0)
 .meas tran bot2a min v(xdut.xpc2.bota) from={tawake} to={tend}
 .meas tran bot2b min v(xdut.xpc2.botb) from={tawake} to={tend}
 .meas tran bottom_min_v param='min(min(bot1a,bot1b),min(bot2a,bot2b))'
+
+* Run from the initial conditions
+.tran {tmax} {tstop} uic
 
 .control
 run

@@ -317,7 +317,8 @@ No DC operating point
    stage switches and the ring has no stable point, and its transient fallback ignores .ic and
    left the bias core off. The converter benches now start with the supplies ramped in 100 ns from
    initial conditions on VOUT, VCTRL, C_c, the soft-start node and the flying capacitors, and
-   release HOLD after 1 us.
+   release HOLD after 1 us. The light-load benches later moved to a real operating point with
+   the same nodes held (see "VCTRL ran away at light load").
 
 Time steps collapse in long runs
    With the default tolerances, runs of the whole converter stopped with "timestep too small"
@@ -343,8 +344,8 @@ Steady-state windows still moving
    period means give 0.323 mV/us.
    A window with one whole period is fitted on its own samples, and a window with none is fitted
    over its whole length, since VOUT is then falling at the load's rate. The 20 uA window is now
-   50 us long (three periods at 80 kHz from the first edge), and the 5 uA window 100 us (two whole
-   periods down to 30 kHz).
+   50 us long (three periods at 80 kHz from the first edge), and the 5 uA window 150 us, since at
+   ff the 5 uA clock runs near 21 kHz and a 100 us window held one whole period only.
 
 Open-loop point of the 20 uA run on a folded transfer
    The 20 uA run reused the servo of the open-loop bench, whose operating point at VCTRL = 0.47 V
@@ -357,18 +358,39 @@ Open-loop point of the 20 uA run on a folded transfer
    with VCTRL driven. At tt this gives a unity-gain frequency of 1.61 kHz against 1.60 kHz from the
    servo.
 
-VCTRL runs away at light load (open)
-   In the 5 uA and 20 uA runs VCTRL starts to climb about 2 us after HOLD falls and goes from
-   0.41 V to 0.80 V in about 4.5 us while VOUT is 10 to 20 mV above VREF, then falls back to
-   0.39 V within 0.25 us (5 uA at tt, ``build/bench_diag_ring``). The ring runs
-   ten fast cycles on the way, which lift VOUT to 1.09 V (tt) or 1.17 V (ff), and the stage then
-   stays idle for 50 to 60 us while the load discharges the tank. This is most likely the folded
-   transfer of the entry above acting in the loop. Until the amplifier is mended, the 5 uA window at tt and
-   the 20 uA windows at tt and ff read a recovery and not a steady state, so their drift rows miss
-   (1.50 mV/us at 5 uA and 0.89 mV/us at 20 uA, tt), the 20 uA run at ff holds too few periods to
-   give fsw, and the controller current of ``light_load`` at tt (0.555 uA) is taken with the stage
-   idle. At ss the 20 uA window is steady (drift below 0.001 mV/us, VOUT 0.882 V) and the 5 uA
-   window is not (0.46 mV/us).
+VCTRL ran away at light load
+   In the 5 uA and 20 uA runs VCTRL started to climb about 2 us after HOLD fell and went from
+   0.41 V to 0.80 V in about 4.5 us while VOUT was 10 to 20 mV above VREF, then fell back to
+   0.39 V within 0.25 us (5 uA at tt, ``build/bench_diag_ring``). The ring ran ten fast cycles on
+   the way, which lifted VOUT to 1.09 V (tt) or 1.17 V (ff), and the stage then stayed idle for
+   50 to 60 us while the load discharged the tank, so the windows read a recovery (1.50 mV/us at
+   5 uA, tt). The amplifier was not the cause. The runs started from ``uic``, so every node
+   without an initial condition, the bias core and the amplifier's inner nodes among them,
+   started at 0 V, and the excursion was that state settling. The light-load benches now start
+   with the supplies at their full value (``powered = 1`` in ``benches/converter_core.inc``) and
+   solve a DC operating point with the initial conditions held, and ngspice reaches it by source
+   stepping at every corner (the log says so, with no transient fallback). ``gmin`` is 1e-12 in
+   these decks, so the junction shunts stay out of the controller's current. VCTRL then starts near
+   its settled level, which the runs give as 0.42 V (tt), 0.555 V (ss) and 0.27 V (ff) at 5 uA, and
+   the deck's ``vctrl0`` follows VIN through those points. The 20 uA run sets its own ``vctrl0``,
+   0.47 V at tt, where it settles at 0.475 V. Started 15 mV above its level at ff, VCTRL was still
+   falling at the end of the run (``build/ll_ff1``), since the loop integrates slowly at 5 uA.
+
+Light-load runs stopped at a switching edge
+   From the operating point the 20 uA run at tt stopped with "timestep too small" at 40.8 us
+   (``build/ugf_tt1``) and the 5 uA run at tt at 56.8 us (``build/ll_tt1``), both naming the
+   ``dinner`` diode of S2's isolbox (``xpc1.xia2``, on VOUT), and the 5 uA run at ff at 188 us
+   (``build/ll_ff2``) named the same diode of S3's isolbox on a bottom plate (``xpc2.xib3``).
+   Each stop fell on a switching edge, at a CLK1 edge in the 20 uA run and at a CLK2 edge in the
+   5 uA run. The time points show what forced it: the 20 uA run had entered the falling CLK1
+   edge with a whole 1 ns step, in which CLK1 fell by 104 mV against 17 to 57 mV at the eight
+   edges before, and from there Newton failed at every shorter step down to 1e-21 s. The step
+   limit sets the step everywhere else (92% of the steps sit at it), so the stop is decided by
+   how the run enters an edge, and the diode named is where Newton's junction limiting last
+   fired. The light-load deck now holds the truncation error to ``trtol = 1`` (ngspice's default
+   is 7), so a step that meets an edge is cut back earlier. The largest move of CLK1 in a whole
+   1 ns step of the 20 uA run fell to 33 mV (``build/ugf_tt2``), and every run since has run
+   to its end. The power stage, its isolbox devices and the kit's model card are unchanged.
 
 Converter runs stopped on the isolbox diode
    With the ring VCO and trim DAC extracted and the sense shifter's footer in place, the 1 mA

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # The window holds three periods or more at the lowest fsw of the 20 uA plan (80 kHz), counted
 # from the first clock edge inside it.
 CONVERTER_TAIL = "\n".join([
-    ".param iload=20u vctrl0={0.47-0.6*(vdd-2.2)} tmax=1n tsettle=30u tmeas=50u",
+    ".param iload=20u vctrl0={0.47-(vdd-2.2)*(0.7+0.31*(vdd-2.2))} tmax=1n tsettle=30u tmeas=50u",
     ".control", "run",
     "wrdata converter_steps.txt v(xdut.CLK1)",
     "linearize v(VOUT) v(xdut.CLK1) v(xdut.VCTRL)",
@@ -129,9 +129,12 @@ def simulate(deck, folder, name):
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     log = Path(folder) / f"{name}.log"
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small", done.stdout + done.stderr):
+
+    # Write the log as the run goes, so a run stopped at the bench limit leaves its record
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, text=True)
+    text = log.read_text()
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small", text):
         raise MeasureError(f"{name}: ngspice failed, see {log}")
     return log
 
