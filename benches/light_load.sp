@@ -13,7 +13,8 @@ ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})
 * Start from an operating point
 * From uic the bias core and the amplifier start from 0 V, and VCTRL ran away 2 us after HOLD fell,
 * so the window read a recovery. The operating point holds the initial conditions and solves the
-* rest. A gmin of 1e-12 keeps the junction shunts out of the controller's current.
+* rest. gmin is the default 1e-12 rather than the core's 1e-10, so that junction shunts add
+* nothing noticeable to the controller's current.
 * With the default trtol of 7 the runs entered a switching edge with a whole step and then failed
 * to converge at every shorter step, naming an isolbox diode on VOUT, so trtol is 1.
 .option gmin=1e-12 trtol=1

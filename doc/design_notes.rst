@@ -326,7 +326,7 @@ Time steps collapse in long runs
    looser tolerances only moved the failure. Three changes hold the runs to their end: the slew
    boost's tail and output sources, which floated between off devices while BOOST was low, are now
    parked by small switches; the converter bench limits the time step to 0.5 ns with vntol = 1e-5
-   and abstol = 1e-11; and the light-load bench, which runs 100 us, integrates by trapezoids with a
+   and abstol = 1e-11; and the light-load bench, which runs 210 us, integrates by trapezoids with a
    2 ns step, where gear still stalled after 7 us.
 
 Amplifier operating point not found at mid bias
@@ -359,38 +359,108 @@ Open-loop point of the 20 uA run on a folded transfer
    servo.
 
 VCTRL ran away at light load
-   In the 5 uA and 20 uA runs VCTRL started to climb about 2 us after HOLD fell and went from
-   0.41 V to 0.80 V in about 4.5 us while VOUT was 10 to 20 mV above VREF, then fell back to
-   0.39 V within 0.25 us (5 uA at tt, ``build/bench_diag_ring``). The ring ran ten fast cycles on
-   the way, which lifted VOUT to 1.09 V (tt) or 1.17 V (ff), and the stage then stayed idle for
-   50 to 60 us while the load discharged the tank, so the windows read a recovery (1.50 mV/us at
-   5 uA, tt). The amplifier was not the cause. The runs started from ``uic``, so every node
-   without an initial condition, the bias core and the amplifier's inner nodes among them,
-   started at 0 V, and the excursion was that state settling. The light-load benches now start
-   with the supplies at their full value (``powered = 1`` in ``benches/converter_core.inc``) and
-   solve a DC operating point with the initial conditions held, and ngspice reaches it by source
-   stepping at every corner (the log says so, with no transient fallback). ``gmin`` is 1e-12 in
-   these decks, so the junction shunts stay out of the controller's current. VCTRL then starts near
-   its settled level, which the runs give as 0.42 V (tt), 0.555 V (ss) and 0.27 V (ff) at 5 uA, and
-   the deck's ``vctrl0`` follows VIN through those points. The 20 uA run sets its own ``vctrl0``,
-   0.47 V at tt, where it settles at 0.475 V. Started 15 mV above its level at ff, VCTRL was still
-   falling at the end of the run (``build/ll_ff1``), since the loop integrates slowly at 5 uA.
+   In the 5 uA and 20 uA runs VCTRL started to climb about 2 us after HOLD fell and went from 0.41
+   V to 0.80 V in about 4.5 us while VOUT was 10 to 20 mV above VREF, then fell back to 0.39 V
+   within 0.25 us (5 uA at tt, ``build/bench_diag_ring``). The ring ran ten fast cycles on the way,
+   which lifted VOUT to 1.09 V (tt) or 1.17 V (ff), and the stage then stayed idle for 50 to 60 us
+   while the load discharged the tank, so the windows read a recovery (1.50 mV/us at 5 uA, tt). The
+   excursion came from the start and not from the amplifier. The runs started from ``uic``, so
+   every node without an initial condition, the bias core and the amplifier's inner nodes among
+   them, started at 0 V, and the excursion was that state settling. The light-load benches now
+   start with the supplies at their full value (``powered = 1`` in ``benches/converter_core.inc``)
+   and solve a DC operating point with the initial conditions held. ngspice reaches it by gmin
+   stepping (ss) or source stepping (tt, ff), and every log prints the initial transient solution
+   with no transient fallback. No excursion appears in these runs at any corner. ``gmin`` is 1e-12
+   in these decks rather than the core's 1e-10, so that junction shunts add nothing noticeable to
+   the controller's current of under 1 uA. VCTRL then starts near its settled level, which the runs
+   give as 0.42 V (tt), 0.555 V (ss) and 0.27 V (ff) at 5 uA, and the deck's ``vctrl0`` follows VIN
+   through those points. The 20 uA run sets its own ``vctrl0`` the same way, through 0.47 V (tt),
+   0.60 V (ss) and 0.33 V (ff). The loop integrates slowly at light load, so a start off that level
+   shows through the whole window. Started 15 mV above its level at 5 uA and ff, VCTRL was still
+   falling at the end of the run (``build/ll_ff1``), and started 10 mV below it at 20 uA and ff,
+   VOUT was still climbing back at 0.16 mV/us (``build/ugf_ff1``), under the row's limit but not
+   settled.
 
 Light-load runs stopped at a switching edge
    From the operating point the 20 uA run at tt stopped with "timestep too small" at 40.8 us
    (``build/ugf_tt1``) and the 5 uA run at tt at 56.8 us (``build/ll_tt1``), both naming the
    ``dinner`` diode of S2's isolbox (``xpc1.xia2``, on VOUT), and the 5 uA run at ff at 188 us
-   (``build/ll_ff2``) named the same diode of S3's isolbox on a bottom plate (``xpc2.xib3``).
-   Each stop fell on a switching edge, at a CLK1 edge in the 20 uA run and at a CLK2 edge in the
-   5 uA run. The time points show what forced it: the 20 uA run had entered the falling CLK1
-   edge with a whole 1 ns step, in which CLK1 fell by 104 mV against 17 to 57 mV at the eight
-   edges before, and from there Newton failed at every shorter step down to 1e-21 s. The step
-   limit sets the step everywhere else (92% of the steps sit at it), so the stop is decided by
-   how the run enters an edge, and the diode named is where Newton's junction limiting last
-   fired. The light-load deck now holds the truncation error to ``trtol = 1`` (ngspice's default
-   is 7), so a step that meets an edge is cut back earlier. The largest move of CLK1 in a whole
-   1 ns step of the 20 uA run fell to 33 mV (``build/ugf_tt2``), and every run since has run
-   to its end. The power stage, its isolbox devices and the kit's model card are unchanged.
+   (``build/ll_ff2``) named the same diode of S3's isolbox on a bottom plate (``xpc2.xib3``). Each
+   stop fell on a switching edge: a falling CLK1 edge in the 20 uA run, and a packet while CLK1 was
+   low, so a CLK2 edge, in the 5 uA run at tt. The time points show what forced it: the 20 uA run
+   had entered the falling CLK1 edge with a whole 1 ns step, in which CLK1 fell by 104 mV against
+   17 to 57 mV at the eight edges before, and from there Newton failed at every shorter step down
+   to 1e-21 s. The step limit sets the step everywhere else (95% of that run's steps sit at it), so
+   the stop is decided by how the run enters an edge, and the diode named is where Newton's
+   junction limiting last fired. The light-load deck now sets ``trtol`` to 1 (ngspice's default is
+   7), so a step that meets an edge is cut back earlier. The largest move of CLK1 in a whole 1 ns
+   step of the 20 uA run fell to 33 mV (``build/ugf_tt2``), and every run since has run to its end.
+   The power stage, its isolbox devices and the kit's model card are unchanged.
+
+Light-load results
+   The runs below are of the present decks, from the schematic with the ring VCO and trim DAC
+   extracted. Every window holds two whole CLK1 periods or more, and VCTRL moves by 3 mV or less
+   across it. At ff the 5 uA clock runs near 21.7 kHz (46 us a period), so the 150 us window
+   holds two periods and not the four that ``fsw_hz`` needs, and that figure is not printed there.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - Mean VOUT at 5 uA
+        - 0.899 V
+        - 0.898 V
+        - 0.900 V
+      * - Drift of VOUT over the 5 uA window
+        - 0.018 mV/us
+        - 0.015 mV/us
+        - 0.039 mV/us
+      * - Controller (AVIN) current at 5 uA
+        - 0.64 uA
+        - 0.43 uA
+        - 1.18 uA
+      * - VCTRL over the last 20 us at 5 uA
+        - 0.422 V
+        - 0.556 V
+        - 0.265 V
+      * - fsw at 5 uA
+        - 30.5 kHz
+        - 54.0 kHz
+        - not measured
+      * - Run folder, 5 uA
+        - ``build/ll_tt2``
+        - ``build/ll_ss2``
+        - ``build/ll_ff3``
+      * - Mean VOUT at 20 uA
+        - 0.894 V
+        - 0.899 V
+        - 0.900 V
+      * - Drift of VOUT over the 20 uA window
+        - 0.070 mV/us
+        - 0.012 mV/us
+        - 0.001 mV/us
+      * - fsw at 20 uA
+        - 119 kHz
+        - 220 kHz
+        - 89.3 kHz
+      * - Amplifier unity-gain frequency at 20 uA
+        - 1.63 kHz
+        - 1.61 kHz
+        - 1.86 kHz
+      * - fsw over unity-gain frequency
+        - 73
+        - 137
+        - 48
+      * - Run folder, 20 uA
+        - ``build/ugf_tt2``
+        - ``build/ugf_ss2``
+        - ``build/ugf_ff2``
+
+   The controller current row of the specification is held at tt only, so the 1.18 uA at ff is
+   printed and not judged.
 
 Converter runs stopped on the isolbox diode
    With the ring VCO and trim DAC extracted and the sense shifter's footer in place, the 1 mA
@@ -517,52 +587,68 @@ Run time of the converter benches
         - ``build/bench_converter_ff``
       * - ``light_load``
         - tt
-        - 160 us
+        - 210 us
         - 2 ns
-        - 85,636
-        - 2,735
-        - 7.6 min
-        - ``build/bench_light_load_tt3``
+        - 110,959
+        - 2,662
+        - 9.5 min
+        - ``build/ll_tt2``
       * - ``light_load``
         - ss
-        - 160 us
+        - 210 us
         - 2 ns
-        - 87,446
-        - 3,573
-        - 8.6 min
-        - ``build/bench_light_load_ss``
+        - 116,060
+        - 5,150
+        - 11.1 min
+        - ``build/ll_ss2``
       * - ``light_load``
         - ff
+        - 210 us
+        - 2 ns
+        - 109,394
+        - 2,030
+        - 9.4 min
+        - ``build/ll_ff3``
+      * - ``light_load`` (trtol = 7)
+        - tt
         - 160 us
         - 2 ns
-        - n/a
-        - n/a
-        - stopped with "timestep too small" at node VREF at 1.1 us
-        - ``build/bench_light_load_ff``
+        - 29,142
+        - 347
+        - stopped with "timestep too small" at 56.8 us (5.4 min)
+        - ``build/ll_tt1``
       * - ``ugf_20u``
         - tt
         - 80 us
         - 1 ns
-        - 87,475
-        - 3,696
-        - 7.0 min
-        - ``build/bench_ugf_20u_tt3``
+        - 88,462
+        - 3,716
+        - 8.2 min
+        - ``build/ugf_tt2``
       * - ``ugf_20u``
         - ss
         - 80 us
         - 1 ns
-        - 90,190
-        - 4,926
-        - 7.9 min
-        - ``build/bench_ugf_20u_ss``
+        - 96,368
+        - 7,583
+        - 11.9 min
+        - ``build/ugf_ss2``
       * - ``ugf_20u``
         - ff
         - 80 us
         - 1 ns
-        - 86,410
-        - 3,505
-        - 8.4 min
-        - ``build/bench_ugf_20u_ff``
+        - 86,094
+        - 2,850
+        - 9.3 min
+        - ``build/ugf_ff2``
+      * - ``ugf_20u`` (trtol = 7)
+        - tt
+        - 80 us
+        - 1 ns
+        - 42,854
+        - 983
+        - stopped with "timestep too small" at 40.8 us (7.3 min)
+        - ``build/ugf_tt1``
       * - ``load_step`` (25.3 us deck)
         - tt
         - 25.3 us
@@ -607,8 +693,10 @@ Run time of the converter benches
    In the 1 mA runs 24 to 35% of the accepted steps sit at the 0.5 ns step limit between
    switching edges, and the rest cluster at the edges: 157 to 185 steps for each edge of CLK1,
    counting those of the CLK2 edges in between (``hatchpump/steps.py`` on the run's own time
-   points). A quarter of all attempted steps are rejected. In the 20 uA runs at ss and ff 88 and
-   92% of the steps sit at the 1 ns limit, so their time follows the limit and the deck length.
+   points). A quarter of all attempted steps are rejected. In the 5 uA runs 90 to 96% of the steps
+   sit at the 2 ns limit, and in the 20 uA runs 82 to 93% at the 1 ns limit, so their time follows
+   the limit and the deck length. With ``trtol = 1`` each CLK1 edge, counting the CLK2 edges
+   between, takes 224 to 243 steps, against 116 and 117 in the stopped runs with the default.
 
    Two trials of the 1 mA run at tt were judged by their figures and time together, against the
    run of the committed deck (``build/bench_converter_tt4``).

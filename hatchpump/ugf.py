@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # The window holds three periods or more at the lowest fsw of the 20 uA plan (80 kHz), counted
 # from the first clock edge inside it.
 CONVERTER_TAIL = "\n".join([
-    ".param iload=20u vctrl0={0.47-(vdd-2.2)*(0.7+0.31*(vdd-2.2))} tmax=1n tsettle=30u tmeas=50u",
+    ".param iload=20u vctrl0={0.47-(vdd-2.2)*(0.675+0.125*(vdd-2.2))} tmax=1n tsettle=30u tmeas=50u",
     ".control", "run",
     "wrdata converter_steps.txt v(xdut.CLK1)",
     "linearize v(VOUT) v(xdut.CLK1) v(xdut.VCTRL)",
