@@ -314,8 +314,8 @@ dead times, from the ``stage`` block bench at the crossing corners, lie between 
 current at 5 uA and the 20 uA row are from the light-load benches as they were then, started from
 initial conditions, which left the stage idle. Started from an operating point, the benches now
 give 0.64 uA at tt and meet the 20 uA and both light-load drift rows at every corner (see the
-light-load results in the design notes), in runs not yet repeated in CI. The start-up
-rows are not met yet. The reasons are in ``signoff/pending``.
+light-load results in the design notes), in runs not yet repeated in CI. The start-up rows are
+not met yet. The reasons are in ``signoff/pending``.
 
 The start-up plot below is from the first circuit and is kept until a start-up run finishes.
 

@@ -455,12 +455,14 @@ Light-load results
         - 137
         - 48
       * - Run folder, 20 uA
-        - ``build/ugf_tt2``
+        - ``build/ugf_tt3``
         - ``build/ugf_ss2``
         - ``build/ugf_ff2``
 
    The controller current row of the specification is held at tt only, so the 1.18 uA at ff is
-   printed and not judged.
+   printed and not judged. ``build/ugf_tt2``, the trial of ``trtol = 1`` at 20 uA before the option
+   moved into the light-load deck, gave the same figures and time points as ``build/ugf_tt3``
+   (8.2 minutes against 9.8 minutes of CPU on the shared machine).
 
 Converter runs stopped on the isolbox diode
    With the ring VCO and trim DAC extracted and the sense shifter's footer in place, the 1 mA
@@ -623,8 +625,8 @@ Run time of the converter benches
         - 1 ns
         - 88,462
         - 3,716
-        - 8.2 min
-        - ``build/ugf_tt2``
+        - 9.8 min
+        - ``build/ugf_tt3``
       * - ``ugf_20u``
         - ss
         - 80 us

@@ -85,3 +85,13 @@ def test_amplifier_deck_holds_vctrl_at_the_target():
     assert "VHOLD VCTRL 0 dc 0.4711 ac 0" in deck
     assert "meas dc fine when i(VHOLD)=0" in deck
     assert deck.index("alter VHOLD acmag = 1") > deck.index("let drive_in = i(VHOLD)")
+
+
+def test_converter_deck_starts_from_an_operating_point():
+    print("checking that the 20 uA deck solves an operating point with the supplies up")
+    body = ugf.deck_body(ugf.ROOT / "benches/light_load.sp")
+    deck = ugf.compose("* title", "header.spice", "netlist.spice", body, ugf.CONVERTER_TAIL)
+    runs = [line for line in deck.splitlines() if line.lower().startswith(".tran")]
+    assert runs and all("uic" not in line.lower() for line in runs)
+    assert "powered=1" in deck
+    assert "trtol=1" in deck

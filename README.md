@@ -62,14 +62,15 @@ and `signoff/pending` lists what is not met and why.
 
 "Run limit" marks runs that did not finish within the bench's time limit, and "stopped" marks
 runs that ngspice stopped with "timestep too small" in an isolbox diode of the power stage. The
-controller current at 5 uA and the 20 uA row in the table are from the light-load benches as
-they were then, started from initial conditions (uic), which gave a VCTRL excursion and left the
-stage idle. Those benches now start from an operating point, and their runs since, not yet
-repeated in CI, meet the controller current at tt (0.64 uA) and the 20 uA and both light-load
-drift rows at every corner (see the light-load results in the design notes). Each figure is printed per corner in CI's log. The start-up and load-step
-rows miss because the first amplifier cannot slew C_c. The repaired amplifier meets its block
-rows but is held back from the converter (see `signoff/pending` and the design notes). The
-model, the logic bench and the controller's flow are not built yet.
+controller current at 5 uA and the 20 uA row in the table are from the light-load benches as they
+were then, started from initial conditions (uic), which gave a VCTRL excursion and left the stage
+idle. Those benches now start from an operating point, and their runs since, not yet repeated in
+CI, meet the controller current at tt (0.64 uA) and the 20 uA and both light-load drift rows at
+every corner (see the light-load results in the design notes). Each figure is printed per corner
+in CI's log. The start-up and load-step rows miss because the first amplifier cannot slew C_c.
+The repaired amplifier meets its block rows but is held back from the converter (see
+`signoff/pending` and the design notes). The model, the logic bench and the controller's flow are
+not built yet.
 
 ## Quick start
 
