@@ -13,8 +13,6 @@ SWEEP_MV = 60
 STEP_MV = 0.25
 SWEEP_STEPS = round(2 * SWEEP_MV / STEP_MV)
 
-# VCTRL low enough to keep the adaptive device off, so BOOST alone sets the bias as in calibration
-CAL_VCTRL = 0.15
 
 # Controller timing at the 4 MHz bench clock, as in the parameters of hatchpump_ctrl
 CLOCK_PERIOD = 250e-9
@@ -28,7 +26,15 @@ SEARCH_END_CYCLES = 1 + WAIT_CYCLES + sum(STEP_CYCLES)
 
 def run_vctrl(vdd):
     """VCTRL at 1 mA, the same level that the converter bench starts from."""
-    return 0.70 - 0.6 * (vdd - 2.2)
+    return 0.69 - 0.69 * (vdd - 2.2)
+
+
+def cal_vctrl(vdd):
+    """VCTRL 50 mV above the floor, where BOOST alone sets the bias as in calibration.
+
+    Below the floor the floor's follower feeds the holding source and no code crosses zero.
+    """
+    return 0.42 - 0.585 * (vdd - 2.2)
 
 
 def deck(header, netlist, vdd, vlogic, vref, folder):
@@ -152,7 +158,7 @@ def deck(header, netlist, vdd, vlogic, vref, folder):
         lines += [f"alter RL{net} = 1e12", f"alter RS{net} = 200"]
     lines += ["alter RHOLD = 1", "alter RSENSE = 1e12", "alter RSENSEL = 1", ""]
     lines.append("* Search all codes in DC at the RUN bias, then with BOOST high and the adaptive device off")
-    for name, boost, held in (("code", 0, vctrl), ("boost", vlogic, CAL_VCTRL)):
+    for name, boost, held in (("code", 0, vctrl), ("boost", vlogic, cal_vctrl(vdd))):
         lines += [f"alter VSBOOST dc = {boost}", f"alter VHOLD dc = {held}",
                   f"dc VX 0 {SWEEP_STEPS} 1 VCODE 0 {len(CODES) - 1} 1",
                   f"wrdata {name}.txt i(VHOLD)"]
