@@ -68,21 +68,18 @@ Slew boost idles or fights itself
    is now four PMOS reference units and each sink three NMOS reference units, so a side fires once
    it carries 0.75 of the tail, and at balance both sides are off.
 
-Repaired amplifier held back from the converter
-   The entries from here to the results table describe the repaired amplifier, whose netlist is
-   ``circuits/error_amp.spice`` as of commit 2469c0c, with the slew pull-up's trip device XDU
-   widened to 2 um / 0.5 um afterwards (commit 9bb6e6f) so that it trips at the start-up common
-   mode. ``circuits/error_amp.spice`` holds the first amplifier again. With the repaired one the
-   whole converter at 1 mA stopped with "timestep too small" in the p-well diode of S2's isolbox
-   (``xpc1.xia2``) at 2.6 us at tt and 7.8 us at ss, after VOUT overshot to 1.0 V, and with a
-   precharge of C_c in place of the initial conditions VOUT collapsed to -0.58 V at tt (runs
-   ``build/me_conv3`` and ``build/me_conv_tt``). The function, efficiency and ripple rows, which
-   the first amplifier meets at every corner, would then be lost. The first amplifier later
-   stopped at the same diode once the ring and trim DAC were extracted (see "Converter runs
-   stopped on the isolbox diode"), so those two stops belong to the solver as much as to the
-   amplifier, and the repaired amplifier has not been run since the benches moved to trapezoidal
-   integration. The collapse with the precharge and the start-up relaxation below are the
-   amplifier's own. The repair comes back once the converter runs with it at every corner.
+Repaired amplifier held back from the converter, then brought back
+   The repaired amplifier was first held back, since with it the whole converter at 1 mA stopped
+   with "timestep too small" in the p-well diode of S2's isolbox (``xpc1.xia2``) at 2.6 us (tt) and
+   7.8 us (ss) under gear integration, and with a precharge of C_c in place of the initial
+   conditions VOUT collapsed to -0.58 V at tt. The first amplifier later stopped at the same diode
+   once the ring and trim DAC were extracted, so those stops belonged to the solver as much as to
+   the amplifier. Under the trapezoidal integration that the converter benches now use, the
+   repaired amplifier with its proportional boost runs the 1 mA bench at every corner (see
+   "Whole converter at 1 mA" below), and it is back in ``circuits/error_amp.spice``. One ff run
+   still stopped at the same diode at 14.1 us (``build/c1_conv_ff``), from a start with the
+   flying capacitors at VREF. With them preset to half of VIN, as the bench now does, the ff run
+   completed (``build/c2_conv_ff``).
 
 Zero resistor saturated under large currents
    R_z was a triode copy of the mirror's bottom devices on NG, so its bias moved with the signal and
@@ -291,12 +288,34 @@ fallback stays open.
 Run times on this machine, shared with other runs: ``amp_ac`` 6 to 9 s, ``amp_slew`` 7 to 8 s,
 ``bias_start`` 2 to 3 s and ``amp_trim`` about 40 s a sample, at each corner.
 
-Whole converter at tt, 1 mA, with this amplifier (run ``build/amp_conv``): VOUT mean 0.906 V, ripple
-14.8 mV peak to peak, efficiency 74.2%, VCTRL 0.689 V, fsw 6.42 MHz, AVIN current 6.18 uA and the
-lowest bottom plate -0.100 V. The run used a copy of the converter bench whose initial conditions
-name the six C_c units, since ``benches/converter_core.inc`` still names the single ``xcc`` of
-the first circuit and stops with an ``.ic`` error on this netlist. The bench does not print the
-slope of VOUT over its window, so this run does not show that VOUT had stopped moving.
+Whole converter at 1 mA
+   The ``converter`` bench with this amplifier, schematic, with the flying capacitors preset to
+   half of VIN and VCTRL to 0.69 - 0.69 (VIN - 2.2 V), in runs ``build/c2_conv_tt``, ``_ss`` and
+   ``_ff``:
+
+   ================================  ======  ======  ======
+   Figure                            tt      ss      ff
+   ================================  ======  ======  ======
+   VOUT mean (V)                     0.898   0.895   0.896
+   Ripple (mV)                       13.6    5.7     23.6
+   Efficiency (%)                    73.2    75.7    68.7
+   fsw (MHz)                         6.16    11.30   4.49
+   VCTRL (V)                         0.687   0.835   0.554
+   Lowest bottom plate (V)           -0.103  -0.067  -0.183
+   AVIN current (uA)                 6.16    10.48   5.34
+   Drift over the window (mV/us)     0.149   0.437   0.351
+   ================================  ======  ======  ======
+
+   The preset did not remove the dip after HOLD falls. VOUT still falls to about 0.77 V (tt), as
+   it did with the capacitors at VREF (0.78 V, ``build/c1_conv_tt``), since VCTRL itself drops
+   from 0.69 V to about 0.60 V while the amplifier's bias starts from 0 V in the first microsecond.
+   VOUT recovers in about 4 us, and from there the loop closes on its slow pole. With gm R_z near 0.5 and a stage gain G of about 4 to 5 from VCTRL to VOUT, the
+   closed loop's slowest pole lies near (gm / C_c) G / (1 + gm R_z G), a time constant of about 5
+   to 6 us at 1 mA at ff, where the adaptive bias gives gm of about 6 uS. The 12 us of settling
+   therefore leave a few millivolts moving at ss and ff. A scratch run at ff with the amplifier's
+   nodes saved (``build/dg_ff``) showed VOUT approaching its final value at 1.2 to 1.6 mV/us
+   between 5 and 10 us, with the input pair in its linear range and VCTRL moving 0.5 mV/us. The
+   first ff run, with the flying capacitors at VREF, stopped at 14.1 us (see above).
 
 Open items of the amplifier:
 
