@@ -317,6 +317,19 @@ Whole converter at 1 mA
    between 5 and 10 us, with the input pair in its linear range and VCTRL moving 0.5 mV/us. The
    first ff run, with the flying capacitors at VREF, stopped at 14.1 us (see above).
 
+Load step limit-cycles at ff
+   With this amplifier the ``load_step`` run at tt meets its band (``build/l1_step_tt``: 0.889 to
+   0.909 V from 6 us after the step, 19.7 mV peak to peak over the last 2 us at 1 mA, undershoot
+   197 mV, overshoot 192 mV). At ff (``build/l1_step_ff``) the loop relaxes with AWAKE high: after
+   the step to 1 mA, VCTRL swings between the floor (0.18 V) and 0.86 V with a period of about
+   2.6 us, and VOUT between 0.71 V and 1.11 V, against a VCTRL of about 0.55 V that 1 mA needs.
+   Before the step the bench's start at 20 uA was also 90 mV of VCTRL too high at ff (0.44 V
+   against the 0.33 V where the 20 uA run settles), so VOUT rose to 0.99 V before AWAKE. The cause
+   is the same as in start-up: while the boost fires, R_z is bypassed, so the loop is two
+   integrators (C_c and the tank) with the stage's delay and no damping, and at ff the boost and
+   the stage are fastest. A boost path that keeps a proportional term (the boost current through
+   a defined resistance in series with C_c, as R_z gives the small-signal loop) is the next step.
+
 Open items of the amplifier:
 
 - The soft-start ramp follows the bias core, so it takes 9.9 us at ss against 5.9 us at tt, which
