@@ -6,6 +6,12 @@
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
 .include converter_core.inc
 
+* Relax the step control and factor with KLU
+* The run spends its steps on the phase drivers' edges. reltol = 3e-4 saves about 27% of the
+* Newton iterations with every figure held, while 1e-3 deepened the bottom-plate dip at ss by
+* 23 mV (design notes, "Steps spent at the phase-driver edges"). The 0.5 ns limit stays.
+.option reltol=3e-4 klu
+
 * AWAKE and load
 VBST LBOOST 0 {awake*vlogic}
 ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})

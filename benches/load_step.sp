@@ -7,6 +7,10 @@
 .param tstop={tend}
 .include converter_core.inc
 
+* Relax the step control and factor with KLU, as in the converter bench
+* At 1e-3 the settled ripple moved by 1.5 mV and the band maximum by 2.7 mV, so 3e-4 is kept.
+.option reltol=3e-4 klu
+
 * AWAKE raised 2 us before the step, lowered during the release overshoot
 VBST LBOOST 0 pwl(0 0 {tawake} 0 {tawake+1n} {vlogic} {tdrop} {vlogic} {tdrop+1n} 0)
 

@@ -614,7 +614,8 @@ Run time of the converter benches
    deep n-well junction of the isolbox, which the kit models with a 5e5 ohm series resistance and
    no capacitance of its own. The kit's own model card is not changed here, and the trial shows
    that a small shunt capacitance is not enough, so the tolerances stay at reltol = 1e-4 with the
-   0.5 ns limit.
+   0.5 ns limit. With the repaired amplifier the converter and load-step benches later moved to
+   reltol = 3e-4 (see "Steps spent at the phase-driver edges").
 
    The start-up deck at tt was timed the same way on the repaired amplifier. Its run to 26.5 us
    (``build/me_diag2``, controller still clocked twice an edge) accepted 63,176 time points and
@@ -624,6 +625,286 @@ Run time of the converter benches
    (``build/me_diag7``) reached 36 us with 121,429 accepted points in the same 25 minutes as the
    1 ns deck (``build/me_diag6``) took to reach 34 us with 91,354, while the loop relaxed, so the
    limit stays at 1 ns and the time goes to the bursts, not to the quiet spans.
+
+Steps spent at the phase-driver edges
+   With the repaired amplifier the 1 mA run at tt accepted 70,074 time points and rejected
+   19,134 in 12.7 minutes of CPU (``build/c1_conv_tt``, schematic with the ring VCO and trim DAC
+   extracted). 40% of the steps sat at the 0.5 ns limit, and the rest went to the clock edges,
+   110 for each CLK1 edge with those of the CLK2 edge between. A 4 us run of the same deck with
+   every node saved (``build/trials/d0_base_all``) shows where they go. Each of the four edges of
+   a period took about 100 steps within 5 ns, and between the edges the steps sat at the limit.
+   At each of the 5,395 steps below the limit from 2 to 4 us, the node with the largest
+   truncation error, estimated from the third difference of its voltage, was taken as the one
+   that set the step. It was a phase driver's own node (the clock buffer, the four dead-time
+   inverters, the S2 delay) at 74% of them, a switch gate at 16%, CLK1 or CLK2 at 4%, a clock
+   shifter's node at 3% and a power cell's plate at 2.5%. The ring VCO set 9 steps. An edge
+   passes through about ten driver stages one after another, and each stage is resolved to the
+   bench's reltol. The CPU time follows the Newton iterations, at about 2.5 ms each, so a step
+   at an edge costs more than a step at the limit.
+
+   The trials below changed one setting at a time, first on 4 us runs from the bench's start
+   and then on the whole 16 us run. The short runs end in the start-up, so their figures only
+   compare trajectories. Each run is judged against the run without the change at the same
+   corner, and a change is kept where VOUT mean, ripple, efficiency, fsw and the lowest bottom
+   plate each move by less than a tenth of their margin to the specification's limits. At tt
+   these tenths are 2.3 mV, 1.6 mV, 1.35 points and 20 mV. The specification sets no limit on fsw
+   at 1 mA, so fsw is held to 1%. All runs are schematic with the ring VCO and trim DAC extracted.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Corner, length
+        - Accepted
+        - Rejected
+        - Iterations
+        - CPU
+        - Figures or outcome
+        - Run folder
+      * - none (reltol = 1e-4, 0.5 ns)
+        - tt, 4 us
+        - 14,523
+        - 3,326
+        - 59,541
+        - 148 s
+        - reference of the short runs
+        - ``build/trials/d0_base_all``
+      * - reltol = 1e-3
+        - tt, 4 us
+        - 9,385
+        - 911
+        - 34,252
+        - 87 s
+        - VOUT +1.1 mV, ripple -0.7 mV, efficiency -0.06 points
+        - ``build/trials/r3``
+      * - trtol = 35
+        - tt, 4 us
+        - 10,642
+        - 1,574
+        - 42,221
+        - 102 s
+        - VOUT -0.1 mV, ripple 0.0 mV, efficiency -0.04 points
+        - ``build/trials/tr35``
+      * - trtol = 70
+        - tt, 4 us
+        - 9,388
+        - 935
+        - 36,852
+        - 99 s
+        - VOUT +0.06 mV, ripple -0.05 mV, efficiency -0.07 points
+        - ``build/trials/tr70``
+      * - reltol = 1e-3, KLU
+        - tt, 4 us
+        - 9,391
+        - 941
+        - 34,485
+        - 74 s
+        - within 0.2 mV and 0.02 points of reltol = 1e-3 alone
+        - ``build/trials/r3_klu``
+      * - trtol = 70, 2 ns
+        - tt, 4 us
+        - n/a
+        - n/a
+        - n/a
+        - n/a
+        - stopped with "timestep too small" at 2.69 us in ``xpc1.xia2`` (``dinner``)
+        - ``build/trials/tr70_2n``
+      * - reltol = 1e-3, 2 ns
+        - tt, 4 us
+        - n/a
+        - n/a
+        - n/a
+        - n/a
+        - stopped with "timestep too small" at 3.32 us in ``xpc1.xia2`` (``dinrevl``)
+        - ``build/trials/d_r3_2n_all``
+      * - reltol = 1e-3, 2 ns, xmu = 0.45
+        - tt, 4 us
+        - 2,635
+        - 363
+        - 16,100
+        - 38 s
+        - efficiency -25.7% and bottom plate -0.466 V, against 58.0% and -0.162 V
+        - ``build/trials/d_r3_2n_xmu``
+      * - none
+        - tt, 16 us
+        - 70,074
+        - 19,134
+        - 305,200
+        - 763 s
+        - VOUT 902.52 mV, ripple 13.64 mV, efficiency 73.53%, fsw 6.304 MHz, bottom plate
+          -100.8 mV, drift 0.238 mV/us
+        - ``build/c1_conv_tt``
+      * - reltol = 1e-3
+        - tt, 16 us
+        - 40,036
+        - 5,351
+        - 162,753
+        - 404 s
+        - VOUT +0.04 mV, ripple -0.13 mV, efficiency -0.15 points, fsw -0.01%, bottom plate
+          -0.3 mV
+        - ``build/trials/f_r3``
+      * - trtol = 70
+        - tt, 16 us
+        - 40,032
+        - 5,333
+        - 172,401
+        - 443 s
+        - VOUT 0.0 mV, ripple -0.08 mV, efficiency -0.08 points, fsw -0.03%, bottom plate
+          -0.6 mV
+        - ``build/trials/f_tr70``
+      * - trtol = 35
+        - tt, 16 us
+        - 47,129
+        - 8,534
+        - 200,624
+        - 518 s
+        - VOUT 0.0 mV, ripple -0.06 mV, efficiency -0.03 points, fsw -0.01%, bottom plate 0.0 mV
+        - ``build/trials/f_tr35``
+      * - reltol = 1e-3, 1 ns
+        - tt, 16 us
+        - n/a
+        - n/a
+        - n/a
+        - n/a
+        - stopped with "timestep too small" at 15.67 us in ``xpc1.xia2`` (``dinner``) after
+          654 s and 270,196 iterations
+        - ``build/trials/f_r3_1n``
+      * - reltol = 1e-3, KLU
+        - tt, 16 us
+        - 40,180
+        - 5,495
+        - 163,472
+        - 371 s
+        - VOUT +0.05 mV, ripple -0.05 mV, efficiency -0.14 points, fsw +0.01%, bottom plate
+          -0.3 mV
+        - ``build/trials/f_r3k``
+      * - reltol = 3e-4, KLU
+        - tt, 16 us
+        - 53,608
+        - 11,371
+        - 223,813
+        - 647 s
+        - VOUT 0.0 mV, ripple -0.02 mV, efficiency -0.02 points, fsw 0.00%, bottom plate
+          -0.07 mV, drift 0.236 mV/us
+        - ``build/trials/f_r34k``
+      * - none
+        - ss, 16 us
+        - 90,775
+        - 28,772
+        - 417,039
+        - 1,069 s
+        - VOUT 892.68 mV, ripple 6.47 mV, efficiency 75.60%, fsw 11.021 MHz, bottom plate
+          -67.1 mV on all four plates, drift 0.591 mV/us
+        - ``build/c1_conv_ss``
+      * - reltol = 1e-3, KLU
+        - ss, 16 us
+        - 43,670
+        - 7,771
+        - 202,388
+        - 453 s
+        - VOUT +0.03 mV, ripple -0.04 mV, efficiency -0.07 points, fsw +0.01%, bottom plate
+          -22.8 mV (the four plates -71 to -90 mV)
+        - ``build/trials/f_r3k_ss``
+      * - trtol = 70, KLU
+        - ss, 16 us
+        - 44,062
+        - 8,098
+        - 218,796
+        - 475 s
+        - bottom plate -24.4 mV (the four plates -71 to -91 mV), VOUT, ripple and efficiency
+          within 0.05 mV or points, fsw -0.02%
+        - ``build/trials/f_tr70k_ss``
+      * - reltol = 3e-4, KLU
+        - ss, 16 us
+        - 64,662
+        - 16,570
+        - 293,449
+        - 736 s
+        - VOUT +0.01 mV, ripple 0.00 mV, efficiency -0.04 points, fsw +0.01%, bottom plate
+          +0.2 mV
+        - ``build/trials/f_r34k_ss``
+      * - none
+        - ff, 16 us
+        - n/a
+        - n/a
+        - n/a
+        - n/a
+        - stopped with "timestep too small" at 14.12 us in ``xpc1.xia2`` (``dinner``) after
+          1,117 s, 53,545 accepted and 455,566 iterations
+        - ``build/c1_conv_ff``
+      * - reltol = 1e-3, KLU
+        - ff, 16 us
+        - 38,389
+        - 3,965
+        - 140,320
+        - 302 s
+        - VOUT 910.77 mV, ripple 24.27 mV, efficiency 68.46%, fsw 4.720 MHz, bottom plate
+          -175.9 mV
+        - ``build/trials/f_r3k_ff``
+      * - reltol = 3e-4, KLU
+        - ff, 16 us
+        - 49,055
+        - 9,730
+        - 196,065
+        - 542 s
+        - VOUT 910.66 mV, ripple 24.40 mV, efficiency 68.61%, fsw 4.719 MHz, bottom plate
+          -175.4 mV, drift 0.928 mV/us
+        - ``build/trials/f_r34k_ff``
+      * - none
+        - ``load_step``, tt, 18.3 us
+        - 70,685
+        - 17,107
+        - 286,210
+        - 829 s
+        - settled ripple 22.52 mV, band 0.8925 to 0.9150 V, lowest VOUT with AWAKE low
+          0.9786 V, undershoot 197.4 mV
+        - ``build/trials/ls_base``
+      * - reltol = 1e-3, KLU
+        - ``load_step``, tt, 18.3 us
+        - 43,632
+        - 4,620
+        - 157,366
+        - 374 s
+        - settled ripple -1.55 mV, band maximum -2.7 mV, against tenths of 0.75 and 1.0 mV
+        - ``build/trials/ls_r3k``
+      * - reltol = 3e-4, KLU
+        - ``load_step``, tt, 18.3 us
+        - 56,010
+        - 10,054
+        - 212,966
+        - 576 s
+        - settled ripple +0.03 mV, band +0.12 and +0.15 mV, lowest VOUT with AWAKE low +0.12 mV,
+          undershoot -0.12 mV
+        - ``build/trials/ls_r34k``
+
+   The converter and load-step benches now set reltol = 3e-4 and factor with KLU, with
+   trapezoidal integration and the 0.5 ns limit as before. This takes 27% of the Newton
+   iterations off the 16 us run at tt, 30% at ss and 26% off the load step at tt. The 16 us run
+   then takes 10.8 minutes of CPU at tt, 12.3 at ss and 9.0 at ff, against 12.7 and 17.8 minutes
+   and a stop at 14.1 us, and the load step at tt takes 9.6 minutes against 13.8. The CPU time of
+   one iteration rose from 2.5 to 2.9 ms between the tt runs as the machine's load grew, so the
+   iteration counts compare the settings better than the minutes do. Over 10 to 14 us the ff
+   run agrees with the run that stopped within 0.01 mV in mean VOUT, 0.03 mV in ripple and 0.04%
+   in fsw.
+
+   reltol = 1e-3 was faster still and held every converter figure at tt, but at ss it deepened
+   the bottom-plate dip from -67.1 mV, the same on all four plates, to between -71 and -90 mV,
+   which uses the whole tenth of the margin (22.8 mV against 23.3 mV). In the load step it moved
+   the settled ripple and the band maximum by two to three times their tenths. trtol = 70 at
+   reltol = 1e-4 deepened the dip just as much, so the dip follows how finely the edges are
+   resolved and not the Newton tolerance. KLU moved no figure by more than the pivoting noise
+   and cut the CPU time of an iteration by 8 to 15%.
+
+   The step limit stays at 0.5 ns. A 1 ns limit stopped the tt run at 15.7 us with "timestep
+   too small" in the p-well diode of S2's isolbox, and 2 ns stopped the short runs at 2.7 and
+   3.3 us on the same isolbox. At 2 ns the switch gates rang from point to point by 3.5 mV
+   between edges, which is the trapezoidal rule's own ringing, and each clock edge began inside
+   one long step. Damped trapezoids (xmu = 0.45) carried a 2 ns run to its end with wrong
+   figures. The limit therefore keeps the first step into each edge short, and neither the
+   ring VCO nor the quiet spans need it. The isolbox diode can still stop a run, as it stopped
+   the ff run at reltol = 1e-4, and the runs with reltol = 3e-4 that finished at ss and ff do
+   not show that it never will. The start-up bench, which integrates by gear with a 1 ns limit,
+   was not tried with the change.
 
 Start-up controller
 -------------------

@@ -77,7 +77,7 @@ off.
 
 Run the whole converter on transistors at one corner. This first draws the layout core (a few
 seconds), since the ring VCO and trim DAC are simulated from their extracted layouts, and the
-converter run itself takes about 15 minutes of CPU:
+converter run itself takes about 11 minutes of CPU:
 
     make sim CORNER=tt VIN=2.2 ILOAD=1m
 
