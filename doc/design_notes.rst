@@ -885,7 +885,10 @@ Steps spent at the phase-driver edges
    one iteration rose from 2.5 to 2.9 ms between the tt runs as the machine's load grew, so the
    iteration counts compare the settings better than the minutes do. Over 10 to 14 us the ff
    run agrees with the run that stopped within 0.01 mV in mean VOUT, 0.03 mV in ripple and 0.04%
-   in fsw.
+   in fsw. The committed benches, run through ``signoff sim`` at tt (``build/rt_conv_tt`` and
+   ``build/rt_step_tt``), accepted the same time points and printed the same figures as their
+   trial copies. Their rows stand as before the change (the drift of the 1 mA window, 0.236
+   mV/us, and the load step's end level, 1.090 V, still miss).
 
    reltol = 1e-3 was faster still and held every converter figure at tt, but at ss it deepened
    the bottom-plate dip from -67.1 mV, the same on all four plates, to between -71 and -90 mV,
