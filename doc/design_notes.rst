@@ -893,10 +893,10 @@ Steps spent at the phase-driver edges
    The load step with the change also ran to its end at ss (``build/rt_step_ss``, 89,781
    accepted points, 18.7 minutes of CPU) and ff (``build/rt_step_ff``, 51,411, 7.3 minutes),
    where the earlier runs at reltol = 1e-4, on the first amplifier, had reached the 30-minute
-   limit. At ss it meets every row but
-   the end level (0.995 V). At ff VOUT swings between 0.71 and 1.11 V from the step to the
-   release, so the settled ripple (401 mV) and both band rows miss. No reltol = 1e-4 run at
-   these corners has reached that span, so the swing has not been compared with one.
+   limit. At ss it meets every row but the end level (0.995 V). At ff VOUT swings between 0.71
+   and 1.11 V from the step to the release, so the settled ripple (401 mV) and both band rows
+   miss. No reltol = 1e-4 run at these corners has reached that span, so the swing has not been
+   compared with one.
 
    reltol = 1e-3 was faster still and held every converter figure at tt, but at ss it deepened
    the bottom-plate dip from -67.1 mV, the same on all four plates, to between -71 and -90 mV,
