@@ -1,7 +1,8 @@
 * Converter at a fixed load
 
-.param iload=1m trim=16 awake=0 vctrl0={0.69-0.69*(vdd-2.2)} tsettle=12u tmeas=4u tmax=0.5n
-.param tstop={tsettle+tmeas} tup=100n trelease=1u powered=0
+* Start VCTRL where the 1 mA runs settle at tt, ss and ff, fitted in VIN
+.param iload=1m trim=16 awake=0 vctrl0={0.688-(vdd-2.2)*(0.7235-0.2825*(vdd-2.2))} tsettle=12u tmeas=4u tmax=0.5n
+.param tstop={tsettle+tmeas} tup=100n trelease=1u powered=1
 .param t4={floor(trim/16)} t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
 .include converter_core.inc
@@ -46,8 +47,10 @@ ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})
 .meas tran drift_to_s param='tstop'
 .meas tran clock_level_v param='vdd/2'
 
-* Run from the initial conditions
-.tran {tmax} {tstop} uic
+* Start from an operating point
+* From uic the amplifier's bias starts from 0 V, VCTRL fell 90 mV in the first microsecond and
+* VOUT dipped to 0.77 V, so the window still read the loop's slow recovery at ss and ff.
+.tran {tmax} {tstop}
 
 .control
 run

@@ -129,7 +129,7 @@ Each block is one SPICE subcircuit in ``circuits/``; ``circuits/hatchpump.spice`
      - every gate swings 0 to PVIN, so the block has no VOUT pin; S4 closes 0.2 to 0.3 ns before S2
    * - ``error_amp``
      - AVIN GND VOUT VREF VCTRL BOOST_H CAL_H SOFT_H TRIMP TRIMN IREF_TRIM
-     - C_c 50 pF; the adaptive device is 3 times MNC
+     - C_c 50 pF in six MIM units; the adaptive device is 3 times MNC; a slew boost in proportion to the error beyond a band of about 40 mV while BOOST is high; a VCTRL floor near the 5 uA level in RUN; drawn, 109,920 um2 (``signoff/error_amp.toml``), but simulated from its schematic in the converter benches
    * - ``trim_dac``
      - AVIN GND IREF_TRIM TRIMP TRIMN T0_H T1_H T2_H T3_H T4_H
      - a higher code moves VCTRL down, about 1 mV a step
@@ -149,10 +149,10 @@ Each block is one SPICE subcircuit in ``circuits/``; ``circuits/hatchpump.spice`
 Results
 -------
 
-The table gives the figures of the clean-clone CI run named in the README, one column a corner
-(tt: 2.2 V, 27 C; ss: 2.0 V, -20 C; ff: 2.4 V, 85 C). The ring VCO and trim DAC are simulated
-from their extracted layouts, and the other blocks from their schematics. The sense-shifter and trim-code rows
-come from later runs of the repaired sense path, which the design notes name.
+The table gives the figures of the README's results table, one column a corner (tt: 2.2 V, 27 C;
+ss: 2.0 V, -20 C; ff: 2.4 V, 85 C), from the `signoff sim` runs that the design notes name. The
+ring VCO and trim DAC are simulated from their extracted layouts, and the other blocks from their
+schematics.
 
 .. list-table::
    :header-rows: 1
@@ -165,76 +165,112 @@ come from later runs of the repaired sense path, which the design notes name.
      - Bench
    * - Mean VOUT at 1 mA
      - 0.875 to 0.925 V
-     - 0.904
-     - 0.897
-     - 0.912
+     - 0.900
+     - 0.900
+     - 0.900
      - converter
    * - Efficiency at 1 mA
      - 60% or more
-     - 74.0%
-     - 75.7%
-     - 69.1%
+     - 73.7%
+     - 75.3%
+     - 68.3%
      - converter
    * - Ripple at 1 mA
      - 30 mV or less
-     - 11.4 mV
-     - 4.2 mV
-     - 20.7 mV
+     - 12.9 mV
+     - 3.7 mV
+     - 22.0 mV
      - converter
    * - Drift of VOUT over the 1 mA window
      - 0.2 mV/us or less
-     - 0.26
-     - 0.20
-     - 0.79
+     - 0.005
+     - 0.024
+     - 0.003
      - converter
    * - Switching frequency at 1 mA
      -
-     - 6.35 MHz
-     - 11.6 MHz
-     - 4.75 MHz
+     - 6.22 MHz
+     - 12.2 MHz
+     - 4.55 MHz
      - converter
    * - Lowest bottom plate at 1 mA
      - -0.3 V or higher
      - -0.10 V
      - -0.07 V
-     - -0.17 V
+     - -0.18 V
      - converter
    * - Controller (AVIN) current at 1 mA
      -
-     - 6.0 uA
-     - 10.3 uA
-     - 5.3 uA
+     - 6.2 uA
+     - 11.3 uA
+     - 5.6 uA
      - converter
    * - Amplifier phase margin, minimum bias
      - 60 deg or more
-     - 117.7
-     - 117.1
-     - 118.5
+     - 113.8
+     - 114.0
+     - 111.6
      - amp_ac
    * - Amplifier phase margin, maximum bias
      - 60 deg or more
-     - 133.4
-     - 131.6
-     - 134.5
+     - 119.5
+     - 120.5
+     - 118.4
      - amp_ac
    * - Operating-point error, minimum / maximum bias
      - 10 mV or less
-     - 0.97 / 0.001 mV
-     - 0.87 / 0.03 mV
-     - 1.63 / 0.07 mV
+     - 0.003 / 0.0001 mV
+     - 0.009 / 0 mV
+     - 0.002 / 0 mV
      - amp_ac
+   * - VCTRL slew with the boost, 100 mV of error, up
+     - 0.5 V/us or more
+     - 1.09
+     - 0.65
+     - 1.57
+     - amp_slew
+   * - VCTRL slew with the boost, 100 mV of error, down
+     - 0.1 V/us or more
+     - 0.56
+     - 0.33
+     - 0.80
+     - amp_slew
    * - Amplifier current after a 100 us ramp
      - 50 nA or more
-     - 438 nA
-     - 328 nA
-     - 593 nA
+     - 558 nA
+     - 419 nA
+     - 754 nA
      - bias_start
+   * - Offset sigma at code 10000, 8 samples
+     - 5 mV or less
+     - 3.71 mV
+     -
+     -
+     - amp_trim
    * - Controller current at 5 uA, AWAKE low
      - 1 uA or less
-     - 0.59 uA
-     -
-     -
+     - 0.78 uA
+     - (0.55 uA)
+     - (1.36 uA)
      - light_load
+   * - Drift of VOUT over the 5 uA window
+     - 0.2 mV/us or less
+     - 0.023
+     - 0.023
+     - 0.037
+     - light_load
+   * - fsw over amplifier UGF at 20 uA
+     - 10 or more
+     - 61.6
+     - 115.6
+     - 41.0
+     - ugf_20u
+   * - Drift of VOUT over the 20 uA window
+     - 0.2 mV/us or less
+     - 0.107
+     - 0.025
+     - 0.022
+     - ugf_20u
    * - Sense shifter current once HOLD has fallen
      - 50 nA or less
      - 0.058 nA
@@ -245,26 +281,14 @@ come from later runs of the repaired sense path, which the design notes name.
      - 1.8 V or more
      - 2.22 V
      - 2.02 V
-     - 2.42 V
+     - 2.43 V
      - controls
-   * - Offset sigma at code 10000, 8 samples
-     - 5 mV or less
-     - 9.5 mV
-     -
-     -
-     - amp_trim
-   * - Trim code against the best RUN code
+   * - Trim code against the best RUN code, 4 samples
      - 1 code or less
+     - 2 to 3
      - 1 to 3
-     - 0 to 3
-     - 1 to 3
+     - 2 to 3
      - trim_check
-   * - fsw over amplifier UGF at 20 uA
-     - 10 or more
-     - stopped
-     - stopped
-     - not measured
-     - ugf_20u
    * - Settling after VIN reaches 2.0 V, 100 uA
      - 25 us or less
      - run limit
@@ -279,44 +303,41 @@ come from later runs of the repaired sense path, which the design notes name.
      - startup
    * - Load step: VOUT peak to peak over the last 2 us at 1 mA
      - 30 mV or less
-     - 15.6 mV
-     - run limit
-     - run limit
+     - 19.7 mV
+     - 5.3 mV
+     - 380 mV
      - load_step
    * - Load step: VOUT from 6 us after the step to 1 mA
      - 0.875 to 0.925 V
-     - 0.860 to 0.875 V
-     - run limit
-     - run limit
+     - 0.889 to 0.909 V
+     - 0.919 to 0.924 V
+     - 0.721 to 1.101 V
      - load_step
    * - Load step: lowest VOUT after AWAKE falls
      - 0.875 V or more
-     - 0.946 V
-     - run limit
-     - run limit
+     - 0.977 V
+     - 0.974 V
+     - 1.097 V
      - load_step
    * - Load step: mean VOUT over the last 1 us
      - 0.875 to 0.925 V
-     - 1.085 V
-     - run limit
-     - run limit
+     - 1.090 V
+     - 0.995 V
+     - 1.101 V
      - load_step
    * - Load step: undershoot and overshoot (printed)
      -
-     - 111 and 216 mV
-     - run limit
-     - run limit
+     - 197 and 192 mV
+     - 176 and 74 mV
+     - 281 and 231 mV
      - load_step
 
-"Run limit" marks runs that did not finish within the bench's time limit, and "stopped" marks
-runs that ngspice stopped with "timestep too small" in an isolbox diode of the power stage. The
-dead times, from the ``stage`` block bench at the crossing corners, lie between 0.81 and 1.43 ns
-(ss at 20 MHz and ff at 4 MHz, with both supplies and both passive corners). The controller
-current at 5 uA and the 20 uA row are from the light-load benches as they were then, started from
-initial conditions, which left the stage idle. Started from an operating point, the benches now
-give 0.64 uA at tt and meet the 20 uA and both light-load drift rows at every corner (see the
-light-load results in the design notes), in runs not yet repeated in CI. The start-up rows are
-not met yet. The reasons are in ``signoff/pending``.
+"Run limit" marks runs that do not finish within the bench's time limit. Figures in parentheses
+are printed but not judged at that corner. The dead times, from the ``stage`` block bench at the
+crossing corners, lie between 0.81 and 1.43 ns (ss at 20 MHz and ff at 4 MHz, with both supplies
+and both passive corners). The start-up still relaxes, and the load step limit-cycles at ff with
+AWAKE high, since the loop has no proportional term while the slew boost fires. The reasons are
+in ``signoff/pending``.
 
 The start-up plot below is from the first circuit and is kept until a start-up run finishes.
 

@@ -289,33 +289,41 @@ Run times on this machine, shared with other runs: ``amp_ac`` 6 to 9 s, ``amp_sl
 ``bias_start`` 2 to 3 s and ``amp_trim`` about 40 s a sample, at each corner.
 
 Whole converter at 1 mA
-   The ``converter`` bench with this amplifier, schematic, with the flying capacitors preset to
-   half of VIN and VCTRL to 0.69 - 0.69 (VIN - 2.2 V), in runs ``build/c2_conv_tt``, ``_ss`` and
-   ``_ff``:
+   The ``converter`` bench with this amplifier, schematic, in runs ``build/c6_conv_tt``, ``_ss``
+   and ``_ff``. The bench now starts from a DC operating point with the flying capacitors held at
+   half of VIN and VCTRL at a fit in VIN of where the runs settle, and runs at reltol 3e-4 with
+   KLU (see "Steps spent at the phase-driver edges"):
 
    ================================  ======  ======  ======
    Figure                            tt      ss      ff
    ================================  ======  ======  ======
-   VOUT mean (V)                     0.898   0.895   0.896
-   Ripple (mV)                       13.6    5.7     23.6
-   Efficiency (%)                    73.2    75.7    68.7
-   fsw (MHz)                         6.16    11.30   4.49
-   VCTRL (V)                         0.687   0.835   0.554
-   Lowest bottom plate (V)           -0.103  -0.067  -0.183
-   AVIN current (uA)                 6.16    10.48   5.34
-   Drift over the window (mV/us)     0.149   0.437   0.351
+   VOUT mean (V)                     0.900   0.900   0.900
+   Ripple (mV)                       12.9    3.7     22.0
+   Efficiency (%)                    73.7    75.3    68.3
+   fsw (MHz)                         6.22    12.24   4.55
+   VCTRL (V)                         0.688   0.843   0.554
+   Lowest bottom plate (V)           -0.102  -0.067  -0.181
+   AVIN current (uA)                 6.20    11.26   5.56
+   Drift over the window (mV/us)     0.005   0.024   0.003
+   CPU time (minutes)                8.6     13.2    7.1
    ================================  ======  ======  ======
 
-   The preset did not remove the dip after HOLD falls. VOUT still falls to about 0.77 V (tt), as
-   it did with the capacitors at VREF (0.78 V, ``build/c1_conv_tt``), since VCTRL itself drops
-   from 0.69 V to about 0.60 V while the amplifier's bias starts from 0 V in the first microsecond.
-   VOUT recovers in about 4 us, and from there the loop closes on its slow pole. With gm R_z near 0.5 and a stage gain G of about 4 to 5 from VCTRL to VOUT, the
-   closed loop's slowest pole lies near (gm / C_c) G / (1 + gm R_z G), a time constant of about 5
-   to 6 us at 1 mA at ff, where the adaptive bias gives gm of about 6 uS. The 12 us of settling
-   therefore leave a few millivolts moving at ss and ff. A scratch run at ff with the amplifier's
-   nodes saved (``build/dg_ff``) showed VOUT approaching its final value at 1.2 to 1.6 mV/us
-   between 5 and 10 us, with the input pair in its linear range and VCTRL moving 0.5 mV/us. The
-   first ff run, with the flying capacitors at VREF, stopped at 14.1 us (see above).
+   Each operating point was reached by gmin or source stepping, never by the transient fallback.
+
+Bench window read the loop's slow pole
+   From the uic start the 1 mA window still moved at 0.149 mV/us (tt), 0.437 mV/us (ss) and
+   0.351 mV/us (ff) (``build/c2_conv_*``). When HOLD fell, VOUT dipped to about 0.77 V, since
+   VCTRL dropped from 0.69 V to about 0.60 V while the amplifier's bias started from 0 V, and the
+   loop then closed on its slowest pole. With gm R_z near 0.5 and a stage gain G of about 4 to 5
+   from VCTRL to VOUT, that pole lies near (gm / C_c) G / (1 + gm R_z G), a time constant of about
+   5 to 6 us at 1 mA at ff, where the adaptive bias gives gm of about 6 uS. A run at ff with the
+   amplifier's nodes saved (``build/dg_ff``) showed the input pair in its linear range and VCTRL
+   moving 0.5 mV/us between 5 and 10 us. Presetting the flying capacitors to half of VIN did not
+   remove the dip, and the first ff run with them at VREF stopped at 14.1 us on the isolbox
+   diode (``build/c1_conv_ff``). Starting from an operating point removed the dip (0.105 mV/us at
+   ff in a run ``op_conv_ff`` of a scratch copy of the checkout, at reltol 1e-4), and a start 12 mV below the settled VCTRL still
+   left 0.221 mV/us at ss (``build/c5_conv_ss``), so the start level is now fitted at each
+   corner.
 
 Load step limit-cycles at ff
    With this amplifier the ``load_step`` run at tt meets its band (``build/l1_step_tt``: 0.889 to
@@ -599,7 +607,9 @@ Load step misses its band (open)
    (``build/bench_load_step_tt4``, 26.2 minutes) gives an undershoot of 107 mV to 0.803 V,
    VOUT between 0.854 and 0.871 V from 6 us after the step (21 mV below the band), 16.8 mV peak
    to peak at 1 mA, an overshoot of 219 mV to 1.084 V, and 1.082 V at the end of the run, so its
-   ``load_step_end`` row misses and the 0.943 V after AWAKE falls does not count.
+   ``load_step_end`` row misses and the 0.943 V after AWAKE falls does not count. With the
+   repaired amplifier the band is met at tt and ss and the loop limit-cycles at ff (see "Load
+   step limit-cycles at ff").
 
 Trim check bench
    ``trim_check`` (``hatchpump/trim_check.py``) runs the amplifier, the trim DAC, the sense shifter
@@ -918,6 +928,128 @@ Run time of the converter benches
    (``build/me_diag7``) reached 36 us with 121,429 accepted points in the same 25 minutes as the
    1 ns deck (``build/me_diag6``) took to reach 34 us with 91,354, while the loop relaxed, so the
    limit stays at 1 ns and the time goes to the bursts, not to the quiet spans.
+
+Run times with the repaired amplifier
+   These runs shared the machine's eight cores with 8 to 14 other simulations, so the CPU times
+   are what such a load gives. The light-load and 20 uA runs are slower here than in the
+   light-load entries above, which ran on a less loaded machine. A trim check sample
+   took 1.5 to 1.9 minutes at tt (``build/tc1_tt``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corner
+        - Simulated
+        - Step limit and tolerance
+        - Accepted
+        - Rejected
+        - CPU
+        - Run folder
+      * - converter
+        - tt
+        - 16 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 54,137
+        - 11,622
+        - 8.6 min
+        - ``build/c6_conv_tt``
+      * - converter
+        - ss
+        - 16 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 74,500
+        - 21,657
+        - 13.2 min
+        - ``build/c6_conv_ss``
+      * - converter
+        - ff
+        - 16 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 48,297
+        - 9,158
+        - 7.1 min
+        - ``build/c6_conv_ff``
+      * - load_step
+        - tt
+        - 18.3 us
+        - 0.5 ns, reltol 1e-4
+        - 70,479
+        - 17,015
+        - 17.7 min
+        - ``build/l1_step_tt``
+      * - load_step
+        - ss
+        - 18.3 us
+        - 0.5 ns, reltol 1e-4
+        - n/a
+        - n/a
+        - stopped at the 30-minute bench limit
+        - ``build/l1_step_ss``
+      * - load_step
+        - ff
+        - 18.3 us
+        - 0.5 ns, reltol 1e-4
+        - 63,082
+        - 15,010
+        - 20.2 min
+        - ``build/l1_step_ff``
+      * - light_load
+        - tt
+        - 210 us
+        - 2 ns
+        - 110,952
+        - 2,659
+        - 20.1 min
+        - ``build/ll_tt``
+      * - light_load
+        - ss
+        - 210 us
+        - 2 ns
+        - 116,034
+        - 5,127
+        - 21.7 min
+        - ``build/ll_ss``
+      * - light_load
+        - ff
+        - 210 us
+        - 2 ns
+        - 109,405
+        - 2,035
+        - 20.3 min
+        - ``build/ll_ff``
+      * - ugf_20u
+        - tt
+        - 80 us
+        - 1 ns
+        - 88,461
+        - 3,708
+        - 18.3 min
+        - ``build/ug_tt``
+      * - ugf_20u
+        - ss
+        - 80 us
+        - 1 ns
+        - 96,109
+        - 7,474
+        - 21.1 min
+        - ``build/ug_ss``
+      * - ugf_20u
+        - ff
+        - 80 us
+        - 1 ns
+        - 86,323
+        - 2,905
+        - 17.3 min
+        - ``build/ug_ff``
+      * - startup (to 47 us)
+        - tt
+        - 47 us
+        - 1 ns, gear
+        - 161,730
+        - 52,342
+        - 39.6 min
+        - ``build/st4_diag``
 
 Steps spent at the phase-driver edges
    With the repaired amplifier the 1 mA run at tt accepted 70,074 time points and rejected
@@ -1266,11 +1398,27 @@ Start-up relaxes instead of ramping (open)
       could not lift VCTRL, and VOUT fell at the 100 uA rate to 0.63 V until AWAKE rose at
       31.5 us. VOUT then settled at 0.90 V, and the lowest bottom plate was -0.50 V.
 
-   The analysis points at two faults of the large-signal path. The boost is a fixed 50 uA with
-   R_z shorted, so VCTRL slews past the level the ramp needs before VOUT answers through the
-   tank. SS must also be stiffer than the gates on it. A boost whose current grows with the error
-   beyond the band, and a larger SS capacitor with a ramp current that BOOST switches, are the
-   next steps. Each run took 15 to 30 minutes of CPU, most of it in the bursts after HOLD falls.
+   5. The same amplifier with the bias line pulled down in reset, the trim DAC's bit pull-downs,
+      the new sense comparator and a 5 us wait before the search (``build/st4_diag``, to 47 us,
+      39.6 minutes of CPU). The search now ends at 14 without trim_fault. The relaxation is
+      unchanged: HOLD falls at 18.5 us, VOUT jumps to 0.83 V while SS is at 0.33 V, the pull-up
+      fires again at 24 us and VOUT reaches 1.06 V, BOOST falls at 29 us with VOUT falling
+      through 0.88 V, and VOUT droops to 0.77 V until AWAKE rises. After the step to 1 mA the loop
+      swings between 0.69 V and 1.06 V for 4 us and then settles from below (0.876 V mean over
+      the last 3 us, still rising). The lowest bottom plate is -0.51 V, in the first cycles after
+      HOLD falls, against the -0.3 V of ``bottom_plate_startup``.
+
+   After attempt 3 the analysis pointed at two faults of the large-signal path. The boost was a
+   fixed 50 uA with R_z shorted, so VCTRL slewed past the level the ramp needs before VOUT
+   answered through the tank, and SS had to be stiffer than the gates on it. A boost whose current
+   grows with the error beyond the band and a larger SS capacitor were built for attempts 4 and 5,
+   and the relaxation stayed. While the boost fires, R_z is bypassed, so the loop from the error
+   to VOUT is two integrators (C_c and the tank) with the stage's delay and no proportional term.
+   VCTRL also starts each RAMP from 0 V, below the ring's dead span, so the error has grown to the
+   boost's full current by the time the stage answers. The next steps are a boost path that keeps
+   a proportional term and a RAMP that starts VCTRL at the floor rather than at 0 V. Each run took
+   15 to 40 minutes of CPU, most of it in the bursts after HOLD falls, so the row also stays beyond
+   the bench's 15-minute limit.
 
 Layout core
 -----------

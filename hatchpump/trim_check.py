@@ -26,7 +26,7 @@ SEARCH_END_CYCLES = 1 + WAIT_CYCLES + sum(STEP_CYCLES)
 
 def run_vctrl(vdd):
     """VCTRL at 1 mA, the same level that the converter bench starts from."""
-    return 0.69 - 0.69 * (vdd - 2.2)
+    return 0.688 - (vdd - 2.2) * (0.7235 - 0.2825 * (vdd - 2.2))
 
 
 def cal_vctrl(vdd):

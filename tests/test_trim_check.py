@@ -142,7 +142,7 @@ def test_deck_hands_the_nets_over_before_the_sweeps(tmp_path):
     assert deck.index("tran 1n") < deck.index("alter RLCAL = 1e12") < deck.index("dc VX")
     assert "dc VX 0 480 1 VCODE 0 31 1" in deck
     assert "VX X 0 dc 240" in deck
-    assert "VHOLD VH 0 dc 0.69" in deck
+    assert "VHOLD VH 0 dc 0.688" in deck
     assert "alter VHOLD dc = 0.42" in deck
     assert deck.count("dc VX") == 2
 
