@@ -2,7 +2,7 @@
 
 * Start VCTRL where the 1 mA runs settle at tt, ss and ff, fitted in VIN
 .param iload=1m trim=16 awake=0 vctrl0={0.688-(vdd-2.2)*(0.7235-0.2825*(vdd-2.2))} tsettle=12u tmeas=4u tmax=0.5n
-.param tstop={tsettle+tmeas} tup=100n trelease=1u powered=1
+.param tstop={tsettle+tmeas} trelease=1u
 .param t4={floor(trim/16)} t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
 .include converter_core.inc

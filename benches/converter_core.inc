@@ -4,14 +4,14 @@
 
 * Supplies and reference
 * Alone, the full circuit has no DC solution that ngspice finds, since VOUT has no DC path and the
-* ring has no stable point, so the nodes that matter are set near their operating point. With
-* powered = 0 the supplies ramp from 0 V and the deck runs from these values (uic). With
-* powered = 1 the supplies start at their full value and the deck solves a DC operating point
-* with these nodes held, which sets every other node (the bias core among them) as it runs.
-VPIN PVIN 0 pwl(0 {powered*vdd} {tup} {vdd})
-VAIN AVIN 0 pwl(0 {powered*vdd} {tup} {vdd})
-VDDL VDDL 0 pwl(0 {powered*vlogic} {tup} {vlogic})
-VREFS VREFS 0 pwl(0 {powered*vref} {tup} {vref})
+* ring has no stable point, so the nodes that matter are held near their operating point while
+* the deck solves it. Every other node (the bias core among them) then starts where it settles.
+* The amplifier's nodes are named by the labels that its layout carries (cct, ss), so the same
+* lines serve its schematic and its extracted netlist.
+VPIN PVIN 0 {vdd}
+VAIN AVIN 0 {vdd}
+VDDL VDDL 0 {vlogic}
+VREFS VREFS 0 {vref}
 RREF VREFS VREF 10k
 
 * Logic held static through its drivers' resistance
@@ -37,9 +37,7 @@ CSENSE SENSE 0 5f
 * Converter
 XDUT PVIN AVIN VOUT 0 VREF VDDL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HOLD CAL BOOST SOFT PRE SENSE hatchpump
 
-.ic v(VOUT)={vref} v(xdut.xtank.1)={vref} v(xdut.VCTRL)={vctrl0} v(xdut.xamp.CCT)={vctrl0}
-.ic v(xdut.xamp.xcc1.1)={vctrl0} v(xdut.xamp.xcc2.1)={vctrl0} v(xdut.xamp.xcc3.1)={vctrl0} v(xdut.xamp.xcc4.1)={vctrl0} v(xdut.xamp.xcc5.1)={vctrl0} v(xdut.xamp.xcc6.1)={vctrl0}
-.ic v(xdut.xamp.SS)={vref+0.2} v(xdut.xamp.xcss.1)={vref+0.2}
+.ic v(VOUT)={vref} v(xdut.xtank.1)={vref} v(xdut.VCTRL)={vctrl0} v(xdut.xamp.cct)={vctrl0} v(xdut.xamp.ss)={vref+0.2}
 .ic v(xdut.xpc1.topa)={vdd/2} v(xdut.xpc1.xca.1)={vdd/2} v(xdut.xpc1.topb)={vdd/2} v(xdut.xpc1.xcb.1)={vdd/2} v(xdut.xpc2.topa)={vdd/2} v(xdut.xpc2.xca.1)={vdd/2} v(xdut.xpc2.topb)={vdd/2} v(xdut.xpc2.xcb.1)={vdd/2}
 
 * Start the ring with one wavefront, as it runs, rather than with every node at 0 V

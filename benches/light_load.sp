@@ -1,7 +1,7 @@
 * Converter at light load, controller current
 
 .param iload=5u trim=16 awake=0 vctrl0={0.42-(vdd-2.2)*(0.71+0.19*(vdd-2.2))} tsettle=60u tmeas=150u tmax=2n
-.param tstop={tsettle+tmeas} tup=100n trelease=1u powered=1
+.param tstop={tsettle+tmeas} trelease=1u
 .param t4={floor(trim/16)} t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
 .include converter_core.inc

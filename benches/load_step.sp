@@ -1,6 +1,6 @@
 * Load step from 20 uA to 1 mA and back
 
-.param trim=16 vctrl0={0.47-0.6*(vdd-2.2)} tmax=0.5n tup=100n trelease=1u powered=0
+.param trim=16 vctrl0={0.47-(vdd-2.2)*(0.675+0.125*(vdd-2.2))} tmax=0.5n trelease=1u
 .param tawake=2u tstep={tawake+2u} trel={tstep+8u} tdrop={trel+0.3u} tend={tdrop+6u}
 .param t4={floor(trim/16)} t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
@@ -47,6 +47,8 @@ ISTEP VOUT 0 pwl(0 0 {tstep} 0 {tstep+10n} 0.98m {trel} 0.98m {trel+10n} 0)
 
 * Level at the end, which shows whether the window reached the dip after the overshoot
 .meas tran vout_end_v avg v(VOUT) from={tend-1u} to={tend}
+.meas tran tawake_s param='tawake'
+.meas tran tstep_s param='tstep'
 .meas tran trel_s param='trel'
 .meas tran tdrop_s param='tdrop'
 
@@ -57,8 +59,8 @@ ISTEP VOUT 0 pwl(0 0 {tstep} 0 {tstep+10n} 0.98m {trel} 0.98m {trel+10n} 0)
 .meas tran bot2b min v(xdut.xpc2.botb) from={tawake} to={tend}
 .meas tran bottom_min_v param='min(min(bot1a,bot1b),min(bot2a,bot2b))'
 
-* Run from the initial conditions
-.tran {tmax} {tstop} uic
+* Run from the operating point
+.tran {tmax} {tstop}
 
 .control
 run

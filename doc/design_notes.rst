@@ -338,6 +338,35 @@ Load step limit-cycles at ff
    the stage are fastest. A boost path that keeps a proportional term (the boost current through
    a defined resistance in series with C_c, as R_z gives the small-signal loop) is the next step.
 
+Load step limit-cycles with the drawn amplifier
+   With the amplifier extracted, the ``load_step`` run at tt limit-cycles after the step to 1 mA
+   (``build/x1_step_tt``: 236 mV peak to peak over the last 2 us, VOUT 0.78 to 1.01 V, VCTRL 0.58
+   to 0.89 V with a period of 1.8 us), while the same deck on the schematics settles
+   (``build/x3_step_tt_sch``: 20.0 mV, band 0.885 to 0.905 V). Both start from the operating
+   point at 20 uA. Copies of the extracted run with some of the amplifier's wiring capacitance
+   taken out, run to 10 us, show where it acts (peak to peak from 8 to 10 us):
+
+   ==============================================================  ===========  ==============
+   Extracted amplifier                                             Folder       Peak to peak
+   ==============================================================  ===========  ==============
+   as extracted                                                    x1_step_tt   237 mV
+   without the wiring on the boost's gate nodes (DN, DP, PUG, RBN)  x4_d1        29 mV
+   without the wiring on CCT, CCB and VCTRL                        x4_d2        227 mV
+   without the couplings of the gate nodes, rail loads kept        x4_e1        132 mV
+   without the rail loads of the gate nodes, couplings kept        x4_e2        221 mV
+   ==============================================================  ===========  ==============
+
+   About 0.42 pF of wiring (25 fF from CCT to DN and 54 fF from DN to DP among it) on nodes that
+   the firing diodes charge with less than 1 uA, beside the 0.5 pF gate of the R_z bypass XRB4,
+   delays the boost by a few hundred nanoseconds, and the loop then relaxes as at ff. Moving
+   those buses apart with empty tracks removes the couplings but not the rail loads (``x4_e1``
+   still limit-cycles), so the layout was left as it was. The boost's gate nodes need a lower
+   impedance, or a boost path with a proportional term, before the load step holds with the
+   drawn amplifier. At ff the run with reltol = 3e-4 stops at 7.8 us with "timestep too small"
+   in S2's isolbox diode during the limit cycle (``build/x1_step_ff``); with reltol = 1e-4 it
+   runs to its end (``build/x2_step_ff_diag``, 753 s) with 436 mV peak to peak, and the lowest VOUT
+   after AWAKE falls is 0.802 V, so ``load_step_awake_low`` misses at ff as well.
+
 Open items of the amplifier:
 
 - The soft-start ramp follows the bias core, so it takes 9.9 us at ss against 5.9 us at tt, which
@@ -1423,16 +1452,20 @@ Start-up relaxes instead of ramping (open)
 Layout core
 -----------
 
-The trim DAC and the ring VCO are drawn by ``layout/core.py``, which places the kit's PCells
-and draws each wire at coordinates that the script sets. ``make layout`` draws them into
-``build/layout_gds`` beside a copy of each schematic less its estimated wire loads, and ``make
-core`` then signs off ``signoff/trim_dac.toml`` and ``signoff/ring_vco.toml`` (DRC in the kit's
-KLayout deck, LVS, capacitance extraction and each cell's own bench at tt, ss and ff) and reruns
-the converter at one corner through ``signoff/hatchpump.toml``, where both cells have their
-``layout`` keys, so every bench there simulates them extracted. The repaired amplifier was drawn
-as well (six C_c units of 75 um, input pair common-centroid, mirror interdigitated, DRC clean and
-LVS matched), but that drawing left the script with the amplifier itself (commit c5c0107), and
-``error_amp`` stays schematic until the repaired amplifier is back in the converter.
+The error amplifier, the trim DAC and the ring VCO are drawn by ``layout/core.py``, which places
+the kit's PCells and draws each wire at coordinates that the script sets. ``make layout`` draws
+them into ``build/layout_gds`` beside a copy of each schematic less its estimated wire loads, and
+``make core`` then signs off ``signoff/error_amp.toml``, ``signoff/trim_dac.toml`` and
+``signoff/ring_vco.toml`` (DRC in the kit's KLayout deck, LVS, capacitance extraction and each
+cell's own bench at tt, ss and ff) and reruns the converter at one corner through
+``signoff/hatchpump.toml``, where all three cells have their ``layout`` keys, so every bench there
+simulates the controller core extracted.
+
+The converter benches preset C_c and the soft-start node while they solve their operating point.
+They name those nodes by the labels that the layout carries (``cct`` and ``ss``), which the
+extracted netlist keeps, and no longer name the inner node of each cap_cmim, which extraction
+renumbers. The inner node follows its top plate in the operating point, so only a start from
+``uic`` needed it, and the load-step bench now starts from an operating point as the others do.
 The picture ``doc/core_layout.png`` is written by ``layout/core_png.py`` from the drawn GDS files.
 
 .. image:: core_layout.png
@@ -1443,16 +1476,16 @@ The figures below come from the extracted layouts, in the runs of ``make core`` 
 ========== ========== ===== ===== ========= ==========================================================
 Cell       Area       DRC   LVS   Wiring    Own row
 ========== ========== ===== ===== ========= ==========================================================
-error_amp  106206 um2 clean match 2850 fF   phase margin at maximum bias: 120 (tt), 121 (ss), 119 (ff) deg
+error_amp  109920 um2 clean match 2754 fF   phase margin at maximum bias: 119.3 (tt), 120.4 (ss), 118.2 (ff) deg
 trim_dac   4975 um2   clean match 369 fF    mid-scale step error: -0.14 to 0.07 steps, 8 samples a corner
 ring_vco   535 um2    clean match 31 fF     f at VCTRL = VIN - 0.4 V: 189 (tt), 149 (ss), 215 (ff) MHz
 ========== ========== ===== ===== ========= ==========================================================
 
-The trim_dac row is from its sign-off with the pull-downs on the bit sources
-(``build/trim_dac_pulldown``). The error_amp row is the repaired amplifier's drawing, signed off in
-``make core`` before it left the script. Most of that amplifier's wiring capacitance is the Metal5 plate under C_c, and most of the trim
-DAC's is IREF_TRIM under the gate plate. The amplifier's unity-gain frequency at maximum bias is
-82 kHz (tt), 50 kHz (ss) and 117 kHz (ff). The ring runs at 7.3 MHz (tt), 2.2 MHz (ss) and
+The error_amp row is from the CI run of ``.ci/run`` on a clean clone of the commit that drew the
+repaired amplifier again (``build/signoff/error_amp`` of that clone), and the trim_dac row from
+its sign-off with the pull-downs on the bit sources (``build/trim_dac_pulldown``). Most of the
+amplifier's wiring capacitance is the Metal5 plate under C_c, and most of the trim DAC's is
+IREF_TRIM under the gate plate. The ring runs at 7.3 MHz (tt), 2.2 MHz (ss) and
 16.6 MHz (ff) at VCTRL = 0.7 V. With a line current of 400 nA, one trim step is 1.08 to 1.10 nA
 at ff, 1.22 to 1.25 nA at tt and 1.35 to 1.38 nA at ss over the mismatch samples, which is 1.07
 to 1.39% of a tail unit.
@@ -1468,7 +1501,7 @@ fixed half-scale units are mirrored about it, and two dummy rows close each end.
 drain and source to IREF_TRIM, the plate's own net, so the compare drops them as shorted devices
 and the schematic needs no dummy lines.
 
-The repaired amplifier's drawing was seven rows of devices above C_c. Each row has a channel of Metal2 tracks, one a
+The amplifier's drawing is seven rows of devices above C_c. Each row has a channel of Metal2 tracks, one a
 net, and each terminal rises on Metal1 to its net's track. Nets that leave their channel run on
 Metal3 buses along the left edge, where the ports are labelled. The input pair is one row in its
 own well on TAIL, in the order MPN MPR MPS MPS MPR MPN with a dummy at each end. MN1 and MN2 are
