@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT := build/layout_gds
 CORE_CELLS := ring_vco trim_dac error_amp
 
-.PHONY: all rtl sim cal test signoff setup layout core model sweep-eff datasheet clean
+.PHONY: all rtl sim cal flow test signoff setup layout core model sweep-eff datasheet clean
 
 all: rtl
 
@@ -41,6 +41,12 @@ cal: rtl layout
 	@echo "start-up at $(CORNER), mismatch seed $(SEED)"
 	@signoff sim $(CONFIG) startup --corner $(CORNER) --samples 2 --seed $(SEED) -j 3 --out build/cal > build/cal.log 2>&1 || { cat build/cal.log; exit 1; }
 	@$(PYTHON) -m hatchpump.report build/cal startup trim_code settle_us vout_1m_v bottom_min_v --first-sample
+
+# Run the controller through the kit's OpenROAD flow
+flow:
+	@mkdir -p build
+	@echo "hatchpump_ctrl through ORFS on ihp-sg13g2, slow and fast corners"
+	signoff sim $(CONFIG) flow --out build/flow
 
 # Run the project's own tests
 test: setup rtl

@@ -1420,6 +1420,74 @@ Start-up relaxes instead of ramping (open)
    15 to 40 minutes of CPU, most of it in the bursts after HOLD falls, so the row also stays beyond
    the bench's 15-minute limit.
 
+Controller flow
+---------------
+
+``hatchpump_ctrl`` is taken from its SystemVerilog to a routed and extracted layout by the kit's
+stock OpenROAD-flow-scripts flow on ihp-sg13g2. The script ``flow/run.py`` runs the flow's stages
+from synthesis to the final report with ``flow/config.mk`` and ``flow/constraint.sdc``, on two
+threads, and prints the worst setup and hold slack over the slow and fast corners and the
+violations left by the detailed router. It reads them from the flow's own metrics and reports, and
+it stops with an error when a stage fails or a report, a section or a value is missing. To run it,
+type ``make flow``, or name your own run folder::
+
+    signoff sim signoff/hatchpump.toml flow --out build/NAME
+
+The flow works in ``orfs/`` under the run folder (``build/NAME/spec/flow/tt/orfs``), which holds
+the flow's logs, reports and results, the final database, SPEF and GDS included. Every run starts
+that folder afresh. The bench has no corners of its own, since the flow times both Liberty corners
+in one session, so ``signoff`` lists it at tt. A run takes about 70 seconds.
+
+=============================  ==========================================================================
+Setting                        Value
+=============================  ==========================================================================
+Clock                          250 ns (4 MHz), 0.1 ns uncertainty
+Corners                        slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, repaired together
+Synthesis                      yosys with ``read_slang``, mapped against the slow Liberty
+Derate                         5%, early and late, on cells and nets
+Port budgets                   50 ns at most and 0 ns at least on every input and output
+Ports                          inputs driven by ``sg13g2_buf_4``, 10 fF on each output
+Fanout                         8 at most, clock tree included (``CTS_CLUSTER_SIZE`` 8)
+Clock tree                     ``CTS_BUF_DISTANCE`` 100 um
+Hold repair                    ``HOLD_SLACK_MARGIN`` 0.1 ns
+Floorplan                      30% core utilisation, placement density 0.60
+Routing tracks                 0.48 um across and 0.42 um up on Metal1 to Metal5 (``flow/make_tracks.tcl``)
+Global routing                 Metal2 to Metal5, layer adjustment 0.3 (``flow/fastroute.tcl``)
+Fill                           ``sg13g2_fill_1`` to ``sg13g2_fill_8``, no decap cells
+=============================  ==========================================================================
+
+The platform's own tracks are not on the pitches of the kit's LEF, so ``flow/make_tracks.tcl``
+replaces them. The stock flow places fill after detailed routing, where decap cells can break the
+finished routes, so the fill list leaves them out.
+
+Note that rst_n, awake and sense are asynchronous to clk. They are given the clock's port budgets,
+so that their paths stay bounded and their hold is repaired, but the timing says nothing about
+their synchronisation. The budgets count from the clock at its port, not from the mean arrival at
+the registers as a sign-off timing check of a digital block would count them.
+
+Flow results
+~~~~~~~~~~~~
+
+The figures come from the routed layout with the flow's own RC extraction (OpenRCX), in the run folder
+``build/fl1`` (``signoff sim signoff/hatchpump.toml flow``). The split by
+corner and the worst paths were read from that run's final database and SPEF in a separate
+OpenSTA session with the same two corners (``build/fl1_corners``).
+
+==================  ========  ========  ===========================================
+Figure              slow      fast      Worst path
+==================  ========  ========  ===========================================
+setup_slack_ns      148.89    149.48    awake to boost, through both port budgets
+hold_slack_ns       0.38      0.10      boost_hold to itself, after hold repair
+==================  ========  ========  ===========================================
+
+The bench printed ``setup_slack_ns = 148.8870``, ``hold_slack_ns = 0.0957`` and
+``route_violations = 0``, and the three flow rows are met. Between registers the worst setup slack
+is 247.44 ns at the slow corner (count[0] to trim[3]). The hold slack sits near the flow's hold margin of 0.1 ns,
+because hold repair stops there. The controller has 198 cells, 27 of them registers, on a die of
+129 um by 129 um (35% of the core used, fill aside). The clock tree has 5 buffers and an inverter,
+with 0.12 ns of setup skew. The detailed router cleared the 82 violations of its first pass by its
+fourth, and no antenna violation remained.
+
 Layout core
 -----------
 

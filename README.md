@@ -71,8 +71,8 @@ are printed but not judged at that corner. The start-up still relaxes and the lo
 limit-cycles at ff, since the loop has no proportional term while the slew boost fires (see the
 design notes). The drawn error amplifier is signed off on its own configuration
 (`signoff/error_amp.toml`, phase margin 118.2 to 120.4 degrees on the extracted netlist), but
-the converter benches still run its schematic. The model, the logic bench and the controller's
-flow are not built yet.
+the converter benches still run its schematic. The model and the logic bench are not built
+yet.
 
 ## Quick start
 
@@ -106,6 +106,7 @@ Other targets:
 | `make layout` | draws the ring VCO, trim DAC and error amplifier into `build/layout_gds` with the kit's PCells |
 | `make core` | draws the core, signs off `signoff/ring_vco.toml`, `signoff/trim_dac.toml` and `signoff/error_amp.toml` (DRC, LVS, extraction, each cell's own row at three corners) and reruns the converter at `CORNER`; it then stops with an error, since the converter still runs the amplifier's schematic (`layout-core` in `signoff/pending`) |
 | `make signoff` | `signoff run` on each configuration in `signoff/` (about 70 minutes on 8 cores) |
+| `make flow` | runs `hatchpump_ctrl` through the kit's OpenROAD flow at the slow and fast corners into `build/flow` and prints its worst slacks and route violations (about a minute on two threads) |
 | `make model`, `make sweep-eff`, `make datasheet` | not built yet, they stop with an error (see `signoff/pending`) |
 
 To run one bench while you work on a block, name it:
@@ -124,6 +125,7 @@ The block benches `benches/stage.sp` (power cell and phase driver) and `benches/
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top level `hatchpump.spice` |
 | `rtl/` | `hatchpump_ctrl.sv`, the start-up controller |
+| `flow/` | the controller's OpenROAD flow script, its settings and constraints |
 | `benches/` | ngspice benches and the crossing-corner configuration |
 | `layout/` | `core.py`, the drawing script of the layout core, and `core_png.py`, which draws its picture |
 | `hatchpump/` | Python measurements used by the benches |
