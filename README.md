@@ -65,9 +65,14 @@ and prints each figure, and `signoff/pending` lists what is not met and why.
 | Load step: lowest VOUT after AWAKE falls | 0.875 V or more | 0.977 V | 0.974 V | 1.097 V | load_step |
 | Load step: mean VOUT over the last 1 us | 0.875 to 0.925 V | 1.090 V | 0.995 V | 1.101 V | load_step |
 | Load step: undershoot and overshoot (printed) | | 197 and 192 mV | 176 and 74 mV | 281 and 231 mV | load_step |
+| Controller: worst setup slack, slow and fast Liberty, 5% derate | 0 ns or more | 148.89 ns | | | flow |
+| Controller: worst hold slack, slow and fast Liberty, 5% derate | 0 ns or more | 0.096 ns | | | flow |
+| Controller: violations after detailed routing | 0 | 0 | | | flow |
 
-"Run limit" marks runs that do not finish within the bench's time limit. Figures in parentheses
-are printed but not judged at that corner. The start-up still relaxes and the load step
+The controller rows come from its routed layout with the flow's own extraction, and both Liberty
+corners are timed in one run, which signoff lists under tt. "Run limit" marks runs that do not
+finish within the bench's time limit. Figures in parentheses are printed but not judged at that
+corner. The start-up still relaxes and the load step
 limit-cycles at ff, since the loop has no proportional term while the slew boost fires (see the
 design notes). The drawn error amplifier is signed off on its own configuration
 (`signoff/error_amp.toml`, phase margin 118.2 to 120.4 degrees on the extracted netlist), but
