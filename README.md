@@ -65,14 +65,19 @@ and prints each figure, and `signoff/pending` lists what is not met and why.
 | Load step: lowest VOUT after AWAKE falls | 0.875 V or more | 0.977 V | 0.974 V | 1.097 V | load_step |
 | Load step: mean VOUT over the last 1 us | 0.875 to 0.925 V | 1.090 V | 0.995 V | 1.101 V | load_step |
 | Load step: undershoot and overshoot (printed) | | 197 and 192 mV | 176 and 74 mV | 281 and 231 mV | load_step |
+| Controller: worst setup slack, slow and fast Liberty, 5% derate | 0 ns or more | 148.89 ns | | | flow |
+| Controller: worst hold slack, slow and fast Liberty, 5% derate | 0 ns or more | 0.096 ns | | | flow |
+| Controller: violations after detailed routing | 0 | 0 | | | flow |
 
-"Run limit" marks runs that do not finish within the bench's time limit. Figures in parentheses
-are printed but not judged at that corner. The start-up still relaxes and the load step
+The controller rows come from its routed layout with the flow's own extraction, and both Liberty
+corners are timed in one run, which signoff lists under tt. "Run limit" marks runs that do not
+finish within the bench's time limit. Figures in parentheses are printed but not judged at that
+corner. The start-up still relaxes and the load step
 limit-cycles at ff, since the loop has no proportional term while the slew boost fires (see the
 design notes). The drawn error amplifier is signed off on its own configuration
 (`signoff/error_amp.toml`, phase margin 118.2 to 120.4 degrees on the extracted netlist), but
-the converter benches still run its schematic. The model, the logic bench and the controller's
-flow are not built yet.
+the converter benches still run its schematic. The model and the logic bench are not built
+yet.
 
 ## Quick start
 
@@ -106,6 +111,7 @@ Other targets:
 | `make layout` | draws the ring VCO, trim DAC and error amplifier into `build/layout_gds` with the kit's PCells |
 | `make core` | draws the core, signs off `signoff/ring_vco.toml`, `signoff/trim_dac.toml` and `signoff/error_amp.toml` (DRC, LVS, extraction, each cell's own row at three corners) and reruns the converter at `CORNER`; it then stops with an error, since the converter still runs the amplifier's schematic (`layout-core` in `signoff/pending`) |
 | `make signoff` | `signoff run` on each configuration in `signoff/` (about 70 minutes on 8 cores) |
+| `make flow` | runs `hatchpump_ctrl` through the kit's OpenROAD flow at the slow and fast corners into `build/flow` and prints its worst slacks and route violations (about a minute on two threads) |
 | `make model`, `make sweep-eff`, `make datasheet` | not built yet, they stop with an error (see `signoff/pending`) |
 
 To run one bench while you work on a block, name it:
@@ -124,6 +130,7 @@ The block benches `benches/stage.sp` (power cell and phase driver) and `benches/
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top level `hatchpump.spice` |
 | `rtl/` | `hatchpump_ctrl.sv`, the start-up controller |
+| `flow/` | the controller's OpenROAD flow script, its settings and constraints |
 | `benches/` | ngspice benches and the crossing-corner configuration |
 | `layout/` | `core.py`, the drawing script of the layout core, and `core_png.py`, which draws its picture |
 | `hatchpump/` | Python measurements used by the benches |
