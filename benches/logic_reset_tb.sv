@@ -58,10 +58,10 @@ module logic_reset_tb;
     for (int i = 0; i < 12; i++) begin
       if (outputs[11-i] !== 1'b0 && outputs[11-i] !== 1'b1) begin
         if (released && !unknown_after[11-i])
-          $display("error: %s is %b at %0t after reset was released", names[i], outputs[11-i],
+          $display("unknown: %s is %b at %0t after reset was released", names[i], outputs[11-i],
                    $time);
         if (!released && !unknown_in_reset[11-i])
-          $display("error: %s is %b at %0t while reset is asserted", names[i], outputs[11-i],
+          $display("unknown: %s is %b at %0t while reset is asserted", names[i], outputs[11-i],
                    $time);
         if (released) unknown_after[11-i] = 1'b1;
         else unknown_in_reset[11-i] = 1'b1;

@@ -78,7 +78,7 @@ module logic_tb;
 
   function automatic void fail(string what);
     failures++;
-    $display("error: %s: %s at %0t", case_name, what, $realtime);
+    $display("failed: %s: %s at %0t", case_name, what, $realtime);
   endfunction
 
   function automatic void check(bit condition, string what);
