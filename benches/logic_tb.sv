@@ -153,7 +153,8 @@ module logic_tb;
       check(boost === 1'b1, "BOOST was low when HOLD fell");
       check(pre === 1'b0, "PRE was high when HOLD fell");
       if (sense_at_edge !== 1'b0)
-        check(trim_fault === 1'b1, "HOLD fell while SENSE read VCTRL high");
+        check(trim_fault === 1'b1 && park_cycles == dut.PARK_LIMIT_CYCLES,
+              "HOLD fell while SENSE read VCTRL high, before the park limit of a faulty search");
       if (!forcing)
         check(vctrl <= model.v_trip, $sformatf("HOLD fell with VCTRL at %.3f V, above the trip point", vctrl));
     end
@@ -245,6 +246,8 @@ module logic_tb;
     wait_ready(rose);
     check(trim === {5{level}}, $sformatf("trim is %b", trim));
     check(trim_fault === 1'b1, "trim_fault is low");
+    check(park_cycles == (level ? dut.PARK_LIMIT_CYCLES : dut.PARK_CYCLES),
+          $sformatf("PARK lasted %0d cycles", park_cycles));
     forcing = 1'b0;
   endtask
 

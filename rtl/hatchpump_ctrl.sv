@@ -8,6 +8,7 @@ module hatchpump_ctrl #(
     parameter int HIGH_STEP_CYCLES = 6,
     parameter int LOW_STEP_CYCLES = 7,
     parameter int PARK_CYCLES = 2,
+    parameter int PARK_LIMIT_CYCLES = 16,
     parameter int RAMP_CYCLES = 24,
     parameter int SETTLE_CYCLES = 20
 ) (
@@ -101,9 +102,12 @@ module hatchpump_ctrl #(
         end
 
         // Release hold only once VCTRL reads low
+        // A sense stuck high also ends the search at 11111, so after a search that ended at
+        // either end HOLD is released at the park limit whatever SENSE reads, and start-up goes on.
         PARK: begin
           trim_fault <= (trim == 5'b00000) || (trim == 5'b11111);
-          if (count >= 6'(PARK_CYCLES - 1) && !sense) begin
+          if (count >= 6'(PARK_CYCLES - 1) &&
+              (!sense || (trim_fault && count == 6'(PARK_LIMIT_CYCLES - 1)))) begin
             state <= RAMP;
             count <= '0;
             hold  <= 1'b0;
