@@ -291,9 +291,17 @@ module logic_tb;
     #(HALF_PERIOD / 2) rst_n = 1'b1;
   endtask
 
+  // Wait for READY and compare the code with the clean start-up's
+  logic [4:0] clean_code;
+
+  task automatic wait_same_code();
+    bit rose;
+    wait_ready(rose);
+    if (rose) check(trim === clean_code, $sformatf("trim is %b, not %b as in the clean start-up", trim, clean_code));
+  endtask
+
   // Reach each state from a fresh start and reset in it
   task automatic reset_in_every_state();
-    bit rose;
     model.offset = 3.4e-3;
     restart("reset in every state");
 
@@ -322,18 +330,18 @@ module logic_tb;
     repeat (3) @(posedge clk);
     reset_in("RAMP");
 
-    wait_ready(rose);
+    wait_same_code();
     @(posedge clk);
     awake = 1'b0;
     reset_in("RUN with BOOST held");
 
-    wait_ready(rose);
+    wait_same_code();
     wait_settled();
     awake = 1'b1;
     @(posedge clk);
     reset_in("RUN with AWAKE high");
 
-    wait_ready(rose);
+    wait_same_code();
     wait_settled();
     @(posedge clk);
     running = 1'b0;
@@ -341,7 +349,7 @@ module logic_tb;
     awake = 1'b0;
 
     case_name = "start after the resets";
-    wait_ready(rose);
+    wait_same_code();
   endtask
 
   initial begin
@@ -351,6 +359,7 @@ module logic_tb;
 
     // Clean start-up at 100 uA
     start_up("clean start-up", 3.4e-3, 1'b0);
+    clean_code = trim;
     wait_settled();
     #10us watch_vout(10us, mean, lowest, highest);
     $display("  VOUT over 10 us at 100 uA: %.4f V mean, %.4f to %.4f V", mean, lowest, highest);
