@@ -1420,6 +1420,93 @@ Start-up relaxes instead of ramping (open)
    15 to 40 minutes of CPU, most of it in the bursts after HOLD falls, so the row also stays beyond
    the bench's 15-minute limit.
 
+Start-up stopped in PARK with the sense stuck high
+   PARK released HOLD only once SENSE read VCTRL low. A sense stuck high ends the search at
+   11111 and sets trim_fault, and PARK then waited with HOLD high for good, so READY never rose
+   (logic bench, ``build/lg1``). After a search that ended at 00000 or 11111, HOLD is now
+   released at the park limit (``PARK_LIMIT_CYCLES``, 16 cycles or 4 us) even if SENSE still
+   reads high. A search that ends inside the range still waits for SENSE as before. On the model
+   a working sense reads VCTRL low within the two cycles of PARK, since SOFT pulls VCTRL down,
+   and a search with SENSE stuck high adds 3.5 us to the start-up (``build/lg4``). The
+   ``startup`` bench has not been rerun with this change, which leaves its ports and every other
+   state as they were.
+
+Logic bench
+~~~~~~~~~~~
+
+The ``logic`` bench simulates ``hatchpump_ctrl`` in Icarus and holds two rows of the
+specification's limits: ``logic_bench`` (``failures``, at most 0) and ``logic_reset``
+(``unknown_outputs``, at most 0). Run it from the project's root:
+
+.. code-block:: sh
+
+   signoff sim signoff/hatchpump.toml logic --out build/logic
+
+The bench is a command (``python3 -m hatchpump.logic``) with no corners, since no process,
+supply or temperature bears on a digital simulation, so it runs once, under ``tt``. The command
+compiles and runs two testbenches with ``iverilog -g2012`` and keeps their logs in the run
+folder (``logic_reset.log`` and ``logic.log``, with the compiler's in ``logic_reset_build.log``
+and ``logic_build.log``). It exits non-zero if
+a compilation or a simulation fails, or if a testbench does not print its figure exactly once,
+so a bench that cannot run never gives a figure.
+
+The reset test (``benches/logic_reset_tb.sv``) drives every input to X and then to Z before
+reset, asserts reset while the clock, AWAKE and SENSE move through X, Z, 0 and 1, and releases
+it with AWAKE and SENSE still unknown for four more cycles. It does this from power-up and again
+in RUN. It samples every output bit every 10 ns and on every change, and ``unknown_outputs``
+counts the bits that were ever X or Z once reset had been asserted.
+
+The self-checking testbench (``benches/logic_tb.sv``) runs the controller on the real-number
+model (``model/hatchpump_model.sv``) at VIN = 2.2 V and 100 uA on the 4 MHz clock. SENSE comes
+from the model unless a case forces it. The cases run in this order:
+
+============================================  ============================================================
+Case                                          Checks
+============================================  ============================================================
+Clean start-up, offset +3.4 mV                READY rises, trim_fault low, code within one step of
+                                              16 + offset / step, mean, lowest and highest VOUT within
+                                              0.875 to 0.925 V over 10 us from 10 us after BOOST follows AWAKE
+AWAKE with the clock stopped                  clock stopped low and then high after READY, AWAKE raised and
+                                              lowered twice each (1 mA while high): BOOST follows within
+                                              1 ns and no other output moves
+SENSE stuck at 0 and at 1                     code 00000 or 11111, trim_fault set, READY rises, PARK lasts
+                                              2 cycles (stuck at 0) or the park limit (stuck at 1)
+Offsets of +25, -25 and -7.6 mV               code at the end of the range with trim_fault set, or within
+                                              one step with trim_fault low, READY rises
+SENSE high for six cycles of PARK             HOLD stays high while SENSE is high, PARK lasts 7 cycles or more
+Reset in every state                          reset asserted between clock edges in WAIT, SEARCH with PRE high
+                                              and low, PARK, RAMP, RUN with BOOST held, RUN with AWAKE high
+                                              and RUN with the clock stopped: every output takes its RESET
+                                              value at once and two cycles later, and the next start-up
+                                              ends with the same code
+============================================  ============================================================
+
+Monitors run through every case while reset is released and count a failure when the order of
+the controls is broken. HOLD must fall on a clock edge, after CAL has fallen, with SOFT and PRE
+low and BOOST high, after at least ``PARK_CYCLES`` of PARK, with SENSE read low at that edge
+(or trim_fault set and exactly the park limit reached) and, where SENSE comes from the model,
+with the model's VCTRL at or below the sense trip point. CAL never rises without reset, PRE rises only while CAL is high and lasts
+``PRECHARGE_CYCLES``, the code changes only at clock edges while CAL is high, READY rises
+``RAMP_CYCLES`` after HOLD falls and after five precharges, and BOOST falls no sooner than
+``SETTLE_CYCLES`` after READY. Each failure is printed as a ``failed:`` line with the case and
+the time, and the counts are printed last.
+
+The planted fault ``tests/faults/boost_on_clock.patch`` registers BOOST on the clock, which is
+the slip that the case with the clock stopped is there to catch.
+
+=========================================  ==========  =================  ==========================
+Run                                        failures    unknown_outputs    Run folder
+=========================================  ==========  =================  ==========================
+Controller before the park limit           1           0                  ``build/lg1``
+Controller as committed                    0           0                  ``build/lg4``
+With ``boost_on_clock`` applied to a copy  4           0                  ``build/lg5_fault``
+=========================================  ==========  =================  ==========================
+
+These runs used the model of commit 7d9fa20 with its default parameters. In ``build/lg4`` the
+clean start-up ended at code 10011 (19, against 19.4 for +3.4 mV), READY rose 80 cycles (20 us)
+after the release and VOUT on the model held 0.9106 V mean (0.9004 to 0.9211 V) at 100 uA. The
+VOUT printed for 1 mA with AWAKE high and the clock stopped is not judged by this bench.
+
 Layout core
 -----------
 

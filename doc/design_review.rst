@@ -30,7 +30,7 @@ open items are listed in ``signoff/pending``.
    * - Trim decisions read a stale sign from a railed VCTRL
      - high
      - During CAL VCTRL is cut from C_c, the VCO and shifter mirrors and the adaptive device; each step starts with a precharge to the sense trip point (PRE) and is latched at its end; 00000 or 11111 sets ``trim_fault``
-     - ``startup`` prints ``trim_code`` for every mismatch sample; the comparison with a DC search of all 32 codes and the logic bench cases are not built yet
+     - ``startup`` prints ``trim_code`` for every mismatch sample; the ``trim_search`` row compares the code with a DC search of all 32 codes (listed), and ``logic_bench`` runs the search with SENSE stuck at 0 and at 1
    * - S3 body at VOUT forward-biased by 0.9 V
      - high
      - S2 and S3 in isolated p-wells (``isolbox``), S2 body at VOUT, S3 body on its own bottom plate
@@ -49,8 +49,8 @@ open items are listed in ``signoff/pending``.
      - Own rows ``amp_slew_up`` and ``amp_slew_down``; ``load_step`` at every corner
    * - HOLD released with CAL while VCTRL is high
      - medium
-     - PARK state in ``hatchpump_ctrl`` releases HOLD only once SENSE reads VCTRL low
-     - ``startup`` prints ``vout_max_v`` and ``pvin_peak_ma``; the logic bench's order check is not built yet
+     - PARK state in ``hatchpump_ctrl`` releases HOLD only once SENSE reads VCTRL low, or at a park limit of 16 cycles after a search that ended at 00000 or 11111
+     - ``startup`` prints ``vout_max_v`` and ``pvin_peak_ma``; ``logic_bench`` checks the order of CAL, SENSE and HOLD in every start-up
    * - Nine controls, eight shifters
      - medium
      - Ten ``bit_shifter`` copies (T0 to T4, HOLD, CAL, BOOST, SOFT and PRE)
@@ -70,7 +70,7 @@ open items are listed in ``signoff/pending``.
    * - AWAKE stops working if the calibration clock stops after start-up
      - high
      - In RUN, ``boost`` is ``boost_hold | (run & awake)``, a path that needs no clock
-     - Pending: the logic bench with the clock stopped after ready is not built yet
+     - ``logic_bench``, with the clock stopped low and then high after READY; the planted fault ``boost_on_clock`` registers BOOST on the clock and fails it
    * - No signal carries the VCTRL precharge
      - high
      - PRE output of ``hatchpump_ctrl`` with its own ``bit_shifter``; it shorts the input of the sense inverter to its output, which sets VCTRL to the true trip point, in the first cycle of each search step
