@@ -388,7 +388,9 @@ module logic_tb;
     forcing = 1'b1;
     forced_sense = 1'b1;
     repeat (6) @(posedge clk);
-    check(hold === 1'b1, "HOLD fell while SENSE was high");
+
+    // Release SENSE between edges, since the controller reads it on the edge
+    #(HALF_PERIOD / 2) check(hold === 1'b1, "HOLD fell while SENSE was high");
     forcing = 1'b0;
     wait_ready(rose);
     check(park_cycles >= 7, $sformatf("PARK lasted %0d cycles", park_cycles));
