@@ -43,7 +43,7 @@ module hatchpump_model (
   real boost_ratio = 3.0;
   real c_c = 50e-12;
   real rz_gm = 0.5;
-  real amp_gain = 1000.0;
+  real go_ratio = 1e-3;
   real v_linear = 0.07;
   real band = 0.04;
   real slew_gain = 1e-3;
@@ -97,7 +97,7 @@ module hatchpump_model (
     boost_ratio = read_real("boost_ratio", boost_ratio);
     c_c = read_real("c_c", c_c);
     rz_gm = read_real("rz_gm", rz_gm);
-    amp_gain = read_real("amp_gain", amp_gain);
+    go_ratio = read_real("go_ratio", go_ratio);
     v_linear = read_real("v_linear", v_linear);
     band = read_real("band", band);
     slew_gain = read_real("slew_gain", slew_gain);
@@ -193,7 +193,7 @@ module hatchpump_model (
     fsw = fsw_for(load, supply);
     gm = gm_at(fsw, awake);
     rz = rz_gm / gm;
-    g_o = gm / amp_gain;
+    g_o = go_ratio * gm;
     slope = stage_slope(fsw, supply);
     return gm * $hypot(1.0, w * rz * c_c) / $hypot(g_o, w * c_c) * slope / $hypot(1.0 / r_out(fsw), w * c_out());
   endfunction
@@ -203,7 +203,7 @@ module hatchpump_model (
     fsw = fsw_for(load, supply);
     gm = gm_at(fsw, awake);
     rz = rz_gm / gm;
-    g_o = gm / amp_gain;
+    g_o = go_ratio * gm;
     return $atan(w * rz * c_c) - $atan2(w * c_c, g_o) - $atan2(w * c_out(), 1.0 / r_out(fsw)) - w / (8.0 * fsw);
   endfunction
 
