@@ -158,7 +158,7 @@ def fit_stage(points, vdd, vref):
 RING_NODES = ("N1", "N2", "N3", "CLK1R", "N5", "N6", "N7", "N8", "N9", "N10", "N11", "CLK2R", "N13", "N14", "N15")
 
 
-def vco_deck(header, netlist, vdd, control, stop):
+def vco_deck(header, netlist, vdd, control, stop, limit=None):
     wavefront = " ".join(f"v({node if node.startswith('CLK') else 'xvco.' + node})={vdd if index % 2 == 0 else 0}"
                          for index, node in enumerate(RING_NODES))
     half = vdd / 2
@@ -190,7 +190,7 @@ def vco_deck(header, netlist, vdd, control, stop):
         ".option method=trap reltol=1e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12 trtol=1",
         ".control",
         "set num_threads=1",
-        f"tran {stop / 4000:.6g} {stop:.6g}",
+        f"tran {stop / 4000:.6g} {stop:.6g}" + (f" 0 {limit:.6g}" if limit else ""),
         f"meas tran t_first when v(CLK1)={half} rise=2",
         f"meas tran t_last when v(CLK1)={half} rise={2 + VCO_PERIODS}",
         "meas tran iavin avg i(VAVIN) from=$&t_first to=$&t_last",
@@ -205,7 +205,7 @@ def vco_deck(header, netlist, vdd, control, stop):
 
 
 def run_vco(header, netlist, folder, vdd):
-    low = vctrl_5u(vdd) - 0.05
+    low = vctrl_5u(vdd) - 0.02
     high = vctrl_1m(vdd) + 0.12
     points = []
 
@@ -216,7 +216,18 @@ def run_vco(header, netlist, folder, vdd):
     for index, control in enumerate(numpy.linspace(high, low, VCO_POINTS)):
         control = float(control)
         print(f"ring and shifters at VCTRL = {control:.4f} V for {stop * 1e6:.4g} us", flush=True)
-        log = simulate(vco_deck(header, netlist, vdd, control, stop), folder, f"vco_{index}")
+        # Rerun a stopped run with the step held short, first to 1/20000 of the run, then to 1 ns
+        # The runs at the low end of VCTRL stop now and then at an edge, at VCTRL or at the
+        # ring's gate node, with a step too small, and a shorter step carries them through.
+        for attempt, limit in enumerate((None, stop / 20000, 1e-9)):
+            try:
+                log = simulate(vco_deck(header, netlist, vdd, control, stop, limit), folder,
+                               f"vco_{index}" + (f"_retry{attempt}" if attempt else ""))
+                break
+            except MeasureError as error:
+                if limit == 1e-9:
+                    raise
+                print(f"{error}; again with the step held short", flush=True)
         figures = parse_figures(log.read_text(errors="replace"), ["fsw_hz", "iavin_a"], log)
         if not figures["fsw_hz"] > 0:
             raise MeasureError(f"vco_{index}: no clock at VCTRL = {control:.4f} V")
