@@ -216,18 +216,21 @@ def run_vco(header, netlist, folder, vdd):
     for index, control in enumerate(numpy.linspace(high, low, VCO_POINTS)):
         control = float(control)
         print(f"ring and shifters at VCTRL = {control:.4f} V for {stop * 1e6:.4g} us", flush=True)
-        # Rerun a stopped run with the step held short, first to 1/20000 of the run, then to 1 ns
-        # The runs at the low end of VCTRL stop now and then at an edge, at VCTRL or at the
-        # ring's gate node, with a step too small, and a shorter step carries them through.
-        for attempt, limit in enumerate((None, stop / 20000, 1e-9)):
+        # Rerun a stopped run with the step held short, then 5 mV higher
+        # The runs at the low end of VCTRL stop now and then with a step too small, at an edge
+        # (at VCTRL or the ring's gate node) or in the first step from the wavefront. A shorter
+        # step carries the first kind through, and a slightly different level the second.
+        attempts = ((control, None), (control, stop / 20000), (control + 0.005, None), (control + 0.005, stop / 20000))
+        for attempt, (level, limit) in enumerate(attempts):
             try:
-                log = simulate(vco_deck(header, netlist, vdd, control, stop, limit), folder,
+                log = simulate(vco_deck(header, netlist, vdd, level, stop, limit), folder,
                                f"vco_{index}" + (f"_retry{attempt}" if attempt else ""))
                 break
             except MeasureError as error:
-                if limit == 1e-9:
+                if attempt == len(attempts) - 1:
                     raise
-                print(f"{error}; again with the step held short", flush=True)
+                print(f"{error}; run again", flush=True)
+        control = level
         figures = parse_figures(log.read_text(errors="replace"), ["fsw_hz", "iavin_a"], log)
         if not figures["fsw_hz"] > 0:
             raise MeasureError(f"vco_{index}: no clock at VCTRL = {control:.4f} V")
@@ -514,7 +517,8 @@ def fit_amplifier(v_floor, points, vco, folder):
 
 def shifter_deck(header, netlist, vdd, vlogic):
     lines = [
-        f"VAVIN AVIN 0 {vdd}",
+        f"VAVL AVINL 0 {vdd}",
+        f"VAVH AVINH 0 {vdd}",
         f"VDDL VDDL 0 {vlogic}",
         f"VDDI VDDI 0 {vlogic}",
         f"VDDT VDDT 0 {vlogic}",
@@ -522,8 +526,8 @@ def shifter_deck(header, netlist, vdd, vlogic):
         "VCTL VCTRL 0 0.5",
         "",
         "* Bit shifters with the input low and high",
-        "XB0 AVIN VDDL 0 0 OUT0 bit_shifter",
-        "XB1 AVIN VDDL 0 HI OUT1 bit_shifter",
+        "XB0 AVINL VDDL 0 0 OUT0 bit_shifter",
+        "XB1 AVINH VDDL 0 HI OUT1 bit_shifter",
         "",
         "* Sense shifter parked (RUN) and comparing (calibration)",
         "XSI VDDI 0 VCTRL 0 0 SENSEI sense_shifter",
@@ -533,8 +537,9 @@ def shifter_deck(header, netlist, vdd, vlogic):
         ".control",
         "set num_threads=1",
         "op",
-        "let bits_a = -i(VAVIN) / 2",
-        "print bits_a",
+        "let bit_low_a = -i(VAVL)",
+        "let bit_high_a = -i(VAVH)",
+        "print bit_low_a bit_high_a",
         f"dc VCTL 0 {vdd} {TRIP_SWEEP_STEP}",
         "let idle = -i(VDDI)",
         "meas dc sense_idle_a max idle",
@@ -549,8 +554,11 @@ def shifter_deck(header, netlist, vdd, vlogic):
 def run_shifters(header, netlist, folder, vdd, vlogic):
     print("bit and sense shifters", flush=True)
     log = simulate(shifter_deck(header, netlist, vdd, vlogic), folder, "shifters")
-    figures = parse_figures(log.read_text(errors="replace"), ["bits_a", "sense_idle_a", "v_trip"], log)
-    return {"i_bits": 10 * max(figures["bits_a"], 0.0), "i_sense": max(figures["sense_idle_a"], 0.0),
+    figures = parse_figures(log.read_text(errors="replace"), ["bit_low_a", "bit_high_a", "sense_idle_a", "v_trip"], log)
+
+    # In RUN at trim code 10000 one of the ten shifted controls is high
+    bits = 9 * figures["bit_low_a"] + figures["bit_high_a"]
+    return {"i_bits": max(bits, 0.0), "i_sense": max(figures["sense_idle_a"], 0.0),
             "v_trip": figures["v_trip"]}
 
 
