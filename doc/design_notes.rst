@@ -1420,6 +1420,29 @@ Start-up relaxes instead of ramping (open)
    15 to 40 minutes of CPU, most of it in the bursts after HOLD falls, so the row also stays beyond
    the bench's 15-minute limit.
 
+Model
+-----
+
+VCO runs stopped with a step too small
+   The ``model`` bench first held VCTRL of the ring and its shifters with an ideal source, and
+   runs stopped with "timestep too small" at the ring's gate node (``xvco.gate``) under gear and
+   trapezoidal integration alike. With VCTRL held through 100 ohm onto 10 pF, a share of C_c as
+   on the chip, the node named moved to VCTRL. ``trtol = 1``, which the light-load bench uses for
+   the same kind of stop, carried the 0.443 V run at tt through. Runs near the 5 uA level still
+   stop now and then, at an edge or in the first step from the starting wavefront, so the bench
+   reruns a stopped run with its step held to 1/20000 of the run and then 5 mV higher, and fails
+   when all four attempts stop.
+
+Phase margin at 5 uA with AWAKE high (open)
+   The model's loop gain gives 36 degrees of phase margin at 5 uA with AWAKE high at tt, against
+   the 50 degrees of the loop-margin row (``build/model``, from the model). AWAKE triples gm, so
+   the crossover moves to 6.4 kHz, well above the output pole at 1.5 kHz, while R_z falls by the
+   same factor and the zero (1/(2 pi R_z C_c), about 10 kHz) stays above the crossover. The zero
+   then adds 32 degrees, the output pole takes 77 and the sampling of the packets 9. With AWAKE
+   low the margin at 5 uA is 62 degrees, and at ss it is 55 degrees with AWAKE high. A zero
+   below the crossover needs a larger gm R_z at light load (about 1 rather than 0.43) or a
+   smaller gain step with AWAKE at light load, and neither has been tried.
+
 Layout core
 -----------
 

@@ -2,10 +2,89 @@ Real-number model
 =================
 
 ``model/hatchpump_model.sv`` is a real-number SystemVerilog model of the converter for Icarus
-(``iverilog -g2012``). It steps the loop in fixed time steps of ``step_ns`` (1 ns by default)
-and delivers four charge packets into the output each VCO period. Its parameters have design
-values as defaults, and each can be overridden on the ``vvp`` command line as ``+NAME=VALUE``
-(for example ``+c_fly=1.95e-10``), so a fit sets them without writing any file.
+(``iverilog -g2012``). The ``model`` bench (``python3 -m hatchpump.model``) measures its
+parameters on the block netlists at each corner, runs it, and prints its figures. Every figure
+on this page comes from the model, with its parameters taken from the schematic blocks (ring VCO
+and trim DAC extracted), in the run folder named beside it.
+
+Equations
+---------
+
+The model steps the loop in fixed steps of ``step_ns`` (1 ns). The ring's phase advances at
+
+    fsw = vco_scale * ln(1 + exp((VCTRL - vco_vth) / (2 vco_slope)))^2
+
+which is exponential in VCTRL while MNC is in weak inversion (K = 1/vco_slope, about 29 per volt
+at tt) and bends over as MNC leaves it. Each quarter of a period delivers one packet
+``C (VIN/2 - VOUT) tanh(T_on/(2 tau))`` into the output, which is the tank and half the flying
+capacitance. Four packets a period make the stage's R_out = 1/(4 C fsw tanh(T_on/(2 tau))),
+with T_on = 1/(2 fsw) - t_dead, and a packet at light load lifts VOUT by close to
+(C/2)(VIN - 2 VOUT)/(C_TANK + C/2).
+
+The amplifier is a transconductance ``gm`` into C_c in series with R_z = ``rz_gm``/gm. Its gm
+and its supply current rise in proportion to fsw above a floor, because the adaptive device is a
+copy of MNC, and BOOST multiplies gm by ``boost_ratio``. With BOOST high, an error beyond
+``band`` adds a slew current (``slew_gain`` per volt beyond the band, up to ``slew_up`` or
+``slew_down``) and shorts R_z. VCTRL has a floor at ``v_floor`` in RUN.
+
+Efficiency is taken at steady state. The model finds the fsw at which the stage carries the
+load at VOUT = VREF, and then adds the input's half of the load current, the drive and
+bottom-plate charge per cycle, the amplifier, the ring with its clock shifters and the bit
+shifters from VIN, and the sense shifter from VDDL. The loop's phase margin comes from
+
+    L(s) = gm (1 + s R_z C_c) / (s C_c + g_o) * (dI/dVCTRL) / (1/R_out + s C_out) * exp(-s T_d)
+
+at that operating point, where T_d is half a packet interval (1/(8 fsw)) for the sampling of the
+packets, and g_o is the amplifier's output conductance. The load step is a transient of the
+model itself, started at its 20 uA steady state.
+
+Fit
+---
+
+Each run folder holds the decks and logs of the block runs. All of them run with the kit's
+models at the corner's supply and temperature, one thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Blocks
+     - Parameters
+   * - ``stage_*``: five clock frequencies from 0.5 to 24 MHz, VOUT held at VREF
+     - power_cell, phase_driver
+     - ``c_fly``, ``tau`` (fitted to R_out), ``t_dead`` (gate crossings), ``q_drive``, ``q_bottom``
+   * - ``vco_*``: seven VCTRL levels from 20 mV below the 5 uA level to 0.12 V above the 1 mA level
+     - ring_vco, two clock_shifter, the phase drivers' input inverters
+     - ``vco_scale``, ``vco_vth``, ``vco_slope``, ``q_vco``, ``i_vco_static``
+   * - ``amp_floor``, ``amp_*``: four VCTRL levels, BOOST low and high, and one wide error sweep
+     - error_amp, trim_dac
+     - ``gm_floor``, ``gm_per_hz``, ``amp_floor``, ``amp_per_hz``, ``boost_ratio``, ``c_c``, ``rz_gm``, ``go_ratio``, ``v_linear``, ``band``, ``slew_*``, ``v_floor``
+   * - ``shifters``
+     - bit_shifter, sense_shifter
+     - ``i_bits`` (ten copies), ``i_sense``, ``v_trip``
+
+The stage's charge per cycle of one power cell with its driver is doubled for the two
+interleaved pairs. ``q_bottom`` is the input charge per cycle beyond half the output charge, so
+it holds the bottom plates and any shoot-through of the switches. The fit fails, and the bench
+with it, when R_out misses its points by more than 5% rms, the frequency by more than 15% or
+gm by more than 20%. The fitted values are printed as ``fit_NAME``.
+
+Running
+-------
+
+``make model`` fits the model at tt, ss and ff into ``build/model`` and prints each corner's
+parameters and figures. ``make sweep-eff`` then sweeps the model's efficiency from 5 uA to 1 mA
+and writes ``doc/efficiency_sweep.rst`` and ``doc/efficiency_sweep.png``. To run one corner:
+
+    signoff sim signoff/hatchpump.toml model --corner tt --samples 0 --out build/model_tt
+
+One corner takes about four minutes of CPU, most of it in the VCO runs near the 5 uA level.
+
+To run the model by hand, pass the parameters that a run printed (``fit_c_fly`` as
+``+c_fly=...``) and the supply:
+
+    iverilog -g2012 -o build/model.vvp model/hatchpump_model.sv model/model_figures.sv
+    vvp -n build/model.vvp +vin=2.2 +c_fly=1.98e-10
 
 Ports
 -----

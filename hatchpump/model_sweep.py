@@ -51,7 +51,7 @@ def read_run(out, corner):
 
 
 def sweep(parameters, vin):
-    """Load, efficiency and fsw of the model at 25 loads from 5 uA to 1 mA."""
+    """Load, efficiency and fsw of the model at 25 loads from 5 uA to 1 mA, and at the table's loads."""
     with tempfile.TemporaryDirectory() as folder:
         binary = Path(folder) / "sweep.vvp"
         done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(SWEEP)],
@@ -62,17 +62,17 @@ def sweep(parameters, vin):
         done = subprocess.run(["vvp", "-n", str(binary), *arguments, f"+vin={vin}"], capture_output=True, text=True)
     if done.returncode != 0:
         raise MeasureError(f"the model sweep failed: {done.stdout.strip()} {done.stderr.strip()}")
-    points = []
+    points, table = [], []
     for line in done.stdout.splitlines():
-        if line.startswith("sweep "):
+        if line.startswith(("sweep ", "table ")):
             try:
                 load, efficiency, fsw = (float(word) for word in line.split()[1:])
             except ValueError:
                 raise MeasureError(f"unparsed sweep line {line!r}") from None
-            points.append((load, efficiency, fsw))
-    if len(points) != 25:
-        raise MeasureError(f"the model sweep printed {len(points)} points, not 25")
-    return points
+            (points if line.startswith("sweep ") else table).append((load, efficiency, fsw))
+    if len(points) != 25 or len(table) != len(TABLE_LOADS):
+        raise MeasureError(f"the model sweep printed {len(points)} sweep and {len(table)} table points, not 25 and {len(TABLE_LOADS)}")
+    return points, table
 
 
 def report(out):
@@ -115,7 +115,7 @@ def write_table(path, results, out):
             if isinstance(result, str):
                 lines.append("     - failed")
             else:
-                point = nearest(result, load)
+                point = nearest(result[1], load)
                 lines.append(f"     - {point[1]:.1f}" if point[1] > 0 else "     - no operating point")
     lines.append("   * - Run folder")
     lines += [f"     - ``{command_log(out, corner).parent}``" for corner in CORNERS]
@@ -138,7 +138,7 @@ def write_plot(path, results):
     for corner in CORNERS:
         result = results[corner]
         if not isinstance(result, str):
-            shown = [point for point in result if point[1] > 0]
+            shown = [point for point in result[0] if point[1] > 0]
             axes.plot([point[0] * 1e6 for point in shown], [point[1] for point in shown],
                       color=colours[corner], label=f"{corner}, model")
         axes.plot([1000], [TRANSISTOR_1M[corner]], marker="o", linestyle="none", color=colours[corner],

@@ -9,6 +9,7 @@ module efficiency_sweep;
   real vctrl;
   real vin = 2.2;
   real load;
+  real table_loads[8] = '{5e-6, 10e-6, 20e-6, 50e-6, 100e-6, 200e-6, 500e-6, 1e-3};
 
   hatchpump_model model (
       .trim(5'd16),
@@ -33,6 +34,11 @@ module efficiency_sweep;
       load = 5e-6 * $pow(200.0, index / 24.0);
       $display("sweep %.6g %.4f %.6g", load, model.efficiency(load, vin, 1'b0), model.fsw_for(load, vin));
     end
+
+    // Print the table's loads exactly
+    foreach (table_loads[index])
+      $display("table %.6g %.4f %.6g", table_loads[index], model.efficiency(table_loads[index], vin, 1'b0),
+               model.fsw_for(table_loads[index], vin));
     $finish;
   end
 

@@ -32,7 +32,8 @@ their extracted layouts and every other block with estimated junction areas and 
 are from `signoff sim` runs of the bench named in each row on the netlists as committed, one run
 folder a bench and corner (listed in the design notes, under `build/` of the checkout that made
 them). The load-step rows come from runs on the netlist before the trim DAC's pull-downs and the
-new sense comparator, at reltol 1e-4 (tt and ff) and at the committed 3e-4 (ss). No model exists yet. CI reruns every row
+new sense comparator, at reltol 1e-4 (tt and ff) and at the committed 3e-4 (ss). The rows marked
+(model) come from the real-number model, fitted to block runs at each corner. CI reruns every row
 and prints each figure, and `signoff/pending` lists what is not met and why.
 
 | Row | Limit | tt | ss | ff | Bench |
@@ -71,8 +72,8 @@ are printed but not judged at that corner. The start-up still relaxes and the lo
 limit-cycles at ff, since the loop has no proportional term while the slew boost fires (see the
 design notes). The drawn error amplifier is signed off on its own configuration
 (`signoff/error_amp.toml`, phase margin 118.2 to 120.4 degrees on the extracted netlist), but
-the converter benches still run its schematic. The model, the logic bench and the controller's
-flow are not built yet.
+the converter benches still run its schematic. The logic bench and the controller's flow are not
+built yet.
 
 ## Quick start
 
@@ -106,7 +107,9 @@ Other targets:
 | `make layout` | draws the ring VCO, trim DAC and error amplifier into `build/layout_gds` with the kit's PCells |
 | `make core` | draws the core, signs off `signoff/ring_vco.toml`, `signoff/trim_dac.toml` and `signoff/error_amp.toml` (DRC, LVS, extraction, each cell's own row at three corners) and reruns the converter at `CORNER`; it then stops with an error, since the converter still runs the amplifier's schematic (`layout-core` in `signoff/pending`) |
 | `make signoff` | `signoff run` on each configuration in `signoff/` (about 70 minutes on 8 cores) |
-| `make model`, `make sweep-eff`, `make datasheet` | not built yet, they stop with an error (see `signoff/pending`) |
+| `make model` | fits the real-number model from block runs at tt, ss and ff into `build/model` and prints its parameters and figures (about 4 minutes of CPU a corner, see `doc/model.rst`) |
+| `make sweep-eff` | runs `make model`, then writes the model's efficiency from 5 uA to 1 mA to `doc/efficiency_sweep.rst` and `doc/efficiency_sweep.png` (installs matplotlib where it is missing) |
+| `make datasheet` | not built yet, it stops with an error (see `signoff/pending`) |
 
 To run one bench while you work on a block, name it:
 
@@ -124,6 +127,7 @@ The block benches `benches/stage.sp` (power cell and phase driver) and `benches/
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top level `hatchpump.spice` |
 | `rtl/` | `hatchpump_ctrl.sv`, the start-up controller |
+| `model/` | the real-number model of the converter, and the Icarus tops that print its figures and sweep its efficiency |
 | `benches/` | ngspice benches and the crossing-corner configuration |
 | `layout/` | `core.py`, the drawing script of the layout core, and `core_png.py`, which draws its picture |
 | `hatchpump/` | Python measurements used by the benches |
