@@ -86,6 +86,82 @@ To run the model by hand, pass the parameters that a run printed (``fit_c_fly`` 
     iverilog -g2012 -o build/model.vvp model/hatchpump_model.sv model/model_figures.sv
     vvp -n build/model.vvp +vin=2.2 +c_fly=1.98e-10
 
+Results
+-------
+
+The figures below are from the model, fitted to the block runs of ``make model`` in
+``build/model/spec/model/tt``, ``.../ss`` and ``.../ff`` (ring VCO and trim DAC extracted, the
+other blocks schematic). The transistor figures beside them are from the ``converter`` and
+``light_load`` benches on the schematic, as the datasheet gives them (efficiency at 1 mA from
+CI's run of main at commit 1740cc4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Efficiency at 1 mA, model
+     - none (stretch)
+     - 73.4%
+     - 75.3%
+     - 68.3%
+   * - Efficiency at 1 mA, transistors
+     - 60% or more
+     - 73.7%
+     - 75.3%
+     - 68.3%
+   * - Model against transistors at 1 mA
+     - 3 points or less
+     - 0.3
+     - 0.0
+     - 0.0
+   * - Efficiency at 20 uA, model
+     - 55% or more
+     - 68.8%
+     - 73.2%
+     - 61.0%
+   * - Efficiency at 5 uA, model
+     - 50% or more (stretch)
+     - 57.6%
+     - 65.9%
+     - 46.0%
+   * - Undershoot, 20 uA to 1 mA, AWAKE 2 us early, model
+     - 120 mV or less (stretch)
+     - 121.8 mV
+     - 124.5 mV
+     - 123.3 mV
+   * - Least loop phase margin, 5 uA to 1 mA, model
+     - 50 degrees or more
+     - 36.0
+     - 55.4
+     - 22.6
+   * - fsw at 1 mA, model (transistors)
+     -
+     - 6.31 MHz (6.22)
+     - 12.2 MHz (12.2)
+     - 4.66 MHz (4.55)
+   * - Controller current at 5 uA, model (transistors)
+     -
+     - 0.80 uA (0.64)
+     - 0.51 uA (0.43)
+     - 1.36 uA (1.18)
+
+The least phase margin falls at 5 uA with AWAKE high at every corner, and the margin is 50
+degrees or more from 20 uA up at every corner and AWAKE level (see the design notes, "Phase
+margin at 5 uA with AWAKE high"). The model's controller current at 5 uA is about 0.15 uA above
+the transistors', most of it the static current that the fit gives the ring and its shifters,
+so its efficiency at light load errs low.
+
+``make sweep-eff`` writes the model's efficiency from 5 uA to 1 mA below, from the same runs,
+with the transistor points at 1 mA drawn as circles.
+
+.. include:: efficiency_sweep.rst
+
+.. image:: efficiency_sweep.png
+
 Ports
 -----
 

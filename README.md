@@ -66,8 +66,14 @@ and prints each figure, and `signoff/pending` lists what is not met and why.
 | Load step: lowest VOUT after AWAKE falls | 0.875 V or more | 0.977 V | 0.974 V | 1.097 V | load_step |
 | Load step: mean VOUT over the last 1 us | 0.875 to 0.925 V | 1.090 V | 0.995 V | 1.101 V | load_step |
 | Load step: undershoot and overshoot (printed) | | 197 and 192 mV | 176 and 74 mV | 281 and 231 mV | load_step |
+| Efficiency at 20 uA (model) | 55% or more | 68.8% | 73.2% | 61.0% | model |
+| Efficiency at 1 mA (model), against the transistors | within 3 points | 73.4% (0.3) | 75.3% (0.0) | 68.3% (0.0) | model |
+| Efficiency at 5 uA (model, stretch) | 50% or more | 57.6% | 65.9% | 46.0% | model |
+| Undershoot, 20 uA to 1 mA (model, stretch) | 120 mV or less | 121.8 mV | 124.5 mV | 123.3 mV | model |
+| Least loop phase margin, 5 uA to 1 mA (model) | 50 deg or more | 36.0 | 55.4 | 22.6 | model |
 
-"Run limit" marks runs that do not finish within the bench's time limit. Figures in parentheses
+The model rows come from `make model` (run folders `build/model/spec/model/CORNER`, see
+`doc/model.rst`). "Run limit" marks runs that do not finish within the bench's time limit. Figures in parentheses
 are printed but not judged at that corner. The start-up still relaxes and the load step
 limit-cycles at ff, since the loop has no proportional term while the slew boost fires (see the
 design notes). The drawn error amplifier is signed off on its own configuration
