@@ -331,8 +331,9 @@ module hatchpump_model (
       if (phase > 1e6) phase = phase - $floor(phase);
     end
 
-    // Tank
+    // Tank, which a load cannot pull below ground
     vout = vout + (charge - iload * dt) / c_out();
+    if (vout < 0.0) vout = 0.0;
   end
 
   // Sense comparator, parked once HOLD has fallen
