@@ -78,7 +78,7 @@ and writes ``doc/efficiency_sweep.rst`` and ``doc/efficiency_sweep.png``. To run
 
     signoff sim signoff/hatchpump.toml model --corner tt --samples 0 --out build/model_tt
 
-One corner takes about four minutes of CPU, most of it in the VCO runs near the 5 uA level.
+One corner takes about five minutes of CPU on the shared machine, most of it in the VCO runs.
 
 To run the model by hand, pass the parameters that a run printed (``fit_c_fly`` as
 ``+c_fly=...``) and the supply:
@@ -153,7 +153,15 @@ The least phase margin falls at 5 uA with AWAKE high at every corner, and the ma
 degrees or more from 20 uA up at every corner and AWAKE level (see the design notes, "Phase
 margin at 5 uA with AWAKE high"). The model's controller current at 5 uA is about 0.15 uA above
 the transistors', most of it the static current that the fit gives the ring and its shifters,
-so its efficiency at light load errs low.
+so its efficiency at light load errs low. The model's undershoot is well below the 197 mV (tt),
+176 mV (ss) and 281 mV (ff) of the ``load_step`` bench on transistors, so the model does not yet
+hold the large-signal behaviour of the boost, and its undershoot is not a prediction of the
+transistors'.
+
+A VCO run near the 5 uA level stops now and then with a step too small, so the bench reruns it
+(see the design notes, "VCO runs stopped with a step too small"). In ``build/model`` the two
+lowest of seven points needed a rerun at tt and ff and one at ss, and one point each at tt
+(0.473 V for 0.468 V) and ff (0.2554 V for 0.2504 V) was taken 5 mV higher.
 
 ``make sweep-eff`` writes the model's efficiency from 5 uA to 1 mA below, from the same runs,
 with the transistor points at 1 mA drawn as circles.

@@ -113,7 +113,7 @@ Other targets:
 | `make layout` | draws the ring VCO, trim DAC and error amplifier into `build/layout_gds` with the kit's PCells |
 | `make core` | draws the core, signs off `signoff/ring_vco.toml`, `signoff/trim_dac.toml` and `signoff/error_amp.toml` (DRC, LVS, extraction, each cell's own row at three corners) and reruns the converter at `CORNER`; it then stops with an error, since the converter still runs the amplifier's schematic (`layout-core` in `signoff/pending`) |
 | `make signoff` | `signoff run` on each configuration in `signoff/` (about 70 minutes on 8 cores) |
-| `make model` | fits the real-number model from block runs at tt, ss and ff into `build/model` and prints its parameters and figures (about 4 minutes of CPU a corner, see `doc/model.rst`) |
+| `make model` | fits the real-number model from block runs at tt, ss and ff into `build/model` and prints its parameters and figures (about 5 minutes of CPU a corner, see `doc/model.rst`) |
 | `make sweep-eff` | runs `make model`, then writes the model's efficiency from 5 uA to 1 mA to `doc/efficiency_sweep.rst` and `doc/efficiency_sweep.png` (installs matplotlib where it is missing) |
 | `make datasheet` | not built yet, it stops with an error (see `signoff/pending`) |
 
