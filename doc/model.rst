@@ -14,8 +14,7 @@ The model steps the loop in fixed steps of ``step_ns`` (1 ns). The ring's phase 
 
     fsw = vco_scale * ln(1 + exp((VCTRL - vco_vth) / (2 vco_slope)))^2
 
-which is exponential in VCTRL while MNC is in weak inversion (K = 1/vco_slope, about 29 per volt
-at tt) and bends over as MNC leaves it. Each quarter of a period delivers one packet
+which is exponential in VCTRL while MNC is in weak inversion (K = 1/vco_slope, 30 per volt at tt) and bends over as MNC leaves it. Each quarter of a period delivers one packet
 ``C (VIN/2 - VOUT) tanh(T_on/(2 tau))`` into the output, which is the tank and half the flying
 capacitance. Four packets a period make the stage's R_out = 1/(4 C fsw tanh(T_on/(2 tau))),
 with T_on = 1/(2 fsw) - t_dead, and a packet at light load lifts VOUT by close to
@@ -26,6 +25,14 @@ and its supply current rise in proportion to fsw above a floor, because the adap
 copy of MNC, and BOOST multiplies gm by ``boost_ratio``. With BOOST high, an error beyond
 ``band`` adds a slew current (``slew_gain`` per volt beyond the band, up to ``slew_up`` or
 ``slew_down``) and shorts R_z. VCTRL has a floor at ``v_floor`` in RUN.
+
+In calibration (``cal`` high) the amplifier's inputs are shorted, so its error is the offset
+``offset`` less (code - 16) times ``trim_step``, the ring stops, and VCTRL is cut from C_c onto
+``c_cal``. ``pre`` sets VCTRL to the sense trip point ``v_trip``, and once it falls VCTRL moves
+with the sign of the residual offset, which ``sense`` reports while ``hold`` is high.
+``soft_start`` pulls VCTRL and the soft-start node low, and with both it and ``cal`` low the
+soft-start node rises at ``ss_rate`` and slows to a quarter of that rate over its last
+``ss_round`` below VREF. The amplifier's target is the lower of that node and VREF.
 
 Efficiency is taken at steady state. The model finds the fsw at which the stage carries the
 load at VOUT = VREF, and then adds the input's half of the load current, the drive and
