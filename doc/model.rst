@@ -2,10 +2,180 @@ Real-number model
 =================
 
 ``model/hatchpump_model.sv`` is a real-number SystemVerilog model of the converter for Icarus
-(``iverilog -g2012``). It steps the loop in fixed time steps of ``step_ns`` (1 ns by default)
-and delivers four charge packets into the output each VCO period. Its parameters have design
-values as defaults, and each can be overridden on the ``vvp`` command line as ``+NAME=VALUE``
-(for example ``+c_fly=1.95e-10``), so a fit sets them without writing any file.
+(``iverilog -g2012``). The ``model`` bench (``python3 -m hatchpump.model``) measures its
+parameters on the block netlists at each corner, runs it, and prints its figures. Every figure
+on this page comes from the model, with its parameters taken from the schematic blocks (ring VCO
+and trim DAC extracted), in the run folder named beside it.
+
+Equations
+---------
+
+The model steps the loop in fixed steps of ``step_ns`` (1 ns). The ring's phase advances at
+
+    fsw = vco_scale * ln(1 + exp((VCTRL - vco_vth) / (2 vco_slope)))^2
+
+which is exponential in VCTRL while MNC is in weak inversion (K = 1/vco_slope, 30 per volt at tt) and bends over as MNC leaves it. Each quarter of a period delivers one packet
+``C (VIN/2 - VOUT) tanh(T_on/(2 tau))`` into the output, which is the tank and half the flying
+capacitance. Four packets a period make the stage's R_out = 1/(4 C fsw tanh(T_on/(2 tau))),
+with T_on = 1/(2 fsw) - t_dead, and a packet at light load lifts VOUT by close to
+(C/2)(VIN - 2 VOUT)/(C_TANK + C/2).
+
+The amplifier is a transconductance ``gm`` into C_c in series with R_z = ``rz_gm``/gm. Its gm
+and its supply current rise in proportion to fsw above a floor, because the adaptive device is a
+copy of MNC, and BOOST multiplies gm by ``boost_ratio``. With BOOST high, an error beyond
+``band`` adds a slew current (``slew_gain`` per volt beyond the band, up to ``slew_up`` or
+``slew_down``) and shorts R_z. VCTRL has a floor at ``v_floor`` in RUN.
+
+In calibration (``cal`` high) the amplifier's inputs are shorted, so its error is the offset
+``offset`` less (code - 16) times ``trim_step``, the ring stops, and VCTRL is cut from C_c onto
+``c_cal``. ``pre`` sets VCTRL to the sense trip point ``v_trip``, and once it falls VCTRL moves
+with the sign of the residual offset, which ``sense`` reports while ``hold`` is high.
+``soft_start`` pulls VCTRL and the soft-start node low, and with both it and ``cal`` low the
+soft-start node rises at ``ss_rate`` and slows to a quarter of that rate over its last
+``ss_round`` below VREF. The amplifier's target is the lower of that node and VREF.
+
+Efficiency is taken at steady state. The model finds the fsw at which the stage carries the
+load at VOUT = VREF, and then adds the input's half of the load current, the drive and
+bottom-plate charge per cycle, the amplifier, the ring with its clock shifters and the bit
+shifters from VIN, and the sense shifter from VDDL. The loop's phase margin comes from
+
+    L(s) = gm (1 + s R_z C_c) / (s C_c + g_o) * (dI/dVCTRL) / (1/R_out + s C_out) * exp(-s T_d)
+
+at that operating point, where T_d is half a packet interval (1/(8 fsw)) for the sampling of the
+packets, and g_o is the amplifier's output conductance. The load step is a transient of the
+model itself, started at its 20 uA steady state.
+
+Fit
+---
+
+Each run folder holds the decks and logs of the block runs. All of them run with the kit's
+models at the corner's supply and temperature, one thread each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Blocks
+     - Parameters
+   * - ``stage_*``: five clock frequencies from 0.5 to 24 MHz, VOUT held at VREF
+     - power_cell, phase_driver
+     - ``c_fly``, ``tau`` (fitted to R_out), ``t_dead`` (gate crossings), ``q_drive``, ``q_bottom``
+   * - ``vco_*``: seven VCTRL levels from 20 mV below the 5 uA level to 0.12 V above the 1 mA level
+     - ring_vco, two clock_shifter, the phase drivers' input inverters
+     - ``vco_scale``, ``vco_vth``, ``vco_slope``, ``q_vco``, ``i_vco_static``
+   * - ``amp_floor``, ``amp_*``: four VCTRL levels, BOOST low and high, and one wide error sweep
+     - error_amp, trim_dac
+     - ``gm_floor``, ``gm_per_hz``, ``amp_floor``, ``amp_per_hz``, ``boost_ratio``, ``c_c``, ``rz_gm``, ``go_ratio``, ``v_linear``, ``band``, ``slew_*``, ``v_floor``
+   * - ``shifters``
+     - bit_shifter, sense_shifter
+     - ``i_bits`` (ten copies), ``i_sense``, ``v_trip``
+
+The stage's charge per cycle of one power cell with its driver is doubled for the two
+interleaved pairs. ``q_bottom`` is the input charge per cycle beyond half the output charge, so
+it holds the bottom plates and any shoot-through of the switches. The fit fails, and the bench
+with it, when R_out misses its points by more than 5% rms, the frequency by more than 15% or
+gm by more than 20%. The fitted values are printed as ``fit_NAME``.
+
+Running
+-------
+
+``make model`` fits the model at tt, ss and ff into ``build/model`` and prints each corner's
+parameters and figures. ``make sweep-eff`` then sweeps the model's efficiency from 5 uA to 1 mA
+and writes ``doc/efficiency_sweep.rst`` and ``doc/efficiency_sweep.png``. To run one corner:
+
+    signoff sim signoff/hatchpump.toml model --corner tt --samples 0 --out build/model_tt
+
+One corner takes about five minutes of CPU on the shared machine, most of it in the VCO runs.
+
+To run the model by hand, pass the parameters that a run printed (``fit_c_fly`` as
+``+c_fly=...``) and the supply:
+
+    iverilog -g2012 -o build/model.vvp model/hatchpump_model.sv model/model_figures.sv
+    vvp -n build/model.vvp +vin=2.2 +c_fly=1.98e-10
+
+Results
+-------
+
+The figures below are from the model, fitted to the block runs of ``make model`` in
+``build/model/spec/model/tt``, ``.../ss`` and ``.../ff`` (ring VCO and trim DAC extracted, the
+other blocks schematic). The transistor figures beside them are from the ``converter`` and
+``light_load`` benches on the schematic, as the datasheet gives them (efficiency at 1 mA from
+CI's run of main at commit 1740cc4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Efficiency at 1 mA, model
+     - none (stretch)
+     - 73.4%
+     - 75.3%
+     - 68.3%
+   * - Efficiency at 1 mA, transistors
+     - 60% or more
+     - 73.7%
+     - 75.3%
+     - 68.3%
+   * - Model against transistors at 1 mA
+     - 3 points or less
+     - 0.3
+     - 0.0
+     - 0.0
+   * - Efficiency at 20 uA, model
+     - 55% or more
+     - 68.8%
+     - 73.2%
+     - 61.0%
+   * - Efficiency at 5 uA, model
+     - 50% or more (stretch)
+     - 57.6%
+     - 65.9%
+     - 46.0%
+   * - Undershoot, 20 uA to 1 mA, AWAKE 2 us early, model
+     - 120 mV or less (stretch)
+     - 121.8 mV
+     - 124.5 mV
+     - 123.3 mV
+   * - Least loop phase margin, 5 uA to 1 mA, model
+     - 50 degrees or more
+     - 36.0
+     - 55.4
+     - 22.6
+   * - fsw at 1 mA, model (transistors)
+     -
+     - 6.31 MHz (6.22)
+     - 12.2 MHz (12.2)
+     - 4.66 MHz (4.55)
+   * - Controller current at 5 uA, model (transistors)
+     -
+     - 0.80 uA (0.64)
+     - 0.51 uA (0.43)
+     - 1.36 uA (1.18)
+
+The least phase margin falls at 5 uA with AWAKE high at every corner, and the margin is 50
+degrees or more from 20 uA up at every corner and AWAKE level (see the design notes, "Phase
+margin at 5 uA with AWAKE high"). The model's controller current at 5 uA is about 0.15 uA above
+the transistors', most of it the static current that the fit gives the ring and its shifters,
+so its efficiency at light load errs low. The model's undershoot is well below the 197 mV (tt),
+176 mV (ss) and 281 mV (ff) of the ``load_step`` bench on transistors, so the model does not yet
+hold the large-signal behaviour of the boost, and its undershoot is not a prediction of the
+transistors'.
+
+A VCO run near the 5 uA level stops now and then with a step too small, so the bench reruns it
+(see the design notes, "VCO runs stopped with a step too small"). In ``build/model`` the two
+lowest of seven points needed a rerun at tt and ff and one at ss, and one point each at tt
+(0.473 V for 0.468 V) and ff (0.2554 V for 0.2504 V) was taken 5 mV higher.
+
+``make sweep-eff`` writes the model's efficiency from 5 uA to 1 mA below, from the same runs,
+with the transistor points at 1 mA drawn as circles.
+
+.. include:: efficiency_sweep.rst
+
+.. image:: efficiency_sweep.png
 
 Ports
 -----
