@@ -94,9 +94,12 @@ sweep-eff: model
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	@$(PYTHON) -m hatchpump.model_sweep build/model --table doc/efficiency_sweep.rst --plot doc/efficiency_sweep.png
 
-# Targets of parts not built yet
+# Write the datasheet and the README's results table from the last sign-off run
+# A fresh checkout has no run yet, so the sign-off runs first (about 70 minutes on 8 cores).
 datasheet:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+	@test -f build/signoff/hatchpump/report.json || $(MAKE) signoff
+	@$(PYTHON) -m hatchpump.plot_step build/signoff/hatchpump/spec/load_step/tt doc/load_step_tt.png --title "load step at tt, schematic with the core extracted (build/signoff/hatchpump)"
+	@$(PYTHON) -m hatchpump.datasheet
 
 clean:
 	rm -rf build

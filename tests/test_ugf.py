@@ -93,5 +93,5 @@ def test_converter_deck_starts_from_an_operating_point():
     deck = ugf.compose("* title", "header.spice", "netlist.spice", body, ugf.CONVERTER_TAIL)
     runs = [line for line in deck.splitlines() if line.lower().startswith(".tran")]
     assert runs and all("uic" not in line.lower() for line in runs)
-    assert "powered=1" in deck
+    assert "VPIN PVIN 0 {vdd}" in deck
     assert "trtol=1" in deck

@@ -27,62 +27,14 @@ adaptively-biased pulse-frequency modulation" (Sections 2.1 and 2.2).
 
 ## Results
 
-The figures come from the transistor schematics, with the ring VCO and trim DAC simulated from
-their extracted layouts and every other block with estimated junction areas and wire loads. They
-are from `signoff sim` runs of the bench named in each row on the netlists as committed, one run
-folder a bench and corner (listed in the design notes, under `build/` of the checkout that made
-them). The load-step rows come from runs on the netlist before the trim DAC's pull-downs and the
-new sense comparator, at reltol 1e-4 (tt and ff) and at the committed 3e-4 (ss). The rows marked
-(model) come from the real-number model, fitted to block runs at each corner. CI reruns every row
-and prints each figure, and `signoff/pending` lists what is not met and why.
+The table is the results table of the datasheet (`doc/datasheet.rst`), written by `make
+datasheet` from the last `signoff run` of `signoff/hatchpump.toml`, which the datasheet names.
+Each row says whether its figure comes from the schematic (with the controller core extracted),
+an extracted cell, the model, the controller's RTL or its routed layout. CI reruns every row, and
+`signoff/pending` lists what is not met and why.
 
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Mean VOUT at 1 mA | 0.875 to 0.925 V | 0.900 | 0.900 | 0.900 | converter |
-| Efficiency at 1 mA | 60% or more | 73.7% | 75.3% | 68.3% | converter |
-| Ripple at 1 mA | 30 mV or less | 12.9 mV | 3.7 mV | 22.0 mV | converter |
-| Drift of VOUT over the 1 mA window | 0.2 mV/us or less | 0.005 | 0.024 | 0.003 | converter |
-| Switching frequency at 1 mA | | 6.22 MHz | 12.2 MHz | 4.55 MHz | converter |
-| Lowest bottom plate at 1 mA | -0.3 V or higher | -0.10 V | -0.07 V | -0.18 V | converter |
-| Controller (AVIN) current at 1 mA | | 6.2 uA | 11.3 uA | 5.6 uA | converter |
-| Amplifier phase margin, minimum bias | 60 deg or more | 113.8 | 114.0 | 111.6 | amp_ac |
-| Amplifier phase margin, maximum bias | 60 deg or more | 119.5 | 120.5 | 118.4 | amp_ac |
-| Operating-point error, minimum / maximum bias | 10 mV or less | 0.003 / 0.0001 mV | 0.009 / 0 mV | 0.002 / 0 mV | amp_ac |
-| VCTRL slew with the boost, 100 mV of error, up | 0.5 V/us or more | 1.09 | 0.65 | 1.57 | amp_slew |
-| VCTRL slew with the boost, 100 mV of error, down | 0.1 V/us or more | 0.56 | 0.33 | 0.80 | amp_slew |
-| Amplifier current after a 100 us ramp | 50 nA or more | 558 nA | 419 nA | 754 nA | bias_start |
-| Offset sigma at code 10000, 8 samples | 5 mV or less | 3.71 mV | | | amp_trim |
-| Controller current at 5 uA, AWAKE low | 1 uA or less | 0.78 uA | (0.55 uA) | (1.36 uA) | light_load |
-| Drift of VOUT over the 5 uA window | 0.2 mV/us or less | 0.023 | 0.023 | 0.037 | light_load |
-| fsw over amplifier UGF at 20 uA | 10 or more | 61.6 | 115.6 | 41.0 | ugf_20u |
-| Drift of VOUT over the 20 uA window | 0.2 mV/us or less | 0.107 | 0.025 | 0.022 | ugf_20u |
-| Sense shifter current once HOLD has fallen | 50 nA or less | 0.058 nA | 0.0014 nA | 4.4 nA | sense |
-| Least swing of the shifted controls | 1.8 V or more | 2.22 V | 2.02 V | 2.43 V | controls |
-| Trim code against the best RUN code, 4 samples | 1 code or less | 2 to 3 | 1 to 3 | 2 to 3 | trim_check |
-| Settling after VIN reaches 2.0 V, 100 uA | 25 us or less | run limit | run limit | run limit | startup |
-| Mean VOUT at 1 mA after calibration | 0.875 to 0.925 V | run limit | run limit | run limit | startup |
-| Load step: VOUT peak to peak over the last 2 us at 1 mA | 30 mV or less | 19.7 mV | 5.3 mV | 380 mV | load_step |
-| Load step: VOUT from 6 us after the step to 1 mA | 0.875 to 0.925 V | 0.889 to 0.909 V | 0.919 to 0.924 V | 0.721 to 1.101 V | load_step |
-| Load step: lowest VOUT after AWAKE falls | 0.875 V or more | 0.977 V | 0.974 V | 1.097 V | load_step |
-| Load step: mean VOUT over the last 1 us | 0.875 to 0.925 V | 1.090 V | 0.995 V | 1.101 V | load_step |
-| Load step: undershoot and overshoot (printed) | | 197 and 192 mV | 176 and 74 mV | 281 and 231 mV | load_step |
-| Controller: worst setup slack, slow and fast Liberty, 5% derate | 0 ns or more | 148.89 ns | | | flow |
-| Controller: worst hold slack, slow and fast Liberty, 5% derate | 0 ns or more | 0.096 ns | | | flow |
-| Controller: violations after detailed routing | 0 | 0 | | | flow |
-| Efficiency at 20 uA (model) | 55% or more | 68.8% | 73.2% | 61.0% | model |
-| Efficiency at 1 mA (model), against the transistors | within 3 points | 73.4% (0.3) | 75.3% (0.0) | 68.3% (0.0) | model |
-| Efficiency at 5 uA (model, stretch) | 50% or more | 57.6% | 65.9% | 46.0% | model |
-| Undershoot, 20 uA to 1 mA (model, stretch) | 120 mV or less | 121.8 mV | 124.5 mV | 123.3 mV | model |
-| Least loop phase margin, 5 uA to 1 mA (model) | 50 deg or more | 36.0 | 55.4 | 22.6 | model |
-
-The model rows come from `make model` (run folders `build/model/spec/model/CORNER`, see
-`doc/model.rst`). "Run limit" marks runs that do not finish within the bench's time limit. Figures in parentheses
-are printed but not judged at that corner. The start-up still relaxes and the load step
-limit-cycles at ff, since the loop has no proportional term while the slew boost fires (see the
-design notes). The drawn error amplifier is signed off on its own configuration
-(`signoff/error_amp.toml`, phase margin 118.2 to 120.4 degrees on the extracted netlist), but
-the converter benches still run its schematic. The logic bench and the controller's flow are not
-built yet.
+<!-- results table: written by make datasheet -->
+<!-- end of results table -->
 
 ## Quick start
 
@@ -92,8 +44,8 @@ project needs and does not ship. Its last line is its verdict, and only `SIGNOFF
 off.
 
 Run the whole converter on transistors at one corner. This first draws the layout core (a few
-seconds), since the ring VCO and trim DAC are simulated from their extracted layouts, and the
-converter run itself takes 13 to 15 minutes of CPU:
+seconds), since the error amplifier, ring VCO and trim DAC are simulated from their extracted
+layouts, and the converter run itself takes 13 to 15 minutes of CPU:
 
     make sim CORNER=tt VIN=2.2 ILOAD=1m
 
@@ -114,12 +66,12 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make layout` | draws the ring VCO, trim DAC and error amplifier into `build/layout_gds` with the kit's PCells |
-| `make core` | draws the core, signs off `signoff/ring_vco.toml`, `signoff/trim_dac.toml` and `signoff/error_amp.toml` (DRC, LVS, extraction, each cell's own row at three corners) and reruns the converter at `CORNER`; it then stops with an error, since the converter still runs the amplifier's schematic (`layout-core` in `signoff/pending`) |
+| `make core` | draws the core, signs off `signoff/ring_vco.toml`, `signoff/trim_dac.toml` and `signoff/error_amp.toml` (DRC, LVS, extraction, each cell's own row at three corners), reruns the converter at `CORNER` and checks that it ran all three cells extracted |
 | `make signoff` | `signoff run` on each configuration in `signoff/` (about 70 minutes on 8 cores) |
 | `make flow` | runs `hatchpump_ctrl` through the kit's OpenROAD flow at the slow and fast corners into `build/flow` and prints its worst slacks and route violations (about a minute on two threads) |
 | `make model` | fits the real-number model from block runs at tt, ss and ff into `build/model` and prints its parameters and figures (about 5 minutes of CPU a corner, see `doc/model.rst`) |
 | `make sweep-eff` | runs `make model`, then writes the model's efficiency from 5 uA to 1 mA to `doc/efficiency_sweep.rst` and `doc/efficiency_sweep.png` (installs matplotlib where it is missing) |
-| `make datasheet` | not built yet, it stops with an error (see `signoff/pending`) |
+| `make datasheet` | writes `doc/datasheet.rst` from `doc/datasheet.in.rst` and the README's results table from the last `signoff run` (running `make signoff` first where there is none), with the load-step plot of that run |
 
 To run one bench while you work on a block, name it:
 
