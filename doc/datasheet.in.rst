@@ -176,7 +176,8 @@ Results
 
 The table below is from @RUN@. A row marked open is on the list of open items
 (``signoff/pending``) with its reason, and a stretch row is printed but gates nothing. Figures in
-parentheses name the mismatch statistic of the row.
+parentheses name the mismatch statistic of the row, or how many of its runs gave a value, since a
+run that stops or times out gives none.
 
 .. results table: written by make datasheet
 .. end of results table

@@ -9,9 +9,12 @@ shifters, so the controller current follows the load. This is adaptively-biased 
 modulation, after "A fully-integrated 2.0 V to 0.9 V switched-capacitor DC-DC converter with
 adaptively-biased pulse-frequency modulation" (Section 2).
 
-Every figure on this page is from ngspice runs of the transistor schematics with estimated
-junction areas and wire loads, except the ring VCO and trim DAC, which are simulated from their
-extracted layouts. None is from the model, which does not exist yet.
+This page is written by ``make datasheet`` (``hatchpump/datasheet.py``) from
+``doc/datasheet.in.rst`` and the last sign-off run, so edit the template, not this page. Each row
+of the results table says where its figure comes from: the transistor schematics with estimated
+junction areas and wire loads and the controller core (``error_amp``, ``trim_dac``,
+``ring_vco``) from its extracted layout, an extracted cell alone, the real-number model, the
+controller's RTL in Icarus, or its routed layout.
 
 Pins
 ----
@@ -129,7 +132,7 @@ Each block is one SPICE subcircuit in ``circuits/``; ``circuits/hatchpump.spice`
      - every gate swings 0 to PVIN, so the block has no VOUT pin; S4 closes 0.2 to 0.3 ns before S2
    * - ``error_amp``
      - AVIN GND VOUT VREF VCTRL BOOST_H CAL_H SOFT_H TRIMP TRIMN IREF_TRIM
-     - C_c 50 pF in six MIM units; the adaptive device is 3 times MNC; a slew boost in proportion to the error beyond a band of about 40 mV while BOOST is high; a VCTRL floor near the 5 uA level in RUN; drawn, 109,920 um2 (``signoff/error_amp.toml``), but simulated from its schematic in the converter benches
+     - C_c 50 pF in six MIM units; the adaptive device is 3 times MNC; a slew boost in proportion to the error beyond a band of about 40 mV while BOOST is high; a VCTRL floor near the 5 uA level in RUN; drawn (``signoff/error_amp.toml``) and simulated extracted in every bench
    * - ``trim_dac``
      - AVIN GND IREF_TRIM TRIMP TRIMN T0_H T1_H T2_H T3_H T4_H
      - a higher code moves VCTRL down, about 1 mV a step
@@ -146,13 +149,37 @@ Each block is one SPICE subcircuit in ``circuits/``; ``circuits/hatchpump.spice`
      - VDDL GND VCTRL HOLD_H PRE_H SENSE
      - PRE_H shorts the comparator's input to its output, which sets VCTRL to the trip point; the comparator runs from HOLD_H, so once HOLD has fallen it has no supply and SENSE reads low
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - PVIN and AVIN
+     - 2.0 to 2.4 V
+   * - VDDL
+     - 1.08 to 1.32 V
+   * - VREF
+     - 0.90 V, through 10 kOhm in the benches
+   * - Load at VOUT
+     - 5 uA to 1 mA
+   * - Temperature
+     - -20 to 85 C
+
+The corners are tt (2.2 V, 27 C), ss (2.0 V, -20 C, passives wcs) and ff (2.4 V, 85 C, passives
+bcs).
+
 Results
 -------
 
-The table gives the figures of the README's results table, one column a corner (tt: 2.2 V, 27 C;
-ss: 2.0 V, -20 C; ff: 2.4 V, 85 C), from the `signoff sim` runs that the design notes name. The
-ring VCO and trim DAC are simulated from their extracted layouts, and the other blocks from their
-schematics.
+The table below is from the ``signoff run`` of ``signoff/hatchpump.toml`` in ``build/signoff/hatchpump``, finished 2026-12-22 23:37 UTC with the verdict OPEN, in a checkout at commit 67fd3ef. A row marked open is on the list of open items
+(``signoff/pending``) with its reason, and a stretch row is printed but gates nothing. Figures in
+parentheses name the mismatch statistic of the row, or how many of its runs gave a value, since a
+run that stops or times out gives none.
+
+.. results table: written by make datasheet
 
 .. list-table::
    :header-rows: 1
@@ -162,190 +189,393 @@ schematics.
      - tt
      - ss
      - ff
-     - Bench
-   * - Mean VOUT at 1 mA
+     - Status
+     - Source
+   * - mean VOUT at 1 mA, typical corner (``function_tt``)
      - 0.875 to 0.925 V
-     - 0.900
-     - 0.900
-     - 0.900
-     - converter
-   * - Efficiency at 1 mA
-     - 60% or more
-     - 73.7%
-     - 75.3%
-     - 68.3%
-     - converter
-   * - Ripple at 1 mA
+     - 0.9
+     -
+     -
+     - met
+     - schematic, core extracted
+   * - mean VOUT at 1 mA, nominal devices (``function``)
+     - 0.875 to 0.925 V
+     - 0.9
+     - 0.9005
+     - 0.9005
+     - met
+     - schematic, core extracted
+   * - mean VOUT at 1 mA after calibration, with mismatch (``vout_1m``)
+     - 0.875 to 0.925 V
+     - no value
+     - no value
+     - no value
+     - open
+     - schematic, core extracted
+   * - efficiency at 1 mA (``efficiency_1m``)
+     - 60 % or more
+     - 73.74
+     - 75.37
+     - 68.22
+     - met
+     - schematic, core extracted
+   * - output ripple at 1 mA, peak to peak (``ripple_1m``)
      - 30 mV or less
-     - 12.9 mV
-     - 3.7 mV
-     - 22.0 mV
-     - converter
-   * - Drift of VOUT over the 1 mA window
-     - 0.2 mV/us or less
-     - 0.005
-     - 0.024
-     - 0.003
-     - converter
-   * - Switching frequency at 1 mA
-     -
-     - 6.22 MHz
-     - 12.2 MHz
-     - 4.55 MHz
-     - converter
-   * - Lowest bottom plate at 1 mA
-     - -0.3 V or higher
-     - -0.10 V
-     - -0.07 V
-     - -0.18 V
-     - converter
-   * - Controller (AVIN) current at 1 mA
-     -
-     - 6.2 uA
-     - 11.3 uA
-     - 5.6 uA
-     - converter
-   * - Amplifier phase margin, minimum bias
-     - 60 deg or more
-     - 113.8
-     - 114.0
-     - 111.6
-     - amp_ac
-   * - Amplifier phase margin, maximum bias
-     - 60 deg or more
-     - 119.5
-     - 120.5
-     - 118.4
-     - amp_ac
-   * - Operating-point error, minimum / maximum bias
-     - 10 mV or less
-     - 0.003 / 0.0001 mV
-     - 0.009 / 0 mV
-     - 0.002 / 0 mV
-     - amp_ac
-   * - VCTRL slew with the boost, 100 mV of error, up
-     - 0.5 V/us or more
-     - 1.09
-     - 0.65
-     - 1.57
-     - amp_slew
-   * - VCTRL slew with the boost, 100 mV of error, down
-     - 0.1 V/us or more
-     - 0.56
-     - 0.33
-     - 0.80
-     - amp_slew
-   * - Amplifier current after a 100 us ramp
-     - 50 nA or more
-     - 558 nA
-     - 419 nA
-     - 754 nA
-     - bias_start
-   * - Offset sigma at code 10000, 8 samples
-     - 5 mV or less
-     - 3.71 mV
-     -
-     -
-     - amp_trim
-   * - Controller current at 5 uA, AWAKE low
-     - 1 uA or less
-     - 0.78 uA
-     - (0.55 uA)
-     - (1.36 uA)
-     - light_load
-   * - Drift of VOUT over the 5 uA window
-     - 0.2 mV/us or less
-     - 0.023
-     - 0.023
-     - 0.037
-     - light_load
-   * - fsw over amplifier UGF at 20 uA
-     - 10 or more
-     - 61.6
-     - 115.6
-     - 41.0
-     - ugf_20u
-   * - Drift of VOUT over the 20 uA window
-     - 0.2 mV/us or less
-     - 0.107
-     - 0.025
-     - 0.022
-     - ugf_20u
-   * - Sense shifter current once HOLD has fallen
-     - 50 nA or less
-     - 0.058 nA
-     - 0.0014 nA
-     - 4.4 nA
-     - sense
-   * - Least swing of the shifted controls
-     - 1.8 V or more
-     - 2.22 V
-     - 2.02 V
-     - 2.43 V
-     - controls
-   * - Trim code against the best RUN code, 4 samples
-     - 1 code or less
-     - 2 to 3
-     - 1 to 3
-     - 2 to 3
-     - trim_check
-   * - Settling after VIN reaches 2.0 V, 100 uA
+     - 13
+     - 3.655
+     - 22.1
+     - met
+     - schematic, core extracted
+   * - VOUT within 2% of final, from VIN at 2.0 V, calibration included, 100 uA load (``startup``)
      - 25 us or less
-     - run limit
-     - run limit
-     - run limit
-     - startup
-   * - Mean VOUT at 1 mA after calibration
-     - 0.875 to 0.925 V
-     - run limit
-     - run limit
-     - run limit
-     - startup
-   * - Load step: VOUT peak to peak over the last 2 us at 1 mA
-     - 30 mV or less
-     - 19.7 mV
-     - 5.3 mV
-     - 380 mV
-     - load_step
-   * - Load step: VOUT from 6 us after the step to 1 mA
-     - 0.875 to 0.925 V
-     - 0.889 to 0.909 V
-     - 0.919 to 0.924 V
-     - 0.721 to 1.101 V
-     - load_step
-   * - Load step: lowest VOUT after AWAKE falls
-     - 0.875 V or more
-     - 0.977 V
-     - 0.974 V
-     - 1.097 V
-     - load_step
-   * - Load step: mean VOUT over the last 1 us
-     - 0.875 to 0.925 V
-     - 1.090 V
-     - 0.995 V
-     - 1.101 V
-     - load_step
-   * - Load step: undershoot and overshoot (printed)
+     - no value
+     - no value
+     - no value
+     - open
+     - schematic, core extracted
+   * - amplifier phase margin at minimum bias (``pm_min_bias``)
+     - 60 deg or more
+     - 113.5
+     - 113.7
+     - 111.2
+     - met
+     - schematic, core extracted
+   * - amplifier phase margin at maximum bias (``pm_max_bias``)
+     - 60 deg or more
+     - 119.3
+     - 120.4
+     - 118.2
+     - met
+     - schematic, core extracted
+   * - switching frequency over amplifier unity-gain frequency at 20 uA (``ugf_20u``)
+     - 10 or more
+     - 61.69
+     - 115.4
+     - 41.17
+     - met
+     - schematic, core extracted
+   * - controller current at 5 uA load, AWAKE low (``controller_5u``)
+     - 1 uA or less
+     - 0.7857
      -
-     - 197 and 192 mV
-     - 176 and 74 mV
-     - 281 and 231 mV
-     - load_step
+     -
+     - met
+     - schematic, core extracted
+   * - efficiency at 20 uA (model) (``efficiency_20u``)
+     - 55 % or more
+     - 68.78
+     - 73.24
+     - 61.03
+     - met
+     - model
+   * - amplifier supply current after a slow VIN ramp, AWAKE low, minimum bias (``bias_start``)
+     - 50 nA or more
+     - 556.9
+     - 416.9
+     - 752.6
+     - met
+     - schematic, core extracted
+   * - efficiency 1m tt (``efficiency_1m_tt``)
+     - printed
+     - 73.74
+     -
+     -
+     - printed (stretch)
+     - schematic, core extracted
+   * - efficiency 1m ss (``efficiency_1m_ss``)
+     - printed
+     -
+     - 75.37
+     -
+     - printed (stretch)
+     - schematic, core extracted
+   * - efficiency 1m ff (``efficiency_1m_ff``)
+     - printed
+     -
+     -
+     - 68.22
+     - printed (stretch)
+     - schematic, core extracted
+   * - model efficiency 1m tt (``model_efficiency_1m_tt``)
+     - printed
+     - 73.43
+     -
+     -
+     - printed (stretch)
+     - model
+   * - model efficiency 1m ss (``model_efficiency_1m_ss``)
+     - printed
+     -
+     - 75.31
+     -
+     - printed (stretch)
+     - model
+   * - model efficiency 1m ff (``model_efficiency_1m_ff``)
+     - printed
+     -
+     -
+     - 68.35
+     - printed (stretch)
+     - model
+   * - undershoot for a 20 uA to 1 mA step, AWAKE raised 2 us early (model) (``undershoot_step``)
+     - 120 mV or less
+     - 122.2
+     - 124.4
+     - 123.3
+     - printed (stretch)
+     - model
+   * - efficiency at 5 uA (model) (``efficiency_5u``)
+     - 50 % or more
+     - 57.63
+     - 65.93
+     - 45.98
+     - printed (stretch)
+     - model
+   * - failures in the self-checking logic bench (``logic_bench``)
+     - 0 or less
+     - 0
+     -
+     -
+     - met
+     - RTL (Icarus)
+   * - logic outputs unknown after reset, Icarus (``logic_reset``)
+     - 0 or less
+     - 0
+     -
+     -
+     - met
+     - RTL (Icarus)
+   * - worst setup slack at the slow and fast corners, 5% derate (``flow_setup``)
+     - 0 ns or more
+     - 148.9
+     -
+     -
+     - met
+     - routed (OpenROAD)
+   * - worst hold slack at the slow and fast corners, 5% derate (``flow_hold``)
+     - 0 ns or more
+     - 0.092
+     -
+     -
+     - met
+     - routed (OpenROAD)
+   * - violations after detailed routing (``flow_route``)
+     - 0 or less
+     - 0
+     -
+     -
+     - met
+     - routed (OpenROAD)
+   * - lowest bottom-plate voltage at 1 mA (``bottom_plate``)
+     - -0.3 V or more
+     - -0.1019
+     - -0.06666
+     - -0.1804
+     - met
+     - schematic, core extracted
+   * - lowest bottom-plate voltage through start-up and the load step (``bottom_plate_startup``)
+     - -0.3 V or more
+     - no value
+     - no value
+     - no value
+     - open
+     - schematic, core extracted
+   * - least swing of the ten VIN-domain control nets when each logic control toggles (``control_swing``)
+     - 1.8 V or more
+     - 2.219
+     - 2.015
+     - 2.42
+     - met
+     - schematic, core extracted
+   * - sense shifter supply current from VDDL once HOLD has fallen, VCTRL anywhere from 0 V to VIN (leakage only; the first circuit drew 0.62 uA at tt) (``sense_idle``)
+     - 50 nA or less
+     - 0.05844
+     - 0.001351
+     - 4.398
+     - met
+     - schematic, core extracted
+   * - upward VCTRL slew from 0.55 V to 0.95 V with the boost firing, 100 mV of error (``amp_slew_up``)
+     - 0.5 V/us or more
+     - 0.9515
+     - 0.576
+     - 1.372
+     - met
+     - schematic, core extracted
+   * - downward VCTRL slew from 0.95 V to 0.55 V with the boost firing, 100 mV of error (``amp_slew_down``)
+     - 0.1 V/us or more
+     - 0.5834
+     - 0.3405
+     - 0.8479
+     - met
+     - schematic, core extracted
+   * - error of the amplifier's operating point at minimum bias against its target VCTRL (``amp_op_min``)
+     - 10 mV or less
+     - 0.002
+     - 0.011
+     - 0.0129
+     - met
+     - schematic, core extracted
+   * - error of the amplifier's operating point at maximum bias against its target VCTRL (``amp_op_max``)
+     - 10 mV or less
+     - 0.0001
+     - 0.0002
+     - 0.0002
+     - met
+     - schematic, core extracted
+   * - input-referred offset at trim code 10000 and the calibration bias, sigma over mismatch samples (``amp_offset``)
+     - 5 mV or less
+     - 2.319 (sigma of 8 samples)
+     -
+     -
+     - met
+     - schematic, core extracted
+   * - slope of VOUT over the 1 mA window, fitted to whole switching periods (``converter_drift``)
+     - 0.2 mV/us or less
+     - 0.004937
+     - 0.0254
+     - 0.02045
+     - met
+     - schematic, core extracted
+   * - slope of VOUT over the 5 uA window, fitted to whole switching periods (``light_load_drift``)
+     - 0.2 mV/us or less
+     - 0.02275
+     - 0.02263
+     - 0.001856
+     - met
+     - schematic, core extracted
+   * - slope of VOUT over the 20 uA window, fitted to whole switching periods (``ugf_20u_drift``)
+     - 0.2 mV/us or less
+     - 0.1066
+     - 0.02595
+     - 0.02287
+     - met
+     - schematic, core extracted
+   * - VOUT peak to peak over the last 2 us at 1 mA after a step from 20 uA (``load_step_limit_cycle``)
+     - 30 mV or less
+     - 236.2
+     - 5.161
+     - no value
+     - open
+     - schematic, core extracted
+   * - lowest VOUT from 6 us after the step to 1 mA until the release (``load_step_band_low``)
+     - 0.875 V or more
+     - 0.7767
+     - 0.9199
+     - no value
+     - open
+     - schematic, core extracted
+   * - highest VOUT from 6 us after the step to 1 mA until the release (``load_step_band_high``)
+     - 0.925 V or less
+     - 1.013
+     - 0.925
+     - no value
+     - open
+     - schematic, core extracted
+   * - lowest VOUT after AWAKE falls during the release overshoot (``load_step_awake_low``)
+     - 0.875 V or more
+     - 1.006
+     - 0.9751
+     - no value
+     - open
+     - schematic, core extracted
+   * - mean VOUT over the last 1 us of the load-step run, which must be back in its band for the row above to count (``load_step_end``)
+     - 0.875 to 0.925 V
+     - 1.095
+     - 0.9954
+     - no value
+     - open
+     - schematic, core extracted
+   * - distance of the calibration code from the best code at the RUN bias (``trim_search``)
+     - 1 codes or less
+     - 2 to 3 (2 of 4 runs)
+     - 2 (2 of 4 runs)
+     - 2 to 3 (4 of 4 runs)
+     - open
+     - schematic, core extracted
+   * - least loop phase margin from 5 uA to 1 mA, AWAKE low and high (model) (``model_loop_margin``)
+     - 50 deg or more
+     - 35.87
+     - 55.15
+     - 22.45
+     - open
+     - model
+   * - model gap tt pp (``model_gap_tt_pp``)
+     - 3 or less
+     - 0.3165
+     -
+     -
+     - met
+     - goal
+   * - model gap ss pp (``model_gap_ss_pp``)
+     - 3 or less
+     -
+     - 0.0575
+     -
+     - met
+     - goal
+   * - model gap ff pp (``model_gap_ff_pp``)
+     - 3 or less
+     -
+     -
+     - 0.1229
+     - met
+     - goal
 
-"Run limit" marks runs that do not finish within the bench's time limit. Figures in parentheses
-are printed but not judged at that corner. The dead times, from the ``stage`` block bench at the
-crossing corners, lie between 0.81 and 1.43 ns (ss at 20 MHz and ff at 4 MHz, with both supplies
-and both passive corners). The start-up still relaxes, and the load step limit-cycles at ff with
-AWAKE high, since the loop has no proportional term while the slew boost fires. The reasons are
-in ``signoff/pending``.
+.. end of results table
 
-The start-up plot below is from the first circuit and is kept until a start-up run finishes.
+Curves
+------
+
+.. image:: efficiency_sweep.png
+   :alt: efficiency against load
+
+Efficiency against load at tt, ss and ff, from the model (``make sweep-eff``, runs in ``build/model``), with the
+transistor points of the converter bench at 1 mA marked as such.
+
+.. image:: load_step_tt.png
+   :alt: VOUT and VCTRL through the load step at tt
+
+VOUT and VCTRL through the load step at tt (schematic with the core extracted), made by
+``python3 -m hatchpump.plot_step`` from the run the caption of the plot names.
 
 .. image:: startup_ss.png
    :alt: VOUT during start-up at ss
 
-VOUT through start-up at ss (mismatch sample 2 of the startup bench, schematic), made by
-``python3 -m hatchpump.plot``. The dotted line marks AWAKE, 2 us before the step to 1 mA.
+VOUT through start-up at ss (mismatch sample 2 of the startup bench, first circuit, schematic),
+made by ``python3 -m hatchpump.plot``. It is kept until a start-up run of the present circuit
+finishes within its time limit.
+
+.. image:: core_layout.png
+   :alt: layout of the controller core
+
+The controller core as drawn by ``layout/core.py``.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (mm2)
+     - Source
+   * - ``error_amp``
+     - 0.1099
+     - drawn, ``signoff/error_amp.toml`` (PASS)
+   * - ``trim_dac``
+     - 0.0050
+     - drawn, ``signoff/trim_dac.toml`` (PASS)
+   * - ``ring_vco``
+     - 0.0005
+     - drawn, ``signoff/ring_vco.toml`` (PASS)
+   * - power stage, tank, drivers, shifters
+     - 2.058
+     - estimated from the schematics
+   * - total
+     - 2.173
+     -
+
+The MIM plates add up to 1.899 mm2, which is 10.9 times the kit's recommended total per chip (rule MIM.gR, 0.175 mm2). The estimate of a part that is not drawn is 1.1 times its MIM plates plus 3 times the area of its gates with 0.6 um of diffusion on each side.
 
 Open items
 ----------

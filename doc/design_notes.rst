@@ -374,6 +374,10 @@ Open items of the amplifier:
 - The floor follows the bias core while the light-load frequency falls with VIN, so at ss the floor
   sits 96 mV of VCTRL below the 5 uA level.
 - The start-up still relaxes (see "Start-up relaxes instead of ramping").
+- With the amplifier extracted, the second pass of ``amp_slew`` at ss (BOOST low, whose figures
+  are printed but judged by no row) found its operating point only by ngspice's transient
+  fallback in CI on a clean clone of 67fd3ef, so its printed low-bias steps at ss are not
+  figures to rely on. The judged pass (BOOST high) converged by gmin stepping at every corner.
 
 Sense shifter
 -------------
@@ -426,8 +430,22 @@ ff_low_hot    4 MHz      1.04 to 1.36   -0.079               2.018 V
 ff_wcs        4 MHz      0.83 to 1.07   -0.176               2.421 V
 ============= ========== ============== ==================== ===========
 
-The ``sense`` bench gave 0.005 nA (ss_bcs) and 9.7 nA (ff_wcs) at the same crossings. The
-amplifier's crossings were run on the repaired amplifier only (see its results table).
+The ``sense`` bench gave 0.005 nA (ss_bcs) and 9.7 nA (ff_wcs) at the same crossings.
+
+The extracted amplifier's block benches were run at the same crossings (``build/x6_cross_amp_ac``,
+``build/x6_cross_amp_slew`` and ``build/x6_cross_bias_start``), and every row holds there:
+
+============= ================ ================ =============== ================= ============
+Corner        PM, min bias     PM, max bias     Slew up (V/us)  Slew down (V/us)  bias_start
+============= ================ ================ =============== ================= ============
+ss_high_cold  114.0 deg        119.4 deg        0.80            0.45              627 nA
+ss_bcs        113.5 deg        119.9 deg        0.90            0.56              497 nA
+ff_low_hot    110.7 deg        117.3 deg        1.06            0.69              583 nA
+ff_wcs        111.0 deg        118.7 deg        0.95            0.56              615 nA
+============= ================ ================ =============== ================= ============
+
+The crossing configuration had its own ``amp_slew`` bench, which clashed with the main
+configuration's once that bench moved there, so it now takes the main configuration's.
 
 Clock shifter
 -------------
@@ -1079,6 +1097,97 @@ Run times with the repaired amplifier
         - 52,342
         - 39.6 min
         - ``build/st4_diag``
+
+Run times with the amplifier extracted
+   These runs simulate the error amplifier from its extracted netlist, and shared the machine's
+   eight cores with four to seven other simulations. The converter's figures are those of the
+   schematic within 0.1 points of efficiency and 0.1 mV of ripple. The extracted load step at tt
+   takes more steps than the schematic one (66,068 against 55,852 accepted), since it
+   limit-cycles after the step to 1 mA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Corner
+        - Simulated
+        - Step limit and tolerance
+        - Accepted
+        - Rejected
+        - CPU
+        - Run folder
+      * - converter
+        - tt
+        - 16 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 54,140
+        - 11,669
+        - 11.6 min
+        - ``build/x1_conv_tt``
+      * - converter
+        - ss
+        - 16 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 74,632
+        - 21,633
+        - 23.1 min
+        - ``build/x5_converter_ss``
+      * - converter
+        - ff
+        - 16 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 48,312
+        - 9,126
+        - 13.4 min
+        - ``build/x5_converter_ff``
+      * - load_step
+        - tt
+        - 18.3 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 66,068
+        - 14,949
+        - 15.2 min
+        - ``build/x1_step_tt``
+      * - load_step, schematic core
+        - tt
+        - 18.3 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 55,852
+        - 9,874
+        - 8.4 min
+        - ``build/x3_step_tt_sch``
+      * - load_step
+        - ff
+        - 7.8 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 22,413
+        - 3,798
+        - stopped with "timestep too small" (8.8 min)
+        - ``build/x1_step_ff``
+      * - load_step
+        - ff
+        - 18.3 us
+        - 0.5 ns, reltol 1e-4, KLU
+        - 63,473
+        - 15,279
+        - 12.6 min
+        - ``build/x2_step_ff_diag``
+      * - light_load
+        - ff
+        - 210 us
+        - 2 ns, trtol 1
+        - 109,402
+        - 2,037
+        - 17.8 min
+        - ``build/x5_light_load_ff``
+      * - ugf_20u, converter run
+        - tt
+        - 80 us
+        - 1 ns, trtol 1
+        - 88,447
+        - 3,672
+        - 16.4 min
+        - ``build/x5_ugf_20u_tt``
 
 Steps spent at the phase-driver edges
    With the repaired amplifier the 1 mA run at tt accepted 70,074 time points and rejected

@@ -18,11 +18,11 @@ open items are listed in ``signoff/pending``.
    * - Loop margin at light and medium load: gm K dV / C_c is only 3.5 w_p at 5 uA, about 30 degrees
      - high
      - Type-II compensation in ``error_amp`` with a zero device on the adaptive bias, a small share of the bias in the input pair
-     - Pending: the ``load_step`` bench and the model's phase margin against load are not built yet
+     - The model's phase margin against load (own row ``model_loop_margin``, open: 36 degrees at tt and 23 at ff, at 5 uA with AWAKE high) and the ``load_step`` bench (open: it limit-cycles with the extracted amplifier)
    * - Start-up cannot settle at ff within 25 us with an integrator alone
      - high
      - The compensation zero, soft start as a closed-loop ramp on a second input device of ``error_amp``
-     - The ``startup`` row at every corner, which still misses (listed); the model run is not built yet
+     - The ``startup`` row at every corner, which still misses (listed); the model's start-up was not made a row, since the model does not hold the boost's large-signal behaviour (``doc/model.rst``, "Results")
    * - Controller charge of 8 pC a cycle gives 57% at ss
      - high
      - The VCO and clock shifters are budgeted at 1.5 pC a cycle
@@ -42,7 +42,7 @@ open items are listed in ``signoff/pending``.
    * - VOUT headroom at ss with 3 ns of dead time
      - high
      - Dead time of 1.43 ns at ss and 0.83 ns at ff from the ``stage`` bench
-     - ``converter`` at ss; the run with VREF raised by 10 mV and the model's fsw are not built yet
+     - ``converter`` at ss, and the model's fsw at 1 mA against the transistors' (``doc/model.rst``); the run with VREF raised by 10 mV was not made
    * - AWAKE adds gm but no slew
      - high
      - BOOST arms the slew boost in ``error_amp``, which drives C_c in proportion to the error beyond a band of about 40 mV
@@ -77,8 +77,8 @@ open items are listed in ``signoff/pending``.
      - ``startup`` (the search runs with it) and ``control_swing``
    * - VOUT and efficiency at 1 mA never held with the extracted controller
      - high
-     - Not built yet: a configuration of kind analog for the layout core that reruns ``converter`` and ``startup`` on the extracted netlist
-     - Pending: the layout core is not drawn yet
+     - The core (``error_amp``, ``trim_dac``, ``ring_vco``) is drawn, each cell with its own configuration, and ``signoff/hatchpump.toml`` simulates all three from their extracted netlists in every bench
+     - ``converter`` at tt, ss and ff on the extracted core (``build/x1_conv_tt``, ``x5_converter_ss``, ``x5_converter_ff``); ``startup`` and ``load_step`` are open (the load step limit-cycles with the extracted amplifier, design notes "Load step limit-cycles with the drawn amplifier")
 
 Review of the first circuit
 ---------------------------
@@ -126,7 +126,7 @@ level").
    * - C_c is one MIM of 33,306 um2 against the 5,625 um2 of rule MIM.g, and its 0.4 pF bottom plate is missing
      - high, for the core
      - C_c is six cap_cmim units of 75 um square, with a 405 fF Metal5 estimate on the zero node
-     - ``signoff/error_amp.toml``: the drawn amplifier is DRC clean and LVS matched, with its own phase-margin row on the extracted netlist; the main configuration still runs its schematic (``layout-core``)
+     - ``signoff/error_amp.toml``: the drawn amplifier is DRC clean and LVS matched, with its own phase-margin row on the extracted netlist, and the main configuration simulates it extracted
    * - The sense shifter draws 0.62 uA at tt and up to 16 uA at ff in RUN
      - low
      - The sense comparator runs from HOLD_H, so it has no supply once HOLD has fallen, and its outputs are parked low

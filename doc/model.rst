@@ -4,8 +4,11 @@ Real-number model
 ``model/hatchpump_model.sv`` is a real-number SystemVerilog model of the converter for Icarus
 (``iverilog -g2012``). The ``model`` bench (``python3 -m hatchpump.model``) measures its
 parameters on the block netlists at each corner, runs it, and prints its figures. Every figure
-on this page comes from the model, with its parameters taken from the schematic blocks (ring VCO
-and trim DAC extracted), in the run folder named beside it.
+on this page comes from the model, with its parameters taken from the block netlists that ``signoff/hatchpump.toml``
+names, in the run folder named beside it. The figures recorded on this page come from runs with
+the ring VCO and trim DAC extracted and the error amplifier from its schematic, before the
+configuration simulated the amplifier extracted as well; CI reruns the bench on the extracted
+core.
 
 Equations
 ---------

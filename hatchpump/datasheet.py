@@ -94,9 +94,7 @@ def source_of(row, values, context):
     netlists = {entry["netlist"] for entry in values.get(row["name"], [])}
     if netlists == {"layout"}:
         return "extracted"
-    if netlists:
-        return "schematic, core extracted" if context["core_drawn"] else "schematic"
-    return ""
+    return "schematic, core extracted" if context["core_drawn"] else "schematic"
 
 
 def status_of(row, items):
@@ -122,6 +120,32 @@ def corner_cells(row, values):
     return cells
 
 
+def logged_cells(row, folder):
+    """Figures of a row whose runs did not all give a value, read from each run's own log."""
+    bench, name = row["figure"].split(".", 1)
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(-?[0-9.]+(?:e[-+]?[0-9]+)?)", re.I | re.M)
+    cells = {}
+    for corner in CORNERS:
+        found, runs = [], sorted((folder / "spec" / bench).glob(f"{corner}*"))
+        for run in runs:
+            for log in ("run.log", "command.log"):
+                path = run / log
+                match = pattern.search(path.read_text(errors="replace")) if path.is_file() else None
+                if match:
+                    found.append(float(match[1]))
+                    break
+        if not runs:
+            cells[corner] = ""
+        elif not found:
+            cells[corner] = "no value"
+        elif len(runs) == 1:
+            cells[corner] = number(found[0])
+        else:
+            span = number(min(found)) if min(found) == max(found) else f"{number(min(found))} to {number(max(found))}"
+            cells[corner] = f"{span} ({len(found)} of {len(runs)} runs)"
+    return cells
+
+
 def results(config_path, folder):
     specs, goals = load_config(config_path)
     report, values = read_report(folder)
@@ -132,6 +156,8 @@ def results(config_path, folder):
     rows = []
     for spec in specs:
         cells_by_corner = corner_cells(spec, values)
+        if not any(cells_by_corner.values()) and "." in spec["figure"]:
+            cells_by_corner = logged_cells(spec, folder)
         rows.append({
             "name": spec["name"],
             "about": spec.get("about", spec["name"].replace("_", " ")),
