@@ -100,21 +100,25 @@ XCC4 CCT CCB cap_cmim w=75u l=75u
 XCC5 CCT CCB cap_cmim w=75u l=75u
 XCC6 CCT CCB cap_cmim w=75u l=75u
 
-* Zero resistor
+* Zero resistor and the boost's proportional path
 * R_z is a weak-inversion triode copy of a diode that carries half the tail, so gm R_z
-* stays near 0.5 at every bias. It passes 0.7 of the tail before it saturates, so the
-* bypass devices, each larger than the boost output it serves, short it while the boost
-* drives C_c. XRB4 follows DN and turns on first; XRB1 follows the pull-up mirror, which is
-* the slower node, and lets go last. The floor's sense node shorts it while the floor lifts VCTRL.
+* stays near 0.5 at every bias. It passes 0.7 of the tail before it saturates, so while the
+* boost drives C_c its current goes to ground through a bypass device and R_b, a triode
+* device of about 3 kohm. The drop across R_b lifts VCTRL by about 0.2 V at the full pull-up
+* and lowers it by about 75 mV at the full pull-down at once, a proportional term that damps
+* the loop while the boost fires; without it the boost and the tank are two integrators and
+* the load step limit-cycled. XRB1 follows a copy of the pull-up mirror, so it turns on with
+* the pull-up and lets go last; no bypass gate loads the firing diode DN, whose charging
+* delayed the pull-up. The floor's sense node shorts R_z while the floor lifts VCTRL.
 XZP ZG IREF_TRIM AVIN AVIN sg13_hv_pmos w=4u l=16u     $ half the tail
 XZD ZG ZG GND GND sg13_hv_nmos w=16u l=4u              $ bias diode of R_z
 XRZ CCB ZG GND GND sg13_hv_nmos w=22u l=4u             $ 1.4x the diode, gm R_z near 0.5
-XRB4 CCB DN GND GND sg13_hv_nmos w=200u l=0.5u ng=10   $ 200x the firing diode, 2.5x the pull-up
-XRB1 CCB RBN GND GND sg13_hv_nmos w=200u l=0.5u ng=10  $ held on by the pull-up mirror
-XRB2 CCB DP GND GND sg13_hv_nmos w=150u l=0.5u ng=10   $ 150x the firing diode, 2.5x the pull-down
+XRB1 RBS RBN GND GND sg13_hv_nmos w=200u l=0.5u ng=10  $ 2.5x the pull-up, held on by its mirror
+XRB2 RBS DP GND GND sg13_hv_nmos w=150u l=0.5u ng=10   $ 150x the firing diode, 2.5x the pull-down
+XRBR CCB AVIN RBS GND sg13_hv_nmos w=1.5u l=1u          $ R_b, about 3 kohm in triode
 XRB3 CCB FX GND GND sg13_hv_nmos w=4u l=0.45u          $ shorts R_z while the floor lifts VCTRL
-XSC RBN PUG AVIN AVIN sg13_hv_pmos w=4u l=0.4u         $ copy of the pull-up diode
-XRD RBN RBN GND GND sg13_hv_nmos w=4u l=0.5u           $ gate diode of XRB1
+XSC RBN PUG AVIN AVIN sg13_hv_pmos w=16u l=0.4u        $ four times the pull-up diode, charges XRB1's gate
+XRD RBN RBN GND GND sg13_hv_nmos w=16u l=0.5u          $ gate diode of XRB1
 
 * Slew boost reference
 XBR0 BPS BOOSTB AVIN AVIN sg13_hv_pmos w=2u l=0.4u

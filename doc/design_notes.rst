@@ -203,11 +203,13 @@ Calibration ran before the bias line settled
 Error amplifier results
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below come from the schematic of ``error_amp`` as it is now, with ``trim_dac`` at code
-10000, run by ``signoff sim`` at each corner with both benches in one run folder, ``build/f_amp_tt``,
-``build/f_amp_ss`` and ``build/f_amp_ff``. In these runs no operating point was reached by
-ngspice's transient fallback. The crossings (ff at 2.0 V, ss at 2.4 V) were run on an earlier
-netlist without the proportional boost and are not repeated here.
+The figures below come from ``error_amp`` as it is now, extracted from its layout, with
+``trim_dac`` extracted at code 10000, run by ``signoff sim signoff/hatchpump.toml amp_ac amp_slew
+bias_start`` at each corner, in ``build/f2_amp_tt``, ``build/f2_amp_ss`` and ``build/f2_amp_ff``.
+Every operating point that a row reads was reached by gmin stepping; the second pass of
+``amp_slew`` at ss (BOOST low, printed and judged by no row) fell back to a transient operating
+point, so its figures are left out. The crossings further down were run on the amplifier of
+commit d7737a8, before R_b.
 
 Open loop (``amp_ac``). Minimum bias is VCTRL 30 mV above the floor with BOOST low, and maximum bias
 is VCTRL = 0.8 V with BOOST high.
@@ -215,41 +217,41 @@ is VCTRL = 0.8 V with BOOST high.
 ======================  =========  =========  =========
 Figure                  tt         ss         ff
 ======================  =========  =========  =========
-pm_min_deg              113.8      114.0      111.6
-pm_max_deg              119.5      120.5      118.4
-op_error_min_mv         0.003      0.009      0.002
-op_error_max_mv         0.0001     0          0
-gm R_z, minimum bias    0.42       0.43       0.39
+pm_min_deg              113.6      113.8      111.3
+pm_max_deg              119.3      120.4      118.2
+op_error_min_mv         0.002      0.002      0.013
+op_error_max_mv         0.0001     0          0.0002
+gm R_z, minimum bias    0.42       0.42       0.39
 gm R_z, maximum bias    0.51       0.53       0.49
-ugf_min_hz              1731       1396       2088
-ugf_max_hz              80,103     48,860     114,790
+ugf_min_hz              1729       1399       2079
+ugf_max_hz              80,061     48,941     114,500
 VCTRL floor (V)         0.370      0.476      0.242
 Supply at minimum (uA)  0.57       0.43       0.77
 ======================  =========  =========  =========
 
 Slew (``amp_slew``). The boost figures are taken between VCTRL = 0.55 V and 0.95 V for 100 mV of
-error, both ways. The drop across R_z is the largest while VCTRL is below 1.2 V. The DC rows come
-from a sweep of the output current against error with VCTRL held at 0.6 V and BOOST high,
-divided by C_c.
+error, both ways. The zero-node figure is the highest CCB while VCTRL is below 1.2 V, which with
+R_b is the short peak at a firing from rest (see "Boost without a proportional term"); while the
+boost fires on, CCB sits near 0.2 V up and -0.08 V down at tt. The DC rows come from a sweep of
+the output current against error with VCTRL held at 0.6 V and BOOST high, divided by C_c.
 
 ===============================  ==================  ==================  ==================
 Figure                           tt                  ss                  ff
 ===============================  ==================  ==================  ==================
-slew_up_v_per_us                 1.09                0.65                1.57
-slew_down_v_per_us               0.56                0.33                0.80
-R_z drop, BOOST high (mV)        47.3                45.1                44.6
-Inside the band, up (mV/us)      10.7                7.7                 26.3
-BOOST low, 100 mV up (mV/us)     0.97                0.71                1.34
-DC, up at 60 / 100 / 150 mV      0.39 / 1.13 / 1.57  0.34 / 0.74 / 0.91  0.17 / 1.49 / 2.47
+slew_up_v_per_us                 1.18                0.76                1.51
+slew_down_v_per_us               0.57                0.34                0.82
+Highest CCB, BOOST high (mV)     414                 292                 512
+Inside the band, up (mV/us)      9.3                 8.7                 27.5
+BOOST low, 100 mV up (mV/us)     0.92                left out            1.35
+DC, up at 60 / 100 / 150 mV      0.39 / 1.13 / 1.57  0.34 / 0.74 / 0.91  0.18 / 1.49 / 2.47
 DC, down at 60 / 100 / 150 mV    0.16 / 0.50 / 0.72  0.15 / 0.32 / 0.41  0.08 / 0.67 / 1.18
 ===============================  ==================  ==================  ==================
 
 The DC rows are in V/us. The boost grows with the error beyond the band, so at 60 mV it is about
-a third of its value at 100 mV. At ss the lift before the in-band steps ends near the floor, so the
-downward figure inside the band there reads the floor and is left out.
+a third of its value at 100 mV.
 
-Bias start-up (``bias_start``, VIN ramped over 100 us with CAL_H high): 558 nA (tt), 419 nA (ss) and
-754 nA (ff), in ``build/b1_bias_tt``, ``_ss`` and ``_ff``.
+Bias start-up (``bias_start``, VIN ramped over 100 us with CAL_H high): 557 nA (tt), 417 nA (ss) and
+753 nA (ff), in the same runs.
 
 VCTRL floor. In a scratch deck in ``build/amp_scratch``, with VCTRL held at 0.2 V and 20 mV of
 error, the floor sources 18 uA (tt), 13 uA (ss) and 22 uA (ff) while CAL_H and SOFT_H are low. With
@@ -257,27 +259,31 @@ either of them high, its sense node sits at 0 V and it sources nothing. With VCT
 floor level, the ring alone runs at 8.6 kHz (tt), 4.7 kHz (ss) and 14.0 kHz (ff) in runs of the
 ring's schematic in the same folder.
 
-Trim and offset (``amp_trim``, tt, ``--samples 100 --seed 1``, run ``build/amp_trim_mc100``). This
-run outside CI used the netlist of commit a217ff5, which has the same input pair, mirror, folding
-sources and trim connections as the present one.
+Trim and offset (``amp_trim``, tt, ``--samples 100 --seed 1``, run ``build/amp_trim_mc100``, 45
+minutes beside other runs on three cores). This run outside CI simulated the amplifier extracted
+from the layout of commit d7737a8 through ``signoff/hatchpump.toml``. The amplifier of the present
+netlist differs from it only in the R_z bypass devices and the order of its wiring tracks (see
+"Load step limit-cycles with the drawn amplifier"), which set no DC offset, so the run was not
+repeated on it.
 
 ================================================  =====  =====  =================
 Figure (mV)                                       Mean   Sigma  Lowest to highest
 ================================================  =====  =====  =================
-Offset before trim, code 10000, calibration bias  0.31   3.29   -6.06 to 8.68
-Offset before trim, code 10000, minimum bias      0.26   3.58   -6.86 to 9.30
-Offset after trim, magnitude, calibration bias    0.26   0.15   0.02 to 0.50
-Offset at minimum bias with the calibration code  0.33   0.23   0.01 to 0.84
-Trim step, calibration bias                       1.013  0.015  0.976 to 1.046
-Trim range above code 10000                       16.20  0.18   15.74 to 16.59
-Trim range below code 10000                       15.19  0.32   14.43 to 15.86
+Offset before trim, code 10000, calibration bias  0.64   3.12   -7.85 to 9.14
+Offset before trim, code 10000, minimum bias      0.61   3.39   -8.61 to 9.74
+Offset after trim, magnitude, calibration bias    0.25   0.15   0.02 to 0.51
+Offset at minimum bias with the calibration code  0.31   0.20   0.01 to 0.82
+Trim step, calibration bias                       1.011  0.016  0.975 to 1.052
+Trim range above code 10000                       16.18  0.20   15.74 to 16.63
+Trim range below code 10000                       15.15  0.33   14.49 to 16.00
 ================================================  =====  =====  =================
 
-The sigma before trim, 3.29 mV, is a fifth of the trim range. No sample ended its search at 00000
-or 11111 (codes 10 to 25), and the best code at minimum bias was the calibration code in 74 samples
-and one step away in the other 26. The ``amp_offset`` row holds the sigma within 5 mV on 8 samples
-in CI. On the present netlist those 8 samples (``build/t1_trim_tt``) give a sigma of 3.71 mV,
-codes 11 to 22 at both biases and a trimmed offset of 0.42 mV at most.
+The sigma before trim, 3.12 mV, is a fifth of the trim range. No sample ended its search at 00000
+or 11111 (codes 8 to 25), and the best code at minimum bias was the calibration code in 80 samples
+and one step away in the other 20. The ``amp_offset`` row holds the sigma within 5 mV on 8 samples
+in CI. The same 100-sample run on the netlist of commit a217ff5 gave a sigma of 3.29 mV,
+a trimmed offset of 0.50 mV at most and the calibration code as the best minimum-bias code in 74
+samples.
 
 The first point of each DC sweep in the trim bench, at -40 mV of error with BOOST high, sits at the
 edge of the slew band and is reached by ngspice's transient fallback. The sweep continues from it,
@@ -366,6 +372,75 @@ Load step limit-cycles with the drawn amplifier
    in S2's isolbox diode during the limit cycle (``build/x1_step_ff``); with reltol = 1e-4 it
    runs to its end (``build/x2_step_ff_diag``, 753 s) with 436 mV peak to peak, and the lowest VOUT
    after AWAKE falls is 0.802 V, so ``load_step_awake_low`` misses at ff as well.
+
+Boost without a proportional term (attempts on the load step)
+   Each variant below is the drawn amplifier, extracted, in the ``load_step`` bench run alone
+   through ``signoff sim signoff/hatchpump.toml load_step --corner X`` (reltol = 3e-4 unless
+   marked), with every other block as before. The figure is the VOUT peak to peak over the last
+   2 us at 1 mA (``settled_pp_mv``, at most 30 mV) and the band is the lowest and highest VOUT
+   from 6 us after the step (0.875 to 0.925 V). At 1 mA the ripple alone is about 13 mV at tt,
+   4 mV at ss and 22 mV at ff.
+
+   ========================================================  ======  ========================  ====================================
+   Amplifier                                                 Corner  Peak to peak, band        Run folder
+   ========================================================  ======  ========================  ====================================
+   As drawn at d7737a8 (XRB4 on DN, buses in name order)     tt      236 mV, 0.78 to 1.01 V    ``build/x1_step_tt``
+   As drawn at d7737a8, reltol = 1e-4                        ff      436 mV, 0.68 to 1.12 V    ``build/x2_step_ff_diag``
+   1. XRB4 removed, XSC and XRD 8 um                         tt      17.8 mV, 0.880 to 0.898   ``build/v1_step_tt``
+   1. XRB4 removed, XSC and XRD 8 um                         ff      111 mV, 0.859 to 0.970   ``build/v1_step_ff``
+   2. As 1, tracks and buses spread                          tt      19.3 mV, 0.876 to 0.896   ``build/v3_step_tt``
+   2. As 1, tracks and buses spread                          ss      4.7 mV, 0.903 to 0.908    ``build/v3_step_ss``
+   2. As 1, tracks and buses spread                          ff      35.6 mV, 0.863 to 0.899   ``build/v3_step_ff``
+   2. The same, reltol = 1e-4                                ff      28.6 mV, 0.877 to 0.906   ``build/v3r_step_ff``
+   3a. As 2, XSC and XRD 16 um (faster bypass)               ff      315 mV, 0.756 to 1.071    ``build/v4a_step_ff``
+   3b. As 2, a 50 um XRB4 back on DN                         ff      375 mV, 0.725 to 1.100    ``build/v4b_step_ff``
+   3c. As 2, pull-up XSU 16 times XSP                        ff      298 mV, 0.766 to 1.064    ``build/v4c_step_ff``
+   3d. As 2, XSC and XRD 4 um (slower bypass)                ff      25.2 mV, 0.894 to 0.919   ``build/v5a_step_ff``
+   3e. As 2, pull-up XSU 24 times XSP                        ff      23.4 mV, 0.890 to 0.914   ``build/v5b_step_ff``
+   4. As 3a with R_b of 3 kohm (built)                       tt      16.3 mV, 0.883 to 0.900   ``build/v6a_step_tt``
+   4. As 3a with R_b of 3 kohm (built)                       ss      8.1 mV, 0.885 to 0.893    ``build/v6a_step_ss``
+   4. As 3a with R_b of 3 kohm (built)                       ff      23.5 mV, 0.883 to 0.907   ``build/v6a_step_ff``
+   4. The same, reltol = 1e-4                                ff      23.1 mV, 0.884 to 0.907   ``build/v6ar_step_ff``
+   4b. As 3a with R_b of 4.6 kohm                            ff      24.9 mV, 0.880 to 0.905   ``build/v6b_step_ff``
+   ========================================================  ======  ========================  ====================================
+
+   Removing XRB4 took its 0.5 pF gate off the firing diode DN, and the step settled at tt (1). At
+   ff it still relaxed until about 6 us after the step and then sat 30 to 70 mV above VREF. Ordering each channel's tracks and the buses so that every net
+   that moves while the boost fires lies between nets that a supply or a logic driver holds
+   (``spread`` in ``layout/core.py``, at no cost in area) cut the coupling from DN to DP from
+   32 fF to 6.4 fF and from C_c's top plate to DN from 24 fF to 3.6 fF, and DN's wiring from 75
+   to 58 fF (2). At ff the relaxation then died out after about five swings, but the figure sat
+   at the limit and moved with the tolerance (35.6 mV against 28.6 mV). Variants 3a to 3e show
+   what damps it: the bypass of R_z lags the pull-up, so at the start of each firing the boost
+   current flows through R_z and lifts VCTRL at once. A faster bypass (3a,
+   3b) takes that kick away and the loop limit-cycles at 300 to 375 mV; a slower one (3d) makes
+   the kick larger and the step settles, but ``amp_slew`` then saw CCB rise by 0.79 V (tt) to
+   0.96 V (ff) and VCTRL jump through its slew window at 26 V/us (tt) and 61 V/us (ff), the jump
+   that the first review's R_z finding forbids. The boost and the tank are two integrators, and
+   the accidental kick was the only proportional term while the boost fired.
+
+   The built design (4) makes that term a part: the bypass devices XRB1 and XRB2 now reach ground
+   through R_b (XRBR, 1.5 um / 1 um in triode with its gate on AVIN, about 3 kohm), and XRB1's
+   gate copy is four times the pull-up diode so that the bypass follows the pull-up closely. In
+   ``amp_slew`` at tt (``build/v6a_amp_tt``, waveform read from a copy of the deck with CCB
+   written out) CCB sits at 0.14 to 0.21 V while the full pull-up lifts VCTRL from 0.7 V to 2 V
+   and at -0.07 to -0.09 V while the pull-down brings it back. Its peak of 0.41 V comes at a
+   firing from VCTRL near 0 V, where the pull-up mirror starts from off, and falls to 0.2 V within
+   about 0.1 us. Start-up, which fires the pull-up from VCTRL = 0 V, was not rerun with R_b. The
+   load step then settles at every corner and at both tolerances at ff, with the undershoot at 111 mV (tt), 113 mV (ss) and
+   115 mV (ff). R_b of 4.6 kohm (4b) settles as well, and the smaller one was kept for the
+   smaller drop. The drawn amplifier with R_b signs off (``signoff run signoff/error_amp.toml``:
+   DRC clean, LVS matched, its phase-margin rows met, in a copy of the checkout with the same
+   netlist). The schematic's estimated wire loads on DN, DP and PUG (3 fF each) are far below
+   the 58 to 126 fF that the extraction gives; every configuration simulates the extracted
+   amplifier, so the estimates reach only runs made with ``--schematic``.
+
+   ``load_step_end`` still misses at every corner: after the release VOUT overshoots by 197 mV
+   (tt), 105 mV (ss) and 287 mV (ff) and falls back at the 20 uA load's 7.7 mV/us, so the run
+   ends 6 us after AWAKE falls with VOUT at 1.09, 0.99 and 1.18 V, and ``load_step_awake_low``
+   reads the overshoot rather than the dip that follows it. Reaching the dip takes about 12 us
+   (ss) to 37 us (ff) more of simulation at the 0.5 ns step limit, an estimated 3 to 8 minutes of
+   CPU a corner more, which the bench does not spend yet.
 
 Open items of the amplifier:
 
@@ -611,6 +686,19 @@ Light-load results
    moved into the light-load deck, gave the same figures and time points as ``build/ugf_tt3``
    (8.2 minutes against 9.8 minutes of CPU on the shared machine).
 
+AWAKE held high at 20 uA
+   The light-load bench was run at tt for 200 us at 20 uA with AWAKE high from the start
+   (``signoff sim signoff/hatchpump.toml light_load --corner tt --at iload=20u --at awake=1
+   --at vctrl0=0.47 --at tsettle=50u --at tmeas=150u``, run ``build/aw200_tt2``, schematic with
+   the core extracted from the layout of commit d7737a8, 20.9 minutes of CPU, 122,734 accepted
+   time points). VOUT stays between 0.889 and 0.909 V from 50 us to 200 us, with a mean of
+   0.9001 V and a drift of 0.004 mV/us over 17 whole periods; VCTRL stays between 0.474 and
+   0.480 V and the clock runs at 122.5 kHz, so the loop neither drifts nor limit-cycles with the
+   amplifier's bias tripled. AVIN draws 6.76 uA, against 0.79 uA at 5 uA with AWAKE low. A first
+   run with a 1 ns step limit (``build/aw200_tt``) was just as steady until it stopped with
+   "timestep too small" at node VREF at 139 us, so the second run kept the bench's 2 ns limit.
+   The run was made at tt only.
+
 Converter runs stopped on the isolbox diode
    With the ring VCO and trim DAC extracted and the sense shifter's footer in place, the 1 mA
    run stopped with "timestep too small" in the p-well diode of S2's isolbox (``xpc1.xia2``,
@@ -661,18 +749,30 @@ Load step misses its band (open)
 Trim check bench
    ``trim_check`` (``hatchpump/trim_check.py``) runs the amplifier, the trim DAC, the sense shifter
    and nine bit shifters with ``hatchpump_ctrl`` in d_cosim, as the start-up bench wires them, for
-   the calibration search. It then hands the logic nets from the controller to static drivers by
-   swapping resistor values and searches every code in one nested DC sweep at the RUN bias (CAL
-   and BOOST low, VCTRL held at its 1 mA level), for the code whose input offset is smallest.
-   Even codes sweep VOUT up and odd codes down, so that each DC point starts from its neighbour.
-   The
-   difference from the calibration code is ``trim_error_codes``. The same sweep with BOOST high
-   and VCTRL at 0.15 V, where the adaptive device is off, gives ``boost_best_code``. The whole run
-   is one ngspice process, so the mismatch draw is the same for both parts. Each analysis after
-   the transient starts the Icarus instance again, and a search of 64 single sweeps ended in an
-   Icarus error, so the codes are decoded from one swept source. With VCTRL held near the sense
-   inverter's trip point the input bridge of SENSE toggled between analog and event solutions and
-   aborted the sweep, so DC ties it low.
+   the calibration search. A second ngspice run of the same circuit, with static drivers in place
+   of the controller, then searches every code in one nested DC sweep at the RUN bias (CAL and
+   BOOST low, HOLD low, VCTRL held at its 1 mA level), for the code whose input offset is
+   smallest. Even codes sweep VOUT up and odd codes down, so that each DC point starts from its
+   neighbour. The difference from the calibration code is ``trim_error_codes``. The same sweep
+   with BOOST high and VCTRL at 0.15 V, where the adaptive device is off, gives
+   ``boost_best_code``. The codes are decoded from one swept source. With VCTRL held near the
+   sense inverter's trip point the input bridge of SENSE toggled between analog and event
+   solutions and aborted the sweep, which is one more reason the DC run has no bridges.
+
+Trim check runs that never exited
+   The first bench ran the search and the DC sweeps in one ngspice process, so that one seed gave
+   both the same mismatch, and handed the logic nets to static drivers by altering resistors.
+   Each analysis after the transient started the Icarus instance again, and in CI on a clean
+   clone of 67fd3ef two of the four samples at tt and two at ss printed their last sweep and then
+   left ngspice running until the bench's 30-minute limit, a stop at the co-simulation's
+   shutdown. Run alone on this machine the same four tt samples exited (``build/tc_tt_ref``), so
+   the stop does not come every time. The DC sweeps now run in a second process whose deck holds
+   the same subcircuit instances in the same order and no d_cosim instance or bridge. The four
+   tt samples of the split bench (``build/tc_tt``, ``--samples 4 --seed 1``) give offsets within
+   0.004 uV of the one-process run at every code of both sweeps, so the seed draws the same
+   mismatch in both processes, and the same codes (calibration 9 to 15, best 12 to 17,
+   ``trim_error_codes`` 2 to 3). Each search process ran one transient and exited; whether a
+   search alone can still stop at its shutdown is shown only by the runs made since.
 
 Calibration search ends at one code
    All four mismatch samples at tt end their search at code 28 (11100), while the best codes at

@@ -18,7 +18,7 @@ open items are listed in ``signoff/pending``.
    * - Loop margin at light and medium load: gm K dV / C_c is only 3.5 w_p at 5 uA, about 30 degrees
      - high
      - Type-II compensation in ``error_amp`` with a zero device on the adaptive bias, a small share of the bias in the input pair
-     - The model's phase margin against load (own row ``model_loop_margin``, open: 36 degrees at tt and 23 at ff, at 5 uA with AWAKE high) and the ``load_step`` bench (open: it limit-cycles with the extracted amplifier)
+     - The model's phase margin against load (own row ``model_loop_margin``, open: 36 degrees at tt and 23 at ff, at 5 uA with AWAKE high) and the ``load_step`` bench (settles at every corner with the extracted amplifier since R_b; its end-level row stays open)
    * - Start-up cannot settle at ff within 25 us with an integrator alone
      - high
      - The compensation zero, soft start as a closed-loop ramp on a second input device of ``error_amp``
@@ -78,7 +78,7 @@ open items are listed in ``signoff/pending``.
    * - VOUT and efficiency at 1 mA never held with the extracted controller
      - high
      - The core (``error_amp``, ``trim_dac``, ``ring_vco``) is drawn, each cell with its own configuration, and ``signoff/hatchpump.toml`` simulates all three from their extracted netlists in every bench
-     - ``converter`` at tt, ss and ff on the extracted core (``build/x1_conv_tt``, ``x5_converter_ss``, ``x5_converter_ff``); ``startup`` and ``load_step`` are open (the load step limit-cycles with the extracted amplifier, design notes "Load step limit-cycles with the drawn amplifier")
+     - ``converter`` at tt, ss and ff on the extracted core (``build/x1_conv_tt``, ``x5_converter_ss``, ``x5_converter_ff``) and ``load_step`` at every corner (design notes, "Boost without a proportional term"); ``startup`` is open
 
 Review of the first circuit
 ---------------------------
@@ -101,8 +101,8 @@ level").
      - Covered by
    * - R_z saturates near 0.6 of the tail, so large currents skip C_c and VCTRL jumps from 0.6 V to 2.2 V in 100 ns
      - high
-     - R_z is a triode copy of a diode that carries half the tail (gm R_z near 0.5 in every mode); the folding sources are half the tail, below R_z's limit; bypass devices 2.5 times the boost outputs short R_z while the boost drives C_c, one following DN and one following a copy of the pull-up mirror so that it lets go last; the floor's sense node shorts it while the floor lifts VCTRL
-     - Own rows ``amp_slew_up`` and ``amp_slew_down`` and the zero-node drop printed by ``amp_slew`` (45 to 48 mV, every corner); ``load_step`` and ``startup``
+     - R_z is a triode copy of a diode that carries half the tail (gm R_z near 0.5 in every mode); the folding sources are half the tail, below R_z's limit; bypass devices 2.5 times the boost outputs carry the boost current past R_z while the boost drives C_c, the pull-up's following a copy of the pull-up mirror so that it lets go last; the floor's sense node shorts R_z while the floor lifts VCTRL. The bypass reaches ground through R_b (see the next review)
+     - Own rows ``amp_slew_up`` and ``amp_slew_down`` and the zero-node peak printed by ``amp_slew`` (292 to 512 mV with R_b, at a firing from rest; 45 to 48 mV before R_b); ``load_step`` and ``startup``
    * - The slew detector compares VOUT with VREF alone and pulls VCTRL up with 47 uA as soon as HOLD falls
      - high
      - A soft-start twin (XDS) of the detector's VREF device, so the detector sees the lower of SS and VREF, as the input pair does
@@ -143,3 +143,36 @@ level").
      - high
      - ``converter``, ``light_load`` and the 20 uA run print the slope of VOUT over whole switching periods of their window
      - Own rows ``converter_drift``, ``light_load_drift`` and ``ugf_20u_drift`` (0.2 mV/us or less), every corner; those still missed are listed in ``signoff/pending``
+
+Review of the boost's proportional path
+---------------------------------------
+
+With the amplifier drawn and extracted, the load step limit-cycled at tt and ff while the
+schematic settled at tt. The extracted netlist was read for the nodes that the boost charges,
+copies of the extracted run were made with parts of its wiring taken out, and variants of the
+bypass were run through the load step (design notes, "Load step limit-cycles with the drawn
+amplifier" and "Boost without a proportional term"). The findings change one requirement of the
+architecture's large-signal drive of VCTRL: R_z is no longer held to a drop of about 50 mV while
+the boost fires. The boost current now passes a defined resistance, R_b, and the drop across it
+is the loop's proportional term during a firing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - About 0.42 pF of wiring and the 0.5 pF gate of the bypass XRB4 on the firing diodes (under 1 uA) delay the boost, and the 20 uA to 1 mA step limit-cycles at 236 mV (tt) and 436 mV (ff)
+     - high
+     - XRB4 removed from DN; each channel's tracks and the buses ordered so that every net that moves during a firing lies between held nets (DN to DP coupling 32 fF to 6.4 fF, C_c top plate to DN 24 fF to 3.6 fF)
+     - ``load_step`` at every corner
+   * - While the boost fires with R_z bypassed, the boost and the tank are two integrators with no proportional term; the step settles only through the accidental drop across R_z before the bypass turns on, which at 0.79 to 0.96 V makes VCTRL jump as in the first review's R_z finding
+     - high
+     - The bypass devices reach ground through R_b, a 1.5 um / 1 um triode device of about 3 kohm with its gate on AVIN, and the pull-up bypass's gate copy is four times the pull-up diode, so VCTRL moves by about 0.2 V at the full pull-up and -0.08 V at the full pull-down at once
+     - ``load_step`` (16.3, 8.1 and 23.5 mV peak to peak at 1 mA, tt, ss and ff; 23.1 mV at ff with reltol = 1e-4) and the zero-node peak printed by ``amp_slew``
+   * - A firing from rest (VCTRL near 0 V) reaches 0.41 V on the zero node at tt for about 0.1 us before the bypass follows
+     - medium
+     - None yet; start-up fires the pull-up from VCTRL = 0 V
+     - ``amp_slew`` prints it; ``startup`` (open) was not rerun with R_b

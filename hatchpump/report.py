@@ -43,7 +43,7 @@ def main(argv=None):
             print(f"error: {error}", file=sys.stderr)
             status = 1
             continue
-        print(f"{log.parent.name} (schematic):")
+        print(f"{log.parent.name} (schematic, with the error amplifier, ring VCO and trim DAC extracted):")
         for name in args.figures:
             print(f"  {name} = {figures[name]:.6g}")
     return status

@@ -37,8 +37,14 @@ def cal_vctrl(vdd):
     return 0.42 - 0.585 * (vdd - 2.2)
 
 
-def deck(header, netlist, vdd, vlogic, vref, folder):
-    """The trim check deck: calibration with the controller in d_cosim, then the DC search."""
+def deck(header, netlist, vdd, vlogic, vref, part):
+    """One of the trim check's two decks: "search" runs the calibration with the controller in
+    d_cosim, and "codes" searches every code in DC with static drivers and no co-simulation.
+
+    Both decks hold the same subcircuit instances in the same order, so that one seed draws the
+    same mismatch in both. The controller and its bridges draw nothing.
+    """
+    search = part == "search"
     ramp = 2e-6
     release = ramp * 2.0 / vdd
     search_end = release + SEARCH_END_CYCLES * CLOCK_PERIOD
@@ -72,6 +78,9 @@ def deck(header, netlist, vdd, vlogic, vref, folder):
         "CCK CK 0 5f",
         "CRST RSTN 0 5f",
         "",
+    ]
+    if search:
+        lines += [
         "* Controller in Icarus",
         f'.model ctrl d_cosim simulation="ivlng" sim_args=["{VVP}"]',
         "* Read each input at one threshold, since Verilog takes 0 to X and X to 1 as two edges",
@@ -79,33 +88,33 @@ def deck(header, netlist, vdd, vlogic, vref, folder):
         f".model toana dac_bridge out_low=0 out_high={vlogic} t_rise=0.2n t_fall=0.2n",
         "ABRIN [CK RSTN AW SENSEB] [DCK DRSTN DAW DSENSE] tolog",
         "CSENSE SENSE 0 5f",
-        "",
-        "* Sense into the controller in the transient only",
-        "* With VCTRL held near the sense inverter's trip point in DC, the bridge toggled between",
-        "* analog and event solutions and the sweep aborted, so DC ties its input low instead.",
         "RSENSE SENSE SENSEB 1",
-        "RSENSEL SENSEB 0 1e12",
         "ACTRL [DCK DRSTN DAW DSENSE] [DT4 DT3 DT2 DT1 DT0 DHOLD DCAL DBOOST DSOFT DPRE DREADY DFAULT] ctrl",
         "ABROUT [DT4 DT3 DT2 DT1 DT0 DHOLD DCAL DBOOST DSOFT DPRE DREADY DFAULT] "
         "[LT4 LT3 LT2 LT1 LT0 LHOLD LCAL LBOOST LSOFT LPRE READY FAULT] toana",
         "CREADY READY 0 5f",
         "CFAULT FAULT 0 5f",
         "RLHOLD LHOLD HOLD 200",
-        "",
-        "* Logic nets from the controller or from static drivers",
-        "* Each net has both drivers behind resistors; the DC search swaps the values, so the",
-        "* controller and its Icarus run stay in the circuit and no reset redraws anything.",
-    ]
+        ]
+    else:
+        lines += [
+            "* Sense loaded as in the search, and HOLD low as in RUN",
+            "CSENSE SENSE 0 5f",
+            "VLHOLD HOLD 0 dc 0",
+        ]
+    # Each net has a driver from the controller in the search and a static driver in the DC deck
+    controlled, static = ("200", "1e12") if search else ("1e12", "200")
+    lines += ["", "* Logic nets from the controller or from static drivers"]
     for net, logic in (("TRIM4", "LT4"), ("TRIM3", "LT3"), ("TRIM2", "LT2"), ("TRIM1", "LT1"), ("TRIM0", "LT0"),
                        ("CAL", "LCAL"), ("BOOST", "LBOOST"), ("SOFT", "LSOFT"), ("PRE", "LPRE")):
-        lines += [f"RL{net} {logic} {net} 200", f"RS{net} S{net} {net} 1e12"]
+        if search:
+            lines += [f"RL{net} {logic} {net} {controlled}"]
+        lines += [f"RS{net} S{net} {net} {static}"]
         if not net.startswith("TRIM"):
             lines.append(f"VS{net} S{net} 0 dc 0")
     lines += [
         "",
-        "* Static trim drivers, decoding one code source so that one DC sweep covers every code",
-        "* Each analysis after the transient starts the Icarus instance again, and 64 single",
-        "* sweeps ended in an Icarus error, so the search takes two nested sweeps.",
+        "* Static trim drivers, decoding one code source so that one nested DC sweep covers every code",
         "VCODE CODE 0 dc 0",
     ]
     for bit in range(5):
@@ -137,10 +146,20 @@ def deck(header, netlist, vdd, vlogic, vref, folder):
         "",
         "* VCTRL held at its 1 mA level in DC only",
         f"VHOLD VH 0 dc {vctrl}",
-        "RHOLD VH VCTRL 1e12",
+        f"RHOLD VH VCTRL {1e12 if search else 1}",
         "",
         ".option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11",
         ".control",
+    ]
+    if not search:
+        lines.append("* Search all codes in DC at the RUN bias, then with BOOST high and the adaptive device off")
+        for name, boost, held in (("code", 0, vctrl), ("boost", vlogic, cal_vctrl(vdd))):
+            lines += [f"alter VSBOOST dc = {boost}", f"alter VHOLD dc = {held}",
+                      f"dc VX 0 {SWEEP_STEPS} 1 VCODE 0 {len(CODES) - 1} 1",
+                      f"wrdata {name}.txt i(VHOLD)"]
+        lines += ["quit", ".endc", ".end", ""]
+        return "\n".join(lines)
+    lines += [
         "* Run the calibration search",
         f"tran 1n {end:.6g}",
         "rusage trantime traniter tranpoints",
@@ -151,17 +170,7 @@ def deck(header, netlist, vdd, vlogic, vref, folder):
     lines += [
         f"meas tran cal_fault find v(FAULT) at={end - 1e-9:.6g}",
         f"meas tran trip_v find v(VCTRL) when v(PRE)={vlogic / 2} fall=1",
-        "",
-        "* Hand the logic nets to the static drivers at the RUN bias",
     ]
-    for net in ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "CAL", "BOOST", "SOFT", "PRE"):
-        lines += [f"alter RL{net} = 1e12", f"alter RS{net} = 200"]
-    lines += ["alter RHOLD = 1", "alter RSENSE = 1e12", "alter RSENSEL = 1", ""]
-    lines.append("* Search all codes in DC at the RUN bias, then with BOOST high and the adaptive device off")
-    for name, boost, held in (("code", 0, vctrl), ("boost", vlogic, cal_vctrl(vdd))):
-        lines += [f"alter VSBOOST dc = {boost}", f"alter VHOLD dc = {held}",
-                  f"dc VX 0 {SWEEP_STEPS} 1 VCODE 0 {len(CODES) - 1} 1",
-                  f"wrdata {name}.txt i(VHOLD)"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -259,9 +268,14 @@ def main():
         print(f"error: {VVP} is missing; run make rtl", file=sys.stderr)
         return 1
     try:
-        print("calibration search, then all 32 codes in DC at the RUN bias", flush=True)
-        log = simulate(deck(header, netlist, vdd, vlogic, vref, folder), folder, "trim")
+        # Run the search with the controller in d_cosim
+        # The DC sweeps run in a second ngspice without the co-simulation: in one process each
+        # analysis after the transient started Icarus again, and some runs then never exited.
+        print("calibration search with the controller in d_cosim", flush=True)
+        log = simulate(deck(header, netlist, vdd, vlogic, vref, "search"), folder, "trim")
         text = log.read_text(errors="replace")
+        print("all 32 codes in DC at the RUN bias and with BOOST high", flush=True)
+        simulate(deck(header, netlist, vdd, vlogic, vref, "codes"), folder, "codes")
         figures = parse_figures(text, [f"cal_b{bit}" for bit in range(5)] + ["cal_fault"], log)
         calibrated = calibration_code(figures, vlogic)
         found = offsets(folder)

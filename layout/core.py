@@ -320,7 +320,7 @@ AMP_ROWS = [
      + [("XMN1", 8, 1), ("XMN2", 8, 1), ("XMN2", 8, 1), ("XMN1", 8, 1)] * 4
      + [(DUMMY, "n", 12.5, 1.0, "GND"), (DUMMY, "n", 8.0, 4.0, "GND"),
         ("XMN3", 2, 1), ("XMN4", 2, 1), ("XMN4", 2, 1), ("XMN3", 2, 1), (DUMMY, "n", 8.0, 4.0, "GND"),
-        ("XZD", 1, 2), ("XRZ", 1, 2), ("XRB1", 1, 20), ("XRB4", 1, 20), ("XRB2", 1, 15), "XRB3", "XRD"]),
+        ("XZD", 1, 2), ("XRZ", 1, 2), ("XRB1", 1, 20), ("XRB2", 1, 15), "XRBR", "XRB3", "XRD"]),
     ("n", ["XMC1", "XMC2", "XMCA", "XMN9", ("XFR", 1, 2), ("XFQ", 1, 2), "XBR2", "XBR3", "XDSN", "XDSP",
            "XDDN", "XDDP", ("XSD", 1, 6), "XSN", "XSK2", "XSK3", "XLK3"]),
     ("n", ["XCI2", "XBI2", "XG9N", "XG9L", "XINN", "XICN", "XSSD1", "XSSD2", "XVCD", "XCCS", "XBR5",
@@ -335,6 +335,26 @@ AMP_ROWS = [
            ("XDN", 1, 4), ("XDP", 1, 4), ("XDS", 1, 4), "XFI", "XMS1"]),
 ]
 AMP_PORTS = ["AVIN", "GND", "VOUT", "VREF", "VCTRL", "BOOST_H", "CAL_H", "SOFT_H", "TRIMP", "TRIMN", "IREF_TRIM"]
+# Nets that move while the boost fires. Side by side in name order, the firing diode DN took
+# 24 fF from C_c's top plate and 32 fF from DP, so the moving plate lifted DN and the pull-up
+# held on after the error had returned into the band.
+MOVING = {"CCB", "CCT", "DN", "DP", "DTAIL", "FB", "FX", "PUG", "RBN", "VCTRL", "VN"}
+# Nets held by a supply or a logic driver, the best neighbours of a moving net
+HELD = ["GND", "AVIN", "BOOST_H", "BOOSTB", "CAL_H", "CALB", "SOFT_H", "VREF", "VOUT"]
+
+
+def spread(nets):
+    """Nets in track order, with each moving net between two that do not move where there are enough."""
+    moving = sorted(net for net in nets if net in MOVING)
+    still = sorted(net for net in nets if net not in MOVING)
+    still.sort(key=lambda net: HELD.index(net) if net in HELD else len(HELD))
+    order = []
+    while moving or still:
+        if still:
+            order.append(still.pop(0))
+        if moving:
+            order.append(moving.pop(0))
+    return order
 PITCH = 0.6
 RESISTOR_SEGMENTS = 20
 
@@ -444,7 +464,7 @@ def error_amp():
     for kind, entries in AMP_ROWS:
         channel, top, right = amp_row(sheet, kind, entries, devices, bottom)
         count = len(channel.nets())
-        tracks = {net: top + 1.2 + PITCH * index for index, net in enumerate(channel.nets())}
+        tracks = {net: top + 1.2 + PITCH * index for index, net in enumerate(spread(channel.nets()))}
         channels.append((channel, tracks))
         bottom = top + 1.2 + PITCH * count + 1.0
         width = max(width, right)
@@ -499,7 +519,7 @@ def error_amp():
             places[net] = places.get(net, 0) + 1
     for net, _, _ in pins:
         places[net] = places.get(net, 0) + 1
-    shared = [net for net in sorted(places) if places[net] > 1 or net in AMP_PORTS]
+    shared = spread([net for net in places if places[net] > 1 or net in AMP_PORTS])
     buses = {net: -1.0 - 0.8 * index for index, net in enumerate(shared)}
     spans = {}
     for channel, tracks in channels:

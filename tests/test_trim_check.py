@@ -136,15 +136,29 @@ def test_main_reports_the_distance(tmp_path, monkeypatch, capsys):
 
 
 
-def test_deck_hands_the_nets_over_before_the_sweeps(tmp_path):
-    print("checking the order of the calibration, the handover and the DC sweeps")
-    deck = trim_check.deck("/h/header.spice", "/h/cells.spice", 2.2, 1.2, 0.9, tmp_path)
-    assert deck.index("tran 1n") < deck.index("alter RLCAL = 1e12") < deck.index("dc VX")
-    assert "dc VX 0 480 1 VCODE 0 31 1" in deck
-    assert "VX X 0 dc 240" in deck
-    assert "VHOLD VH 0 dc 0.688" in deck
-    assert "alter VHOLD dc = 0.42" in deck
-    assert deck.count("dc VX") == 2
+def test_search_and_code_decks_split_the_run():
+    print("checking that the search runs in d_cosim and the DC sweeps in a deck without it")
+    search = trim_check.deck("/h/header.spice", "/h/cells.spice", 2.2, 1.2, 0.9, "search")
+    codes = trim_check.deck("/h/header.spice", "/h/cells.spice", 2.2, 1.2, 0.9, "codes")
+    assert "d_cosim" in search and "tran 1n" in search and "dc VX" not in search
+    assert "d_cosim" not in codes and "tran " not in codes and "alter RL" not in codes
+    assert "RSTRIM4 STRIM4 TRIM4 200" in codes and "RLTRIM4 LT4 TRIM4 200" in search
+    assert "dc VX 0 480 1 VCODE 0 31 1" in codes
+    assert "VX X 0 dc 240" in codes
+    assert "VHOLD VH 0 dc 0.688" in codes
+    assert "alter VHOLD dc = 0.42" in codes
+    assert codes.count("dc VX") == 2
+    assert search.rstrip().endswith(".end") and codes.rstrip().endswith(".end")
+
+
+def test_both_decks_hold_the_same_instances_in_order():
+    print("checking that one seed draws the same mismatch in both decks")
+    def instances(text):
+        return [line for line in text.splitlines() if line[:1] in "XM"]
+    search = trim_check.deck("/h/header.spice", "/h/cells.spice", 2.2, 1.2, 0.9, "search")
+    codes = trim_check.deck("/h/header.spice", "/h/cells.spice", 2.2, 1.2, 0.9, "codes")
+    assert instances(search) == instances(codes)
+    assert len(instances(codes)) >= 14
 
 
 def test_timing_follows_the_controller():
