@@ -1203,7 +1203,9 @@ Run times with the amplifier extracted
    eight cores with four to seven other simulations. The converter's figures are those of the
    schematic within 0.1 points of efficiency and 0.1 mV of ripple. The extracted load step at tt
    takes more steps than the schematic one (66,068 against 55,852 accepted), since it
-   limit-cycles after the step to 1 mA.
+   limit-cycles after the step to 1 mA. With R_b the step settles, and the load step at tt takes
+   52,579 accepted steps (55,852 on the schematic) and 8.9 minutes; its runs shared the
+   machine with up to seven others as well.
 
    .. list-table::
       :header-rows: 1
@@ -1272,6 +1274,38 @@ Run times with the amplifier extracted
         - 15,279
         - 12.6 min
         - ``build/x2_step_ff_diag``
+      * - load_step, with R_b
+        - tt
+        - 18.3 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 52,579
+        - 8,318
+        - 8.9 min
+        - ``build/v6a_step_tt``
+      * - load_step, with R_b
+        - ss
+        - 18.3 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 64,212
+        - 13,993
+        - 12.4 min
+        - ``build/v6a_step_ss``
+      * - load_step, with R_b
+        - ff
+        - 18.3 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 48,854
+        - 6,861
+        - 7.7 min
+        - ``build/v6a_step_ff``
+      * - load_step, with R_b
+        - ff
+        - 18.3 us
+        - 0.5 ns, reltol 1e-4, KLU
+        - 57,495
+        - 11,724
+        - 9.8 min
+        - ``build/v6ar_step_ff``
       * - light_load
         - ff
         - 210 us
