@@ -174,7 +174,7 @@ bcs).
 Results
 -------
 
-The table below is from the ``signoff run`` of ``signoff/hatchpump.toml`` in ``build/signoff/hatchpump``, finished 2026-12-22 23:37 UTC with the verdict OPEN, in a checkout at commit 67fd3ef. A row marked open is on the list of open items
+The table below is from the ``signoff run`` of ``signoff/hatchpump.toml`` in ``build/signoff/hatchpump``, finished 2026-12-23 05:59 UTC with the verdict OPEN, in a checkout at commit 6b73205. A row marked open is on the list of open items
 (``signoff/pending``) with its reason, and a stretch row is printed but gates nothing. Figures in
 parentheses name the mismatch statistic of the row, or how many of its runs gave a value, since a
 run that stops or times out gives none.
@@ -193,16 +193,16 @@ run that stops or times out gives none.
      - Source
    * - mean VOUT at 1 mA, typical corner (``function_tt``)
      - 0.875 to 0.925 V
-     - 0.9
+     - 0.8999
      -
      -
      - met
      - schematic, core extracted
    * - mean VOUT at 1 mA, nominal devices (``function``)
      - 0.875 to 0.925 V
-     - 0.9
+     - 0.8999
      - 0.9005
-     - 0.9005
+     - 0.8996
      - met
      - schematic, core extracted
    * - mean VOUT at 1 mA after calibration, with mismatch (``vout_1m``)
@@ -214,16 +214,16 @@ run that stops or times out gives none.
      - schematic, core extracted
    * - efficiency at 1 mA (``efficiency_1m``)
      - 60 % or more
-     - 73.74
-     - 75.37
-     - 68.22
+     - 73.65
+     - 75.35
+     - 68.19
      - met
      - schematic, core extracted
    * - output ripple at 1 mA, peak to peak (``ripple_1m``)
      - 30 mV or less
-     - 13
-     - 3.655
-     - 22.1
+     - 12.98
+     - 3.672
+     - 22.36
      - met
      - schematic, core extracted
    * - VOUT within 2% of final, from VIN at 2.0 V, calibration included, 100 uA load (``startup``)
@@ -235,9 +235,9 @@ run that stops or times out gives none.
      - schematic, core extracted
    * - amplifier phase margin at minimum bias (``pm_min_bias``)
      - 60 deg or more
-     - 113.5
+     - 113.6
      - 113.7
-     - 111.2
+     - 111.3
      - met
      - schematic, core extracted
    * - amplifier phase margin at maximum bias (``pm_max_bias``)
@@ -249,14 +249,14 @@ run that stops or times out gives none.
      - schematic, core extracted
    * - switching frequency over amplifier unity-gain frequency at 20 uA (``ugf_20u``)
      - 10 or more
-     - 61.69
-     - 115.4
-     - 41.17
+     - 61.77
+     - 115.3
+     - 41.18
      - met
      - schematic, core extracted
    * - controller current at 5 uA load, AWAKE low (``controller_5u``)
      - 1 uA or less
-     - 0.7857
+     - 0.7852
      -
      -
      - met
@@ -271,13 +271,13 @@ run that stops or times out gives none.
    * - amplifier supply current after a slow VIN ramp, AWAKE low, minimum bias (``bias_start``)
      - 50 nA or more
      - 556.9
-     - 416.9
-     - 752.6
+     - 417.1
+     - 752.8
      - met
      - schematic, core extracted
    * - efficiency 1m tt (``efficiency_1m_tt``)
      - printed
-     - 73.74
+     - 73.65
      -
      -
      - printed (stretch)
@@ -285,7 +285,7 @@ run that stops or times out gives none.
    * - efficiency 1m ss (``efficiency_1m_ss``)
      - printed
      -
-     - 75.37
+     - 75.35
      -
      - printed (stretch)
      - schematic, core extracted
@@ -293,7 +293,7 @@ run that stops or times out gives none.
      - printed
      -
      -
-     - 68.22
+     - 68.19
      - printed (stretch)
      - schematic, core extracted
    * - model efficiency 1m tt (``model_efficiency_1m_tt``)
@@ -369,8 +369,8 @@ run that stops or times out gives none.
    * - lowest bottom-plate voltage at 1 mA (``bottom_plate``)
      - -0.3 V or more
      - -0.1019
-     - -0.06666
-     - -0.1804
+     - -0.06654
+     - -0.1809
      - met
      - schematic, core extracted
    * - lowest bottom-plate voltage through start-up and the load step (``bottom_plate_startup``)
@@ -382,9 +382,9 @@ run that stops or times out gives none.
      - schematic, core extracted
    * - least swing of the ten VIN-domain control nets when each logic control toggles (``control_swing``)
      - 1.8 V or more
-     - 2.219
+     - 2.217
      - 2.015
-     - 2.42
+     - 2.418
      - met
      - schematic, core extracted
    * - sense shifter supply current from VDDL once HOLD has fallen, VCTRL anywhere from 0 V to VIN (leakage only; the first circuit drew 0.62 uA at tt) (``sense_idle``)
@@ -396,112 +396,112 @@ run that stops or times out gives none.
      - schematic, core extracted
    * - upward VCTRL slew from 0.55 V to 0.95 V with the boost firing, 100 mV of error (``amp_slew_up``)
      - 0.5 V/us or more
-     - 0.9515
-     - 0.576
-     - 1.372
+     - 1.182
+     - 0.7639
+     - 1.506
      - met
      - schematic, core extracted
    * - downward VCTRL slew from 0.95 V to 0.55 V with the boost firing, 100 mV of error (``amp_slew_down``)
      - 0.1 V/us or more
-     - 0.5834
-     - 0.3405
-     - 0.8479
+     - 0.5695
+     - 0.3371
+     - 0.8152
      - met
      - schematic, core extracted
    * - error of the amplifier's operating point at minimum bias against its target VCTRL (``amp_op_min``)
      - 10 mV or less
+     - 0.0019
      - 0.002
-     - 0.011
      - 0.0129
      - met
      - schematic, core extracted
    * - error of the amplifier's operating point at maximum bias against its target VCTRL (``amp_op_max``)
      - 10 mV or less
      - 0.0001
-     - 0.0002
+     - 0
      - 0.0002
      - met
      - schematic, core extracted
    * - input-referred offset at trim code 10000 and the calibration bias, sigma over mismatch samples (``amp_offset``)
      - 5 mV or less
-     - 2.319 (sigma of 8 samples)
+     - 3.731 (sigma of 8 samples)
      -
      -
      - met
      - schematic, core extracted
    * - slope of VOUT over the 1 mA window, fitted to whole switching periods (``converter_drift``)
      - 0.2 mV/us or less
-     - 0.004937
-     - 0.0254
-     - 0.02045
+     - 0.002869
+     - 0.02875
+     - 0.1241
      - met
      - schematic, core extracted
    * - slope of VOUT over the 5 uA window, fitted to whole switching periods (``light_load_drift``)
      - 0.2 mV/us or less
-     - 0.02275
-     - 0.02263
-     - 0.001856
+     - 0.02497
+     - 0.02422
+     - 0.03396
      - met
      - schematic, core extracted
    * - slope of VOUT over the 20 uA window, fitted to whole switching periods (``ugf_20u_drift``)
      - 0.2 mV/us or less
-     - 0.1066
-     - 0.02595
-     - 0.02287
+     - 0.1133
+     - 0.02608
+     - 0.02893
      - met
      - schematic, core extracted
    * - VOUT peak to peak over the last 2 us at 1 mA after a step from 20 uA (``load_step_limit_cycle``)
      - 30 mV or less
-     - 236.2
-     - 5.161
-     - no value
-     - open
+     - 16.32
+     - 8.13
+     - 23.52
+     - met
      - schematic, core extracted
    * - lowest VOUT from 6 us after the step to 1 mA until the release (``load_step_band_low``)
      - 0.875 V or more
-     - 0.7767
-     - 0.9199
-     - no value
-     - open
+     - 0.8832
+     - 0.8849
+     - 0.8832
+     - met
      - schematic, core extracted
    * - highest VOUT from 6 us after the step to 1 mA until the release (``load_step_band_high``)
      - 0.925 V or less
-     - 1.013
-     - 0.925
-     - no value
-     - open
+     - 0.8996
+     - 0.893
+     - 0.9067
+     - met
      - schematic, core extracted
    * - lowest VOUT after AWAKE falls during the release overshoot (``load_step_awake_low``)
      - 0.875 V or more
-     - 1.006
-     - 0.9751
-     - no value
-     - open
+     - 0.971
+     - 0.9517
+     - 0.9879
+     - met
      - schematic, core extracted
    * - mean VOUT over the last 1 us of the load-step run, which must be back in its band for the row above to count (``load_step_end``)
      - 0.875 to 0.925 V
-     - 1.095
-     - 0.9954
-     - no value
+     - 1.09
+     - 0.994
+     - 1.183
      - open
      - schematic, core extracted
    * - distance of the calibration code from the best code at the RUN bias (``trim_search``)
      - 1 codes or less
-     - 2 to 3 (2 of 4 runs)
-     - 2 (2 of 4 runs)
-     - 2 to 3 (4 of 4 runs)
+     - 2 to 4 (4 of 4 runs)
+     - 1 (1 of 4 runs)
+     - 2 to 4 (4 of 4 runs)
      - open
      - schematic, core extracted
    * - least loop phase margin from 5 uA to 1 mA, AWAKE low and high (model) (``model_loop_margin``)
      - 50 deg or more
-     - 35.87
+     - 35.86
      - 55.15
-     - 22.45
+     - 22.57
      - open
      - model
    * - model gap tt pp (``model_gap_tt_pp``)
      - 3 or less
-     - 0.3165
+     - 0.2231
      -
      -
      - met
@@ -509,7 +509,7 @@ run that stops or times out gives none.
    * - model gap ss pp (``model_gap_ss_pp``)
      - 3 or less
      -
-     - 0.0575
+     - 0.0365
      -
      - met
      - goal
@@ -517,7 +517,7 @@ run that stops or times out gives none.
      - 3 or less
      -
      -
-     - 0.1229
+     - 0.1566
      - met
      - goal
 
@@ -560,7 +560,7 @@ Area
      - Area (mm2)
      - Source
    * - ``error_amp``
-     - 0.1099
+     - 0.1143
      - drawn, ``signoff/error_amp.toml`` (PASS)
    * - ``trim_dac``
      - 0.0050
@@ -572,7 +572,7 @@ Area
      - 2.058
      - estimated from the schematics
    * - total
-     - 2.173
+     - 2.178
      -
 
 The MIM plates add up to 1.899 mm2, which is 10.9 times the kit's recommended total per chip (rule MIM.gR, 0.175 mm2). The estimate of a part that is not drawn is 1.1 times its MIM plates plus 3 times the area of its gates with 0.6 um of diffusion on each side.

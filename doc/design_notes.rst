@@ -616,8 +616,25 @@ Light-load runs stopped at a switching edge
    the stop is decided by how the run enters an edge, and the diode named is where Newton's
    junction limiting last fired. The light-load deck now sets ``trtol`` to 1 (ngspice's default is
    7), so a step that meets an edge is cut back earlier. The largest move of CLK1 in a whole 1 ns
-   step of the 20 uA run fell to 33 mV (``build/ugf_tt2``), and every run since has run to its end.
-   The power stage, its isolbox devices and the kit's model card are unchanged.
+   step of the 20 uA run fell to 33 mV (``build/ugf_tt2``), and every run up to commit d7737a8
+   ran to its end. The power stage, its isolbox devices and the kit's model card are unchanged.
+
+   With R_b and the reordered amplifier tracks, the 5 uA run at tt stopped again, at 115.6 us in
+   the ``dinner`` diode of S2's second isolbox (``xpc1.xia3``), in CI on a clean clone of
+   2e9e420 (``build/signoff/hatchpump/spec/light_load/tt`` of that clone, 60,911 accepted points
+   in 20 minutes), while ss and ff ran to their end. The light-load deck's step limit is now
+   1.5 ns instead of 2 ns; the 20 uA run sets its own 1 ns and is unchanged. Run alone at tt
+   (``build/ll_fix_1.5n``) the 5 uA run reached its end with 145,812 accepted points in 20.3
+   minutes of CPU, a controller current of 0.785 uA (0.786 uA at 2 ns on the amplifier of
+   67fd3ef in CI) and a drift of 0.025 mV/us. 
+   The 1.5 ns runs in CI on a clean clone of 6b73205 give at ss a controller current of 0.555 uA
+   against 0.555 uA at 2 ns, mean VOUT 0.8976 V against 0.8976 V and a drift of 0.024 mV/us
+   against 0.024 mV/us, in 23.0 against 16.8 minutes of CPU (150,902 against 116,032 accepted
+   points); at ff a controller current of 1.362 uA against 1.362 uA at 2 ns, mean VOUT 0.9011 V
+   against 0.9011 V and a drift of 0.034 mV/us against 0.034 mV/us, in 21.4 against 14.8 minutes
+   of CPU (144,281 against 109,401 accepted points). The drift row's margin is about 0.18 mV/us,
+   so a tenth of it is 0.018 mV/us; no
+   figure moved by as much, and the change is kept at a cost of 6 to 7 minutes of CPU at ss and ff.
 
 Light-load results
    The runs below are of the present decks, from the schematic with the ring VCO and trim DAC
@@ -772,7 +789,12 @@ Trim check runs that never exited
    0.004 uV of the one-process run at every code of both sweeps, so the seed draws the same
    mismatch in both processes, and the same codes (calibration 9 to 15, best 12 to 17,
    ``trim_error_codes`` 2 to 3). Each search process ran one transient and exited; whether a
-   search alone can still stop at its shutdown is shown only by the runs made since.
+   search alone can still stop at its shutdown is shown only by the runs made since. In CI on a
+   clean clone of 2e9e420 all twelve search processes exited, and the DC sweep of the codes
+   stopped with "timestep too small" at node VREF in three of the four ss samples (at code 23 in
+   sample 1), after ngspice had fallen back to a transient operating point at several codes. The
+   split deck holds HOLD low, where the one-process deck left it to the controller; whether that
+   or the amplifier's new wiring makes the ss sweep harder was not looked into.
 
 Calibration search ends at one code
    All four mismatch samples at tt end their search at code 28 (11100), while the best codes at
@@ -1897,13 +1919,15 @@ The figures below come from the extracted layouts, in the runs of ``make core`` 
 ========== ========== ===== ===== ========= ==========================================================
 Cell       Area       DRC   LVS   Wiring    Own row
 ========== ========== ===== ===== ========= ==========================================================
-error_amp  109920 um2 clean match 2754 fF   phase margin at maximum bias: 119.3 (tt), 120.4 (ss), 118.2 (ff) deg
+error_amp  114309 um2 clean match 2741 fF   phase margin at maximum bias: 119.3 (tt), 120.4 (ss), 118.2 (ff) deg
 trim_dac   4975 um2   clean match 369 fF    mid-scale step error: -0.14 to 0.07 steps, 8 samples a corner
 ring_vco   535 um2    clean match 31 fF     f at VCTRL = VIN - 0.4 V: 189 (tt), 149 (ss), 215 (ff) MHz
 ========== ========== ===== ===== ========= ==========================================================
 
-The error_amp row is from the CI run of ``.ci/run`` on a clean clone of the commit that drew the
-repaired amplifier again (``build/signoff/error_amp`` of that clone), and the trim_dac row from
+The error_amp row is from the CI run of ``.ci/run`` on a clean clone of commit 2e9e420, which drew
+R_b and ordered the tracks (``build/signoff/error_amp`` of that clone); the amplifier grew from
+109,920 um2 as R_b's gate copy XRD and XSC became 16 um tall, while the track order itself left
+the outline unchanged (110,844 um2 with and without it, before R_b). The trim_dac row is from
 its sign-off with the pull-downs on the bit sources (``build/trim_dac_pulldown``). Most of the
 amplifier's wiring capacitance is the Metal5 plate under C_c, and most of the trim DAC's is
 IREF_TRIM under the gate plate. The ring runs at 7.3 MHz (tt), 2.2 MHz (ss) and

@@ -37,21 +37,21 @@ an extracted cell, the model, the controller's RTL or its routed layout. CI reru
 
 | Row | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|
-| mean VOUT at 1 mA, typical corner (`function_tt`) | 0.875 to 0.925 V | 0.9 |  |  | met | schematic, core extracted |
-| mean VOUT at 1 mA, nominal devices (`function`) | 0.875 to 0.925 V | 0.9 | 0.9005 | 0.9005 | met | schematic, core extracted |
+| mean VOUT at 1 mA, typical corner (`function_tt`) | 0.875 to 0.925 V | 0.8999 |  |  | met | schematic, core extracted |
+| mean VOUT at 1 mA, nominal devices (`function`) | 0.875 to 0.925 V | 0.8999 | 0.9005 | 0.8996 | met | schematic, core extracted |
 | mean VOUT at 1 mA after calibration, with mismatch (`vout_1m`) | 0.875 to 0.925 V | no value | no value | no value | open | schematic, core extracted |
-| efficiency at 1 mA (`efficiency_1m`) | 60 % or more | 73.74 | 75.37 | 68.22 | met | schematic, core extracted |
-| output ripple at 1 mA, peak to peak (`ripple_1m`) | 30 mV or less | 13 | 3.655 | 22.1 | met | schematic, core extracted |
+| efficiency at 1 mA (`efficiency_1m`) | 60 % or more | 73.65 | 75.35 | 68.19 | met | schematic, core extracted |
+| output ripple at 1 mA, peak to peak (`ripple_1m`) | 30 mV or less | 12.98 | 3.672 | 22.36 | met | schematic, core extracted |
 | VOUT within 2% of final, from VIN at 2.0 V, calibration included, 100 uA load (`startup`) | 25 us or less | no value | no value | no value | open | schematic, core extracted |
-| amplifier phase margin at minimum bias (`pm_min_bias`) | 60 deg or more | 113.5 | 113.7 | 111.2 | met | schematic, core extracted |
+| amplifier phase margin at minimum bias (`pm_min_bias`) | 60 deg or more | 113.6 | 113.7 | 111.3 | met | schematic, core extracted |
 | amplifier phase margin at maximum bias (`pm_max_bias`) | 60 deg or more | 119.3 | 120.4 | 118.2 | met | schematic, core extracted |
-| switching frequency over amplifier unity-gain frequency at 20 uA (`ugf_20u`) | 10 or more | 61.69 | 115.4 | 41.17 | met | schematic, core extracted |
-| controller current at 5 uA load, AWAKE low (`controller_5u`) | 1 uA or less | 0.7857 |  |  | met | schematic, core extracted |
+| switching frequency over amplifier unity-gain frequency at 20 uA (`ugf_20u`) | 10 or more | 61.77 | 115.3 | 41.18 | met | schematic, core extracted |
+| controller current at 5 uA load, AWAKE low (`controller_5u`) | 1 uA or less | 0.7852 |  |  | met | schematic, core extracted |
 | efficiency at 20 uA (model) (`efficiency_20u`) | 55 % or more | 68.78 | 73.24 | 61.03 | met | model |
-| amplifier supply current after a slow VIN ramp, AWAKE low, minimum bias (`bias_start`) | 50 nA or more | 556.9 | 416.9 | 752.6 | met | schematic, core extracted |
-| efficiency 1m tt (`efficiency_1m_tt`) | printed | 73.74 |  |  | printed (stretch) | schematic, core extracted |
-| efficiency 1m ss (`efficiency_1m_ss`) | printed |  | 75.37 |  | printed (stretch) | schematic, core extracted |
-| efficiency 1m ff (`efficiency_1m_ff`) | printed |  |  | 68.22 | printed (stretch) | schematic, core extracted |
+| amplifier supply current after a slow VIN ramp, AWAKE low, minimum bias (`bias_start`) | 50 nA or more | 556.9 | 417.1 | 752.8 | met | schematic, core extracted |
+| efficiency 1m tt (`efficiency_1m_tt`) | printed | 73.65 |  |  | printed (stretch) | schematic, core extracted |
+| efficiency 1m ss (`efficiency_1m_ss`) | printed |  | 75.35 |  | printed (stretch) | schematic, core extracted |
+| efficiency 1m ff (`efficiency_1m_ff`) | printed |  |  | 68.19 | printed (stretch) | schematic, core extracted |
 | model efficiency 1m tt (`model_efficiency_1m_tt`) | printed | 73.43 |  |  | printed (stretch) | model |
 | model efficiency 1m ss (`model_efficiency_1m_ss`) | printed |  | 75.31 |  | printed (stretch) | model |
 | model efficiency 1m ff (`model_efficiency_1m_ff`) | printed |  |  | 68.35 | printed (stretch) | model |
@@ -62,28 +62,28 @@ an extracted cell, the model, the controller's RTL or its routed layout. CI reru
 | worst setup slack at the slow and fast corners, 5% derate (`flow_setup`) | 0 ns or more | 148.9 |  |  | met | routed (OpenROAD) |
 | worst hold slack at the slow and fast corners, 5% derate (`flow_hold`) | 0 ns or more | 0.092 |  |  | met | routed (OpenROAD) |
 | violations after detailed routing (`flow_route`) | 0 or less | 0 |  |  | met | routed (OpenROAD) |
-| lowest bottom-plate voltage at 1 mA (`bottom_plate`) | -0.3 V or more | -0.1019 | -0.06666 | -0.1804 | met | schematic, core extracted |
+| lowest bottom-plate voltage at 1 mA (`bottom_plate`) | -0.3 V or more | -0.1019 | -0.06654 | -0.1809 | met | schematic, core extracted |
 | lowest bottom-plate voltage through start-up and the load step (`bottom_plate_startup`) | -0.3 V or more | no value | no value | no value | open | schematic, core extracted |
-| least swing of the ten VIN-domain control nets when each logic control toggles (`control_swing`) | 1.8 V or more | 2.219 | 2.015 | 2.42 | met | schematic, core extracted |
+| least swing of the ten VIN-domain control nets when each logic control toggles (`control_swing`) | 1.8 V or more | 2.217 | 2.015 | 2.418 | met | schematic, core extracted |
 | sense shifter supply current from VDDL once HOLD has fallen, VCTRL anywhere from 0 V to VIN (leakage only; the first circuit drew 0.62 uA at tt) (`sense_idle`) | 50 nA or less | 0.05844 | 0.001351 | 4.398 | met | schematic, core extracted |
-| upward VCTRL slew from 0.55 V to 0.95 V with the boost firing, 100 mV of error (`amp_slew_up`) | 0.5 V/us or more | 0.9515 | 0.576 | 1.372 | met | schematic, core extracted |
-| downward VCTRL slew from 0.95 V to 0.55 V with the boost firing, 100 mV of error (`amp_slew_down`) | 0.1 V/us or more | 0.5834 | 0.3405 | 0.8479 | met | schematic, core extracted |
-| error of the amplifier's operating point at minimum bias against its target VCTRL (`amp_op_min`) | 10 mV or less | 0.002 | 0.011 | 0.0129 | met | schematic, core extracted |
-| error of the amplifier's operating point at maximum bias against its target VCTRL (`amp_op_max`) | 10 mV or less | 0.0001 | 0.0002 | 0.0002 | met | schematic, core extracted |
-| input-referred offset at trim code 10000 and the calibration bias, sigma over mismatch samples (`amp_offset`) | 5 mV or less | 2.319 (sigma of 8 samples) |  |  | met | schematic, core extracted |
-| slope of VOUT over the 1 mA window, fitted to whole switching periods (`converter_drift`) | 0.2 mV/us or less | 0.004937 | 0.0254 | 0.02045 | met | schematic, core extracted |
-| slope of VOUT over the 5 uA window, fitted to whole switching periods (`light_load_drift`) | 0.2 mV/us or less | 0.02275 | 0.02263 | 0.001856 | met | schematic, core extracted |
-| slope of VOUT over the 20 uA window, fitted to whole switching periods (`ugf_20u_drift`) | 0.2 mV/us or less | 0.1066 | 0.02595 | 0.02287 | met | schematic, core extracted |
-| VOUT peak to peak over the last 2 us at 1 mA after a step from 20 uA (`load_step_limit_cycle`) | 30 mV or less | 236.2 | 5.161 | no value | open | schematic, core extracted |
-| lowest VOUT from 6 us after the step to 1 mA until the release (`load_step_band_low`) | 0.875 V or more | 0.7767 | 0.9199 | no value | open | schematic, core extracted |
-| highest VOUT from 6 us after the step to 1 mA until the release (`load_step_band_high`) | 0.925 V or less | 1.013 | 0.925 | no value | open | schematic, core extracted |
-| lowest VOUT after AWAKE falls during the release overshoot (`load_step_awake_low`) | 0.875 V or more | 1.006 | 0.9751 | no value | open | schematic, core extracted |
-| mean VOUT over the last 1 us of the load-step run, which must be back in its band for the row above to count (`load_step_end`) | 0.875 to 0.925 V | 1.095 | 0.9954 | no value | open | schematic, core extracted |
-| distance of the calibration code from the best code at the RUN bias (`trim_search`) | 1 codes or less | 2 to 3 (2 of 4 runs) | 2 (2 of 4 runs) | 2 to 3 (4 of 4 runs) | open | schematic, core extracted |
-| least loop phase margin from 5 uA to 1 mA, AWAKE low and high (model) (`model_loop_margin`) | 50 deg or more | 35.87 | 55.15 | 22.45 | open | model |
-| model gap tt pp (`model_gap_tt_pp`) | 3 or less | 0.3165 |  |  | met | goal |
-| model gap ss pp (`model_gap_ss_pp`) | 3 or less |  | 0.0575 |  | met | goal |
-| model gap ff pp (`model_gap_ff_pp`) | 3 or less |  |  | 0.1229 | met | goal |
+| upward VCTRL slew from 0.55 V to 0.95 V with the boost firing, 100 mV of error (`amp_slew_up`) | 0.5 V/us or more | 1.182 | 0.7639 | 1.506 | met | schematic, core extracted |
+| downward VCTRL slew from 0.95 V to 0.55 V with the boost firing, 100 mV of error (`amp_slew_down`) | 0.1 V/us or more | 0.5695 | 0.3371 | 0.8152 | met | schematic, core extracted |
+| error of the amplifier's operating point at minimum bias against its target VCTRL (`amp_op_min`) | 10 mV or less | 0.0019 | 0.002 | 0.0129 | met | schematic, core extracted |
+| error of the amplifier's operating point at maximum bias against its target VCTRL (`amp_op_max`) | 10 mV or less | 0.0001 | 0 | 0.0002 | met | schematic, core extracted |
+| input-referred offset at trim code 10000 and the calibration bias, sigma over mismatch samples (`amp_offset`) | 5 mV or less | 3.731 (sigma of 8 samples) |  |  | met | schematic, core extracted |
+| slope of VOUT over the 1 mA window, fitted to whole switching periods (`converter_drift`) | 0.2 mV/us or less | 0.002869 | 0.02875 | 0.1241 | met | schematic, core extracted |
+| slope of VOUT over the 5 uA window, fitted to whole switching periods (`light_load_drift`) | 0.2 mV/us or less | 0.02497 | 0.02422 | 0.03396 | met | schematic, core extracted |
+| slope of VOUT over the 20 uA window, fitted to whole switching periods (`ugf_20u_drift`) | 0.2 mV/us or less | 0.1133 | 0.02608 | 0.02893 | met | schematic, core extracted |
+| VOUT peak to peak over the last 2 us at 1 mA after a step from 20 uA (`load_step_limit_cycle`) | 30 mV or less | 16.32 | 8.13 | 23.52 | met | schematic, core extracted |
+| lowest VOUT from 6 us after the step to 1 mA until the release (`load_step_band_low`) | 0.875 V or more | 0.8832 | 0.8849 | 0.8832 | met | schematic, core extracted |
+| highest VOUT from 6 us after the step to 1 mA until the release (`load_step_band_high`) | 0.925 V or less | 0.8996 | 0.893 | 0.9067 | met | schematic, core extracted |
+| lowest VOUT after AWAKE falls during the release overshoot (`load_step_awake_low`) | 0.875 V or more | 0.971 | 0.9517 | 0.9879 | met | schematic, core extracted |
+| mean VOUT over the last 1 us of the load-step run, which must be back in its band for the row above to count (`load_step_end`) | 0.875 to 0.925 V | 1.09 | 0.994 | 1.183 | open | schematic, core extracted |
+| distance of the calibration code from the best code at the RUN bias (`trim_search`) | 1 codes or less | 2 to 4 (4 of 4 runs) | 1 (1 of 4 runs) | 2 to 4 (4 of 4 runs) | open | schematic, core extracted |
+| least loop phase margin from 5 uA to 1 mA, AWAKE low and high (model) (`model_loop_margin`) | 50 deg or more | 35.86 | 55.15 | 22.57 | open | model |
+| model gap tt pp (`model_gap_tt_pp`) | 3 or less | 0.2231 |  |  | met | goal |
+| model gap ss pp (`model_gap_ss_pp`) | 3 or less |  | 0.0365 |  | met | goal |
+| model gap ff pp (`model_gap_ff_pp`) | 3 or less |  |  | 0.1566 | met | goal |
 
 <!-- end of results table -->
 
