@@ -103,12 +103,12 @@ def deck(header, netlist, vdd, vlogic, vref, part):
             "VLHOLD HOLD 0 dc 0",
         ]
     # Each net has a driver from the controller in the search and a static driver in the DC deck
-    controlled, static = ("200", "1e12") if search else ("1e12", "200")
+    static = "1e12" if search else "200"
     lines += ["", "* Logic nets from the controller or from static drivers"]
     for net, logic in (("TRIM4", "LT4"), ("TRIM3", "LT3"), ("TRIM2", "LT2"), ("TRIM1", "LT1"), ("TRIM0", "LT0"),
                        ("CAL", "LCAL"), ("BOOST", "LBOOST"), ("SOFT", "LSOFT"), ("PRE", "LPRE")):
         if search:
-            lines += [f"RL{net} {logic} {net} {controlled}"]
+            lines += [f"RL{net} {logic} {net} 200"]
         lines += [f"RS{net} S{net} {net} {static}"]
         if not net.startswith("TRIM"):
             lines.append(f"VS{net} S{net} 0 dc 0")
