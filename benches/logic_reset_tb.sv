@@ -4,7 +4,7 @@
 
 module logic_reset_tb;
 
-  localparam realtime HALF_PERIOD = 125ns;
+  localparam realtime HALF_PERIOD = 62.5ns;
   localparam int RUN_CYCLES = 200;
 
   logic       clk;

@@ -4,7 +4,7 @@
 
 module logic_tb;
 
-  localparam realtime HALF_PERIOD = 125ns;
+  localparam realtime HALF_PERIOD = 62.5ns;
   localparam realtime PERIOD = 2 * HALF_PERIOD;
   localparam int START_LIMIT_CYCLES = 200;
 
@@ -149,8 +149,7 @@ module logic_tb;
       check($realtime == edge_at, "HOLD fell between clock edges");
       check(cal === 1'b0 && cal_fell_at < $realtime, "HOLD fell before CAL had fallen");
       check(park_cycles >= dut.PARK_CYCLES, $sformatf("PARK lasted %0d cycles", park_cycles));
-      check(soft_start === 1'b0, "SOFT stayed high when HOLD fell");
-      check(boost === 1'b1, "BOOST was low when HOLD fell");
+      check(soft_start === 1'b1, "SOFT was low when HOLD fell");
       check(pre === 1'b0, "PRE was high when HOLD fell");
       if (sense_at_edge !== 1'b0)
         check(trim_fault === 1'b1 && park_cycles == dut.PARK_LIMIT_CYCLES,
@@ -167,10 +166,26 @@ module logic_tb;
       check(pre_pulses == 5, $sformatf("the search had %0d precharges, not 5", pre_pulses));
     end
 
+  // Check that RAMP arms the boost, PARK disarms it and the soft start ends with READY
+  always @(negedge hold)
+    if (rst_n === 1'b1) #1ns check(boost === 1'b1, "BOOST was low when HOLD fell");
+
+  always @(negedge cal)
+    if (rst_n === 1'b1) begin
+      #1ns check(boost === 1'b0, "BOOST stayed high in PARK");
+      check(soft_start === 1'b1, "SOFT was low in PARK");
+    end
+
+  always @(posedge ready)
+    if (rst_n === 1'b1) #1ns check(soft_start === 1'b0, "SOFT stayed high after READY rose");
+
   always @(negedge boost)
-    if (rst_n === 1'b1)
-      check(ready === 1'b1 && cycles_since(ready_rose_at) >= dut.SETTLE_CYCLES,
-            $sformatf("BOOST fell %0d cycles after READY", cycles_since(ready_rose_at)));
+    if (rst_n === 1'b1) begin
+      if (ready === 1'b1)
+        check(cycles_since(ready_rose_at) >= dut.SETTLE_CYCLES,
+              $sformatf("BOOST fell %0d cycles after READY", cycles_since(ready_rose_at)));
+      else #1ns check(cal === 1'b0 && hold === 1'b1 && soft_start === 1'b1, "BOOST fell outside PARK and RUN");
+    end
 
   // Reset with the clock running and release between edges
   task automatic restart(string name);

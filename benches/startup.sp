@@ -12,7 +12,7 @@ VREFS VREFS 0 {vref}
 RREF VREFS VREF 10k
 
 * Calibration clock, reset and AWAKE through their drivers
-VCK CKS 0 pulse(0 {vlogic} 20n 1n 1n 124n 250n)
+VCK CKS 0 pulse(0 {vlogic} 20n 1n 1n 61.5n 125n)
 VRST RSTS 0 pwl(0 0 {t0} 0 {t0+1n} {vlogic})
 VAW AWS 0 pwl(0 0 {tawake} 0 {tawake+1n} {vlogic})
 RCK CKS CK 1k

@@ -7,6 +7,8 @@ XCI1 CALB CAL_H AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
 XCI2 CALB CAL_H GND GND sg13_hv_nmos w=0.3u l=0.45u
 XBI1 BOOSTB BOOST_H AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
 XBI2 BOOSTB BOOST_H GND GND sg13_hv_nmos w=0.3u l=0.45u
+XSI1 SOFTB SOFT_H AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
+XSI2 SOFTB SOFT_H GND GND sg13_hv_nmos w=0.3u l=0.45u
 
 * Bias core
 XMC1 VBNC VBNC GND GND sg13_hv_nmos w=8u l=2u          $ deep weak inversion at 50 nA
@@ -48,9 +50,12 @@ XLK2 LK1 SOFT_H LK2 GND sg13_hv_nmos w=1u l=0.45u
 XLK3 LK2 VBNC GND GND sg13_hv_nmos w=8u l=2u m=4        $ four core copies, about 160 nA
 
 * Adaptive gate switch
+* G9 follows VCTRL outside the search, so the floor also acts in reset and wait.
 XG9N VCTRL CALB G9 GND sg13_hv_nmos w=1u l=0.45u
 XG9P VCTRL CAL_H G9 AVIN sg13_hv_pmos w=1u l=0.4u
-XG9L G9 CAL_H GND GND sg13_hv_nmos w=0.5u l=0.45u
+XG9W VCTRL SOFT_H G9 GND sg13_hv_nmos w=0.5u l=0.45u
+XG9L G9 CAL_H G9L GND sg13_hv_nmos w=0.5u l=0.45u
+XG9M G9L SOFTB GND GND sg13_hv_nmos w=0.5u l=0.45u
 
 * Negative input switches
 XINN VOUT CALB VN GND sg13_hv_nmos w=1u l=0.45u
@@ -59,18 +64,19 @@ XICN VREF CAL_H VN GND sg13_hv_nmos w=1u l=0.45u
 XICP VREF CALB VN AVIN sg13_hv_pmos w=1u l=0.4u
 
 * Soft start
-* A core copy charges SS, and an NMOS pair on SS and VREF takes three quarters of that
-* current from SS as SS passes VREF, so the ramp slows over its last 0.2 V and rounds off
-* into VREF. The rest carries SS on to AVIN.
-XMSS SS VBPC AVIN AVIN sg13_hv_pmos w=6u l=8u          $ three core copies, sets the ramp rate
-XSNA SS SS NT GND sg13_hv_nmos w=1u l=40u              $ strong inversion, steers over about 0.3 V
-XSNB AVIN VREF NT GND sg13_hv_nmos w=1u l=40u
-XSNT NT VBNC GND GND sg13_hv_nmos w=6u l=2u            $ 0.75x XMSS, VBNC copies also carry the leaker share
-XCSS SS GND cap_cmim w=21u l=21u                       $ 0.66 pF, three times the 0.2 pF of gates on SS
-XSSU SS CALB AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
-XSSD1 SS SOFT_H SSD GND sg13_hv_nmos w=0.6u l=0.45u
-XSSD2 SSD CALB GND GND sg13_hv_nmos w=0.6u l=0.45u
-XVCD VCTRL SOFT_H GND GND sg13_hv_nmos w=1u l=0.45u
+* PARK holds SS at 0 V, RAMP charges it from VREF through R_SS, an exponential that rounds
+* into VREF and moves with the passives only, and RUN and the search pull it well above VREF.
+* Only PARK and RAMP have SOFT_H high with CAL_H low, and BOOST_H tells them apart.
+XSSU SS CALB AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u      $ fast, SS above VREF before the search
+XSSR SS SOFT_H AVIN AVIN sg13_hv_pmos w=0.3u l=10u     $ weak, lifts SS past VREF + 0.25 V in about 1 us
+XSSD1 SS SOFT_H SSD1 GND sg13_hv_nmos w=1.5u l=0.45u   $ empties C_SS within the two cycles of PARK
+XSSD2 SSD1 CALB SSD2 GND sg13_hv_nmos w=1.5u l=0.45u
+XSSD3 SSD2 BOOSTB GND GND sg13_hv_nmos w=1.5u l=0.45u
+XRSS VREF SR1 GND rppd w=0.5u l=920u                   $ 0.48 Mohm, R_SS C_SS near 1.55 us
+XSRA SR1 CALB SR2 GND sg13_hv_nmos w=4u l=0.45u        $ wide, the three switches stay under 3% of R_SS at ss
+XSRB SR2 BOOST_H SR3 GND sg13_hv_nmos w=4u l=0.45u
+XSRC SR3 SOFT_H SS GND sg13_hv_nmos w=4u l=0.45u
+XCSS SS GND cap_cmim w=45u l=45u                       $ 3 pF, 15 times the gates on SS
 
 * Input pair
 XMPT TAIL IREF_TRIM AVIN AVIN sg13_hv_pmos w=4u l=8u   $ one line unit, the trim units' reference
@@ -91,6 +97,7 @@ XMN4 TRIMN NG GND GND sg13_hv_nmos w=16u l=4u
 * Compensation switch
 XCCS VCTRL CALB CCT GND sg13_hv_nmos w=2u l=0.45u
 XCCP VCTRL CAL_H CCT AVIN sg13_hv_pmos w=2u l=0.4u
+XCCW VCTRL SOFT_H CCT GND sg13_hv_nmos w=0.5u l=0.45u   $ joins C_c in reset and wait, small on VCTRL
 
 * C_c, six units at the MIM.g limit
 XCC1 CCT CCB cap_cmim w=75u l=75u                      $ 8.4 pF, six make C_c of 50 pF
@@ -145,6 +152,12 @@ XDDP DP DP GND GND sg13_hv_nmos w=1u l=0.5u
 XDLN DN BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
 XDLP DP BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
 
+* Disarm the pull-down while SOFT_H and BOOST_H are both high
+* Near the ramp's end both SS devices conduct, so the pull-down fired 14 mV above VREF, took
+* 70 mV off VCTRL at ff, and the amplifier alone then needed microseconds to bring VOUT back.
+XDRA DP SOFT_H DRA GND sg13_hv_nmos w=0.3u l=0.45u
+XDRB DRA BOOST_H GND GND sg13_hv_nmos w=0.3u l=0.45u
+
 * Slew outputs into C_c
 * The pull-down mirrors DP's diode 60 times. The pull-up mirrors DN's diode 4 times into
 * a PMOS diode and that 20 times again, so it reaches about 64 uA with the whole tail.
@@ -164,14 +177,23 @@ XPK4 BPS BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
 * VCTRL floor
 * A 12x copy of MNC on G9 compares its current with a fixed fraction of the core. Below the
 * floor, FX rises and the follower lifts VCTRL until the copy carries the reference again.
-* Both enable devices are off while CAL_H or SOFT_H is high, and FX is then held low.
+* The floor is off only in the search. In reset and wait it lifts VCTRL and C_c together, so
+* C_c already sits at the floor when the search ends.
 XFI FX VBPC AVIN AVIN sg13_hv_pmos w=1u l=50u          $ about 4 nA of reference
 XFR FX G9 GND GND sg13_hv_nmos w=24u l=4u              $ 12x MNC, ring near 15 kHz at ff on the floor
-XFE1 FE1 CAL_H AVIN AVIN sg13_hv_pmos w=1u l=1u
-XFE2 FE2 SOFT_H FE1 AVIN sg13_hv_pmos w=1u l=1u
+XFE1 FE2 CAL_H AVIN AVIN sg13_hv_pmos w=1u l=1u
+XFE2 FE2 SOFTB AVIN AVIN sg13_hv_pmos w=1u l=1u
 XFP FE2 FX VCTRL GND sg13_hv_nmos w=2u l=0.5u          $ small, 2 fF on VCTRL during calibration
-XFD1 FX CAL_H GND GND sg13_hv_nmos w=0.3u l=0.45u
-XFD2 FX SOFT_H GND GND sg13_hv_nmos w=0.3u l=0.45u
+XFD1 FX CAL_H FXD GND sg13_hv_nmos w=0.3u l=0.45u
+XFD2 FXD SOFTB GND GND sg13_hv_nmos w=0.3u l=0.45u
+
+* Speed the floor in reset and wait
+* The reference alone moves FX at 0.1 V/us, too slow to lift C_c within the wait, so a
+* quarter core copy adds two and a half times its current while CAL_H and SOFT_H are both
+* high. FX lags the lift, so C_c settles 120 to 150 mV above the floor.
+XFW1 FW1 VBPC AVIN AVIN sg13_hv_pmos w=1u l=16u        $ quarter of a core copy, about 10 nA
+XFW2 FW2 CALB FW1 AVIN sg13_hv_pmos w=1u l=1u
+XFW3 FX SOFTB FW2 AVIN sg13_hv_pmos w=1u l=1u
 
 * Release the pull-down near the floor
 * FX moves only about 0.1 V/us, too slow to stop a boosted fall, so a faster copy at ten
@@ -187,7 +209,7 @@ XW3 TRIMN GND cparasitic c=5f
 XW4 NG GND cparasitic c=5f
 XW5 IREF_TRIM GND cparasitic c=10f
 XW6 VN GND cparasitic c=5f
-XW7 SS GND cparasitic c=3f
+XW7 SS GND cparasitic c=5f
 XW8 CCT GND cparasitic c=10f
 XW9 FX GND cparasitic c=2f
 XW10 DN GND cparasitic c=3f

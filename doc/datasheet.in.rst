@@ -58,7 +58,7 @@ to VOUT per period, and the second cell runs 90 degrees behind the first. The lo
 switching frequency so that VIN/2 - VOUT equals the load current times the output resistance of
 the stage. Raising BOOST (AWAKE) raises the amplifier bias ahead of a load step.
 
-The start-up controller ``hatchpump_ctrl`` runs from VDDL on a 4 MHz clock and sequences the
+The start-up controller ``hatchpump_ctrl`` runs from VDDL on an 8 MHz clock and sequences the
 converter after ``rst_n`` rises (which the system releases when VIN reaches 2.0 V):
 
 .. list-table::
@@ -71,19 +71,19 @@ converter after ``rst_n`` rises (which the system releases when VIN reaches 2.0 
      - hold, cal, boost and soft high, trim = 10000
      - while rst_n is low
    * - WAIT
-     - as RESET, while the bias settles
-     - 20 cycles
+     - as RESET, while the bias settles and the floor lifts VCTRL and C_c to its level
+     - 40 cycles
    * - SEARCH
-     - soft low, since SOFT also pulls VCTRL down (CAL holds the soft-start node high); for bit 4 down to 0, set the bit and raise pre for three cycles, then latch sense at the end of the step and keep the bit if sense is high
+     - soft low, which cuts C_c from VCTRL (CAL holds the soft-start node high); for bit 4 down to 0, set the bit and raise pre for three cycles, then latch sense at the end of the step and keep the bit if sense is high
      - 6 cycles for bits 4 and 3, 7 for bits 2 to 0
    * - PARK
-     - cal low, soft high again; boost and hold stay high until sense reads VCTRL low
+     - cal low, soft high again and boost low: the soft-start node is held at 0 V, VCTRL and C_c sit at the floor and the boost is disarmed; hold stays high until sense reads VCTRL low
      - 2 cycles or more
    * - RAMP
-     - hold and soft low, the soft-start node rises past VREF with the loop closed
-     - 24 cycles
+     - hold low, boost high, soft still high: the soft-start node charges from VREF through R_SS with the loop closed
+     - 44 cycles
    * - RUN
-     - ready high; boost stays high for 20 more cycles, then equals ``awake`` through a path that needs no clock
+     - ready high, soft low, which lifts the soft-start node past VREF; boost stays high for 32 more cycles, then equals ``awake`` through a path that needs no clock
      - until reset
 
 A final code of 00000 or 11111 sets ``trim_fault``; the start-up goes on.
@@ -99,7 +99,7 @@ Ports of hatchpump_ctrl
      - Function
    * - clk, rst_n
      - input
-     - 4 MHz calibration clock, asynchronous active-low reset
+     - 8 MHz calibration clock, asynchronous active-low reset
    * - awake
      - input
      - raises BOOST in RUN, also with the clock stopped

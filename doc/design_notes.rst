@@ -1735,11 +1735,11 @@ in one session, so ``signoff`` lists it at tt. A run takes about 70 seconds.
 =============================  ==========================================================================
 Setting                        Value
 =============================  ==========================================================================
-Clock                          250 ns (4 MHz), 0.1 ns uncertainty
+Clock                          125 ns (8 MHz), 0.1 ns uncertainty
 Corners                        slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, repaired together
 Synthesis                      yosys with ``read_slang``, mapped against the slow Liberty
 Derate                         5%, early and late, on cells and nets
-Port budgets                   50 ns at most and 0 ns at least on every input and output
+Port budgets                   25 ns at most and 0 ns at least on every input and output
 Ports                          inputs driven by ``sg13g2_buf_4``, 10 fF on each output
 Fanout                         8 at most, clock tree included (``CTS_CLUSTER_SIZE`` 8)
 Clock tree                     ``CTS_BUF_DISTANCE`` 100 um
@@ -1819,7 +1819,7 @@ in RUN. It samples every output bit every 10 ns and on every change, and ``unkno
 counts the bits that were ever X or Z once reset had been asserted.
 
 The self-checking testbench (``benches/logic_tb.sv``) runs the controller on the real-number
-model (``model/hatchpump_model.sv``) at VIN = 2.2 V and 100 uA on the 4 MHz clock. SENSE comes
+model (``model/hatchpump_model.sv``) at VIN = 2.2 V and 100 uA on the 8 MHz clock. SENSE comes
 from the model unless a case forces it. The cases run in this order:
 
 ============================================  ============================================================
@@ -1844,12 +1844,13 @@ Reset in every state                          reset asserted between clock edges
 ============================================  ============================================================
 
 Monitors run through every case while reset is released and count a failure when the order of
-the controls is broken. HOLD must fall on a clock edge, after CAL has fallen, with SOFT and PRE
+the controls is broken. HOLD must fall on a clock edge, after CAL has fallen, with SOFT high, PRE
 low and BOOST high, after at least ``PARK_CYCLES`` of PARK, with SENSE read low at that edge
 (or trim_fault set and exactly the park limit reached) and, where SENSE comes from the model,
 with the model's VCTRL at or below the sense trip point. CAL never rises without reset, PRE rises only while CAL is high and lasts
 ``PRECHARGE_CYCLES``, the code changes only at clock edges while CAL is high, READY rises
-``RAMP_CYCLES`` after HOLD falls and after five precharges, and BOOST falls no sooner than
+``RAMP_CYCLES`` after HOLD falls and after five precharges, SOFT falls with READY, BOOST falls
+with CAL into PARK and rises with HOLD's fall, and otherwise falls no sooner than
 ``SETTLE_CYCLES`` after READY. Each failure is printed as a ``failed:`` line with the case and
 the time, and the counts are printed last.
 

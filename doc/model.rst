@@ -27,15 +27,18 @@ The amplifier is a transconductance ``gm`` into C_c in series with R_z = ``rz_gm
 and its supply current rise in proportion to fsw above a floor, because the adaptive device is a
 copy of MNC, and BOOST multiplies gm by ``boost_ratio``. With BOOST high, an error beyond
 ``band`` adds a slew current (``slew_gain`` per volt beyond the band, up to ``slew_up`` or
-``slew_down``) and shorts R_z. VCTRL has a floor at ``v_floor`` in RUN.
+``slew_down``) and passes through R_b (``r_b``, 3 kohm) in place of R_z, the proportional term
+of the circuit's boost. VCTRL has a floor at ``v_floor`` outside the search.
 
 In calibration (``cal`` high) the amplifier's inputs are shorted, so its error is the offset
 ``offset`` less (code - 16) times ``trim_step``, the ring stops, and VCTRL is cut from C_c onto
 ``c_cal``. ``pre`` sets VCTRL to the sense trip point ``v_trip``, and once it falls VCTRL moves
 with the sign of the residual offset, which ``sense`` reports while ``hold`` is high.
-``soft_start`` pulls VCTRL and the soft-start node low, and with both it and ``cal`` low the
-soft-start node rises at ``ss_rate`` and slows to a quarter of that rate over its last
-``ss_round`` below VREF. The amplifier's target is the lower of that node and VREF.
+With ``cal`` and ``soft_start`` both high, as in reset and wait, VCTRL and C_c sit at the floor.
+With ``cal`` low the soft-start node follows the circuit's encoding: ``soft_start`` high with
+``boost`` low (PARK) holds it at 0 V, ``soft_start`` and ``boost`` high (RAMP) charge it towards
+VREF with the time constant ``ss_tau``, and ``soft_start`` low (RUN) lifts it towards VIN at
+``ss_lift``. The amplifier's target is the lower of that node and VREF.
 
 Efficiency is taken at steady state. The model finds the fsw at which the stage carries the
 load at VOUT = VREF, and then adds the input's half of the load current, the drive and

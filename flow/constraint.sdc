@@ -3,7 +3,7 @@
 current_design hatchpump_ctrl
 
 # Clock
-set clk_period 250
+set clk_period 125
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 

@@ -14,9 +14,9 @@ STEP_MV = 0.25
 SWEEP_STEPS = round(2 * SWEEP_MV / STEP_MV)
 
 
-# Controller timing at the 4 MHz bench clock, as in the parameters of hatchpump_ctrl
-CLOCK_PERIOD = 250e-9
-WAIT_CYCLES = 20
+# Controller timing at the 8 MHz bench clock, as in the parameters of hatchpump_ctrl
+CLOCK_PERIOD = 125e-9
+WAIT_CYCLES = 40
 PRECHARGE_CYCLES = 3
 STEP_CYCLES = (6, 6, 7, 7, 7)
 
@@ -70,7 +70,7 @@ def deck(header, netlist, vdd, vlogic, vref, part):
         "RSW SWP VOUT 1k",
         "",
         "* Clock, reset and AWAKE through their drivers",
-        f"VCK CKS 0 pulse(0 {vlogic} 20n 1n 1n 124n 250n)",
+        f"VCK CKS 0 pulse(0 {vlogic} 20n 1n 1n 61.5n 125n)",
         f"VRST RSTS 0 pwl(0 0 {release} 0 {release + 1e-9} {vlogic})",
         "RCK CKS CK 1k",
         "RRST RSTS RSTN 1k",

@@ -323,12 +323,13 @@ AMP_ROWS = [
         ("XZD", 1, 2), ("XRZ", 1, 2), ("XRB1", 1, 20), ("XRB2", 1, 15), "XRBR", "XRB3", "XRD"]),
     ("n", ["XMC1", "XMC2", "XMCA", "XMN9", ("XFR", 1, 2), ("XFQ", 1, 2), "XBR2", "XBR3", "XDSN", "XDSP",
            "XDDN", "XDDP", ("XSD", 1, 6), "XSN", "XSK2", "XSK3", "XLK3"]),
-    ("n", ["XCI2", "XBI2", "XG9N", "XG9L", "XINN", "XICN", "XSSD1", "XSSD2", "XVCD", "XCCS", "XBR5",
-           "XDLN", "XDLP", "XPK1", "XPK4", "XFP", "XFD1", "XFD2", "XFB", "XLK1", "XLK2",
-           "XSNA", "XSNB", "XSNT"]),
-    ("p", ["XMPA", "XMPB", "XMPT", "XMPO1", "XMPO2", "XZP", "XMPW", "XMPK", "XCI1", "XBI1", "XG9P",
-           "XINP", "XICP", "XSSU", "XCCP", "XFE1", "XFE2", "XBR6", "XPK3", "XBR0", "XSP", "XSC"]),
-    ("p", ["XBR1", "XBR4", "XMC3", "XMC4", "XMSS", "XFS"]),
+    ("n", ["XCI2", "XBI2", "XSI2", "XG9N", "XG9W", "XG9L", "XG9M", "XINN", "XICN", "XSSD1", "XSSD2", "XSSD3",
+           "XSRA", "XSRB", "XSRC", "XCCS", "XCCW", "XBR5", "XDLN", "XDLP", "XDRA", "XDRB", "XPK1", "XPK4", "XFP", "XFD1",
+           "XFD2", "XFB", "XLK1", "XLK2"]),
+    ("p", ["XMPA", "XMPB", "XMPT", "XMPO1", "XMPO2", "XZP", "XMPW", "XMPK", "XCI1", "XBI1", "XSI1", "XG9P",
+           "XINP", "XICP", "XSSU", "XSSR", "XCCP", "XFE1", "XFE2", "XFW2", "XFW3", "XBR6", "XPK3", "XBR0",
+           "XSP", "XSC"]),
+    ("p", ["XBR1", "XBR4", "XMC3", "XMC4", "XFS", "XFW1"]),
     ("p", [("XSU", 1, 8), "XDT", "XSL"]),
     ("p", [(DUMMY, "p", 10.0, 2.0, "TAIL"), ("XMPN", 2, 1), ("XMPR", 2, 1), ("XMPS", 2, 1),
            ("XMPS", 2, 1), ("XMPR", 2, 1), ("XMPN", 2, 1), (DUMMY, "p", 10.0, 2.0, "TAIL"),
@@ -455,6 +456,28 @@ def amp_row(sheet, kind, entries, devices, bottom):
     return channel, top, max(right for _, _, right in groups)
 
 
+def fold_resistor(sheet, device, kind, left, bottom):
+    """Draw one resistor as series segments above a substrate tap; return its pins."""
+    end_a, end_b, ground = device["nets"][:3]
+    length = device["l"] / RESISTOR_SEGMENTS
+    for index in range(RESISTOR_SEGMENTS):
+        x = left + 2.0 * index
+        sheet.place(kind, x, bottom, w=f"{device['w']:.3f}u", l=f"{length:.3f}u", b=0, ps="0.18u")
+        if index % 2 == 0 and index + 1 < RESISTOR_SEGMENTS:
+            sheet.rect(METAL1, x + 0.02, bottom + length + 0.15, x + 2.48, bottom + length + 0.41)
+        if index % 2 == 1 and index + 1 < RESISTOR_SEGMENTS:
+            sheet.rect(METAL1, x + 0.02, bottom - 0.41, x + 2.48, bottom - 0.15)
+    sheet.place("ptap1", left - 2.0, bottom - 4.0, w="44u", l="0.78u")
+    pins = []
+    for net, x, y in ((end_a, left + 0.25, bottom - 1.5), (end_b, left + 0.25 + 2.0 * (RESISTOR_SEGMENTS - 1), bottom - 2.5)):
+        sheet.strip(x, y, bottom - 0.2)
+        sheet.via(x, y)
+        pins.append((net, x, y))
+    pins.append((ground, left + 20.0, bottom - 3.6))
+    sheet.via(left + 20.0, bottom - 3.6)
+    return pins
+
+
 def error_amp():
     sheet = Sheet("error_amp")
     devices = subcircuit(os.path.join(os.path.dirname(__file__), "..", "circuits", "error_amp.spice"), "error_amp")
@@ -485,7 +508,7 @@ def error_amp():
     pins += [("CCT", 2.5, -170.0 + 37.5), ("CCB", 8.0, -12.0)]
 
     # Place the soft-start and kick capacitors below C_c
-    for name, x, y, size in (("XCSS", 10.0, -205.0, 21.0), ("XSK1", 40.0, -220.0, 6.0)):
+    for name, x, y, size in (("XCSS", 110.0, -225.0, 45.0), ("XSK1", 40.0, -220.0, 6.0)):
         top_net, bottom_net = devices[name]["nets"][:2]
         sheet.place("cmim", x, y, w=f"{size}u", l=f"{size}u")
         sheet.rect(TOP_METAL1, x + 0.48, y + size / 2 - 1.0, x - 4.0, y + size / 2 + 1.0)
@@ -494,23 +517,10 @@ def error_amp():
         sheet.place("via_stack", x + 1.0, y - 3.0, b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
         pins += [(top_net, x - 4.0, y + size / 2), (bottom_net, x + 1.0, y - 3.0)]
 
-    # Fold the core resistor into series segments
-    rs, ground = devices["XRC"]["nets"][:2]
-    length = devices["XRC"]["l"] / RESISTOR_SEGMENTS
-    for index in range(RESISTOR_SEGMENTS):
-        x = 60.0 + 2.0 * index
-        sheet.place("rhigh", x, -240.0, w="0.5u", l=f"{length:.3f}u", b=0, ps="0.18u")
-        if index % 2 == 0 and index + 1 < RESISTOR_SEGMENTS:
-            sheet.rect(METAL1, x + 0.02, -240.0 + length + 0.15, x + 2.48, -240.0 + length + 0.41)
-        if index % 2 == 1 and index + 1 < RESISTOR_SEGMENTS:
-            sheet.rect(METAL1, x + 0.02, -240.41, x + 2.48, -240.15)
-    sheet.place("ptap1", 58.0, -244.0, w="44u", l="0.78u")
-    for net, x, y in ((rs, 60.25, -241.5), (ground, 60.25 + 2.0 * (RESISTOR_SEGMENTS - 1), -242.5)):
-        sheet.strip(x, y, -240.2)
-        sheet.via(x, y)
-        pins.append((net, x, y))
-    pins.append((ground, 80.0, -243.6))
-    sheet.via(80.0, -243.6)
+    # Fold the core and soft-start resistors into series segments
+    # Each sits on its own tap, the second below the first, so that their tracks do not cross.
+    for name, kind, left, bottom in (("XRC", "rhigh", 60.0, -240.0), ("XRSS", "rppd", 160.0, -250.0)):
+        pins += fold_resistor(sheet, devices[name], kind, left, bottom)
 
     # Run each net's track, and a bus for nets that leave their channel
     places = {}
@@ -541,7 +551,7 @@ def error_amp():
         if net in AMP_PORTS:
             sheet.label(net, METAL3, x, max(spans[net]))
 
-    sheet.rect(THICK_OXIDE, min(buses.values()) - 1.0, -246.0, width + 2.0, height + 1.0)
+    sheet.rect(THICK_OXIDE, min(buses.values()) - 1.0, -256.0, width + 2.0, height + 1.0)
     return sheet
 
 

@@ -43,6 +43,7 @@ module hatchpump_model (
   real boost_ratio = 3.0;
   real c_c = 50e-12;
   real rz_gm = 0.5;
+  real r_b = 3e3;
   real go_ratio = 1e-3;
   real v_linear = 0.07;
   real band = 0.04;
@@ -56,9 +57,8 @@ module hatchpump_model (
   real trim_step = 1e-3;
   real v_trip = 0.6;
   real c_cal = 50e-15;
-  real soft_tau = 0.5e-6;
-  real ss_rate = 0.18e6;
-  real ss_round = 0.2;
+  real ss_tau = 1.5e-6;
+  real ss_lift = 0.25e6;
 
   // Shifters
   real i_bits = 1e-9;
@@ -97,6 +97,7 @@ module hatchpump_model (
     boost_ratio = read_real("boost_ratio", boost_ratio);
     c_c = read_real("c_c", c_c);
     rz_gm = read_real("rz_gm", rz_gm);
+    r_b = read_real("r_b", r_b);
     go_ratio = read_real("go_ratio", go_ratio);
     v_linear = read_real("v_linear", v_linear);
     band = read_real("band", band);
@@ -108,9 +109,8 @@ module hatchpump_model (
     trim_step = read_real("trim_step", trim_step);
     v_trip = read_real("v_trip", v_trip);
     c_cal = read_real("c_cal", c_cal);
-    soft_tau = read_real("soft_tau", soft_tau);
-    ss_rate = read_real("ss_rate", ss_rate);
-    ss_round = read_real("ss_round", ss_round);
+    ss_tau = read_real("ss_tau", ss_tau);
+    ss_lift = read_real("ss_lift", ss_lift);
     i_bits = read_real("i_bits", i_bits);
     i_sense = read_real("i_sense", i_sense);
     step_ns = read_real("step_ns", step_ns);
@@ -279,11 +279,11 @@ module hatchpump_model (
     real dt, target, gm, linear, slew, rz, last_phase, charge;
     dt = step_ns * 1e-9;
 
-    // Soft-start node, held high in calibration and low by SOFT
+    // Soft-start node: high in calibration, low in PARK, charged towards VREF in RAMP, lifted in RUN
     if (cal) soft_node = vin;
-    else if (soft_start) soft_node = 0.0;
-    else if (soft_node < vref - ss_round) soft_node = soft_node + ss_rate * dt;
-    else if (soft_node < vin) soft_node = soft_node + 0.25 * ss_rate * dt;
+    else if (soft_start && !boost) soft_node = 0.0;
+    else if (soft_start) soft_node = soft_node + (vref - soft_node) * (1.0 - $exp(-dt / ss_tau));
+    else if (soft_node < vin) soft_node = soft_node + ss_lift * dt;
 
     // Amplifier error, inputs shorted to VREF in calibration
     target = (soft_node < vref) ? soft_node : vref;
@@ -303,16 +303,15 @@ module hatchpump_model (
     firing = (slew != 0.0);
     amp_out = linear + slew;
 
-    // VCTRL: cut from C_c in calibration, pulled low by SOFT, else C_c with R_z
-    if (cal) begin
+    // VCTRL: on C_c at the floor in reset and wait, cut from C_c in the search, else C_c with R_z
+    if (cal && soft_start) begin
+      vctrl = v_floor;
+      v_cc = v_floor;
+    end else if (cal) begin
       if (pre) vctrl = v_trip;
       else vctrl = vctrl + amp_out * dt / c_cal;
-      if (soft_start) vctrl = vctrl * $exp(-dt / soft_tau);
-    end else if (soft_start) begin
-      vctrl = vctrl * $exp(-dt / soft_tau);
-      v_cc = vctrl;
     end else begin
-      rz = firing ? 0.0 : rz_gm / gm;
+      rz = firing ? r_b : rz_gm / gm;
       v_cc = v_cc + amp_out * dt / c_c;
       if (v_cc < v_floor) v_cc = v_floor;
       vctrl = v_cc + rz * amp_out;

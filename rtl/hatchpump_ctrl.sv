@@ -3,14 +3,14 @@
 `timescale 1ns / 1ps
 
 module hatchpump_ctrl #(
-    parameter int WAIT_CYCLES = 20,
+    parameter int WAIT_CYCLES = 40,
     parameter int PRECHARGE_CYCLES = 3,
     parameter int HIGH_STEP_CYCLES = 6,
     parameter int LOW_STEP_CYCLES = 7,
     parameter int PARK_CYCLES = 2,
     parameter int PARK_LIMIT_CYCLES = 16,
-    parameter int RAMP_CYCLES = 24,
-    parameter int SETTLE_CYCLES = 20
+    parameter int RAMP_CYCLES = 52,
+    parameter int SETTLE_CYCLES = 32
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -69,6 +69,7 @@ module hatchpump_ctrl #(
         end
 
         // Wait 5 us for the bias, since NG reached its level about 5 us after rst_n at ss
+        // The floor lifts C_c meanwhile, so the search leaves it at the floor.
         WAIT: begin
           if (count == 6'(WAIT_CYCLES - 2)) begin
             state     <= SEARCH;
@@ -81,7 +82,8 @@ module hatchpump_ctrl #(
         end
 
         // Precharge in the first cycles of a step, then latch the sign at its end
-        // SOFT is low here, since it also pulls VCTRL down, and CAL holds the soft-start node.
+        // SOFT is low here, which cuts C_c from VCTRL and stops the floor, and CAL holds the
+        // soft-start node high.
         // The precharge lasts three cycles, so that the bias line recovers from the bit change
         // (about 8 mV, settling over 0.5 us at tt) before VCTRL is released.
         SEARCH: begin
@@ -93,6 +95,7 @@ module hatchpump_ctrl #(
               state      <= PARK;
               cal        <= 1'b0;
               soft_start <= 1'b1;
+              boost_hold <= 1'b0;
             end else begin
               bit_index <= bit_index - 3'd1;
               trim[bit_index-3'd1] <= 1'b1;
@@ -102,25 +105,28 @@ module hatchpump_ctrl #(
         end
 
         // Release hold only once VCTRL reads low
+        // SOFT high with BOOST low holds the soft-start node at 0 V and disarms the pull-up, and
+        // the floor keeps VCTRL and C_c at its level. RAMP raises BOOST with SOFT still high.
         // A sense stuck high also ends the search at 11111, so after a search that ended at
         // either end HOLD is released at the park limit whatever SENSE reads, and start-up goes on.
         PARK: begin
           trim_fault <= (trim == 5'b00000) || (trim == 5'b11111);
           if (count >= 6'(PARK_CYCLES - 1) &&
               (!sense || (trim_fault && count == 6'(PARK_LIMIT_CYCLES - 1)))) begin
-            state <= RAMP;
-            count <= '0;
-            hold  <= 1'b0;
-            soft_start  <= 1'b0;
+            state      <= RAMP;
+            count      <= '0;
+            hold       <= 1'b0;
+            boost_hold <= 1'b1;
           end
         end
 
         RAMP: begin
           if (count == 6'(RAMP_CYCLES - 1)) begin
-            state <= RUN;
-            count <= '0;
-            run   <= 1'b1;
-            ready <= 1'b1;
+            state      <= RUN;
+            count      <= '0;
+            run        <= 1'b1;
+            ready      <= 1'b1;
+            soft_start <= 1'b0;
           end
         end
 
