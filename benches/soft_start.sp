@@ -4,7 +4,7 @@
 * Reset is released as VIN passes 2.0 V, and the wait lasts 41 cycles from there.
 .param tramp=5u trst={tramp*2.0/vdd} tclk=125n twait={trst+41*tclk}
 .param tsearch={twait+1u} tpre={twait+3*tclk} thold={tsearch+2*tclk}
-.param trun={thold+52*tclk} tboost={trun+32*tclk} tend={thold+14u}
+.param trun={thold+56*tclk} tboost={trun+32*tclk} tend={thold+14u}
 .param rload={vref/100u} t4=1 t3=0 t2=0 t1=0 t0=0
 .include ../circuits/hatchpump.spice
 

@@ -10,6 +10,22 @@ XBI2 BOOSTB BOOST_H GND GND sg13_hv_nmos w=0.3u l=0.45u
 XSI1 SOFTB SOFT_H AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
 XSI2 SOFTB SOFT_H GND GND sg13_hv_nmos w=0.3u l=0.45u
 
+* Decode reset and wait, the only states with CAL_H and SOFT_H high
+XWP1 WAITB CAL_H AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
+XWP2 WAITB SOFT_H AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
+XWN1 WAITB SOFT_H WN1 GND sg13_hv_nmos w=0.6u l=0.45u
+XWN2 WN1 CAL_H GND GND sg13_hv_nmos w=0.6u l=0.45u
+
+* Decode RAMP, the only state with SOFT_H and BOOST_H high and CAL_H low
+XRP1 RAMPB SOFT_H AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
+XRP2 RAMPB BOOST_H AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
+XRP3 RAMPB CALB AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
+XRN1 RAMPB SOFT_H RN1 GND sg13_hv_nmos w=0.6u l=0.45u
+XRN2 RN1 BOOST_H RN2 GND sg13_hv_nmos w=0.6u l=0.45u
+XRN3 RN2 CALB GND GND sg13_hv_nmos w=0.6u l=0.45u
+XRI1 RAMPH RAMPB AVIN AVIN sg13_hv_pmos w=0.6u l=0.4u
+XRI2 RAMPH RAMPB GND GND sg13_hv_nmos w=0.3u l=0.45u
+
 * Bias core
 XMC1 VBNC VBNC GND GND sg13_hv_nmos w=8u l=2u          $ deep weak inversion at 50 nA
 XMC2 VBPC VBNC RS GND sg13_hv_nmos w=8u l=2u m=8       $ 8x MC1, 70 mV across RC at tt
@@ -72,10 +88,12 @@ XSSR SS SOFT_H AVIN AVIN sg13_hv_pmos w=0.3u l=10u     $ weak, lifts SS past VRE
 XSSD1 SS SOFT_H SSD1 GND sg13_hv_nmos w=1.5u l=0.45u   $ empties C_SS within the two cycles of PARK
 XSSD2 SSD1 CALB SSD2 GND sg13_hv_nmos w=1.5u l=0.45u
 XSSD3 SSD2 BOOSTB GND GND sg13_hv_nmos w=1.5u l=0.45u
-XRSS VREF SR1 GND rppd w=0.5u l=920u                   $ 0.48 Mohm, R_SS C_SS near 1.55 us
-XSRA SR1 CALB SR2 GND sg13_hv_nmos w=4u l=0.45u        $ wide, the three switches stay under 3% of R_SS at ss
-XSRB SR2 BOOST_H SR3 GND sg13_hv_nmos w=4u l=0.45u
-XSRC SR3 SOFT_H SS GND sg13_hv_nmos w=4u l=0.45u
+
+* Charge SS from VREF in RAMP
+* One switch on a decoded gate, since a node between two open switches in series left the
+* trim check's DC sweep without a solution.
+XRSS VREF SR1 GND rppd w=0.5u l=880u                   $ 0.46 Mohm, R_SS C_SS near 1.5 us
+XSRS SR1 RAMPH SS GND sg13_hv_nmos w=2u l=0.45u        $ wide, under 1% of R_SS at ss
 XCSS SS GND cap_cmim w=45u l=45u                       $ 3 pF, 15 times the gates on SS
 
 * Input pair
@@ -152,12 +170,6 @@ XDDP DP DP GND GND sg13_hv_nmos w=1u l=0.5u
 XDLN DN BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
 XDLP DP BOOSTB GND GND sg13_hv_nmos w=0.3u l=0.45u
 
-* Disarm the pull-down while SOFT_H and BOOST_H are both high
-* Near the ramp's end both SS devices conduct, so the pull-down fired 14 mV above VREF, took
-* 70 mV off VCTRL at ff, and the amplifier alone then needed microseconds to bring VOUT back.
-XDRA DP SOFT_H DRA GND sg13_hv_nmos w=0.3u l=0.45u
-XDRB DRA BOOST_H GND GND sg13_hv_nmos w=0.3u l=0.45u
-
 * Slew outputs into C_c
 * The pull-down mirrors DP's diode 60 times. The pull-up mirrors DN's diode 4 times into
 * a PMOS diode and that 20 times again, so it reaches about 64 uA with the whole tail.
@@ -190,10 +202,11 @@ XFD2 FXD SOFTB GND GND sg13_hv_nmos w=0.3u l=0.45u
 * Speed the floor in reset and wait
 * The reference alone moves FX at 0.1 V/us, too slow to lift C_c within the wait, so a
 * quarter core copy adds two and a half times its current while CAL_H and SOFT_H are both
-* high. FX lags the lift, so C_c settles 120 to 150 mV above the floor.
+* high. FX lags the lift, so C_c settles 120 to 160 mV above the floor. One switch on a decoded
+* gate, since a node between two open switches next to FX left the open-loop bench without an
+* operating point at tt.
 XFW1 FW1 VBPC AVIN AVIN sg13_hv_pmos w=1u l=16u        $ quarter of a core copy, about 10 nA
-XFW2 FW2 CALB FW1 AVIN sg13_hv_pmos w=1u l=1u
-XFW3 FX SOFTB FW2 AVIN sg13_hv_pmos w=1u l=1u
+XFW2 FX WAITB FW1 AVIN sg13_hv_pmos w=1u l=1u
 
 * Release the pull-down near the floor
 * FX moves only about 0.1 V/us, too slow to stop a boosted fall, so a faster copy at ten

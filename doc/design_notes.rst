@@ -444,8 +444,8 @@ Boost without a proportional term (attempts on the load step)
 
 Open items of the amplifier:
 
-- The soft-start ramp follows the bias core, so it takes 9.9 us at ss against 5.9 us at tt, which
-  spends part of the start-up budget at ss.
+- At ff VOUT runs ahead of the soft-start node over the end of the ramp and the pull-down then
+  takes too much off VCTRL (see "Pull-down fired at the end of the ramp").
 - The floor follows the bias core while the light-load frequency falls with VIN, so at ss the floor
   sits 96 mV of VCTRL below the 5 uA level.
 - The start-up still relaxes (see "Start-up relaxes instead of ramping").
@@ -1713,6 +1713,140 @@ Start-up relaxes instead of ramping (open)
    a proportional term and a RAMP that starts VCTRL at the floor rather than at 0 V. Each run took
    15 to 40 minutes of CPU, most of it in the bursts after HOLD falls, so the row also stays beyond
    the bench's 15-minute limit.
+
+Soft start
+----------
+
+The start-up sequence now tells PARK, RAMP and RUN apart inside the amplifier on its three
+control inputs, and the soft-start node SS is charged from VREF through a resistor. The figures
+below are from ``benches/soft_start.sp`` (bench ``soft_start``), which ramps VIN as the start-up
+bench does, holds the controls of each state through their drivers' resistance with a
+one-microsecond stand-in for the search, releases HOLD at trim code 16 and runs 14 us past it
+at 100 uA. Every run is extracted (the core cells from their layouts) and converged by gmin
+stepping, with no transient operating point.
+
+============  =====  =====  =====  ============================================================
+State         CAL    SOFT   BOOST  Amplifier
+============  =====  =====  =====  ============================================================
+RESET, WAIT   1      1      1      SS at AVIN, C_c on VCTRL, the floor lifts both (with a faster
+                                   FX), the bias line pulled down
+SEARCH        1      0      1      SS at AVIN, C_c cut from VCTRL, floor off
+PARK          0      1      0      SS at 0 V, VCTRL and C_c at the floor, boost disarmed
+RAMP          0      1      1      SS charged from VREF through R_SS (0.46 Mohm on 3 pF), floor on
+RUN           0      0      hold   SS lifted past VREF towards AVIN at about 0.35 V/us, floor on
+                            or
+                            AWAKE
+============  =====  =====  =====  ============================================================
+
+HOLD fell 13.7 us after VIN reached 2.0 V
+   The 20-cycle wait and the 33-cycle search at the 4 MHz bench clock took 13.25 us before PARK.
+   The bench clock is now 8 MHz in every place that names it (the start-up bench, the trim check,
+   the logic bench and the flow's constraints), the wait is 40 cycles so that the bias still gets
+   its 5 us, and the search keeps its cycle counts. HOLD falls 76 cycles (9.5 us, 9.6 us with the
+   release between edges) after ``rst_n`` at every corner (logic bench, ``build/lg3``). The
+   search then lasts 4.1 us. The trim check at ss with the nominal sample ended 2 codes from
+   the best code (``build/tc2_ss``), inside the 2 to 4 codes of the open ``trim_search`` row; TC_TT_TEXT
+   The flow at 8 MHz closes with 73.9 ns of setup slack and 0.095 ns of hold slack
+   (``build/flow8``).
+
+PARK left VCTRL at 0 V
+   SOFT pulled VCTRL to ground in PARK and the floor was off while SOFT_H was high, so RAMP
+   started with VCTRL at 0 V. The pull-down is gone and the floor is on outside the search. C_c
+   cannot reach the floor within two PARK cycles (50 pF from the floor's 13 to 22 uA, and FX
+   moves at 0.1 V/us), so C_c now joins VCTRL in reset and wait, where the floor lifts both, and a
+   quarter core copy speeds FX while CAL_H and SOFT_H are high. The search cuts C_c from VCTRL as
+   before and leaves it at that level. C_c at the end of the wait and VCTRL when HOLD falls are
+   in the table below, 120 to 160 mV above the floor levels of the amplifier's own bench
+   (0.370, 0.476 and 0.242 V), since FX lags the lift.
+
+Soft-start ramp followed the bias core
+   A copy of the bias core charged SS, so the ramp took 5.4 us at tt, 9.9 us at ss and 3.3 us at
+   ff. SS now charges from VREF through an rppd resistor into a 3 pF MIM, so its time follows
+   R C alone (0.81 to 1.21 times nominal over the corners) and it rounds into VREF. With RAMP at
+   56 cycles (7 us) SS comes within 2% of VREF 5.77 us (tt), 6.91 us (ss) and 4.86 us
+   (ff) after HOLD. The passives' spread is wider than the 5 to 7 us window, so ff lands
+   slightly early.
+
+SS stopped at VREF in RUN
+   The old node continued past VREF at a quarter of its rate, and a node left near VREF holds the
+   target about 23 mV low through the twin device. In RUN a long PMOS now lifts SS at about
+   0.35 V/us (0.24 V/us at ss), so it is 0.25 V above VREF about 1 us into RUN, and 1.13, 0.90
+   and 1.33 V above VREF at the end of the runs.
+
+Pull-down fired at the end of the ramp (open)
+   Near the end of the exponential both SS devices conduct, so the detector's positive side is
+   twice as wide and the pull-down fires about 14 mV above VREF, against 38 mV with SS high. Over
+   the last part of the ramp VOUT runs 20 to 35 mV ahead of SS at ff, because the tank's charging
+   current falls faster than the amplifier moves C_c inside the band (about 10 mV/us of VCTRL,
+   against the 22 mV/us the ramp's slowing asks for at ff). The pull-down then fires, takes about
+   70 mV off VCTRL, and VOUT falls to about 0.85 V, near the pull-up's band edge, where the
+   amplifier's own current lifts VCTRL at only 1 to 5 mV/us (``build/ss5_ff``). In ``build/ss6_ff``
+   the pull-down fired 3 us after HOLD instead, VOUT lagged SS, and at the start of RUN the pull-up
+   fired and VOUT rose to 0.966 V, still falling at the end. Two trials with R_SS 4% longer did not
+   help. With RAMP at 44 cycles and a slower RUN pull-up (``build/ss3_ff``), VOUT still ran ahead
+   and the pull-down fired. With the pull-down disarmed in RAMP (``build/ss4_ff``), VOUT ran 65 mV
+   ahead of SS and peaked at 0.972 V. The fix needs the amplifier to move C_c faster inside the
+   band during RAMP, or a ramp whose slowing the loop can follow at ff.
+
+Nodes between open switches stopped two operating points
+   The first cut passed the RAMP charging path through three switches in series (CAL_H low,
+   SOFT_H and BOOST_H high) and the faster FX through two. In RUN the nodes between them had no
+   DC path, and the trim check's DC sweep of the codes at tt stopped with "timestep too small" at
+   VREF (``build/tc_tt``), while ``amp_ac`` at tt fell back to a transient operating point
+   (``build/amp_check``). A trial with a 1 Gohm resistor on the node between the FX switches,
+   in a scratch copy of that run, found the operating point by gmin stepping. Each path now has
+   one switch on a gate decoded by a small NAND gate (RAMPH and WAITB).
+
+Model regulated at 0.55 V after the new ramp
+   On the logic bench the model's exponential ramp fired the boost, and the model, which
+   shorted R_z while the boost fired, relaxed as the circuit did before R_b and ended at 0.55 V
+   with BOOST low. The model now passes the boost current through R_b (``r_b``, 3 kohm), as the
+   circuit does, and the clean start-up holds 0.9097 V mean at 100 uA (``build/lg3``).
+
+The amplifier's own rows on the final netlist (extracted, ``build/amp_check2``):
+
+======================  =========  =========  =========  ============
+Row                     tt         ss         ff         Limit
+======================  =========  =========  =========  ============
+amp_slew_up (V/us)      1.17       0.76       1.50       0.5 or more
+amp_slew_down (V/us)    0.57       0.34       0.81       0.1 or more
+pm_min_bias (deg)       113.5      113.7      111.3      60 or more
+pm_max_bias (deg)       119.3      120.3      118.2      60 or more
+op_error_min_mv         0.0012     0.0013     0.0138     10 or less
+op_error_max_mv         0.0001     0.0002     0.0002     10 or less
+bias_start (nA)         456        342        619        50 or more
+======================  =========  =========  =========  ============
+
+``amp_ac`` found every operating point by gmin stepping. ``amp_slew`` at ss fell back to a
+transient operating point in its pass with BOOST low, as in CI before (see the amplifier's open
+items), and ``bias_start`` at ss fell back at its first point, where AVIN is 0 V and VREF is
+0.9 V, so its ss figure is not a met one. Whether that fallback is new was not checked.
+
+Start-up budget, from the soft-start bench (extracted core). HOLD's time is the controller's
+count at 8 MHz, the same at every corner. The settling time is the last time VOUT was outside
+2% of its mean over the last 2 us, counted from HOLD. At tt and ff that mean was still moving
+when the run ended, so neither corner's overshoot or settling is a met figure. The same bench
+on the amplifier one commit earlier, whose only difference was two series switches in place of
+the decoded one ahead of FX, gave 0.908 V, 13.5 mV and 5.5 us at tt and 0.870 V (moving),
+53.4 mV and over 11.3 us at ff (``build/ss5_tt``, ``build/ss5_ff``): once the boost has fired
+near the ramp's end, where VOUT lands depends on the firing's timing, and the amplifier alone
+then corrects it at a few mV/us.
+
+===========================================  ================  ================  ================
+Phase                                        tt                ss                ff
+===========================================  ================  ================  ================
+HOLD falls after VIN reaches 2.0 V (us)      9.6               9.6               9.6
+C_c at the end of the wait (V)               0.496             0.575             0.392
+VCTRL when HOLD falls (V)                    0.499             0.572             0.402
+SS within 2% of VREF after HOLD (us)         5.77              6.91              4.86
+Highest VOUT after HOLD (V)                  0.916             0.915             0.966
+VOUT mean over the last 2 us (V)             0.887, moving     0.909             0.948, moving
+Overshoot of that mean (mV)                  28.8              6.2               17.8
+Settling after HOLD (us)                     9.4               7.6               9.1
+BOOST's hold ends after VIN at 2.0 V (us)    20.6              20.6              20.6
+Run folder                                   ``build/ss6_tt``  ``build/ss6_ss``  ``build/ss6_ff``
+===========================================  ================  ================  ================
+
 
 Controller flow
 ---------------

@@ -9,7 +9,7 @@ module hatchpump_ctrl #(
     parameter int LOW_STEP_CYCLES = 7,
     parameter int PARK_CYCLES = 2,
     parameter int PARK_LIMIT_CYCLES = 16,
-    parameter int RAMP_CYCLES = 52,
+    parameter int RAMP_CYCLES = 56,
     parameter int SETTLE_CYCLES = 32
 ) (
     input  logic       clk,
