@@ -1744,8 +1744,10 @@ HOLD fell 13.7 us after VIN reached 2.0 V
    the logic bench and the flow's constraints), the wait is 40 cycles so that the bias still gets
    its 5 us, and the search keeps its cycle counts. HOLD falls 76 cycles (9.5 us, 9.6 us with the
    release between edges) after ``rst_n`` at every corner (logic bench, ``build/lg3``). The
-   search then lasts 4.1 us. The trim check at ss with the nominal sample ended 2 codes from
-   the best code (``build/tc2_ss``), inside the 2 to 4 codes of the open ``trim_search`` row; TC_TT_TEXT
+   search then lasts 4.1 us. The trim check with the nominal sample on the final amplifier ended
+   3 codes (tt) and 2 codes (ss) below the best code (``build/tc3``), inside the 2 to 4 codes of
+   the open ``trim_search`` row. Whether each step still resolves a quarter step at ss was judged
+   only by that end code; no deck of single steps was run.
    The flow at 8 MHz closes with 73.9 ns of setup slack and 0.095 ns of hold slack
    (``build/flow8``).
 
@@ -1817,6 +1819,8 @@ op_error_max_mv         0.0001     0.0002     0.0002     10 or less
 bias_start (nA)         456        342        619        50 or more
 ======================  =========  =========  =========  ============
 
+``signoff run signoff/error_amp.toml`` ends SIGNOFF PASS on this netlist (DRC, LVS, extraction
+and ``amp_pm``, ``build/signoff/error_amp``), with the drawn amplifier at 119,600 um2.
 ``amp_ac`` found every operating point by gmin stepping. ``amp_slew`` at ss fell back to a
 transient operating point in its pass with BOOST low, as in CI before (see the amplifier's open
 items), and ``bias_start`` at ss fell back at its first point, where AVIN is 0 V and VREF is
