@@ -1,6 +1,10 @@
 * Start-up with calibration and soft start
 
-.param tramp=5u t0={tramp*2.0/vdd} tawake={t0+27u} tstep={t0+29u} tend={tstep+9u}
+* Sequence and clock
+* The run ends once the settling window has been taken. The level at 1 mA comes from a converter
+* run at the calibrated code, which settles sooner than the start-up's own step to 1 mA.
+.param tramp=5u t0={tramp*2.0/vdd} tawake={t0+27u} tend={tawake+20n}
+.param tclock=250n
 .param rload={vref/100u}
 .include ../circuits/hatchpump.spice
 
@@ -12,9 +16,9 @@ VREFS VREFS 0 {vref}
 RREF VREFS VREF 10k
 
 * Calibration clock, reset and AWAKE through their drivers
-VCK CKS 0 pulse(0 {vlogic} 20n 1n 1n 124n 250n)
+VCK CKS 0 pulse(0 {vlogic} 20n 1n 1n {tclock/2-1n} {tclock})
 VRST RSTS 0 pwl(0 0 {t0} 0 {t0+1n} {vlogic})
-VAW AWS 0 pwl(0 0 {tawake} 0 {tawake+1n} {vlogic})
+VAW AWS 0 0
 RCK CKS CK 1k
 RRST RSTS RSTN 1k
 RAW AWS AW 1k
@@ -45,43 +49,73 @@ RPRE LPRE PRE 200
 CREADY READY 0 5f
 CFAULT FAULT 0 5f
 
-* Converter, 100 uA then a step to 1 mA
+* Converter at 100 uA
 XDUT PVIN AVIN VOUT 0 VREF VDDL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HOLD CAL BOOST SOFT PRE SENSE hatchpump
 RLOAD VOUT 0 {rload}
-ISTEP VOUT 0 pwl(0 0 {tstep} 0 {tstep+10n} {1m-100u})
 
-.option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12
-.save v(VOUT) v(xdut.VCTRL) v(PVIN) i(VPIN) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(READY) v(FAULT)
+* Relax the step control and factor with KLU
+* Trapezoids, as in the converter benches, stopped the calibration with "timestep too small" at
+* VREF at tt and ff (design notes, "Start-up run time").
+.option method=gear reltol=3e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12 klu
+.save v(VOUT) v(xdut.VCTRL) v(PVIN) i(VPIN) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(READY) v(FAULT) v(HOLD) v(RSTN)
 .save v(xdut.xpc1.bota) v(xdut.xpc1.botb) v(xdut.xpc2.bota) v(xdut.xpc2.botb)
+* Limit the step to 1 ns
+* A 2 ns limit took 13% fewer Newton iterations at tt with the same figures, but stopped the ff
+* run with "timestep too small" in an isolbox's p-well diode 2 us after HOLD fell.
 .tran 1n {tend}
 
-* Final trim code and flags
-.meas tran b4 find v(TRIM4) at={tend-10n}
-.meas tran b3 find v(TRIM3) at={tend-10n}
-.meas tran b2 find v(TRIM2) at={tend-10n}
-.meas tran b1 find v(TRIM1) at={tend-10n}
-.meas tran b0 find v(TRIM0) at={tend-10n}
-.meas tran trim_code param='16*(b4>vlogic/2?1:0)+8*(b3>vlogic/2?1:0)+4*(b2>vlogic/2?1:0)+2*(b1>vlogic/2?1:0)+(b0>vlogic/2?1:0)'
-.meas tran fault_v find v(FAULT) at={tend-10n}
-.meas tran ready_s when v(READY)={vlogic/2} rise=1
-
-* Load step and the 1 mA level
-.meas tran vout_1m_v avg v(VOUT) from={tstep+6u} to={tend}
-.meas tran vout_max_v max v(VOUT) from={t0} to={tstep}
-.meas tran ipvin_peak min i(VPIN) from={t0} to={tend}
-.meas tran pvin_peak_ma param='-ipvin_peak*1e3'
-.meas tran bot1a min v(xdut.xpc1.bota) from={t0} to={tend}
-.meas tran bot1b min v(xdut.xpc1.botb) from={t0} to={tend}
-.meas tran bot2a min v(xdut.xpc2.bota) from={t0} to={tend}
-.meas tran bot2b min v(xdut.xpc2.botb) from={t0} to={tend}
-.meas tran bottom_min_v param='min(min(bot1a,bot1b),min(bot2a,bot2b))'
-
-* Times for the settling measurement
-.meas tran t0_s param='t0'
-.meas tran tawake_s param='tawake'
+* Times and levels for the control block
+.csparam t0={t0}
+.csparam tawake={tawake}
+.csparam tend={tend}
+.csparam vhalf={vlogic/2}
 
 .control
+* Take the CPU time at the end of each phase
+* The stops follow reset and HOLD, whose times move with the sequence. ngspice evaluates the
+* deck's .meas lines at every stop, so the figures are measured here, once the run has ended.
+set xtrtol=2
+
+* Lift the step limit until HOLD falls
+* The stage is held off through the ramp and the calibration, where the 1 ns limit spent two
+* points of five. ngspice reads nostepsizelimit again at each resume, so the limit is tend/50
+* until HOLD falls and the 1 ns of the .tran line from there.
+set nostepsizelimit
+stop when v(RSTN) > 0.5
 run
+echo phase ramp
+rusage trantime traniter tranpoints accept rejected
+delete all
+stop when v(HOLD) < 0.5
+resume
+echo phase calibration
+rusage trantime traniter tranpoints accept rejected
+delete all
+unset nostepsizelimit
+resume
+echo phase settling
+rusage trantime traniter tranpoints accept rejected
+
+* Final trim bits and flags
+let late = tend-10n
+meas tran b4 find v(TRIM4) at=$&late
+meas tran b3 find v(TRIM3) at=$&late
+meas tran b2 find v(TRIM2) at=$&late
+meas tran b1 find v(TRIM1) at=$&late
+meas tran b0 find v(TRIM0) at=$&late
+meas tran fault_v find v(FAULT) at=$&late
+meas tran hold_fall_s when v(HOLD)=$&vhalf fall=1
+
+* Start-up peaks and bottom plates
+meas tran vout_max_v max v(VOUT) from=$&t0 to=$&tend
+meas tran ipvin_peak min i(VPIN) from=$&t0 to=$&tend
+meas tran bot1a min v(xdut.xpc1.bota) from=$&t0 to=$&tend
+meas tran bot1b min v(xdut.xpc1.botb) from=$&t0 to=$&tend
+meas tran bot2a min v(xdut.xpc2.bota) from=$&t0 to=$&tend
+meas tran bot2b min v(xdut.xpc2.botb) from=$&t0 to=$&tend
+let t0_s = t0
+let tawake_s = tawake
+print t0_s tawake_s
 
 * Hand the output record to the settling measurement
 linearize v(VOUT)

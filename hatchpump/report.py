@@ -8,8 +8,11 @@ from .measure import MeasureError, parse_figures
 
 
 def pick_logs(out, bench, first_sample):
-    """The run logs of a bench; with first_sample, only that of the first mismatch sample."""
-    logs = sorted((out / "spec" / bench).glob("*/run.log"))
+    """The run logs of a bench; with first_sample, only that of the first mismatch sample.
+
+    A deck bench writes run.log in each run folder, and a command bench command.log.
+    """
+    logs = sorted(log for name in ("run.log", "command.log") for log in (out / "spec" / bench).glob(f"*/{name}"))
     if first_sample:
         logs = [log for log in logs if "_sample_" in log.parent.name][:1]
     return logs

@@ -52,3 +52,12 @@ def test_first_sample_skips_the_nominal_run(tmp_path, capsys):
 def test_first_sample_fails_without_samples(tmp_path):
     make_run(tmp_path, "startup", "ss", "trim_code = 16\n")
     assert report.main([str(tmp_path), "startup", "trim_code", "--first-sample"]) == 1
+
+
+def test_reads_a_command_benchs_log(tmp_path, capsys):
+    folder = tmp_path / "spec" / "startup" / "tt_sample_10001"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("trim_code = 14\nsettle_us = 24.6\n")
+    assert report.main([str(tmp_path), "startup", "trim_code", "settle_us", "--first-sample"]) == 0
+    out = capsys.readouterr().out
+    assert "trim_code = 14" in out and "settle_us = 24.6" in out

@@ -1,0 +1,134 @@
+"""Start-up settling, and the level at 1 mA at the calibrated code."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from .drift import measure_folder
+from .measure import MeasureError, parse_figures, read_record, settle_time
+from .trim_check import calibration_code
+from .ugf import ROOT, inline, simulate
+
+STARTUP_DECK = ROOT / "benches/startup.sp"
+LEVEL_DECK = ROOT / "benches/startup_1m.sp"
+VVP = ROOT / "build/rtl/hatchpump_ctrl.vvp"
+PHASES = ("ramp", "calibration", "settling")
+PLATES = ("bot1a", "bot1b", "bot2a", "bot2b")
+STARTUP_FIGURES = ["b4", "b3", "b2", "b1", "b0", "fault_v", "hold_fall_s", "vout_max_v", "ipvin_peak", *PLATES, "t0_s", "tawake_s"]
+USAGE = {"trantime": "Transient analysis time", "traniter": "Transient iterations",
+         "tranpoints": "Transient timepoints", "accept": "Accepted timepoints", "rejected": "Rejected timepoints"}
+
+
+def compose(path, header, netlist):
+    """A bench deck with its includes read in, under the sign-off models and cells."""
+    title, body = inline(path).split("\n", 1)
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body])
+
+
+def startup_deck(header, netlist, controller):
+    """The start-up deck, with the controller's simulation file at the path given."""
+    text = compose(STARTUP_DECK, header, netlist)
+    text, count = re.subn(r'"\$ROOT/build/rtl/hatchpump_ctrl\.vvp"', f'"{controller}"', text)
+    if count != 1:
+        raise MeasureError(f"{STARTUP_DECK.name} names the controller's simulation file {count} times, not once")
+    return text
+
+
+def level_deck(header, netlist, code):
+    """The 1 mA deck at one trim code."""
+    if not 0 <= code <= 31 or code != int(code):
+        raise MeasureError(f"trim code {code} is not a whole number from 0 to 31")
+    text = compose(LEVEL_DECK, header, netlist)
+    text, count = re.subn(r"(?m)^\.param trim=\d+[ \t]*$", f".param trim={int(code)}", text)
+    if count != 1:
+        raise MeasureError(f"{LEVEL_DECK.name} sets trim {count} times on a line of its own, not once")
+    return text
+
+
+def phase_usage(text, source, phases=PHASES):
+    """Accepted and rejected points, iterations and CPU seconds of each phase of a log.
+
+    The deck prints "phase NAME" and then ngspice's running totals at the end of each phase.
+    """
+    totals = []
+    for name, block in re.findall(r"(?ms)^phase (\w+)\s*$(.*?)(?=^phase |\Z)", text):
+        found = {}
+        for key, label in USAGE.items():
+            match = re.search(rf"(?m)^{label}\s*=\s*(\S+)", block)
+            if not match:
+                raise MeasureError(f"{source}: phase {name} has no line '{label} = number'")
+            found[key] = float(match[1])
+        totals.append((name, found))
+    if [name for name, _ in totals] != list(phases):
+        raise MeasureError(f"{source}: phases {', '.join(name for name, _ in totals) or 'none'}, not {', '.join(phases)}")
+    usage, before = {}, dict.fromkeys(USAGE, 0.0)
+    for name, found in totals:
+        usage[name] = {key: found[key] - before[key] for key in USAGE}
+        before = found
+    return usage
+
+
+def main():
+    try:
+        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        vlogic = float(os.environ["SIGNOFF_VLOGIC"])
+    except (KeyError, ValueError) as missing:
+        print(f"error: {missing} is not set as expected; run this as a signoff command bench", file=sys.stderr)
+        return 1
+    if not VVP.is_file():
+        print(f"error: {VVP} is missing; run make rtl", file=sys.stderr)
+        return 1
+    folder = Path(folder)
+    try:
+        # Link the controller into the run folder
+        # ngspice lowers the case of a path in sim_args, so the deck names a link beside it.
+        link = folder / "ctrl.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(VVP)
+
+        # Run the start-up up to its settling window's end
+        print("start-up with the controller in d_cosim", flush=True)
+        log = simulate(startup_deck(header, netlist, "./ctrl.vvp"), folder, "startup")
+        text = log.read_text(errors="replace")
+        start = parse_figures(text, STARTUP_FIGURES, log)
+        seconds, final = settle_time(*read_record(folder / "vout.txt"), start["t0_s"], start["tawake_s"])
+        usage = phase_usage(text, log)
+        code = calibration_code({f"cal_b{bit}": start[f"b{bit}"] for bit in range(5)}, vlogic)
+        start_bottom = min(start[name] for name in PLATES)
+
+        # Run the converter at 1 mA at the calibrated code
+        print(f"converter at 1 mA with trim code {code}", flush=True)
+        log = simulate(level_deck(header, netlist, code), folder, "level")
+        text = log.read_text(errors="replace")
+        level = parse_figures(text, ["vout_1m_v", "vctrl_1m_v", "level_bottom_min_v"], log)
+        slope, periods = measure_folder(folder, "level.log", "vout_1m.txt", "clk1_1m.txt")
+        usage |= phase_usage(text, log, ["level"])
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"trim_code = {code}")
+    print(f"trim_fault = {int(start['fault_v'] > vlogic / 2)}")
+    print(f"hold_fall_us = {(start['hold_fall_s'] - start['t0_s']) * 1e6:.4f}")
+    print(f"settle_us = {seconds * 1e6:.4f}")
+    print(f"vout_100u_v = {final:.5f}")
+    print(f"vout_max_v = {start['vout_max_v']:.5f}")
+    print(f"pvin_peak_ma = {-start['ipvin_peak'] * 1e3:.4f}")
+    print(f"startup_bottom_min_v = {start_bottom:.5f}")
+    print(f"level_bottom_min_v = {level['level_bottom_min_v']:.5f}")
+    print(f"bottom_min_v = {min(start_bottom, level['level_bottom_min_v']):.5f}")
+    print(f"vout_1m_v = {level['vout_1m_v']:.5f}")
+    print(f"vctrl_1m_v = {level['vctrl_1m_v']:.5f}")
+    print(f"drift_periods = {periods}")
+    print(f"vout_1m_drift_mv_per_us = {abs(slope) * 1e-3:.4g}")
+    print(f"vout_1m_drift_signed_mv_per_us = {slope * 1e-3:.4g}")
+    for name, found in usage.items():
+        print(f"{name}_accepted = {found['accept']:.0f}")
+        print(f"{name}_rejected = {found['rejected']:.0f}")
+        print(f"{name}_cpu_s = {found['trantime']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

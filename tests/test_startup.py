@@ -1,0 +1,67 @@
+"""Tests of the start-up bench's decks and phase census."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from hatchpump import startup
+from hatchpump.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_phase_usage_takes_differences():
+    print("splitting running totals into the three phases")
+    text = (CASES / "startup_phases.log").read_text()
+    usage = startup.phase_usage(text, "case")
+    assert list(usage) == ["ramp", "calibration", "settling"]
+    assert usage["ramp"]["accept"] == 5401
+    assert usage["calibration"]["accept"] == 22401 - 5401
+    assert usage["calibration"]["trantime"] == pytest.approx(100.0)
+    assert usage["settling"]["rejected"] == 13134 - 3134
+
+
+def test_phase_usage_needs_every_phase():
+    print("checking that a log cut after the calibration fails")
+    text = (CASES / "startup_phases.log").read_text().split("phase settling")[0]
+    with pytest.raises(MeasureError, match="not ramp, calibration, settling"):
+        startup.phase_usage(text, "case")
+
+
+def test_phase_usage_rejects_a_garbled_line():
+    print("checking that a garbled usage line fails")
+    text = (CASES / "startup_phases.log").read_text().replace("Accepted timepoints = 22401", "Accepted timepoints: 22401")
+    with pytest.raises(MeasureError, match="phase calibration has no line 'Accepted timepoints"):
+        startup.phase_usage(text, "case")
+
+
+def test_level_deck_sets_the_code():
+    print("writing the 1 mA deck at code 21")
+    text = startup.level_deck("header.spice", "cells.spice", 21)
+    assert re.findall(r"(?m)^\.param trim=\d+", text) == [".param trim=21"]
+    assert text.startswith("* Converter at 1 mA after calibration\n.include \"header.spice\"\n.include \"cells.spice\"")
+    assert "XDUT PVIN AVIN VOUT" in text and ".include" not in text.split("cells.spice", 1)[1]
+
+
+@pytest.mark.parametrize("code", [-1, 32, 14.5])
+def test_level_deck_rejects_a_code_outside_the_range(code):
+    print(f"checking that trim code {code} is refused")
+    with pytest.raises(MeasureError, match="not a whole number"):
+        startup.level_deck("header.spice", "cells.spice", code)
+
+
+def test_startup_deck_names_the_link():
+    print("writing the start-up deck with the controller linked beside it")
+    text = startup.startup_deck("header.spice", "cells.spice", "./ctrl.vvp")
+    assert 'sim_args=["./ctrl.vvp"]' in text and "$ROOT" not in text
+    assert "XDUT PVIN AVIN VOUT" in text
+
+
+def test_both_decks_hold_the_same_instances():
+    print("checking that both decks instantiate the same subcircuits in the same order")
+    def instances(text):
+        return re.findall(r"(?im)^(x\S*)\s", text)
+    start = startup.startup_deck("header.spice", "cells.spice", "./ctrl.vvp")
+    level = startup.level_deck("header.spice", "cells.spice", 3)
+    assert instances(start) == instances(level) and instances(start)

@@ -100,11 +100,10 @@ layouts, and the converter run itself takes 13 to 15 minutes of CPU:
 
     make sim CORNER=tt VIN=2.2 ILOAD=1m
 
-Run the VIN ramp, the offset calibration and the soft start with the logic in d_cosim. signoff
-draws a chosen mismatch seed only as two samples beside the nominal run, so this makes three runs
-in parallel and reports the first sample. Each run stops at the start-up bench's limit of 15
-minutes, and the start-up still relaxes instead of settling, so today it prints an error for each
-missing figure (see `signoff/pending`):
+Run the VIN ramp, the offset calibration and the soft start with the logic in d_cosim, then the
+converter at 1 mA at the code that the calibration latched. signoff draws a chosen mismatch seed
+only as two samples beside the nominal run, so this makes three runs in parallel and reports the
+first sample. Each run takes about 7 to 11 minutes of CPU (design notes, "Start-up run time"):
 
     make cal CORNER=ss SEED=3
 
