@@ -54,14 +54,14 @@ XDUT PVIN AVIN VOUT 0 VREF VDDL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HOLD CAL BOOST SOF
 RLOAD VOUT 0 {rload}
 
 * Relax the step control and factor with KLU
-* Trapezoids, as in the converter benches, stopped the calibration with "timestep too small" at
-* VREF at tt and ff (design notes, "Start-up run time").
+* Gear holds the calibration, where trapezoids stopped with "timestep too small" at VREF; the
+* control block changes to trapezoids when HOLD falls (design notes, "Start-up run time").
 .option method=gear reltol=3e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12 klu
 .save v(VOUT) v(xdut.VCTRL) v(PVIN) i(VPIN) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(READY) v(FAULT) v(HOLD) v(RSTN)
 .save v(xdut.xpc1.bota) v(xdut.xpc1.botb) v(xdut.xpc2.bota) v(xdut.xpc2.botb)
 * Limit the step to 1 ns
-* A 2 ns limit took 13% fewer Newton iterations at tt with the same figures, but stopped the ff
-* run with "timestep too small" in an isolbox's p-well diode 2 us after HOLD fell.
+* Larger limits stopped runs with "timestep too small" at VREF in the ramp or the calibration,
+* or in an isolbox's p-well diode after HOLD fell.
 .tran 1n {tend}
 
 * Times and levels for the control block
@@ -76,11 +76,6 @@ RLOAD VOUT 0 {rload}
 * deck's .meas lines at every stop, so the figures are measured here, once the run has ended.
 set xtrtol=2
 
-* Lift the step limit until HOLD falls
-* The stage is held off through the ramp and the calibration, where the 1 ns limit spent two
-* points of five. ngspice reads nostepsizelimit again at each resume, so the limit is tend/50
-* until HOLD falls and the 1 ns of the .tran line from there.
-set nostepsizelimit
 stop when v(RSTN) > 0.5
 run
 echo phase ramp
@@ -91,7 +86,12 @@ resume
 echo phase calibration
 rusage trantime traniter tranpoints accept rejected
 delete all
-unset nostepsizelimit
+
+* Integrate by trapezoids once the stage switches
+* Under gear the runs stopped with "timestep too small" in an isolbox's p-well diode after HOLD
+* fell, as the converter runs did (design notes, "Converter runs stopped on the isolbox diode").
+* ngspice takes up the change of method on resume.
+option method=trap gmin=1e-10
 resume
 echo phase settling
 rusage trantime traniter tranpoints accept rejected

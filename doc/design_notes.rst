@@ -1714,6 +1714,189 @@ Start-up relaxes instead of ramping (open)
    15 to 40 minutes of CPU, most of it in the bursts after HOLD falls, so the row also stays beyond
    the bench's 15-minute limit.
 
+Start-up run time
+   In CI every start-up run reached the bench's 15-minute limit, and the nominal tt run to its
+   end took 30 minutes of CPU, most of it in the 9 us at 1 mA after the load step. The bench now
+   ends the start-up run once its settling window has been taken, at AWAKE's time, and takes the
+   level at 1 mA from a second deck, ``benches/startup_1m.sp``. That deck runs the converter at
+   1 mA from an operating point, as ``converter`` does, with AWAKE high and the trim code that
+   the start-up run latched. Both decks hold one instance of the converter and no other
+   subcircuit, so a mismatch seed draws the same devices in both. ``hatchpump.startup`` runs the
+   two decks as one command bench, prints the figures of both and fails where either run fails.
+   ``bottom_min_v`` is the lower of the start-up's plates and those of the 1 mA run from HOLD's
+   release, and ``vout_1m_drift`` holds the drift of the 1 mA window within 0.2 mV/us.
+
+   ngspice evaluates a deck's ``.meas`` lines at every stop of a run, with the windows that the
+   run has reached, so the start-up deck stops at reset's release and when HOLD falls to print
+   ``rusage`` for each phase, and measures its figures in the control block once the run ends.
+
+   The trials below ran the start-up deck at tt with nominal devices up to the end of its
+   settling window (31.5 us), each with one change on the row above. A change is kept where the
+   trim code holds and settle_us and the lowest plate move by less than a tenth of their margins,
+   0.04 us and 21 mV. The CPU times come from a machine shared with four to eight other runs and
+   vary by about a quarter from run to run; the Newton iterations do not. Every run here is
+   schematic with the error amplifier, ring VCO and trim DAC extracted, from the cells that
+   signoff writes for the bench. In the first row the
+   deck's ``.meas`` lines ran only at the first stop, so its code and plates were not read.
+   ngspice reads the variable ``nostepsizelimit`` again at each resume, so the third row lifts the
+   1 ns limit to tend/50 until HOLD falls and restores it for the settling.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Ramp
+        - Calibration
+        - Settling
+        - Whole run
+        - Code, settle_us, lowest plate
+        - Run folder
+      * - gear, 1 ns, reltol 1e-4
+        - 5,401 points, 50 s
+        - 17,539 points, 199 s
+        - 31,068 points, 484 s
+        - 54,008 points, 734 s
+        - not read, 24.604 us, not read
+        - ``build/rt_base_tt``
+      * - reltol 3e-4, KLU, xtrtol 2
+        - 5,110 points, 41 s
+        - 16,033 points, 142 s
+        - 22,896 points, 353 s
+        - 44,039 points, 537 s
+        - 14, 24.608 us, -0.507 V
+        - ``build/rt_new2_tt``
+      * - no step limit until HOLD falls (not kept)
+        - 893 points, 17 s
+        - 3,211 points, 64 s
+        - 22,862 points, 334 s
+        - 26,966 points, 415 s
+        - 14, 24.604 us, -0.507 V
+        - ``build/rt_seg_tt``
+      * - 2 ns limit after HOLD falls (not kept)
+        - 892 points, 13 s
+        - 3,211 points, 46 s
+        - 16,788 points, 330 s
+        - 20,891 points, 389 s
+        - 14, 24.609 us, -0.507 V
+        - ``build/rt_seg2n_tt``
+
+   The lifted and the 2 ns limits held the figures at tt but stopped other runs, and so did
+   trapezoids before HOLD falls. The deck therefore keeps gear and the 1 ns limit through the
+   ramp and the calibration and changes to trapezoids with ``gmin = 1e-10`` when HOLD falls, as
+   the converter benches integrate. ngspice takes the change of method up on resume: of the two
+   ss runs below with the limit lifted in the calibration, the gear run stopped at 23.05 us and
+   the one that changed to trapezoids when HOLD fell ran to its end, with the same points up to
+   HOLD.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - Corner
+        - Stopped with "timestep too small"
+        - Run folder
+      * - 2 ns after HOLD, limit lifted before
+        - ff
+        - at 19.8 us in the p-well diode of ``xpc1.xia2`` (folder since overwritten; with
+          trapezoids from HOLD it stopped there at 18.9 us)
+        - ``build/rt_mix_ff``
+      * - 1 ns after HOLD, limit lifted before
+        - ff
+        - no, ran to its end
+        - ``build/rt_g2_ff``
+      * - 1 ns after HOLD, limit lifted before
+        - tt, sample 1
+        - at 1.97 us in the ramp at VREF
+        - none kept
+      * - 1 ns after HOLD, limit lifted in the calibration only
+        - tt, sample 2
+        - at 11.03 us in the calibration at VREF
+        - ``build/rt_liftcal_tt``
+      * - 1 ns after HOLD, limit lifted in the calibration only
+        - ss
+        - at 23.05 us in the p-well diode of ``xpc1.xia2``
+        - ``build/rt_liftcal_ss``
+      * - the same, with trapezoids from HOLD
+        - ss
+        - no, ran to its end
+        - ``build/rt_mixss``
+      * - trapezoids from the start, 2 ns, limit lifted before HOLD
+        - tt
+        - at 11.03 us in the calibration at VREF
+        - ``build/rt_trap_tt``
+      * - the same
+        - ff
+        - no, ran to its end
+        - ``build/rt_trap_ff``
+      * - trapezoids, 2 ns, limit lifted through the ramp only
+        - tt, ff
+        - at 11.03 us (tt) and 10.53 us (ff) in the calibration at VREF
+        - ``build/rt_trapD_tt``, ``build/rt_trapD_ff``
+
+   The 1 mA deck releases HOLD at 1 us. A 16 us run of it at tt with code 14
+   (``build/lv_tt_long``, 936 s) gives the window means and drifts below, so the bench takes
+   its window from 3 to 4.5 us, which reads 0.27 mV below the mean from 12 to 16 us. A 6 us run
+   took 308 s (``build/lv_tt_short``). Releasing HOLD at 0.2 us and taking the window 2 us after
+   it (``build/lv_ss_rel02``, ss) saved 13% of the CPU time, but raised the drift by 0.046 mV/us
+   against the bench's run at ss, more than a tenth of its margin, so HOLD is still released at
+   1 us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Window
+        - Mean VOUT
+        - Drift
+      * - 2 to 3 us
+        - 0.90185 V
+        - 0.132 mV/us
+      * - 3 to 4.5 us
+        - 0.90216 V
+        - 0.081 mV/us
+      * - 4 to 6 us
+        - 0.90220 V
+        - 0.060 mV/us
+      * - 12 to 16 us
+        - 0.90243 V
+        - 0.009 mV/us
+
+   The bench as committed ran at the corners below, each alone with its two decks one after the
+   other, beside four to seven other runs on the machine. Each cell gives accepted and rejected
+   time points and the CPU time of the transient. ss takes 11.4 minutes of CPU, against the
+   10 minutes aimed at; the calibration at the 1 ns limit (2.0 minutes) and the 1 mA run
+   (5.0 minutes) are the largest parts left. The tt run is mismatch sample 2 (seed 2); its 1 mA
+   window still drifts at 0.72 mV/us, the slow tail of the loop at 1 mA, so ``vout_1m_drift``
+   fails there. At ss the start-up ends its window at 0.881 V, not at the regulated level, so
+   its settle_us reads a start-up that has not regulated yet and is not a met figure.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Ramp
+        - Calibration
+        - Settling
+        - 1 mA run
+        - Whole bench
+        - Figures
+        - Run folder
+      * - tt, sample 2
+        - 5,101 / 135, 38 s
+        - 16,037 / 699, 130 s
+        - 20,841 / 3,248, 231 s
+        - 14,364 / 2,814, 188 s
+        - 587 s
+        - code 15, settle_us 21.09, vout_1m_v 0.9007 V drifting 0.72 mV/us, bottom_min_v -0.504 V
+        - ``build/rt_bench_tt``
+      * - ss
+        - 5,554 / 158, 42 s
+        - 15,718 / 743, 123 s
+        - 20,574 / 3,005, 221 s
+        - 19,730 / 5,548, 299 s
+        - 684 s
+        - code 14, settle_us 23.77, vout_1m_v 0.9026 V drifting 0.081 mV/us, bottom_min_v -0.387 V
+        - ``build/rt_bench_ss``
+
 Controller flow
 ---------------
 
