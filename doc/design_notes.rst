@@ -1832,6 +1832,10 @@ Start-up run time
         - tt, ff
         - at 11.03 us (tt) and 10.53 us (ff) in the calibration at VREF
         - ``build/rt_trapD_tt``, ``build/rt_trapD_ff``
+      * - the bench as committed: gear at 1 ns, trapezoids from HOLD
+        - ff
+        - at 20.57 us in the p-well diode of ``xpc1.xia2``
+        - ``build/rt_bench_ff``
 
    The 1 mA deck releases HOLD at 1 us. A 16 us run of it at tt with code 14
    (``build/lv_tt_long``, 936 s) gives the window means and drifts below, so the bench takes
@@ -1859,6 +1863,12 @@ Start-up run time
       * - 12 to 16 us
         - 0.90243 V
         - 0.009 mV/us
+
+   No deck tried holds every run. The p-well diode of the kit's isolbox, with its 5e5 ohm series
+   resistance and no capacitance, stops runs after HOLD falls under either method, and which run
+   it stops moves with small changes of the trajectory, as VREF does before HOLD falls. The
+   bench as committed stopped at ff. No setting of the bench has been found that carries every
+   run through that diode, so the start-up rows stay open on it.
 
    The bench as committed ran at the corners below, each alone with its two decks one after the
    other, beside four to seven other runs on the machine. Each cell gives accepted and rejected
