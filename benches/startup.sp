@@ -54,8 +54,8 @@ XDUT PVIN AVIN VOUT 0 VREF VDDL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HOLD CAL BOOST SOF
 RLOAD VOUT 0 {rload}
 
 * Relax the step control and factor with KLU
-* Gear holds the calibration, where trapezoids stopped with "timestep too small" at VREF; the
-* control block changes to trapezoids when HOLD falls (design notes, "Start-up run time").
+* Trapezoids stopped the calibration with "timestep too small" at VREF, and a change to them
+* when HOLD fell stopped the ff run in an isolbox diode (design notes, "Start-up run time").
 .option method=gear reltol=3e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12 klu
 .save v(VOUT) v(xdut.VCTRL) v(PVIN) i(VPIN) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(READY) v(FAULT) v(HOLD) v(RSTN)
 .save v(xdut.xpc1.bota) v(xdut.xpc1.botb) v(xdut.xpc2.bota) v(xdut.xpc2.botb)
@@ -86,12 +86,6 @@ resume
 echo phase calibration
 rusage trantime traniter tranpoints accept rejected
 delete all
-
-* Integrate by trapezoids once the stage switches
-* Under gear the runs stopped with "timestep too small" in an isolbox's p-well diode after HOLD
-* fell, as the converter runs did (design notes, "Converter runs stopped on the isolbox diode").
-* ngspice takes up the change of method on resume.
-option method=trap gmin=1e-10
 resume
 echo phase settling
 rusage trantime traniter tranpoints accept rejected

@@ -1781,12 +1781,12 @@ Start-up run time
         - ``build/rt_seg2n_tt``
 
    The lifted and the 2 ns limits held the figures at tt but stopped other runs, and so did
-   trapezoids before HOLD falls. The deck therefore keeps gear and the 1 ns limit through the
-   ramp and the calibration and changes to trapezoids with ``gmin = 1e-10`` when HOLD falls, as
-   the converter benches integrate. ngspice takes the change of method up on resume: of the two
-   ss runs below with the limit lifted in the calibration, the gear run stopped at 23.05 us and
-   the one that changed to trapezoids when HOLD fell ran to its end, with the same points up to
-   HOLD.
+   trapezoids, from the start or from HOLD's fall. ngspice takes a change of method up on
+   resume: of the two ss runs below with the limit lifted in the calibration, the gear run
+   stopped at 23.05 us and the one that changed to trapezoids when HOLD fell ran to its end,
+   with the same points up to HOLD. The deck is left at the second row of the table above,
+   gear with the 1 ns limit throughout, which ran to its end at tt (``build/rt_new2_tt``) and ff
+   (``build/rt_gear_ff``, 514 s).
 
    .. list-table::
       :header-rows: 1
@@ -1832,10 +1832,14 @@ Start-up run time
         - tt, ff
         - at 11.03 us (tt) and 10.53 us (ff) in the calibration at VREF
         - ``build/rt_trapD_tt``, ``build/rt_trapD_ff``
-      * - the bench as committed: gear at 1 ns, trapezoids from HOLD
+      * - gear at 1 ns, trapezoids from HOLD
         - ff
         - at 20.57 us in the p-well diode of ``xpc1.xia2``
         - ``build/rt_bench_ff``
+      * - gear at 1 ns throughout
+        - ff
+        - no, ran to its end
+        - ``build/rt_gear_ff``
 
    The 1 mA deck releases HOLD at 1 us. A 16 us run of it at tt with code 14
    (``build/lv_tt_long``, 936 s) gives the window means and drifts below, so the bench takes
@@ -1866,17 +1870,21 @@ Start-up run time
 
    No deck tried holds every run. The p-well diode of the kit's isolbox, with its 5e5 ohm series
    resistance and no capacitance, stops runs after HOLD falls under either method, and which run
-   it stops moves with small changes of the trajectory, as VREF does before HOLD falls. The
-   bench as committed stopped at ff. No setting of the bench has been found that carries every
-   run through that diode, so the start-up rows stay open on it.
+   it stops moves with small changes of the trajectory, as VREF does before HOLD falls. No
+   setting of the bench has been found that carries every run through that diode, and the
+   committed deck has run only at tt and ff with nominal devices.
 
-   The bench as committed ran at the corners below, each alone with its two decks one after the
+   The bench with the change to trapezoids at HOLD ran at the corners below, each alone with its
+   two decks one after the
    other, beside four to seven other runs on the machine. Each cell gives accepted and rejected
    time points and the CPU time of the transient. ss takes 11.4 minutes of CPU, against the
    10 minutes aimed at; the calibration at the 1 ns limit (2.0 minutes) and the 1 mA run
    (5.0 minutes) are the largest parts left. The tt run is mismatch sample 2 (seed 2); its 1 mA
    window still drifts at 0.72 mV/us, the slow tail of the loop at 1 mA, so ``vout_1m_drift``
-   fails there. At ss the start-up ends its window at 0.881 V, not at the regulated level, so
+   fails there. A 10 us run of that sample's 1 mA deck (``build/lv_tt_s2_long``, 517 s) still
+   drifts at 0.49, 0.33 and 0.21 mV/us over 4.5 to 6, 6 to 8 and 8 to 10 us, with means of
+   0.9017, 0.9023 and 0.9030 V, so no window that the bench's time allows is settled there
+   until the tail is shortened. At ss the start-up ends its window at 0.881 V, not at the regulated level, so
    its settle_us reads a start-up that has not regulated yet and is not a met figure.
 
    .. list-table::
