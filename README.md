@@ -103,7 +103,7 @@ layouts, and the converter run itself takes 13 to 15 minutes of CPU:
 Run the VIN ramp, the offset calibration and the soft start with the logic in d_cosim, then the
 converter at 1 mA at the code that the calibration latched. signoff draws a chosen mismatch seed
 only as two samples beside the nominal run, so this makes three runs in parallel and reports the
-first sample. Each run takes about 10 to 12 minutes of CPU (design notes, "Start-up run time"):
+first sample. Each run takes about 12 to 15 minutes of CPU (design notes, "Start-up run time"):
 
     make cal CORNER=ss SEED=3
 
