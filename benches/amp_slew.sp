@@ -49,13 +49,24 @@ XAMP AVIN 0 VOUT VREF VCTRL BOOST_H CAL_H SOFT_H TRIMP TRIMN IREF_TRIM error_amp
 XDAC AVIN 0 IREF_TRIM TRIMP TRIMN T0_H T1_H T2_H T3_H T4_H trim_dac
 
 .option method=gear reltol=1e-4
+
+* Operating point near the floor
+* With BOOST low at ss, gmin and source stepping both failed and ngspice's transient fallback
+* left VCTRL at 0.58 V, about 0.1 V above the floor where the pass with BOOST high starts. Each
+* pass therefore starts its search from VCTRL and C_c at the level that the pass before found.
+.param vns=0.5
+.nodeset v(vctrl)={vns} v(xamp.cct)={vns}
 .save v(vctrl) v(vout) v(vref) v(xamp.ccb) v(xamp.cct) i(vavin) i(vhld)
 
 .control
+let vns_next = 0.5
 foreach b 1 0
   alterparam boost=$b
+  alterparam vns=$&vns_next
   reset
   tran 5n 15.5u
+  let op_vctrl = v(vctrl)[0]
+  let vns_next = op_vctrl
 
 * VCTRL at the end of each step
   meas tran v_start find v(vctrl) at=0.5u
@@ -82,6 +93,9 @@ foreach b 1 0
     meas tran t_down2 when v(vctrl)=0.55 fall=1 from=4u
     let slew_up_v_per_us = 0.4e-6/(t_up2 - t_up1)
     let slew_down_v_per_us = 0.4e-6/(t_down2 - t_down1)
+    let op_vctrl_boost_v = op_vctrl
+    let op_move_boost_mv = 1000*abs(v_start - op_vctrl)
+    print op_vctrl_boost_v op_move_boost_mv
     let rz_drop_boost_mv = rz_drop
     let in_band_down_boost_mv_per_us = in_down
     let in_band_up_boost_mv_per_us = in_up
@@ -90,6 +104,9 @@ foreach b 1 0
 * Slew of the amplifier alone over the same steps
     let step_up_low_mv_per_us = 1000*(v_up - v_start)/3.49
     let step_down_low_mv_per_us = 1000*(v_up - v_down)/5.99
+    let op_vctrl_low_v = op_vctrl
+    let op_move_low_mv = 1000*abs(v_start - op_vctrl)
+    print op_vctrl_low_v op_move_low_mv
     let rz_drop_low_mv = rz_drop
     let in_band_down_low_mv_per_us = in_down
     let in_band_up_low_mv_per_us = in_up

@@ -200,16 +200,29 @@ Calibration ran before the bias line settled
    with more bias rather than less. Twenty copies pulled the line 0.8 V too low, one or two left
    it above its level.
 
+Slew pass with BOOST low started from a transient operating point
+   With the amplifier extracted, the second pass of ``amp_slew`` (BOOST low, judged by no row)
+   found no operating point at ss: gmin and source stepping failed, and ngspice's transient
+   fallback left VCTRL at 0.580 V, about 0.1 V above the floor, where it still moved
+   (``build/as_ss0``, 13.0 mV/us printed for the upward step). Each pass now gives ngspice a
+   ``.nodeset`` of VCTRL and C_c at the level that the pass before found (0.5 V for the first),
+   and prints the operating point's VCTRL and its move over the first 0.5 us. At tt, ss and ff
+   (``build/as_tt1``, ``as_ss1``, ``as_ff1``) both passes converge by gmin stepping, with no
+   transient fallback in the logs. Both start at the floor (0.369, 0.475 and 0.242 V), and
+   VCTRL moves by less than 0.0001 mV in the first 0.5 us. The upward step with BOOST low
+   reads 0.92, 0.64 and 1.35 mV/us, and the judged slews are unchanged (1.18, 0.76 and 1.51 V/us
+   up, 0.57, 0.34 and 0.82 V/us down).
+
 Error amplifier results
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from ``error_amp`` as it is now, extracted from its layout, with
 ``trim_dac`` extracted at code 10000, run by ``signoff sim signoff/hatchpump.toml amp_ac amp_slew
 bias_start`` at each corner, in ``build/f2_amp_tt``, ``build/f2_amp_ss`` and ``build/f2_amp_ff``.
-Every operating point that a row reads was reached by gmin stepping; the second pass of
-``amp_slew`` at ss (BOOST low, printed and judged by no row) fell back to a transient operating
-point, so its figures are left out. The crossings further down were run on the amplifier of
-commit d7737a8, before R_b.
+Every operating point that a row reads was reached by gmin stepping. The ss figure of the
+second ``amp_slew`` pass (BOOST low) comes from ``build/as_ss1``, after the bench's start was
+mended (see "Slew pass with BOOST low started from a transient operating point"). The crossings
+further down were run on the amplifier of commit d7737a8, before R_b.
 
 Open loop (``amp_ac``). Minimum bias is VCTRL 30 mV above the floor with BOOST low, and maximum bias
 is VCTRL = 0.8 V with BOOST high.
@@ -242,7 +255,7 @@ slew_up_v_per_us                 1.18                0.76                1.51
 slew_down_v_per_us               0.57                0.34                0.82
 Highest CCB, BOOST high (mV)     414                 292                 512
 Inside the band, up (mV/us)      9.3                 8.7                 27.5
-BOOST low, 100 mV up (mV/us)     0.92                left out            1.35
+BOOST low, 100 mV up (mV/us)     0.92                0.64                1.35
 DC, up at 60 / 100 / 150 mV      0.39 / 1.13 / 1.57  0.34 / 0.74 / 0.91  0.18 / 1.49 / 2.47
 DC, down at 60 / 100 / 150 mV    0.16 / 0.50 / 0.72  0.15 / 0.32 / 0.41  0.08 / 0.67 / 1.18
 ===============================  ==================  ==================  ==================
@@ -449,10 +462,6 @@ Open items of the amplifier:
 - The floor follows the bias core while the light-load frequency falls with VIN, so at ss the floor
   sits 96 mV of VCTRL below the 5 uA level.
 - The start-up still relaxes (see "Start-up relaxes instead of ramping").
-- With the amplifier extracted, the second pass of ``amp_slew`` at ss (BOOST low, whose figures
-  are printed but judged by no row) found its operating point only by ngspice's transient
-  fallback in CI on a clean clone of 67fd3ef, so its printed low-bias steps at ss are not
-  figures to rely on. The judged pass (BOOST high) converged by gmin stepping at every corner.
 
 Sense shifter
 -------------
