@@ -2,6 +2,7 @@
 
 CORNER ?= tt
 VIN ?=
+TEMP ?=
 ILOAD ?= 1m
 SEED ?= 1
 PYTHON ?= python3
@@ -29,8 +30,8 @@ setup:
 # Run the whole converter at one corner
 sim: layout
 	@mkdir -p build
-	@echo "converter at $(CORNER)$(if $(VIN), VIN=$(VIN)), ILOAD=$(ILOAD)"
-	@signoff sim $(CONFIG) converter --corner $(CORNER) $(if $(VIN),--at vdd=$(VIN)) --at iload=$(ILOAD) --out build/sim > build/sim.log 2>&1 || { cat build/sim.log; exit 1; }
+	@echo "converter at $(CORNER)$(if $(VIN), VIN=$(VIN))$(if $(TEMP), TEMP=$(TEMP)), ILOAD=$(ILOAD)"
+	@signoff sim $(CONFIG) converter --corner $(CORNER) $(if $(VIN),--at vdd=$(VIN)) $(if $(TEMP),--at temp=$(TEMP)) --at iload=$(ILOAD) --out build/sim > build/sim.log 2>&1 || { cat build/sim.log; grep -h "^error:" build/sim/spec/converter/*/run.log; exit 1; }
 	@$(PYTHON) -m hatchpump.report build/sim converter vout_mean_v ripple_pp_mv fsw_hz efficiency_pct
 
 # Run the VIN ramp, calibration and soft start with the logic in d_cosim

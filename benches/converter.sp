@@ -1,7 +1,9 @@
 * Converter at a fixed load
 
-* Start VCTRL where the 1 mA runs settle at tt, ss and ff, fitted in VIN
-.param iload=1m trim=16 awake=0 vctrl0={0.688-(vdd-2.2)*(0.7235-0.2825*(vdd-2.2))} tsettle=12u tmeas=4u tmax=0.5n
+* The start VCTRL is searched at the condition before the run (see the control block). vctrl0 is
+* only the search's first guess: the 1 mA level at tt, ss and ff, fitted in VIN, moved by the load.
+.param iload=1m trim=16 awake=0 vctrl0={0.688-(vdd-2.2)*(0.7235-0.2825*(vdd-2.2))+ln(iload/1m)/20}
+.param tsettle=12u tmeas=4u tmax=0.5n
 .param tstop={tsettle+tmeas} trelease=1u
 .param t4={floor(trim/16)} t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
@@ -17,35 +19,24 @@
 VBST LBOOST 0 {awake*vlogic}
 ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})
 
-* Output
-.meas tran vout_mean_v avg v(VOUT) from={tsettle} to={tstop}
-.meas tran vout_pp pp v(VOUT) from={tsettle} to={tstop}
-.meas tran ripple_pp_mv param='vout_pp*1e3'
-.meas tran vctrl_v avg v(xdut.VCTRL) from={tsettle} to={tstop}
+* Hold on VOUT for the start search, opened for the run
+VFV VFV 0 {vref}
+RFV VOUT VFV 1e12
+.save i(VFV)
 
-* Switching frequency over ten periods
-.meas tran ten_periods trig v(xdut.CLK1) val={vdd/2} rise=1 td={tsettle} targ v(xdut.CLK1) val={vdd/2} rise=11 td={tsettle}
-.meas tran fsw_hz param='10/ten_periods'
+* Start the flying halves near their mean charge
+* The core starts each top plate at VIN/2 and leaves the bottom plate to the operating point,
+* which put it near 1.4 V, so the first packets of the run kicked VOUT up by about 12 mV and the
+* window read the loop's slow return from it.
+.ic v(xdut.xpc1.bota)=0 v(xdut.xpc1.botb)=0 v(xdut.xpc2.bota)=0 v(xdut.xpc2.botb)=0
 
-* Bottom plates
-.meas tran bot1a min v(xdut.xpc1.bota) from={tsettle} to={tstop}
-.meas tran bot1b min v(xdut.xpc1.botb) from={tsettle} to={tstop}
-.meas tran bot2a min v(xdut.xpc2.bota) from={tsettle} to={tstop}
-.meas tran bot2b min v(xdut.xpc2.botb) from={tsettle} to={tstop}
-.meas tran bottom_min_v param='min(min(bot1a,bot1b),min(bot2a,bot2b))'
-
-* Power and efficiency
-.meas tran ipin avg i(VPIN) from={tsettle} to={tstop}
-.meas tran iain avg i(VAIN) from={tsettle} to={tstop}
-.meas tran iddl avg i(VDDL) from={tsettle} to={tstop}
-.meas tran avin_ua param='-iain*1e6'
-.meas tran pvin_ma param='-ipin*1e3'
-.meas tran efficiency_pct param='100*vout_mean_v*iload/(-(ipin+iain)*vdd-iddl*vlogic)'
-
-* Window of the drift fit
-.meas tran drift_from_s param='tsettle'
-.meas tran drift_to_s param='tstop'
-.meas tran clock_level_v param='vdd/2'
+* Values for the control block
+.csparam iload_a={iload}
+.csparam vctrl_guess={vctrl0}
+.csparam tsettle_s={tsettle}
+.csparam tstop_s={tstop}
+.csparam vdd_v={vdd}
+.csparam vlogic_v={vlogic}
 
 * Start from an operating point
 * From uic the amplifier's bias starts from 0 V, VCTRL fell 90 mV in the first microsecond and
@@ -53,7 +44,149 @@ ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})
 .tran {tmax} {tstop}
 
 .control
+set num_threads=1
+let vmid = vdd_v/2
+
+* Search the start VCTRL with VOUT held at VREF
+* At 1 mA the loop integrates about 10 nA into C_c, so a start VCTRL fitted at the three corners
+* left the window still recovering elsewhere in the ranges. With VOUT held at VREF the amplifier
+* sees no error and VCTRL stays at its start, so each short run reads the current that the stage
+* delivers at that VCTRL, and a secant on its logarithm finds the VCTRL that carries the load.
+let vc = vctrl_guess
+let h_last = 0
+let vc_last = 0
+let steps = 0
+let found = 0
+let best_err = 1e9
+let best_vc = vc
+while steps < 6
+  alterparam vctrl0 = $&vc
+  reset
+  alter rfv = 1
+  alter @vhold[pwl] = [ 0 0 1 0 ]
+  alter @iload[pwl] = [ 0 $&iload_a 1 $&iload_a ]
+  tran 0.5n 1.2u
+  let search_from = 0
+  let search_next = 0
+  let search_to = 0
+  meas tran search_from when v(xdut.CLK1)=$&vmid rise=1 td=0.35u
+  meas tran search_to when v(xdut.CLK1)=$&vmid rise=last
+  let span = search_to - search_from
+  if span < 0.2u
+    echo "error: the stage made no whole switching period in the start search at VCTRL = $&vc V, so this load is too light for the converter bench; run light_load or ugf_20u for light loads"
+    quit 1
+  end
+  meas tran search_next when v(xdut.CLK1)=$&vmid rise=2 td=0.35u
+  meas tran hold_a avg i(VFV) from=$&search_from to=$&search_to
+  let stage_a = hold_a + iload_a
+  meas tran search_vctrl_from find v(xdut.VCTRL) at=$&search_from
+  meas tran search_vctrl_to find v(xdut.VCTRL) at=$&search_to
+  let search_fsw = 1/(search_next - search_from)
+  echo "start search: VCTRL = $&vc V ($&search_vctrl_from to $&search_vctrl_to V), fsw $&search_fsw Hz, stage current $&stage_a A against $&iload_a A"
+  let err = abs(hold_a)/iload_a
+  if err < best_err
+    let best_err = err
+    let best_vc = vc
+  end
+  if err < 0.01
+    let found = 1
+    break
+  end
+  if stage_a < iload_a/100
+    let stage_a = iload_a/100
+  end
+  let h = ln(stage_a/iload_a)
+  let slope = 20
+  if steps > 0
+    let slope = (h - h_last)/(vc - vc_last)
+    if slope < 5
+      let slope = 20
+    end
+  end
+  let h_last = h
+  let vc_last = vc
+  let move = -h/slope
+  if move > 0.15
+    let move = 0.15
+  end
+  if move < -0.15
+    let move = -0.15
+  end
+  let vc = vc + move
+  let steps = steps + 1
+end
+if best_err > 0.03
+  echo "error: the start search did not find the load's VCTRL within 3% (best $&best_err at $&best_vc V)"
+  quit 1
+end
+let start_vctrl_v = best_vc
+let start_error_pct = 100*best_err
+print start_vctrl_v start_error_pct
+
+* Lengthen the window to ten switching periods
+* Below about 400 uA ten periods no longer fit in the 4 us window, so the window grows with the
+* period. Beyond 24 us of run the bench stops with an error, and the light-load benches cover
+* those loads.
+let fsw_start_hz = 1/(search_next - search_from)
+print fsw_start_hz
+let tmeas_run = tstop_s - tsettle_s
+if 10.5/fsw_start_hz > tmeas_run
+  let tmeas_run = 10.5/fsw_start_hz
+end
+let tstop_run = tsettle_s + tmeas_run
+if tstop_run > 24u
+  echo "error: at this load the stage switches near $&fsw_start_hz Hz, too slowly for ten periods within the converter bench's 24 us; run light_load or ugf_20u for light loads"
+  quit 1
+end
+
+* Keep the run's end in a variable, since vectors made now stay with the last search's plot
+set tstop_run = $&tstop_run
+
+* Run from the found VCTRL with VOUT free
+* The run starts switching at the found operating point with the load on, as the search did, so
+* S2's start-up drive has settled before the first packet.
+alterparam vctrl0 = $&best_vc
+alterparam tstop = $&tstop_run
+reset
+alter @vhold[pwl] = [ 0 0 1 0 ]
+alter @iload[pwl] = [ 0 $&iload_a 1 $&iload_a ]
 run
+
+* Output
+meas tran vout_mean_v avg v(VOUT) from=$&tsettle_s to=$tstop_run
+meas tran vout_pp pp v(VOUT) from=$&tsettle_s to=$tstop_run
+let ripple_pp_mv = vout_pp*1e3
+meas tran vctrl_v avg v(xdut.VCTRL) from=$&tsettle_s to=$tstop_run
+
+* Switching frequency over ten periods
+meas tran ten_periods trig v(xdut.CLK1) val=$&vmid rise=1 td=$&tsettle_s targ v(xdut.CLK1) val=$&vmid rise=11 td=$&tsettle_s
+let fsw_hz = 10/ten_periods
+
+* Bottom plates
+meas tran bot1a min v(xdut.xpc1.bota) from=$&tsettle_s to=$tstop_run
+meas tran bot1b min v(xdut.xpc1.botb) from=$&tsettle_s to=$tstop_run
+meas tran bot2a min v(xdut.xpc2.bota) from=$&tsettle_s to=$tstop_run
+meas tran bot2b min v(xdut.xpc2.botb) from=$&tsettle_s to=$tstop_run
+let bottom_min_v = bot1a
+foreach plate bot1b bot2a bot2b
+  if $plate < bottom_min_v
+    let bottom_min_v = $plate
+  end
+end
+
+* Power and efficiency
+meas tran ipin avg i(VPIN) from=$&tsettle_s to=$tstop_run
+meas tran iain avg i(VAIN) from=$&tsettle_s to=$tstop_run
+meas tran iddl avg i(VDDL) from=$&tsettle_s to=$tstop_run
+let avin_ua = -iain*1e6
+let pvin_ma = -ipin*1e3
+let efficiency_pct = 100*vout_mean_v*iload_a/(-(ipin+iain)*vdd_v-iddl*vlogic_v)
+
+* Window of the drift fit
+let drift_from_s = tsettle_s
+let drift_to_s = $tstop_run
+let clock_level_v = vmid
+print ripple_pp_mv fsw_hz bottom_min_v avin_ua pvin_ma efficiency_pct drift_from_s drift_to_s clock_level_v
 
 * Keep the clock on the run's own time points for the step census
 wrdata steps.txt v(xdut.CLK1)

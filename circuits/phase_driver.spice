@@ -28,6 +28,15 @@ XE2B E2A E2B PVIN GND GND pd_inv wn=0.3u wp=0.6u
 XL1 PH1 E1B LATE1B PVIN GND pd_nand2
 XL2 PH2 E2B LATE2B PVIN GND pd_nand2
 
+* Hold S2's pull-up weak for the first microseconds after HOLD falls
+* While VOUT is far below VIN/2 each packet meets VOUT with about VIN - 2 VOUT across it, and a
+* fast S2 edge pulls the bottom plate below ground through S4's drop. EN charges from a weak
+* current once HOLD_H falls and is reset while it is high, so nothing flows once it has settled.
+XENP EN HOLD_H PVIN PVIN sg13_hv_pmos w=0.3u l=20u   $ about 0.5 uA over the corners
+XENN EN HOLD_H GND GND sg13_hv_nmos w=0.3u l=0.45u
+XENC EN GND cap_cmim w=30u l=30u                     $ 1.4 pF, about 3 us to the inverter's trip
+XENI EN ENB PVIN GND GND pd_inv wn=0.3u wp=0.3u
+
 * Invert the phases for the PMOS
 XP1 PH1 PH1B PVIN GND GND pd_inv wn=1u wp=2u
 XP2 PH2 PH2B PVIN GND GND pd_inv wn=1u wp=2u
@@ -36,13 +45,13 @@ XP2 PH2 PH2B PVIN GND GND pd_inv wn=1u wp=2u
 XA1 PH1B G1A PVIN GND GND pd_drive wn=1.5u wp=3u wnf=6u wpf=12u        $ 76 um PMOS gate, about 120 fF
 XA3 PH1 G3A PVIN GND GND pd_drive wn=1.5u wp=3u wnf=6u wpf=12u         $ 72 um NMOS gate, about 150 fF
 XA4 PH2 G4A PVIN GND GND pd_drive wn=1u wp=2u wnf=4u wpf=8u            $ 42 um NMOS gate
-XA2 LATE2B G2A PVIN GND GND pd_inv wn=4u wp=8u    $ 48 um NMOS gate, NAND drives it directly so S2 turns off with S4
+XA2 LATE2B G2A ENB PVIN GND pd_s2drive    $ 48 um NMOS gate, NAND drives it directly so S2 turns off with S4
 
 * Drive half B, series on PH2
 XB1 PH2B G1B PVIN GND GND pd_drive wn=1.5u wp=3u wnf=6u wpf=12u
 XB3 PH2 G3B PVIN GND GND pd_drive wn=1.5u wp=3u wnf=6u wpf=12u
 XB4 PH1 G4B PVIN GND GND pd_drive wn=1u wp=2u wnf=4u wpf=8u
-XB2 LATE1B G2B PVIN GND GND pd_inv wn=4u wp=8u
+XB2 LATE1B G2B ENB PVIN GND pd_s2drive
 
 * Wire loads
 XW1 PH1 GND cparasitic c=5f
@@ -65,6 +74,14 @@ XW12 G4B GND cparasitic c=10f
 XMN OUT IN VL VB sg13_hv_nmos w={wn} l=0.45u
 XMP OUT IN VH VH sg13_hv_pmos w={wp} l=0.40u
 .ends pd_inv
+
+* S2 driver whose pull-up is weak while ENB is high
+.subckt pd_s2drive IN OUT ENB VH GND
+XMN OUT IN GND GND sg13_hv_nmos w=4u l=0.45u
+XMP OUT IN NS VH sg13_hv_pmos w=8u l=0.40u
+XME NS ENB VH VH sg13_hv_pmos w=24u l=0.40u    $ three times XMP, so its drop costs little of the edge
+XMW NS GND VH VH sg13_hv_pmos w=0.3u l=3u     $ about 4 uA, the gate then rises at about 30 mV/ns
+.ends pd_s2drive
 
 * Slow inverter for the dead time
 .subckt pd_slow IN OUT VH GND

@@ -24,6 +24,36 @@ Dead time too long at ss
    Four feedback stages of L = 0.8 um gave 1.78 ns of dead time at ss against the limit of 1.5 ns.
    With L = 0.55 um the stage bench gives 1.43 ns at ss (20 MHz) and 0.83 ns at ff (4 MHz).
 
+First packets pulled the bottom plates below ground
+   When HOLD falls at start-up VOUT is near 0 V, so each flying half meets VOUT with about
+   VIN - 2 VOUT across it in its parallel phase. The packet's peak current flows through S2 and
+   S4 in series, and S4's share of the drop, about R_S4/(R_S2 + R_S4) of the 2 V with S4 at three
+   times S2's conductance, takes the plate below ground. A deck of the whole converter that
+   starts with VOUT and the flying halves at 50 mV, VCTRL at 0.64 V (the ring at 5.1 MHz at tt),
+   trim 16, 100 uA and the controls static through their drivers' resistance
+   (``benches/plate_start.sp``, run through ``benches/crossings.toml``) gave -0.521 V at tt with
+   16.0 mA from PVIN at the first packet (``build/ps_tt0``). The phase driver now holds S2's
+   pull-up weak for about 3 us after HOLD_H falls. A 0.3/20 um PMOS charges a 1.4 pF MIM from
+   about 0.5 uA once HOLD_H is low, and an NMOS resets it while HOLD_H is high. Until an
+   inverter on that node trips, the S2 driver's PMOS takes its current through a 0.3/3 um
+   device of about 4 uA instead of a 24 um enable PMOS, so S2's gate rises at about 30 mV/ns
+   and S2 passes the packet in saturation. Nothing flows once the node has settled at either
+   level. A 0.3/1 um device gave -0.272 V at tt (``build/ps_tt1``).
+
+   ======  ===================  =========  ===========  ==================
+   Corner  Lowest bottom plate  PVIN peak  Ring (MHz)   Run
+   ======  ===================  =========  ===========  ==================
+   tt      -0.163 V             15.3 mA    5.1          ``build/ps_tt2``
+   ss      -0.145 V             10.8 mA    1.0          ``build/ps_ss``
+   ff      -0.190 V             19.7 mA    14.9         ``build/ps_ff``
+   ======  ===================  =========  ===========  ==================
+
+   These are schematic runs of the stage and drivers with the core cells extracted. The weak
+   device's length was a deck parameter in ``build/ps_tt1`` and ``build/ps_tt2`` and is 3 um in
+   the circuit now. The PVIN peak flows through S1 and S3 in the series phase, which the change
+   does not limit. The ``converter`` bench starts switching from its operating point with HOLD
+   low, so it runs with the strong pull-up throughout.
+
 Error amplifier
 ---------------
 

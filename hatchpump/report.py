@@ -15,6 +15,11 @@ def pick_logs(out, bench, first_sample):
     return logs
 
 
+def deck_errors(text):
+    """The lines in which a deck says why it stopped, as 'error: ...'."""
+    return [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error:")]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the named figures of each run of a bench.")
     parser.add_argument("out", help="the folder given to signoff sim --out")
@@ -41,6 +46,8 @@ def main(argv=None):
             figures = parse_figures(text, args.figures, log)
         except MeasureError as error:
             print(f"error: {error}", file=sys.stderr)
+            for line in deck_errors(text):
+                print(f"{log.parent.name}: {line}", file=sys.stderr)
             status = 1
             continue
         print(f"{log.parent.name} (schematic, with the error amplifier, ring VCO and trim DAC extracted):")

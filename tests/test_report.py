@@ -29,6 +29,20 @@ def test_missing_figure_fails(tmp_path):
     assert report.main([str(tmp_path), "converter", "vout_mean_v", "fsw_hz"]) == 1
 
 
+def test_missing_figure_shows_the_deck_error(tmp_path, capsys):
+    make_run(tmp_path, "converter", "tt_iload_5u", "fsw_start_hz = 3e4\nerror: this load is too light\n")
+    assert report.main([str(tmp_path), "converter", "vout_mean_v"]) == 1
+    err = capsys.readouterr().err
+    assert "tt_iload_5u: error: this load is too light" in err
+    assert "no figure vout_mean_v" in err
+
+
+def test_deck_errors_only_reads_error_lines():
+    text = "start search: VCTRL = 0.7 V\n  Error: measure failed\nvout_mean_v = 0.9\n"
+    assert report.deck_errors(text) == ["Error: measure failed"]
+    assert report.deck_errors("vout_mean_v = 0.9\n") == []
+
+
 def test_missing_run_fails(tmp_path):
     assert report.main([str(tmp_path), "converter", "vout_mean_v"]) == 1
 

@@ -100,6 +100,11 @@ layouts, and the converter run itself takes 13 to 15 minutes of CPU:
 
     make sim CORNER=tt VIN=2.2 ILOAD=1m
 
+The bench first searches the VCTRL at which the stage carries the load with VOUT held at VREF,
+then runs from there, so any VIN from 2.0 to 2.4 V and any temperature from -20 to 85 C (`TEMP=85`) settles from
+its own start. Its window holds ten switching periods. Below a few hundred microamps that needs
+more than 24 us of run, and the bench stops with an error that names the light-load benches.
+
 Run the VIN ramp, the offset calibration and the soft start with the logic in d_cosim. signoff
 draws a chosen mismatch seed only as two samples beside the nominal run, so this makes three runs
 in parallel and reports the first sample. Each run stops at the start-up bench's limit of 15
