@@ -52,14 +52,17 @@ let vmid = vdd_v/2
 * left the window still recovering elsewhere in the ranges. With VOUT held at VREF the amplifier
 * sees no error and VCTRL stays at its start, so each short run reads the current that the stage
 * delivers at that VCTRL, and a secant on its logarithm finds the VCTRL that carries the load.
+* A VCTRL at which the ring makes no whole period in the window is raised by 0.1 V. Vectors
+* made before the first run outlive each run's plot, so the search keeps its state in those.
 let vc = vctrl_guess
 let h_last = 0
 let vc_last = 0
+let have_last = 0
 let steps = 0
-let found = 0
 let best_err = 1e9
 let best_vc = vc
-while steps < 6
+let best_fsw = 0
+while steps < 8
   alterparam vctrl0 = $&vc
   reset
   alter rfv = 1
@@ -72,51 +75,63 @@ while steps < 6
   meas tran search_from when v(xdut.CLK1)=$&vmid rise=1 td=0.35u
   meas tran search_to when v(xdut.CLK1)=$&vmid rise=last
   let span = search_to - search_from
+
+* Raise a VCTRL at which the ring makes no whole period in the window
   if span < 0.2u
-    echo "error: the stage made no whole switching period in the start search at VCTRL = $&vc V, so this load is too light for the converter bench; run light_load or ugf_20u for light loads"
-    quit 1
-  end
-  meas tran search_next when v(xdut.CLK1)=$&vmid rise=2 td=0.35u
-  meas tran hold_a avg i(VFV) from=$&search_from to=$&search_to
-  let stage_a = hold_a + iload_a
-  meas tran search_vctrl_from find v(xdut.VCTRL) at=$&search_from
-  meas tran search_vctrl_to find v(xdut.VCTRL) at=$&search_to
-  let search_fsw = 1/(search_next - search_from)
-  echo "start search: VCTRL = $&vc V ($&search_vctrl_from to $&search_vctrl_to V), fsw $&search_fsw Hz, stage current $&stage_a A against $&iload_a A"
-  let err = abs(hold_a)/iload_a
-  if err < best_err
-    let best_err = err
-    let best_vc = vc
-  end
-  if err < 0.01
-    let found = 1
-    break
-  end
-  if stage_a < iload_a/100
-    let stage_a = iload_a/100
-  end
-  let h = ln(stage_a/iload_a)
-  let slope = 20
-  if steps > 0
-    let slope = (h - h_last)/(vc - vc_last)
-    if slope < 5
-      let slope = 20
+    echo "start search: VCTRL = $&vc V makes no whole switching period, so VCTRL rises by 0.1 V"
+    let vc = vc + 0.1
+    let have_last = 0
+  else
+    meas tran search_next when v(xdut.CLK1)=$&vmid rise=2 td=0.35u
+    meas tran hold_a avg i(VFV) from=$&search_from to=$&search_to
+    let stage_a = hold_a + iload_a
+    meas tran search_vctrl_from find v(xdut.VCTRL) at=$&search_from
+    meas tran search_vctrl_to find v(xdut.VCTRL) at=$&search_to
+    let search_fsw = 1/(search_next - search_from)
+    echo "start search: VCTRL = $&vc V ($&search_vctrl_from to $&search_vctrl_to V), fsw $&search_fsw Hz, stage current $&stage_a A against $&iload_a A"
+    let err = abs(hold_a)/iload_a
+    if err < best_err
+      let best_err = err
+      let best_vc = vc
+      let best_fsw = search_fsw
     end
+    if err < 0.01
+      break
+    end
+    if stage_a < iload_a/100
+      let stage_a = iload_a/100
+    end
+    let h = ln(stage_a/iload_a)
+    let slope = 20
+    if have_last > 0
+      let slope = (h - h_last)/(vc - vc_last)
+    end
+
+* Keep the slope between 3 and 60 per volt
+* Near the switches' own resistance the current barely follows VCTRL (at ff, 2.0 V and 85 C it
+* rose 2% for 23 mV at 33 MHz), so a small slope takes a long step rather than a fitted one.
+    if slope < 3
+      let slope = 3
+    end
+    if slope > 60
+      let slope = 60
+    end
+    let h_last = h
+    let vc_last = vc
+    let have_last = 1
+    let move = -h/slope
+    if move > 0.15
+      let move = 0.15
+    end
+    if move < -0.15
+      let move = -0.15
+    end
+    let vc = vc + move
   end
-  let h_last = h
-  let vc_last = vc
-  let move = -h/slope
-  if move > 0.15
-    let move = 0.15
-  end
-  if move < -0.15
-    let move = -0.15
-  end
-  let vc = vc + move
   let steps = steps + 1
 end
 if best_err > 0.03
-  echo "error: the start search did not find the load's VCTRL within 3% (best $&best_err at $&best_vc V)"
+  echo "error: the start search found no VCTRL that carries the load within 3% in eight runs (best $&best_err at $&best_vc V); below a few hundred microamps the ring makes no whole period in the search's window, and the light-load benches cover those loads"
   quit 1
 end
 let start_vctrl_v = best_vc
@@ -127,7 +142,7 @@ print start_vctrl_v start_error_pct
 * Below about 400 uA ten periods no longer fit in the 4 us window, so the window grows with the
 * period. Beyond 24 us of run the bench stops with an error, and the light-load benches cover
 * those loads.
-let fsw_start_hz = 1/(search_next - search_from)
+let fsw_start_hz = best_fsw
 print fsw_start_hz
 let tmeas_run = tstop_s - tsettle_s
 if 10.5/fsw_start_hz > tmeas_run

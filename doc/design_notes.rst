@@ -771,6 +771,62 @@ Converter runs stopped on the isolbox diode
    since that window is still moving at 0.79 mV/us, so the window's own drift is larger than the
    change. The change is kept because gear no longer finishes the runs.
 
+Start VCTRL fitted at the three corners
+   The ``converter`` bench started VCTRL from a level fitted at tt, ss and ff in VIN alone. At
+   1 mA the loop integrates only about 10 nA into C_c for 30 to 50 mV of error, so a start off
+   that level elsewhere in the ranges left the window on the loop's slow return, and a start far
+   off could stop ngspice before the first time point. The bench now searches the start. With
+   VOUT held at VREF through 1 ohm the amplifier sees no error and VCTRL stays where it starts,
+   so a 1.2 us run gives the stage's current at that VCTRL over its whole switching periods. A
+   secant on the logarithm of that current finds the VCTRL that carries the load within 1%, in
+   eight runs at most, and the bench stops with an error beyond 3%. A VCTRL at which the ring
+   makes no whole period in the run is raised by 0.1 V. The run then starts switching
+   at that VCTRL with the load on and VOUT free, and its window grows to ten switching periods
+   up to a run of 24 us. A lighter load stops the bench with an error that names the
+   light-load benches, and ``make sim`` prints it. The fitted level is the search's first guess,
+   moved by the load.
+
+Search read S2's start-up drive
+   The first search released HOLD 50 ns into each run. Its stage current fell from 0.881 mA to
+   0.813 mA as VCTRL rose from 0.688 V to 0.702 V and the ring from 6.17 to 6.60 MHz
+   (``build/cv_short``, ``build/cv_short2``), since the whole run lay in the weak S2 drive of
+   the first microseconds after HOLD falls. The search and the run now start with HOLD low, so
+   the drive's enable sits at its settled level in the operating point. The 1 mA search at tt
+   then reads 0.992 mA at the fitted 0.688 V (``build/cv_short3``).
+
+Flying halves started with the wrong charge
+   The core starts the top plates at VIN/2 and left the bottom plates to the operating point,
+   which put them near 1.4 V. Switching from the first time point, the first packets lifted VOUT
+   by about 12 mV in the first microsecond and pulled VCTRL 6 mV down, and the window read the
+   return at 0.024 mV/us at tt (``build/cv_tt``, whose figures were lost to a window end kept in
+   a vector of the search's plot). The converter deck now starts the bottom plates at 0 V, so
+   each half starts near its mean charge, and the drift at tt is 0.005 mV/us
+   (``build/cv_tt3``).
+
+Converter at the sign-off corners with the searched start
+   The runs below are of the searched start and the weak S2 start-up drive together, schematic
+   with the core cells extracted, against the figures of CI on a clean clone of 6b73205. Every
+   figure moved by less than a tenth of its row's margin, except the drift at ff, which fell
+   from 0.124 to 0.018 mV/us, since the fitted start there was 2.5 mV of VCTRL below the
+   searched one.
+
+   ================  ===========================  ===========================  ===========================
+   Figure, 1 mA      tt                           ss                           ff
+   ================  ===========================  ===========================  ===========================
+   vout_mean_v       0.8999 (CI 0.8999)           0.9003 (CI 0.9005)           0.9008 (CI 0.8996)
+   ripple_pp_mv      12.96 (CI 12.98)             3.60 (CI 3.67)               21.94 (CI 22.36)
+   efficiency_pct    73.75 (CI 73.65)             75.18 (CI 75.35)             68.44 (CI 68.19)
+   bottom_min_v      -0.101 (CI -0.102)           -0.067 (CI -0.067)           -0.178 (CI -0.181)
+   drift (mV/us)     0.005 (CI 0.003)             0.014 (CI 0.029)             0.018 (CI 0.124)
+   fsw_hz            6.22 MHz                     12.2 MHz                     4.56 MHz
+   Start VCTRL       0.688 V, first run           0.8435 V, second run         0.5571 V, third run
+   Run               ``build/cv_tt3``             ``build/cv_ss``              ``build/cv_ff``
+   ================  ===========================  ===========================  ===========================
+
+   ``load_step`` at tt with the weak S2 start-up drive (``build/ls_tt``) gives 16.3 mV of
+   settled peak to peak, a band of 0.8832 to 0.8996 V and 0.9711 V after AWAKE falls, as in CI
+   (16.3 mV, 0.8832 to 0.8996 V, 0.971 V). Its end is still 1.090 V, the open release row.
+
 Load-step bench
    ``load_step`` runs the whole converter from 20 uA near its operating point, releases HOLD at
    1 us, raises AWAKE at 2 us, steps the load to 1 mA at 4 us, returns it to 20 uA at 12 us and
