@@ -24,6 +24,36 @@ Dead time too long at ss
    Four feedback stages of L = 0.8 um gave 1.78 ns of dead time at ss against the limit of 1.5 ns.
    With L = 0.55 um the stage bench gives 1.43 ns at ss (20 MHz) and 0.83 ns at ff (4 MHz).
 
+First packets pulled the bottom plates below ground
+   When HOLD falls at start-up VOUT is near 0 V, so each flying half meets VOUT with about
+   VIN - 2 VOUT across it in its parallel phase. The packet's peak current flows through S2 and
+   S4 in series, and S4's share of the drop, about R_S4/(R_S2 + R_S4) of the 2 V with S4 at three
+   times S2's conductance, takes the plate below ground. A deck of the whole converter that
+   starts with VOUT and the flying halves at 50 mV, VCTRL at 0.64 V (the ring at 5.1 MHz at tt),
+   trim 16, 100 uA and the controls static through their drivers' resistance
+   (``benches/plate_start.sp``, run through ``benches/crossings.toml``) gave -0.521 V at tt with
+   16.0 mA from PVIN at the first packet (``build/ps_tt0``). The phase driver now holds S2's
+   pull-up weak for about 3 us after HOLD_H falls. A 0.3/20 um PMOS charges a 1.4 pF MIM from
+   about 0.5 uA once HOLD_H is low, and an NMOS resets it while HOLD_H is high. Until an
+   inverter on that node trips, the S2 driver's PMOS takes its current through a 0.3/3 um
+   device of about 4 uA instead of a 24 um enable PMOS, so S2's gate rises at about 30 mV/ns
+   and S2 passes the packet in saturation. Nothing flows once the node has settled at either
+   level. A 0.3/1 um device gave -0.272 V at tt (``build/ps_tt1``).
+
+   ======  ===================  =========  ===========  ==================
+   Corner  Lowest bottom plate  PVIN peak  Ring (MHz)   Run
+   ======  ===================  =========  ===========  ==================
+   tt      -0.163 V             15.3 mA    5.1          ``build/ps_tt2``
+   ss      -0.145 V             10.8 mA    1.0          ``build/ps_ss``
+   ff      -0.190 V             19.7 mA    14.9         ``build/ps_ff``
+   ======  ===================  =========  ===========  ==================
+
+   These are schematic runs of the stage and drivers with the core cells extracted. The weak
+   device's length was a deck parameter in ``build/ps_tt1`` and ``build/ps_tt2`` and is 3 um in
+   the circuit now. The PVIN peak flows through S1 and S3 in the series phase, which the change
+   does not limit. The ``converter`` bench starts switching from its operating point with HOLD
+   low, so it runs with the strong pull-up throughout.
+
 Error amplifier
 ---------------
 
@@ -200,16 +230,29 @@ Calibration ran before the bias line settled
    with more bias rather than less. Twenty copies pulled the line 0.8 V too low, one or two left
    it above its level.
 
+Slew pass with BOOST low started from a transient operating point
+   With the amplifier extracted, the second pass of ``amp_slew`` (BOOST low, judged by no row)
+   found no operating point at ss: gmin and source stepping failed, and ngspice's transient
+   fallback left VCTRL at 0.580 V, about 0.1 V above the floor, where it still moved
+   (``build/as_ss0``, 13.0 mV/us printed for the upward step). Each pass now gives ngspice a
+   ``.nodeset`` of VCTRL and C_c at the level that the pass before found (0.5 V for the first),
+   and prints the operating point's VCTRL and its move over the first 0.5 us. At tt, ss and ff
+   (``build/as_tt1``, ``as_ss1``, ``as_ff1``) both passes converge by gmin stepping, with no
+   transient fallback in the logs. Both start at the floor (0.369, 0.475 and 0.242 V), and
+   VCTRL moves by less than 0.0001 mV in the first 0.5 us. The upward step with BOOST low
+   reads 0.92, 0.64 and 1.35 mV/us, and the judged slews are unchanged (1.18, 0.76 and 1.51 V/us
+   up, 0.57, 0.34 and 0.82 V/us down).
+
 Error amplifier results
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from ``error_amp`` as it is now, extracted from its layout, with
 ``trim_dac`` extracted at code 10000, run by ``signoff sim signoff/hatchpump.toml amp_ac amp_slew
 bias_start`` at each corner, in ``build/f2_amp_tt``, ``build/f2_amp_ss`` and ``build/f2_amp_ff``.
-Every operating point that a row reads was reached by gmin stepping; the second pass of
-``amp_slew`` at ss (BOOST low, printed and judged by no row) fell back to a transient operating
-point, so its figures are left out. The crossings further down were run on the amplifier of
-commit d7737a8, before R_b.
+Every operating point that a row reads was reached by gmin stepping. The ss figure of the
+second ``amp_slew`` pass (BOOST low) comes from ``build/as_ss1``, after the bench's start was
+mended (see "Slew pass with BOOST low started from a transient operating point"). The crossings
+further down were run on the amplifier of commit d7737a8, before R_b.
 
 Open loop (``amp_ac``). Minimum bias is VCTRL 30 mV above the floor with BOOST low, and maximum bias
 is VCTRL = 0.8 V with BOOST high.
@@ -242,7 +285,7 @@ slew_up_v_per_us                 1.18                0.76                1.51
 slew_down_v_per_us               0.57                0.34                0.82
 Highest CCB, BOOST high (mV)     414                 292                 512
 Inside the band, up (mV/us)      9.3                 8.7                 27.5
-BOOST low, 100 mV up (mV/us)     0.92                left out            1.35
+BOOST low, 100 mV up (mV/us)     0.92                0.64                1.35
 DC, up at 60 / 100 / 150 mV      0.39 / 1.13 / 1.57  0.34 / 0.74 / 0.91  0.18 / 1.49 / 2.47
 DC, down at 60 / 100 / 150 mV    0.16 / 0.50 / 0.72  0.15 / 0.32 / 0.41  0.08 / 0.67 / 1.18
 ===============================  ==================  ==================  ==================
@@ -449,10 +492,6 @@ Open items of the amplifier:
 - The floor follows the bias core while the light-load frequency falls with VIN, so at ss the floor
   sits 96 mV of VCTRL below the 5 uA level.
 - The start-up still relaxes (see "Start-up relaxes instead of ramping").
-- With the amplifier extracted, the second pass of ``amp_slew`` at ss (BOOST low, whose figures
-  are printed but judged by no row) found its operating point only by ngspice's transient
-  fallback in CI on a clean clone of 67fd3ef, so its printed low-bias steps at ss are not
-  figures to rely on. The judged pass (BOOST high) converged by gmin stepping at every corner.
 
 Sense shifter
 -------------
@@ -731,6 +770,62 @@ Converter runs stopped on the isolbox diode
    points. At ff the VOUT and ripple moves exceed a tenth of their margins (1.1 mV and 0.8 mV),
    since that window is still moving at 0.79 mV/us, so the window's own drift is larger than the
    change. The change is kept because gear no longer finishes the runs.
+
+Start VCTRL fitted at the three corners
+   The ``converter`` bench started VCTRL from a level fitted at tt, ss and ff in VIN alone. At
+   1 mA the loop integrates only about 10 nA into C_c for 30 to 50 mV of error, so a start off
+   that level elsewhere in the ranges left the window on the loop's slow return, and a start far
+   off could stop ngspice before the first time point. The bench now searches the start. With
+   VOUT held at VREF through 1 ohm the amplifier sees no error and VCTRL stays where it starts,
+   so a 1.2 us run gives the stage's current at that VCTRL over its whole switching periods. A
+   secant on the logarithm of that current finds the VCTRL that carries the load within 1%, in
+   eight runs at most, and the bench stops with an error beyond 3%. A VCTRL at which the ring
+   makes no whole period in the run is raised by 0.1 V. The run then starts switching
+   at that VCTRL with the load on and VOUT free, and its window grows to ten switching periods
+   up to a run of 24 us. A lighter load stops the bench with an error that names the
+   light-load benches, and ``make sim`` prints it. The fitted level is the search's first guess,
+   moved by the load.
+
+Search read S2's start-up drive
+   The first search released HOLD 50 ns into each run. Its stage current fell from 0.881 mA to
+   0.813 mA as VCTRL rose from 0.688 V to 0.702 V and the ring from 6.17 to 6.60 MHz
+   (``build/cv_short``, ``build/cv_short2``), since the whole run lay in the weak S2 drive of
+   the first microseconds after HOLD falls. The search and the run now start with HOLD low, so
+   the drive's enable sits at its settled level in the operating point. The 1 mA search at tt
+   then reads 0.992 mA at the fitted 0.688 V (``build/cv_short3``).
+
+Flying halves started with the wrong charge
+   The core starts the top plates at VIN/2 and left the bottom plates to the operating point,
+   which put them near 1.4 V. Switching from the first time point, the first packets lifted VOUT
+   by about 12 mV in the first microsecond and pulled VCTRL 6 mV down, and the window read the
+   return at 0.024 mV/us at tt (``build/cv_tt``, whose figures were lost to a window end kept in
+   a vector of the search's plot). The converter deck now starts the bottom plates at 0 V, so
+   each half starts near its mean charge, and the drift at tt is 0.005 mV/us
+   (``build/cv_tt3``).
+
+Converter at the sign-off corners with the searched start
+   The runs below are of the searched start and the weak S2 start-up drive together, schematic
+   with the core cells extracted, against the figures of CI on a clean clone of 6b73205. Every
+   figure moved by less than a tenth of its row's margin, except the drift at ff, which fell
+   from 0.124 to 0.018 mV/us, since the fitted start there was 2.5 mV of VCTRL below the
+   searched one.
+
+   ================  ===========================  ===========================  ===========================
+   Figure, 1 mA      tt                           ss                           ff
+   ================  ===========================  ===========================  ===========================
+   vout_mean_v       0.8999 (CI 0.8999)           0.9003 (CI 0.9005)           0.9008 (CI 0.8996)
+   ripple_pp_mv      12.96 (CI 12.98)             3.60 (CI 3.67)               21.94 (CI 22.36)
+   efficiency_pct    73.75 (CI 73.65)             75.18 (CI 75.35)             68.44 (CI 68.19)
+   bottom_min_v      -0.101 (CI -0.102)           -0.067 (CI -0.067)           -0.178 (CI -0.181)
+   drift (mV/us)     0.005 (CI 0.003)             0.014 (CI 0.029)             0.018 (CI 0.124)
+   fsw_hz            6.22 MHz                     12.2 MHz                     4.56 MHz
+   Start VCTRL       0.688 V, first run           0.8435 V, second run         0.5571 V, third run
+   Run               ``build/cv_tt3``             ``build/cv_ss``              ``build/cv_ff``
+   ================  ===========================  ===========================  ===========================
+
+   ``load_step`` at tt with the weak S2 start-up drive (``build/ls_tt``) gives 16.3 mV of
+   settled peak to peak, a band of 0.8832 to 0.8996 V and 0.9711 V after AWAKE falls, as in CI
+   (16.3 mV, 0.8832 to 0.8996 V, 0.971 V). Its end is still 1.090 V, the open release row.
 
 Load-step bench
    ``load_step`` runs the whole converter from 20 uA near its operating point, releases HOLD at
