@@ -99,6 +99,7 @@ meas tran b1 find v(TRIM1) at=$&late
 meas tran b0 find v(TRIM0) at=$&late
 meas tran fault_v find v(FAULT) at=$&late
 meas tran hold_fall_s when v(HOLD)=$&vhalf fall=1
+meas tran vctrl_hold_v find v(xdut.VCTRL) when v(HOLD)=$&vhalf fall=1
 
 * Start-up peaks and bottom plates
 meas tran vout_max_v max v(VOUT) from=$&t0 to=$&tend

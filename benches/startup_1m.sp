@@ -13,9 +13,12 @@
 * Relax the step control and factor with KLU, as the converter bench does
 .option reltol=3e-4 klu
 
-* AWAKE and load
+* AWAKE and load, on from the operating point
 VBST LBOOST 0 {awake*vlogic}
-ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})
+ILOAD VOUT 0 {iload}
+
+* Start the flying halves near their mean charge
+.ic v(xdut.xpc1.bota)=0 v(xdut.xpc1.botb)=0 v(xdut.xpc2.bota)=0 v(xdut.xpc2.botb)=0
 
 * Level at 1 mA
 .meas tran vout_1m_v avg v(VOUT) from={tsettle} to={tstop}
@@ -36,6 +39,10 @@ ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})
 .tran {tmax} {tstop}
 
 .control
+* Release HOLD before the operating point
+* The phase drivers keep S2's pull-up weak for about 3 us after HOLD falls, which a release
+* at 1 us would put inside the window.
+alter @vhold[pwl] = [ 0 0 1 0 ]
 run
 
 * Hand VOUT and the clock to the drift fit

@@ -176,3 +176,77 @@ is the loop's proportional term during a firing.
      - medium
      - None yet; start-up fires the pull-up from VCTRL = 0 V
      - ``amp_slew`` prints it; ``startup`` (open) was not rerun with R_b
+
+Review of the corners work and of the revised start-up plan
+-----------------------------------------------------------
+
+With the core drawn and extracted, every start-up run in CI reached its 15-minute limit. The
+nominal tt start-up deck was run to its end without the limit, the CI logs were read, and the
+benches were run at conditions inside the specification's ranges away from the sign-off
+corners. The revised start-up plan was then read once more for faults at limits and mode
+changes, and each fault was checked against the RTL and the netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - 23. HOLD falls 13.7 us after VIN reaches 2.0 V, and a bias-core copy charges the soft-start node in 3.3 to 9.9 us over the corners, so the sequence cannot meet 25 us at ss
+     - high
+     - The bench's calibration clock runs at 8 MHz with a 40-cycle wait, so HOLD falls 9.6 us after VIN reaches 2.0 V at every corner. SS charges from VREF through an rppd resistor (0.46 Mohm) into a 3 pF MIM, so the ramp's time follows R C alone (0.81 to 1.21 times nominal)
+     - ``startup`` prints ``hold_fall_us`` and ``settle_us`` at every corner; the start-up budget table in the design notes (section "Soft start") gives each phase at tt, ss and ff from ``benches/soft_start.sp``
+   * - 24. The ramp ends with a corner, VCTRL takes 4 us to come down 67 mV, and VOUT overshoots by 52 mV at tt
+     - high
+     - The exponential ramp slows gently into VREF. The amplifier still moves C_c too slowly inside its band at the end of the ramp at tt and ff, so the overshoot is not yet within 18 mV (design notes, "Pull-down fired at the end of the ramp")
+     - Own row ``startup_overshoot`` (18 mV or less), listed while it misses
+   * - 25. The first packets after HOLD pull the bottom plates to -0.51 V
+     - high
+     - Each phase driver holds S2's pull-up weak for about 3 us after HOLD_H falls (a 1.4 pF MIM charged by a long PMOS, reset while HOLD_H is high), so S2 closes slowly while VOUT is far below VIN/2
+     - ``bottom_plate_startup`` at tt, ss and ff, and the short deck ``benches/plate_start.sp`` (crossing configuration)
+   * - 26. A start-up run takes three times its 15-minute limit
+     - high
+     - The start-up run ends at its settling window, the 1 mA level comes from a converter run at the calibrated code, and the start-up deck takes reltol = 3e-4, KLU and xtrtol = 2 (design notes, "Start-up run time")
+     - The per-phase points and CPU time that ``startup`` prints, and the run-time table in the design notes
+   * - 27. The 1 mA level settles on a slow tail, and a start fitted at three corners leaves other conditions unsettled
+     - medium
+     - ``vout_1m`` is read from a 1 mA run that starts at its operating point, and its drift is held; ``converter`` searches its start VCTRL at its own condition with VOUT held at VREF, and was run at the eight crossings
+     - Own row ``vout_1m_drift`` (0.2 mV/us or less, every sample) and the crossing table in the design notes (section "Crossing corners")
+   * - 28. A release from 1 mA to 20 uA lifts VOUT towards VIN/2 once BOOST is low
+     - medium
+     - None yet
+     - ``load_step_end`` (listed)
+   * - 29. The trim search ends 1 to 4 codes below the best RUN code, every sample on the same side
+     - medium
+     - None yet
+     - ``trim_search`` (listed)
+   * - 30. The architecture asked for R_z to be bypassed while the boost fires
+     - fault in the plan
+     - The boost passes R_b, about 3 kohm, whose drop is the loop's proportional term; the architecture now asks for it
+     - ``load_step`` and ``startup``
+   * - 31. ``amp_slew``'s pass with BOOST low converged only through the transient fallback
+     - low
+     - Both passes of ``amp_slew`` start from a nodeset at the floor and print their operating points
+     - ``amp_slew`` at tt, ss and ff with no transient operating point in its log
+   * - 32. Nothing places VCTRL at the floor when HOLD falls, since SOFT pulls it to 0 V in PARK
+     - high
+     - PARK holds SS at 0 V with BOOST low, and the floor is on outside the search; C_c joins VCTRL in reset and wait, where the floor lifts both, so both start RAMP at or above the floor
+     - ``startup`` prints ``vctrl_hold_v`` against the floor (0.370, 0.476 and 0.242 V from ``amp_ac``'s minimum bias)
+   * - 33. A soft-start node left at VREF puts the target 20 to 28 mV below VREF
+     - high
+     - In RUN a long PMOS lifts SS past VREF + 0.25 V within about 1 us
+     - ``vout_1m`` and the start-up budget table (SS 0.90 to 1.33 V above VREF at the end of the soft-start runs)
+   * - 34. The named run-time levers leave a start-up run near 15 minutes
+     - high
+     - As for finding 26, and CI's length is recorded against the specification's 30 minutes
+     - The run-time table in the design notes and the CI's length
+   * - 35. The release requirement contradicted itself (120 mV above VREF needs 12.3 us back at the 20 uA rate)
+     - medium
+     - None yet; the requirement is now a peak of 70 mV above VREF and back in band within 10 us
+     - ``load_step_end`` (listed)
+   * - 36. A floor near the 5 uA level would lift VOUT at 5 uA and ff
+     - medium
+     - The floor runs the ring at 4.7 to 14 kHz, below every corner's 5 uA frequency
+     - ``light_load`` at every corner (0.899, 0.898 and 0.901 V)

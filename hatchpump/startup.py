@@ -15,7 +15,7 @@ LEVEL_DECK = ROOT / "benches/startup_1m.sp"
 VVP = ROOT / "build/rtl/hatchpump_ctrl.vvp"
 PHASES = ("ramp", "calibration", "settling")
 PLATES = ("bot1a", "bot1b", "bot2a", "bot2b")
-STARTUP_FIGURES = ["b4", "b3", "b2", "b1", "b0", "fault_v", "hold_fall_s", "vout_max_v", "ipvin_peak", *PLATES, "t0_s", "tawake_s"]
+STARTUP_FIGURES = ["b4", "b3", "b2", "b1", "b0", "fault_v", "hold_fall_s", "vctrl_hold_v", "vout_max_v", "ipvin_peak", *PLATES, "t0_s", "tawake_s"]
 USAGE = {"trantime": "Transient analysis time", "traniter": "Transient iterations",
          "tranpoints": "Transient timepoints", "accept": "Accepted timepoints", "rejected": "Rejected timepoints"}
 
@@ -113,7 +113,9 @@ def main():
     print(f"hold_fall_us = {(start['hold_fall_s'] - start['t0_s']) * 1e6:.4f}")
     print(f"settle_us = {seconds * 1e6:.4f}")
     print(f"vout_100u_v = {final:.5f}")
+    print(f"vctrl_hold_v = {start['vctrl_hold_v']:.5f}")
     print(f"vout_max_v = {start['vout_max_v']:.5f}")
+    print(f"overshoot_mv = {(start['vout_max_v'] - final) * 1e3:.3f}")
     print(f"pvin_peak_ma = {-start['ipvin_peak'] * 1e3:.4f}")
     print(f"startup_bottom_min_v = {start_bottom:.5f}")
     print(f"level_bottom_min_v = {level['level_bottom_min_v']:.5f}")
