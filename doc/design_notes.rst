@@ -561,6 +561,36 @@ ff_wcs        111.0 deg        118.7 deg        0.95            0.56            
 The crossing configuration had its own ``amp_slew`` bench, which clashed with the main
 configuration's once that bench moved there, so it now takes the main configuration's.
 
+The ``converter`` bench with its searched start was run at the crossings of ss and ff, 2.0 and
+2.4 V, -20 and 85 C (VDDL 1.08 V with 2.0 V and 1.32 V with 2.4 V), schematic with the core
+cells extracted. Two of the eight are the sign-off corners ss and ff (``build/cv_ss``,
+``build/cv_ff``, see "Converter at the sign-off corners with the searched start").
+
+===================  ===========  =======  ======  ==========  ========  ============  ===========  ==========================
+Crossing             Start VCTRL  VOUT     Ripple  Efficiency  fsw       Bottom plate  Drift        Run
+===================  ===========  =======  ======  ==========  ========  ============  ===========  ==========================
+ss, 2.0 V, -20 C     0.8435 V     0.9003   3.6     75.18%      12.2 MHz  -0.067 V      0.014 mV/us  ``build/cv_ss``
+ff, 2.4 V, 85 C      0.5571 V     0.9008   21.9    68.44%      4.56 MHz  -0.178 V      0.018 mV/us  ``build/cv_ff``
+ss, 2.4 V, 85 C      0.6461 V     0.9008   21.4    69.84%      3.75 MHz  -0.154 V      0.055 mV/us  ``build/cx_ss_24_85``
+ss, 2.4 V, -20 C     0.7390 V     0.9005   22.7    70.33%      3.73 MHz  -0.140 V      see below    ``build/cx_ss_24_m20b``
+ss, 2.0 V, 85 C      0.7947 V     none     none    none        none      none          none         ``build/cx_ss_20_85``
+ff, 2.0 V, -20 C     0.7452 V     none     none    none        none      none          none         ``build/cx_ff_20_m20``
+ff, 2.0 V, 85 C      0.6791 V     none     none    none        none      none          none         ``build/cx_ff_20_85b``
+ff, 2.4 V, -20 C     not run      none     none    none        none      none          none
+===================  ===========  =======  ======  ==========  ========  ============  ===========  ==========================
+
+VOUT is in volts and ripple in millivolts, peak to peak. Two faults remain open at the crossings:
+
+- At ss, 2.4 V and -20 C the fitted guess of 0.5546 V left the ring without a whole period, and
+  the search raised it twice by 0.1 V and then found 0.739 V. The run reached its end, but signoff
+  voided it, since the measures of the two runs without a period failed in ngspice. The figures
+  above are read from its log, and its drift was fitted by ``python3 -m hatchpump.drift`` on the
+  run folder. The search must test for a period without a measure that can fail.
+- At ss, 2.0 V and 85 C and at ff, 2.0 V at both temperatures the ring runs at 14 to 36 MHz
+  near the fitted guess, and four or five search runs and the 16 us run together passed the
+  30-minute limit of a signoff run. The search's runs need to be shorter at high fsw (they need
+  only a few periods), or the guess closer.
+
 Clock shifter
 -------------
 
