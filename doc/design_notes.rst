@@ -572,7 +572,7 @@ Crossing             Start VCTRL  VOUT     Ripple  Efficiency  fsw       Bottom 
 ss, 2.0 V, -20 C     0.8435 V     0.9003   3.6     75.18%      12.2 MHz  -0.067 V      0.014 mV/us  ``build/cv_ss``
 ff, 2.4 V, 85 C      0.5571 V     0.9008   21.9    68.44%      4.56 MHz  -0.178 V      0.018 mV/us  ``build/cv_ff``
 ss, 2.4 V, 85 C      0.6461 V     0.9008   21.4    69.84%      3.75 MHz  -0.154 V      0.055 mV/us  ``build/cx_ss_24_85``
-ss, 2.4 V, -20 C     0.7390 V     0.9005   22.7    70.33%      3.73 MHz  -0.140 V      see below    ``build/cx_ss_24_m20b``
+ss, 2.4 V, -20 C     0.7390 V     0.9005   22.7    70.33%      3.73 MHz  -0.140 V      0.036 mV/us  ``build/cx_ss_24_m20b``
 ss, 2.0 V, 85 C      0.7947 V     none     none    none        none      none          none         ``build/cx_ss_20_85``
 ff, 2.0 V, -20 C     0.7452 V     none     none    none        none      none          none         ``build/cx_ff_20_m20``
 ff, 2.0 V, 85 C      0.6791 V     none     none    none        none      none          none         ``build/cx_ff_20_85b``
