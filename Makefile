@@ -12,7 +12,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 LAYOUT := build/layout_gds
 CORE_CELLS := ring_vco trim_dac error_amp
 
-.PHONY: all rtl sim cal flow test signoff setup layout core model sweep-eff datasheet clean
+.PHONY: all rtl sim cal flow test signoff setup layout core model model-startup sweep-eff datasheet clean
 
 all: rtl
 
@@ -89,6 +89,17 @@ model: rtl layout
 	@echo "model fit from block runs at tt, ss and ff"
 	@signoff sim $(CONFIG) model --corner tt,ss,ff --samples 0 -j 2 --out build/model > build/model.log 2>&1 || echo "signoff sim reported failures, see build/model.log"
 	@$(PYTHON) -m hatchpump.model_sweep build/model
+
+# Run the model's start-up at CORNER with the parameters of the last make model
+# The fit prints each parameter as fit_NAME, which the model takes as +NAME.
+model-startup:
+	@test -f build/model/spec/model/$(CORNER)/command.log || { echo "make model-startup: no fit at $(CORNER); run make model first"; exit 1; }
+	@mkdir -p build/model_startup
+	iverilog -g2012 -o build/model_startup/startup.vvp model/hatchpump_model.sv rtl/hatchpump_ctrl.sv model/model_startup.sv
+	@vin=$$(sed -n 's/^\.param vdd=//p' build/model/spec/model/$(CORNER)/header.spice); \
+	  args=$$(sed -n 's/^fit_\([a-z_0-9]*\) = \(.*\)$$/+\1=\2/p' build/model/spec/model/$(CORNER)/command.log); \
+	  echo "model start-up at $(CORNER), VIN = $$vin V, 100 uA"; \
+	  vvp -n build/model_startup/startup.vvp $$args +vin=$$vin | grep ' = '
 
 # Sweep the model's efficiency from 5 uA to 1 mA at each corner
 sweep-eff: model

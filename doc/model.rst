@@ -183,6 +183,38 @@ with the transistor points at 1 mA drawn as circles.
 
 .. image:: efficiency_sweep.png
 
+Start-up against the transistors
+--------------------------------
+
+``model/model_startup.sv`` runs the model with ``hatchpump_ctrl`` from the release of
+``rst_n`` on the 8 MHz bench clock at 100 uA and no offset, and prints the trim code, the time
+HOLD falls, the settling time into the 2% band of the mean over the last 2 us of 27 us, and the
+highest VOUT. You run it at one corner, after ``make model``, with::
+
+    make model-startup CORNER=tt
+
+The table compares the model, fitted in ``build/m1_model`` (commit 3fbf309), with the
+start-up bench's nominal tt run on transistors (schematic with the core extracted,
+``build/m1_startup``, whose run reached the bench's 15-minute limit after its start-up deck had
+written its record, so the transistor figures below are read from that record).
+
+======================================  ===========  ================================
+Figure at tt, 100 uA                    Model        Transistors
+======================================  ===========  ================================
+Trim code                               15           13
+HOLD after reset (us)                   9.30         9.35
+Settling after reset (us)               14.2         17.8
+Final mean VOUT (V)                     0.924        0.916
+Highest VOUT (V)                        0.937        0.924
+Overshoot of the final mean (mV)        13.3         8.3
+======================================  ===========  ================================
+
+The model settles 3.6 us sooner. It has no start-up drive of S2, whose weak first packets hold
+VOUT near 0.7 V for about 2 us after HOLD falls on transistors. The model at ss and ff settles
+in 15.2 and 15.3 us with overshoots of 6.3 and 16.3 mV, where the transistors' ff record gives
+23.3 us and 37 mV, since on transistors the boost's pull-down fires at the end of the ramp and
+VOUT recovers slowly.
+
 Ports
 -----
 

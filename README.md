@@ -125,6 +125,7 @@ Other targets:
 | `make signoff` | `signoff run` on each configuration in `signoff/` (about 70 minutes on 8 cores) |
 | `make flow` | runs `hatchpump_ctrl` through the kit's OpenROAD flow at the slow and fast corners into `build/flow` and prints its worst slacks and route violations (about a minute on two threads) |
 | `make model` | fits the real-number model from block runs at tt, ss and ff into `build/model` and prints its parameters and figures (about 5 minutes of CPU a corner, see `doc/model.rst`) |
+| `make model-startup` | runs the model's start-up with the controller at `CORNER` from the parameters of the last `make model` and prints its trim code, HOLD time, settling time and highest VOUT (a second) |
 | `make sweep-eff` | runs `make model`, then writes the model's efficiency from 5 uA to 1 mA to `doc/efficiency_sweep.rst` and `doc/efficiency_sweep.png` (installs matplotlib where it is missing) |
 | `make datasheet` | writes `doc/datasheet.rst` from `doc/datasheet.in.rst` and the README's results table from the last `signoff run` (running `make signoff` first where there is none), with the load-step plot of that run |
 
