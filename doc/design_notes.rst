@@ -2178,6 +2178,19 @@ Start-up run time
         - code 14, settle_us 23.77, vout_1m_v 0.9026 V drifting 0.081 mV/us, bottom_min_v -0.387 V
         - ``build/rt_bench_ss``
 
+Start-up runs on the new sequence still reach the bench limit (open)
+   With the 8 MHz sequence, the exponential soft start and S2's start-up drive, the nominal
+   start-up bench at tt, ss and ff (``build/m1_startup``, beside up to seven other runs) reached
+   the 15-minute limit at every corner. The start-up deck alone took 807 s of transient CPU at tt
+   (62 s to reset's release, 189 s of calibration, 556 s from HOLD to the end of the window) and
+   690 s at ff, and the ss run had not ended its settling window at the limit. The 1 mA run at the
+   calibrated code takes another 237 s at tt (``build/lvl_tt``, 15,726 accepted points). From the
+   records that the tt and ff runs wrote, the settling times are 17.8 us (tt, final 0.916 V) and
+   23.3 us (ff, final 0.879 V with the window still creeping up at about 2 mV/us), the
+   overshoots 8 and 37 mV and the lowest plates -0.194 and -0.298 V. The cost is now the 17 us
+   from HOLD to the end of the window at the 1 ns limit, which every larger limit tried so far
+   stopped at some corner or sample.
+
 Controller flow
 ---------------
 
