@@ -108,7 +108,9 @@ more than 24 us of run, and the bench stops with an error that names the light-l
 Run the VIN ramp, the offset calibration and the soft start with the logic in d_cosim, then the
 converter at 1 mA at the code that the calibration latched. signoff draws a chosen mismatch seed
 only as two samples beside the nominal run, so this makes three runs in parallel and reports the
-first sample. Each run takes about 12 to 15 minutes of CPU (design notes, "Start-up run time"):
+first sample. Each run still reaches the start-up bench's 15-minute limit, so today it prints an
+error for each missing figure (design notes, "Start-up runs on the new sequence still reach the
+bench limit", and `signoff/pending`):
 
     make cal CORNER=ss SEED=3
 
