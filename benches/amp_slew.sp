@@ -48,12 +48,13 @@ XLSW VCTRL 0 cparasitic c=26f
 XAMP AVIN 0 VOUT VREF VCTRL BOOST_H CAL_H SOFT_H TRIMP TRIMN IREF_TRIM error_amp
 XDAC AVIN 0 IREF_TRIM TRIMP TRIMN T0_H T1_H T2_H T3_H T4_H trim_dac
 
-.option method=gear reltol=1e-4
-
 * Operating point near the floor
-* With BOOST low at ss, gmin and source stepping both failed and ngspice's transient fallback
-* left VCTRL at 0.58 V, about 0.1 V above the floor where the pass with BOOST high starts. Each
-* pass therefore starts its search from VCTRL and C_c at the level that the pass before found.
+* With BOOST low at ss, dynamic gmin stepping ran out of its default 100 iterations a step,
+* true gmin and source stepping then failed, and ngspice's transient fallback left VCTRL at
+* 0.53 V, 57 mV above the floor that the pass with BOOST high finds. itl1=2000 lets gmin
+* stepping finish at every corner, and each pass starts its search from VCTRL and C_c at the
+* level that the pass before found.
+.option method=gear reltol=1e-4 itl1=2000
 .param vns=0.5
 .nodeset v(vctrl)={vns} v(xamp.cct)={vns}
 .save v(vctrl) v(vout) v(vref) v(xamp.ccb) v(xamp.cct) i(vavin) i(vhld)

@@ -36,7 +36,10 @@ XDAC AVIN 0 IREF_TRIM TRIMP TRIMN T0_H T1_H T2_H T3_H T4_H trim_dac
 
 .option method=gear reltol=1e-4
 .save i(vavin) v(vctrl) v(iref_trim)
-.tran 100n {tramp+tsettle}
+* Start from every node at 0 V, as the unpowered circuit is
+* With AVIN at 0 V the operating point search at ss failed gmin and source stepping and fell
+* back to ngspice's transient search; the circuit at t=0 needs no search.
+.tran 100n {tramp+tsettle} uic
 .meas tran amplifier_na avg par('-i(vavin)*1e9') from={tramp+tsettle-5u} to={tramp+tsettle}
 
 .end

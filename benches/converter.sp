@@ -3,7 +3,11 @@
 * The start VCTRL is searched at the condition before the run (see the control block). vctrl0 is
 * only the search's first guess: the 1 mA level at tt, ss and ff, fitted in VIN, moved by the load.
 .param iload=1m trim=16 awake=0 vctrl0={0.688-(vdd-2.2)*(0.7235-0.2825*(vdd-2.2))+ln(iload/1m)/20}
-.param tsettle=12u tmeas=4u tmax=0.5n
+* Settle 6 us from the searched start, then measure over 4 us
+* The 12 us settle ran the ss run past the 30-minute limit in CI; from the searched start
+* every figure moved by less than a tenth of its margin at 6 us (design notes, "Converter at
+* ss passed the 30-minute limit").
+.param tsettle=6u tmeas=4u tmax=0.5n
 .param tstop={tsettle+tmeas} trelease=1u
 .param t4={floor(trim/16)} t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}

@@ -234,14 +234,24 @@ Slew pass with BOOST low started from a transient operating point
    With the amplifier extracted, the second pass of ``amp_slew`` (BOOST low, judged by no row)
    found no operating point at ss: gmin and source stepping failed, and ngspice's transient
    fallback left VCTRL at 0.580 V, about 0.1 V above the floor, where it still moved
-   (``build/as_ss0``, 13.0 mV/us printed for the upward step). Each pass now gives ngspice a
-   ``.nodeset`` of VCTRL and C_c at the level that the pass before found (0.5 V for the first),
-   and prints the operating point's VCTRL and its move over the first 0.5 us. At tt, ss and ff
-   (``build/as_tt1``, ``as_ss1``, ``as_ff1``) both passes converge by gmin stepping, with no
-   transient fallback in the logs. Both start at the floor (0.369, 0.475 and 0.242 V), and
-   VCTRL moves by less than 0.0001 mV in the first 0.5 us. The upward step with BOOST low
-   reads 0.92, 0.64 and 1.35 mV/us, and the judged slews are unchanged (1.18, 0.76 and 1.51 V/us
-   up, 0.57, 0.34 and 0.82 V/us down).
+   (``build/as_ss0``, 13.0 mV/us printed for the upward step). A ``.nodeset`` of VCTRL and C_c at
+   the level that the pass before found mended it for a while (``build/as_ss1``), but on the
+   final amplifier the ss pass fell back again (``build/c7_amp_ss``: VCTRL 0.532 V, 57 mV above
+   the floor that the pass with BOOST high finds). Dynamic gmin stepping was running out of its
+   default 100 iterations a step. The bench now sets ``itl1=2000`` and keeps the ``.nodeset``.
+   In ``build/c7_amp`` (tt, ss, ff, extracted amplifier) every pass converges by dynamic gmin
+   stepping, with no transient fallback in any log; both passes start at the floor (0.369, 0.475
+   and 0.242 V) and VCTRL moves by less than 0.001 mV in the first 0.5 us. The upward step with
+   BOOST low reads 0.96, 0.67 and 1.40 mV/us, and the judged slews are unchanged (1.17, 0.76 and
+   1.50 V/us up, 0.57, 0.34 and 0.81 V/us down).
+
+Bias start-up searched an operating point with no supply
+   ``bias_start`` begins with AVIN at 0 V. At ss ngspice's search of that point failed gmin and
+   source stepping and fell back to its transient search (``build/c7_amp_ss``). The circuit at
+   t = 0 is unpowered, with every node at 0 V, so the bench now starts the transient from there
+   (``uic``) and searches nothing. In ``build/c7_amp`` the amplifier draws 455.6 nA (tt), 340.9 nA
+   (ss) and 618.6 nA (ff) at the end of the settle, against 455.6, 342.4 and 618.6 nA before; no
+   log holds a transient fallback.
 
 Error amplifier results
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -373,6 +383,36 @@ Bench window read the loop's slow pole
    ff in a run ``op_conv_ff`` of a scratch copy of the checkout, at reltol 1e-4), and a start 12 mV below the settled VCTRL still
    left 0.221 mV/us at ss (``build/c5_conv_ss``), so the start level is now fitted at each
    corner.
+
+Converter at ss passed the 30-minute limit
+   In CI on a clean clone, the ``converter`` run at ss had not finished after 30 minutes, so
+   ``efficiency_1m``, ``ripple_1m`` and ``bottom_plate`` at ss had no value. The same 16 us run
+   took 23.1 minutes of CPU beside other runs (``build/x5_converter_ss``). Since the run starts
+   from a searched operating point within 1% of the load current, it no longer needs the 12 us
+   settle that the ``uic`` start needed, and the window from 6 to 10 us now stands in. The 10 us
+   runs (``build/cs6_conv_tt``, ``_ss``, ``_ff``, schematic with the error amplifier, ring VCO and
+   trim DAC extracted, each beside two other converter runs) against the 16 us runs
+   (``build/cv_tt3``, ``cv_ss``, ``cv_ff``):
+
+   ==============================  ===============  ===============  ===============
+   Figure, 16 us run / 10 us run   tt               ss               ff
+   ==============================  ===============  ===============  ===============
+   VOUT mean (V)                   0.8999 / 0.9000  0.9003 / 0.9004  0.9008 / 0.9012
+   Ripple (mV)                     12.96 / 12.97    3.60 / 3.65      21.94 / 21.99
+   Efficiency (%)                  73.75 / 73.79    75.18 / 75.25    68.44 / 68.65
+   Lowest bottom plate (V)         -0.101 / -0.101  -0.067 / -0.067  -0.178 / -0.178
+   Drift over the window (mV/us)   0.005 / 0.007    0.014 / 0.029    0.018 / 0.047
+   fsw (MHz)                       6.22 / 6.22      12.2 / 12.2      4.56 / 4.57
+   CPU, whole bench (minutes)      11.6 / 8.8       23.1 / 15.0      13.4 / 9.2
+   ==============================  ===============  ===============  ===============
+
+   The 16 us CPU times are those of the run-time table ("Run times with the amplifier extracted",
+   ``build/x1_conv_tt``, ``x5_converter_ss``, ``x5_converter_ff``), since the 16 us runs above did
+   not record theirs; the 10 us times are ``time -v``'s user time of each ``signoff sim``.
+
+   Every figure moved by less than a tenth of its margin to its limit, and every operating point
+   was reached by gmin stepping. The drift at ff grew from 0.018 to 0.047 mV/us, a quarter of its
+   0.2 mV/us limit.
 
 Load step limit-cycles at ff
    With this amplifier the ``load_step`` run at tt meets its band (``build/l1_step_tt``: 0.889 to
@@ -1389,6 +1429,30 @@ Run times with the amplifier extracted
         - 9,126
         - 13.4 min
         - ``build/x5_converter_ff``
+      * - converter, 6 us settle
+        - tt
+        - 10 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 34,776
+        - 7,758
+        - 8.8 min
+        - ``build/cs6_conv_tt``
+      * - converter, 6 us settle
+        - ss
+        - 10 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 48,418
+        - 14,221
+        - 15.0 min
+        - ``build/cs6_conv_ss``
+      * - converter, 6 us settle
+        - ff
+        - 10 us
+        - 0.5 ns, reltol 3e-4, KLU
+        - 30,823
+        - 5,921
+        - 9.2 min
+        - ``build/cs6_conv_ff``
       * - load_step
         - tt
         - 18.3 us
@@ -1947,9 +2011,10 @@ bias_start (nA)         456        342        619        50 or more
 ``signoff run signoff/error_amp.toml`` ends SIGNOFF PASS on this netlist (DRC, LVS, extraction
 and ``amp_pm``, ``build/signoff/error_amp``), with the drawn amplifier at 119,600 um2.
 ``amp_ac`` found every operating point by gmin stepping. ``amp_slew`` at ss fell back to a
-transient operating point in its pass with BOOST low, as in CI before (see the amplifier's open
-items), and ``bias_start`` at ss fell back at its first point, where AVIN is 0 V and VREF is
-0.9 V, so its ss figure is not a met one. Whether that fallback is new was not checked.
+transient operating point in its pass with BOOST low, and ``bias_start`` at ss fell back at its
+first point, where AVIN is 0 V. Both benches were mended afterwards (see "Slew pass with BOOST low
+started from a transient operating point" and "Bias start-up searched an operating point with no
+supply"); in ``build/c7_amp`` the rows read as in the table, with ``bias_start`` at 341 nA at ss.
 
 Start-up budget, from the soft-start bench (extracted core). HOLD's time is the controller's
 count at 8 MHz, the same at every corner. The settling time is the last time VOUT was outside

@@ -228,8 +228,8 @@ changes, and each fault was checked against the RTL and the netlists.
      - ``load_step`` and ``startup``
    * - 31. ``amp_slew``'s pass with BOOST low converged only through the transient fallback
      - low
-     - Both passes of ``amp_slew`` start from a nodeset at the floor and print their operating points
-     - ``amp_slew`` at tt, ss and ff with no transient operating point in its log
+     - Both passes of ``amp_slew`` start from a nodeset at the floor, give gmin stepping 2000 iterations a step (``itl1``) and print their operating points; ``bias_start`` starts its ramp from the unpowered circuit instead of searching a point at AVIN = 0 V
+     - ``amp_slew`` and ``bias_start`` at tt, ss and ff (``build/c7_amp``) with no transient operating point in their logs
    * - 32. Nothing places VCTRL at the floor when HOLD falls, since SOFT pulls it to 0 V in PARK
      - high
      - PARK holds SS at 0 V with BOOST low, and the floor is on outside the search; C_c joins VCTRL in reset and wait, where the floor lifts both, so both start RAMP at or above the floor
