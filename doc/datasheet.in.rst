@@ -197,12 +197,15 @@ transistor points of the converter bench at 1 mA marked as such.
 VOUT and VCTRL through the load step at tt (schematic with the core extracted), made by
 ``python3 -m hatchpump.plot_step`` from the run the caption of the plot names.
 
-.. image:: startup_ss.png
-   :alt: VOUT during start-up at ss
+.. image:: startup_tt.png
+   :alt: VOUT during start-up at tt
 
-VOUT through start-up at ss (mismatch sample 2 of the startup bench, first circuit, schematic),
-made by ``python3 -m hatchpump.plot``. It is kept until a start-up run of the present circuit
-finishes within its time limit.
+VOUT through start-up at tt with nominal devices and 100 uA of load (schematic with the core
+extracted, the start-up run of CI on a clean clone of af23895), made by ``python3 -m
+hatchpump.plot`` from that run's record. The calibration runs until HOLD falls 9.35 us after VIN
+reaches 2.0 V; the first packets then lift VOUT to about 0.74 V within a microsecond, the soft
+start carries it into its 2% band 17.8 us after VIN reaches 2.0 V, and it settles at 0.916 V. The
+dotted line is the end of the run. No start-up run at ss has finished within its time limit yet.
 
 .. image:: core_layout.png
    :alt: layout of the controller core

@@ -174,7 +174,7 @@ bcs).
 Results
 -------
 
-The table below is from the ``signoff run`` of ``signoff/hatchpump.toml`` in ``build/signoff/hatchpump``, finished 2026-12-23 05:59 UTC with the verdict OPEN, in a checkout at commit 6b73205. A row marked open is on the list of open items
+The table below is from the ``signoff run`` of ``signoff/hatchpump.toml`` in ``build/signoff/hatchpump``, finished 2026-12-23 22:58 UTC with the verdict OPEN, in a checkout at commit af23895. A row marked open is on the list of open items
 (``signoff/pending``) with its reason, and a stretch row is printed but gates nothing. Figures in
 parentheses name the mismatch statistic of the row, or how many of its runs gave a value, since a
 run that stops or times out gives none.
@@ -193,49 +193,49 @@ run that stops or times out gives none.
      - Source
    * - mean VOUT at 1 mA, typical corner (``function_tt``)
      - 0.875 to 0.925 V
-     - 0.8999
+     - 0.9
      -
      -
      - met
      - schematic, core extracted
    * - mean VOUT at 1 mA, nominal devices (``function``)
      - 0.875 to 0.925 V
-     - 0.8999
-     - 0.9005
-     - 0.8996
+     - 0.9
+     - 0.9004
+     - 0.9012
      - met
      - schematic, core extracted
    * - mean VOUT at 1 mA after calibration, with mismatch (``vout_1m``)
      - 0.875 to 0.925 V
+     - 0.9021 to 0.9028 (2 of 5 runs)
      - no value
-     - no value
-     - no value
+     - 0.8973 to 0.9045 (4 of 5 runs)
      - open
      - schematic, core extracted
    * - efficiency at 1 mA (``efficiency_1m``)
      - 60 % or more
-     - 73.65
-     - 75.35
-     - 68.19
+     - 73.79
+     - 75.25
+     - 68.65
      - met
      - schematic, core extracted
    * - output ripple at 1 mA, peak to peak (``ripple_1m``)
      - 30 mV or less
-     - 12.98
-     - 3.672
-     - 22.36
+     - 12.97
+     - 3.649
+     - 21.99
      - met
      - schematic, core extracted
    * - VOUT within 2% of final, from VIN at 2.0 V, calibration included, 100 uA load (``startup``)
      - 25 us or less
+     - 16.9 to 17.82 (2 of 5 runs)
      - no value
-     - no value
-     - no value
+     - 17.28 to 23.33 (4 of 5 runs)
      - open
      - schematic, core extracted
    * - amplifier phase margin at minimum bias (``pm_min_bias``)
      - 60 deg or more
-     - 113.6
+     - 113.5
      - 113.7
      - 111.3
      - met
@@ -243,41 +243,41 @@ run that stops or times out gives none.
    * - amplifier phase margin at maximum bias (``pm_max_bias``)
      - 60 deg or more
      - 119.3
-     - 120.4
+     - 120.3
      - 118.2
      - met
      - schematic, core extracted
    * - switching frequency over amplifier unity-gain frequency at 20 uA (``ugf_20u``)
      - 10 or more
-     - 61.77
-     - 115.3
-     - 41.18
+     - 61.76
+     - 115.4
+     - 41.16
      - met
      - schematic, core extracted
    * - controller current at 5 uA load, AWAKE low (``controller_5u``)
      - 1 uA or less
-     - 0.7852
+     - 0.6845
      -
      -
      - met
      - schematic, core extracted
    * - efficiency at 20 uA (model) (``efficiency_20u``)
      - 55 % or more
-     - 68.78
-     - 73.24
-     - 61.03
+     - 69.38
+     - 73.68
+     - 61.71
      - met
      - model
    * - amplifier supply current after a slow VIN ramp, AWAKE low, minimum bias (``bias_start``)
      - 50 nA or more
-     - 556.9
-     - 417.1
-     - 752.8
+     - 455.6
+     - 340.9
+     - 618.6
      - met
      - schematic, core extracted
    * - efficiency 1m tt (``efficiency_1m_tt``)
      - printed
-     - 73.65
+     - 73.79
      -
      -
      - printed (stretch)
@@ -285,7 +285,7 @@ run that stops or times out gives none.
    * - efficiency 1m ss (``efficiency_1m_ss``)
      - printed
      -
-     - 75.35
+     - 75.25
      -
      - printed (stretch)
      - schematic, core extracted
@@ -293,12 +293,12 @@ run that stops or times out gives none.
      - printed
      -
      -
-     - 68.19
+     - 68.65
      - printed (stretch)
      - schematic, core extracted
    * - model efficiency 1m tt (``model_efficiency_1m_tt``)
      - printed
-     - 73.43
+     - 73.44
      -
      -
      - printed (stretch)
@@ -314,21 +314,21 @@ run that stops or times out gives none.
      - printed
      -
      -
-     - 68.35
+     - 68.36
      - printed (stretch)
      - model
    * - undershoot for a 20 uA to 1 mA step, AWAKE raised 2 us early (model) (``undershoot_step``)
      - 120 mV or less
-     - 122.2
-     - 124.4
-     - 123.3
+     - 89.17
+     - 91.37
+     - 94.03
      - printed (stretch)
      - model
    * - efficiency at 5 uA (model) (``efficiency_5u``)
      - 50 % or more
-     - 57.63
-     - 65.93
-     - 45.98
+     - 59.32
+     - 67.42
+     - 47.54
      - printed (stretch)
      - model
    * - failures in the self-checking logic bench (``logic_bench``)
@@ -347,14 +347,14 @@ run that stops or times out gives none.
      - RTL (Icarus)
    * - worst setup slack at the slow and fast corners, 5% derate (``flow_setup``)
      - 0 ns or more
-     - 148.9
+     - 73.88
      -
      -
      - met
      - routed (OpenROAD)
    * - worst hold slack at the slow and fast corners, 5% derate (``flow_hold``)
      - 0 ns or more
-     - 0.092
+     - 0.0986
      -
      -
      - met
@@ -368,23 +368,23 @@ run that stops or times out gives none.
      - routed (OpenROAD)
    * - lowest bottom-plate voltage at 1 mA (``bottom_plate``)
      - -0.3 V or more
-     - -0.1019
-     - -0.06654
-     - -0.1809
+     - -0.1007
+     - -0.06696
+     - -0.1778
      - met
      - schematic, core extracted
-   * - lowest bottom-plate voltage through start-up and the load step (``bottom_plate_startup``)
+   * - lowest bottom-plate voltage through start-up and the 1 mA run at the calibrated code (``bottom_plate_startup``)
      - -0.3 V or more
+     - -0.1944 to -0.1944 (2 of 5 runs)
      - no value
-     - no value
-     - no value
+     - -0.2985 to -0.2306 (4 of 5 runs)
      - open
      - schematic, core extracted
    * - least swing of the ten VIN-domain control nets when each logic control toggles (``control_swing``)
      - 1.8 V or more
-     - 2.217
-     - 2.015
-     - 2.418
+     - 2.216
+     - 2.014
+     - 2.416
      - met
      - schematic, core extracted
    * - sense shifter supply current from VDDL once HOLD has fallen, VCTRL anywhere from 0 V to VIN (leakage only; the first circuit drew 0.62 uA at tt) (``sense_idle``)
@@ -396,112 +396,126 @@ run that stops or times out gives none.
      - schematic, core extracted
    * - upward VCTRL slew from 0.55 V to 0.95 V with the boost firing, 100 mV of error (``amp_slew_up``)
      - 0.5 V/us or more
-     - 1.182
-     - 0.7639
-     - 1.506
+     - 1.173
+     - 0.759
+     - 1.505
      - met
      - schematic, core extracted
    * - downward VCTRL slew from 0.95 V to 0.55 V with the boost firing, 100 mV of error (``amp_slew_down``)
      - 0.1 V/us or more
-     - 0.5695
-     - 0.3371
-     - 0.8152
+     - 0.5667
+     - 0.3351
+     - 0.8114
      - met
      - schematic, core extracted
    * - error of the amplifier's operating point at minimum bias against its target VCTRL (``amp_op_min``)
      - 10 mV or less
-     - 0.0019
-     - 0.002
-     - 0.0129
+     - 0.0012
+     - 0.0013
+     - 0.0138
      - met
      - schematic, core extracted
    * - error of the amplifier's operating point at maximum bias against its target VCTRL (``amp_op_max``)
      - 10 mV or less
      - 0.0001
-     - 0
+     - 0.0002
      - 0.0002
      - met
      - schematic, core extracted
    * - input-referred offset at trim code 10000 and the calibration bias, sigma over mismatch samples (``amp_offset``)
      - 5 mV or less
-     - 3.731 (sigma of 8 samples)
+     - 2.535 (sigma of 8 samples)
      -
      -
      - met
      - schematic, core extracted
    * - slope of VOUT over the 1 mA window, fitted to whole switching periods (``converter_drift``)
      - 0.2 mV/us or less
-     - 0.002869
-     - 0.02875
-     - 0.1241
+     - 0.006833
+     - 0.02934
+     - 0.0466
      - met
+     - schematic, core extracted
+   * - highest VOUT after the soft-start ramp above the final 100 uA level (``startup_overshoot``)
+     - 18 mV or less
+     - 8.341 to 11.41 (2 of 5 runs)
+     - no value
+     - 11.79 to 36.74 (4 of 5 runs)
+     - open
+     - schematic, core extracted
+   * - slope of VOUT over the vout_1m window at the calibrated code, fitted to whole switching periods (``vout_1m_drift``)
+     - 0.2 mV/us or less
+     - 0.1468 to 0.2121 (2 of 5 runs)
+     - no value
+     - 0.1352 to 1.274 (4 of 5 runs)
+     - open
      - schematic, core extracted
    * - slope of VOUT over the 5 uA window, fitted to whole switching periods (``light_load_drift``)
      - 0.2 mV/us or less
-     - 0.02497
-     - 0.02422
-     - 0.03396
+     - 0.0243
+     - 0.0233
+     - 0.03682
      - met
      - schematic, core extracted
    * - slope of VOUT over the 20 uA window, fitted to whole switching periods (``ugf_20u_drift``)
      - 0.2 mV/us or less
-     - 0.1133
-     - 0.02608
-     - 0.02893
+     - 0.1108
+     - 0.02659
+     - 0.02118
      - met
      - schematic, core extracted
    * - VOUT peak to peak over the last 2 us at 1 mA after a step from 20 uA (``load_step_limit_cycle``)
      - 30 mV or less
-     - 16.32
-     - 8.13
-     - 23.52
+     - 16.27
+     - 7.932
+     - 22.28
      - met
      - schematic, core extracted
    * - lowest VOUT from 6 us after the step to 1 mA until the release (``load_step_band_low``)
      - 0.875 V or more
-     - 0.8832
-     - 0.8849
-     - 0.8832
+     - 0.8834
+     - 0.8854
+     - 0.8887
      - met
      - schematic, core extracted
    * - highest VOUT from 6 us after the step to 1 mA until the release (``load_step_band_high``)
      - 0.925 V or less
-     - 0.8996
-     - 0.893
-     - 0.9067
+     - 0.8997
+     - 0.8933
+     - 0.911
      - met
      - schematic, core extracted
    * - lowest VOUT after AWAKE falls during the release overshoot (``load_step_awake_low``)
      - 0.875 V or more
-     - 0.971
-     - 0.9517
-     - 0.9879
+     - 0.9717
+     - 0.9531
+     - 0.9966
      - met
      - schematic, core extracted
    * - mean VOUT over the last 1 us of the load-step run, which must be back in its band for the row above to count (``load_step_end``)
      - 0.875 to 0.925 V
-     - 1.09
+     - 1.089
      - 0.994
      - 1.183
      - open
      - schematic, core extracted
    * - distance of the calibration code from the best code at the RUN bias (``trim_search``)
      - 1 codes or less
-     - 2 to 4 (4 of 4 runs)
-     - 1 (1 of 4 runs)
-     - 2 to 4 (4 of 4 runs)
+     - 2 to 3 (4 of 4 runs)
+     - 2 to 3 (4 of 4 runs)
+     - 3 to 4 (4 of 4 runs)
      - open
      - schematic, core extracted
    * - least loop phase margin from 5 uA to 1 mA, AWAKE low and high (model) (``model_loop_margin``)
      - 50 deg or more
-     - 35.86
-     - 55.15
-     - 22.57
+     - 35.84
+     - 55.14
+     - 22.56
      - open
      - model
    * - model gap tt pp (``model_gap_tt_pp``)
      - 3 or less
-     - 0.2231
+     - 0.3494
      -
      -
      - met
@@ -509,7 +523,7 @@ run that stops or times out gives none.
    * - model gap ss pp (``model_gap_ss_pp``)
      - 3 or less
      -
-     - 0.0365
+     - 0.05368
      -
      - met
      - goal
@@ -517,7 +531,7 @@ run that stops or times out gives none.
      - 3 or less
      -
      -
-     - 0.1566
+     - 0.2885
      - met
      - goal
 
@@ -538,12 +552,15 @@ transistor points of the converter bench at 1 mA marked as such.
 VOUT and VCTRL through the load step at tt (schematic with the core extracted), made by
 ``python3 -m hatchpump.plot_step`` from the run the caption of the plot names.
 
-.. image:: startup_ss.png
-   :alt: VOUT during start-up at ss
+.. image:: startup_tt.png
+   :alt: VOUT during start-up at tt
 
-VOUT through start-up at ss (mismatch sample 2 of the startup bench, first circuit, schematic),
-made by ``python3 -m hatchpump.plot``. It is kept until a start-up run of the present circuit
-finishes within its time limit.
+VOUT through start-up at tt with nominal devices and 100 uA of load (schematic with the core
+extracted, the start-up run of CI on a clean clone of af23895), made by ``python3 -m
+hatchpump.plot`` from that run's record. The calibration runs until HOLD falls 9.35 us after VIN
+reaches 2.0 V; the first packets then lift VOUT to about 0.74 V within a microsecond, the soft
+start carries it into its 2% band 17.8 us after VIN reaches 2.0 V, and it settles at 0.916 V. The
+dotted line is the end of the run. No start-up run at ss has finished within its time limit yet.
 
 .. image:: core_layout.png
    :alt: layout of the controller core
@@ -560,7 +577,7 @@ Area
      - Area (mm2)
      - Source
    * - ``error_amp``
-     - 0.1143
+     - 0.1196
      - drawn, ``signoff/error_amp.toml`` (PASS)
    * - ``trim_dac``
      - 0.0050
@@ -569,13 +586,13 @@ Area
      - 0.0005
      - drawn, ``signoff/ring_vco.toml`` (PASS)
    * - power stage, tank, drivers, shifters
-     - 2.058
+     - 2.060
      - estimated from the schematics
    * - total
-     - 2.178
+     - 2.186
      -
 
-The MIM plates add up to 1.899 mm2, which is 10.9 times the kit's recommended total per chip (rule MIM.gR, 0.175 mm2). The estimate of a part that is not drawn is 1.1 times its MIM plates plus 3 times the area of its gates with 0.6 um of diffusion on each side.
+The MIM plates add up to 1.903 mm2, which is 10.9 times the kit's recommended total per chip (rule MIM.gR, 0.175 mm2). The estimate of a part that is not drawn is 1.1 times its MIM plates plus 3 times the area of its gates with 0.6 um of diffusion on each side.
 
 Open items
 ----------

@@ -435,15 +435,15 @@ Load step limit-cycles with the drawn amplifier
    point at 20 uA. Copies of the extracted run with some of the amplifier's wiring capacitance
    taken out, run to 10 us, show where it acts (peak to peak from 8 to 10 us):
 
-   ==============================================================  ===========  ==============
-   Extracted amplifier                                             Folder       Peak to peak
-   ==============================================================  ===========  ==============
-   as extracted                                                    x1_step_tt   237 mV
-   without the wiring on the boost's gate nodes (DN, DP, PUG, RBN)  x4_d1        29 mV
-   without the wiring on CCT, CCB and VCTRL                        x4_d2        227 mV
-   without the couplings of the gate nodes, rail loads kept        x4_e1        132 mV
-   without the rail loads of the gate nodes, couplings kept        x4_e2        221 mV
-   ==============================================================  ===========  ==============
+   ================================================================  ===========  ==============
+   Extracted amplifier                                               Folder       Peak to peak
+   ================================================================  ===========  ==============
+   as extracted                                                      x1_step_tt   237 mV
+   without the wiring on the boost's gate nodes (DN, DP, PUG, RBN)   x4_d1        29 mV
+   without the wiring on CCT, CCB and VCTRL                          x4_d2        227 mV
+   without the couplings of the gate nodes, rail loads kept          x4_e1        132 mV
+   without the rail loads of the gate nodes, couplings kept          x4_e2        221 mV
+   ================================================================  ===========  ==============
 
    About 0.42 pF of wiring (25 fF from CCT to DN and 54 fF from DN to DP among it) on nodes that
    the firing diodes charge with less than 1 uA, beside the 0.5 pF gate of the R_z bypass XRB4,
@@ -464,28 +464,28 @@ Boost without a proportional term (attempts on the load step)
    from 6 us after the step (0.875 to 0.925 V). At 1 mA the ripple alone is about 13 mV at tt,
    4 mV at ss and 22 mV at ff.
 
-   ========================================================  ======  ========================  ====================================
-   Amplifier                                                 Corner  Peak to peak, band        Run folder
-   ========================================================  ======  ========================  ====================================
-   As drawn at d7737a8 (XRB4 on DN, buses in name order)     tt      236 mV, 0.78 to 1.01 V    ``build/x1_step_tt``
-   As drawn at d7737a8, reltol = 1e-4                        ff      436 mV, 0.68 to 1.12 V    ``build/x2_step_ff_diag``
-   1. XRB4 removed, XSC and XRD 8 um                         tt      17.8 mV, 0.880 to 0.898   ``build/v1_step_tt``
-   1. XRB4 removed, XSC and XRD 8 um                         ff      111 mV, 0.859 to 0.970   ``build/v1_step_ff``
-   2. As 1, tracks and buses spread                          tt      19.3 mV, 0.876 to 0.896   ``build/v3_step_tt``
-   2. As 1, tracks and buses spread                          ss      4.7 mV, 0.903 to 0.908    ``build/v3_step_ss``
-   2. As 1, tracks and buses spread                          ff      35.6 mV, 0.863 to 0.899   ``build/v3_step_ff``
-   2. The same, reltol = 1e-4                                ff      28.6 mV, 0.877 to 0.906   ``build/v3r_step_ff``
-   3a. As 2, XSC and XRD 16 um (faster bypass)               ff      315 mV, 0.756 to 1.071    ``build/v4a_step_ff``
-   3b. As 2, a 50 um XRB4 back on DN                         ff      375 mV, 0.725 to 1.100    ``build/v4b_step_ff``
-   3c. As 2, pull-up XSU 16 times XSP                        ff      298 mV, 0.766 to 1.064    ``build/v4c_step_ff``
-   3d. As 2, XSC and XRD 4 um (slower bypass)                ff      25.2 mV, 0.894 to 0.919   ``build/v5a_step_ff``
-   3e. As 2, pull-up XSU 24 times XSP                        ff      23.4 mV, 0.890 to 0.914   ``build/v5b_step_ff``
-   4. As 3a with R_b of 3 kohm (built)                       tt      16.3 mV, 0.883 to 0.900   ``build/v6a_step_tt``
-   4. As 3a with R_b of 3 kohm (built)                       ss      8.1 mV, 0.885 to 0.893    ``build/v6a_step_ss``
-   4. As 3a with R_b of 3 kohm (built)                       ff      23.5 mV, 0.883 to 0.907   ``build/v6a_step_ff``
-   4. The same, reltol = 1e-4                                ff      23.1 mV, 0.884 to 0.907   ``build/v6ar_step_ff``
-   4b. As 3a with R_b of 4.6 kohm                            ff      24.9 mV, 0.880 to 0.905   ``build/v6b_step_ff``
-   ========================================================  ======  ========================  ====================================
+   ==========================================================  ======  ========================  ====================================
+   Amplifier                                                   Corner  Peak to peak, band        Run folder
+   ==========================================================  ======  ========================  ====================================
+   As drawn at d7737a8 (XRB4 on DN, buses in name order)       tt      236 mV, 0.78 to 1.01 V    ``build/x1_step_tt``
+   As drawn at d7737a8, reltol = 1e-4                          ff      436 mV, 0.68 to 1.12 V    ``build/x2_step_ff_diag``
+   1. XRB4 removed, XSC and XRD 8 um                           tt      17.8 mV, 0.880 to 0.898   ``build/v1_step_tt``
+   1. XRB4 removed, XSC and XRD 8 um                           ff      111 mV, 0.859 to 0.970    ``build/v1_step_ff``
+   2. As 1, tracks and buses spread                            tt      19.3 mV, 0.876 to 0.896   ``build/v3_step_tt``
+   2. As 1, tracks and buses spread                            ss      4.7 mV, 0.903 to 0.908    ``build/v3_step_ss``
+   2. As 1, tracks and buses spread                            ff      35.6 mV, 0.863 to 0.899   ``build/v3_step_ff``
+   2. The same, reltol = 1e-4                                  ff      28.6 mV, 0.877 to 0.906   ``build/v3r_step_ff``
+   3a. As 2, XSC and XRD 16 um (faster bypass)                 ff      315 mV, 0.756 to 1.071    ``build/v4a_step_ff``
+   3b. As 2, a 50 um XRB4 back on DN                           ff      375 mV, 0.725 to 1.100    ``build/v4b_step_ff``
+   3c. As 2, pull-up XSU 16 times XSP                          ff      298 mV, 0.766 to 1.064    ``build/v4c_step_ff``
+   3d. As 2, XSC and XRD 4 um (slower bypass)                  ff      25.2 mV, 0.894 to 0.919   ``build/v5a_step_ff``
+   3e. As 2, pull-up XSU 24 times XSP                          ff      23.4 mV, 0.890 to 0.914   ``build/v5b_step_ff``
+   4. As 3a with R_b of 3 kohm (built)                         tt      16.3 mV, 0.883 to 0.900   ``build/v6a_step_tt``
+   4. As 3a with R_b of 3 kohm (built)                         ss      8.1 mV, 0.885 to 0.893    ``build/v6a_step_ss``
+   4. As 3a with R_b of 3 kohm (built)                         ff      23.5 mV, 0.883 to 0.907   ``build/v6a_step_ff``
+   4. The same, reltol = 1e-4                                  ff      23.1 mV, 0.884 to 0.907   ``build/v6ar_step_ff``
+   4b. As 3a with R_b of 4.6 kohm                              ff      24.9 mV, 0.880 to 0.905   ``build/v6b_step_ff``
+   ==========================================================  ======  ========================  ====================================
 
    Removing XRB4 took its 0.5 pF gate off the firing diode DN, and the step settled at tt (1). At
    ff it still relaxed until about 6 us after the step and then sat 30 to 70 mV above VREF. Ordering each channel's tracks and the buses so that every net
@@ -2254,7 +2254,46 @@ Start-up runs on the new sequence still reach the bench limit (open)
    23.3 us (ff, final 0.879 V with the window still creeping up at about 2 mV/us), the
    overshoots 8 and 37 mV and the lowest plates -0.194 and -0.298 V. The cost is now the 17 us
    from HOLD to the end of the window at the 1 ns limit, which every larger limit tried so far
-   stopped at some corner or sample.
+   stopped at some corner or sample. In CI on a clean clone of af23895 the nominal tt and ff runs
+   and four samples ran to their end (see "Start-up runs in CI").
+
+Start-up runs in CI
+   In CI on a clean clone of af23895, with the shorter converter runs beside them, 6 of the 15
+   start-up runs (nominal and four mismatch samples at each corner, schematic with the error
+   amplifier, ring VCO and trim DAC extracted) ran to their end within the 15-minute limit, so
+   ``startup`` and ``bottom_plate_startup`` are met at tt and ff for the first time. Six stopped
+   with "timestep too small" and three reached the limit, so every start-up row still lacks ss:
+
+   ============  ====  =========  ======  =========  ===========  =========  ==========  ===================================
+   Run           Code  Settle     VOUT    Overshoot  Lowest       vout_1m    1 mA drift  End
+                       (us)       100 uA  (mV)       plate (V)    (V)        (mV/us)
+   ============  ====  =========  ======  =========  ===========  =========  ==========  ===================================
+   tt            13    17.82      0.9159  8.3        -0.194       0.9028     0.212       ran, 763 s of CPU
+   tt sample 1                                                                           stopped at 10.28 us at VREF
+   tt sample 2   15    16.90      0.9227  11.4       -0.194       0.9021     0.147       ran, 794 s
+   tt sample 3                                                                           15-minute limit, in the settling
+   tt sample 4                                                                           stopped at 10.28 us at VREF
+   ss                                                                                    15-minute limit, in the settling
+   ss sample 1                                                                           stopped at 15.97 us, p-well diode
+   ss sample 2                                                                           15-minute limit, in the 1 mA run
+   ss sample 3                                                                           stopped at 10.65 us at VREF
+   ss sample 4                                                                           stopped at 21.29 us, p-well diode
+   ff            13    23.33      0.8791  36.7       -0.298       0.9022     0.391       ran, 618 s
+   ff sample 1                                                                           stopped at 9.90 us at VREF
+   ff sample 2   14    17.28      0.9162  16.1       -0.231       0.9025     0.351       ran, 655 s
+   ff sample 3   15    21.85      0.9016  13.5       -0.241       0.9045     0.135       ran, 619 s
+   ff sample 4   15    21.92      0.9175  11.8       -0.258       0.8974     1.274       ran, 626 s
+   ============  ====  =========  ======  =========  ===========  =========  ==========  ===================================
+
+   HOLD fell 9.35 us after VIN reached 2.0 V in every run that ran. The stops at VREF come in the
+   calibration, the p-well diode stops in ``xpc1.xia2`` and ``xpc1.xia3`` after HOLD fell. The
+   two tt samples stopped at the same time to six digits although they draw different
+   devices, so the stop follows an event of the sequence rather than the sample. The stopped
+   decks, cut to end 9 us after reset's release, stop again at the same times
+   (``build/vr_diag``, ``*_base``). With 1 pF from VREF to ground beside the bench's 10 kohm
+   source (``*_cref``) the ss sample 3 ran past its stop, but tt sample 4 and ff sample 1
+   stopped at the same times as before, so the node's own capacitance is not the cause, and the
+   bench is unchanged. The cause is open, as for the DC sweeps of ``trim_check`` that stop at VREF.
 
 Controller flow
 ---------------
