@@ -231,27 +231,18 @@ Calibration ran before the bias line settled
    it above its level.
 
 Slew pass with BOOST low started from a transient operating point
-   With the amplifier extracted, the second pass of ``amp_slew`` (BOOST low, judged by no row)
-   found no operating point at ss: gmin and source stepping failed, and ngspice's transient
-   fallback left VCTRL at 0.580 V, about 0.1 V above the floor, where it still moved
-   (``build/as_ss0``, 13.0 mV/us printed for the upward step). A ``.nodeset`` of VCTRL and C_c at
-   the level that the pass before found mended it for a while (``build/as_ss1``), but on the
-   final amplifier the ss pass fell back again (``build/c7_amp_ss``: VCTRL 0.532 V, 57 mV above
-   the floor that the pass with BOOST high finds). Dynamic gmin stepping was running out of its
-   default 100 iterations a step. The bench now sets ``itl1=2000`` and keeps the ``.nodeset``.
-   In ``build/c7_amp`` (tt, ss, ff, extracted amplifier) every pass converges by dynamic gmin
-   stepping, with no transient fallback in any log; both passes start at the floor (0.369, 0.475
-   and 0.242 V) and VCTRL moves by less than 0.001 mV in the first 0.5 us. The upward step with
-   BOOST low reads 0.96, 0.67 and 1.40 mV/us, and the judged slews are unchanged (1.17, 0.76 and
-   1.50 V/us up, 0.57, 0.34 and 0.81 V/us down).
+   At ss the second ``amp_slew`` pass (BOOST low, judged by no row) fell back to ngspice's
+   transient operating point: VCTRL 0.532 V, 57 mV above the floor (``build/c7_amp_ss``; before
+   the ``.nodeset`` of ``build/as_ss1``, 0.580 V in ``build/as_ss0``). Cause: dynamic gmin
+   stepping ran out of its default 100 iterations a step. Fix: ``itl1=2000`` beside the
+   ``.nodeset``; in ``build/c7_amp`` (extracted amplifier) every pass at tt, ss and ff converges
+   by gmin stepping at the floor (0.369, 0.475, 0.242 V), and the judged slews are unchanged.
 
 Bias start-up searched an operating point with no supply
-   ``bias_start`` begins with AVIN at 0 V. At ss ngspice's search of that point failed gmin and
-   source stepping and fell back to its transient search (``build/c7_amp_ss``). The circuit at
-   t = 0 is unpowered, with every node at 0 V, so the bench now starts the transient from there
-   (``uic``) and searches nothing. In ``build/c7_amp`` the amplifier draws 455.6 nA (tt), 340.9 nA
-   (ss) and 618.6 nA (ff) at the end of the settle, against 455.6, 342.4 and 618.6 nA before; no
-   log holds a transient fallback.
+   At ss ``bias_start`` fell back to a transient operating point at t = 0, where AVIN is 0 V
+   (``build/c7_amp_ss``). Cause: an operating point searched with no supply. Fix: the ramp starts
+   from the unpowered circuit (``uic``); ``build/c7_amp`` gives 455.6, 340.9 and 618.6 nA (tt, ss,
+   ff, extracted amplifier) with no fallback.
 
 Error amplifier results
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1533,6 +1524,36 @@ Run times with the amplifier extracted
         - 3,672
         - 16.4 min
         - ``build/x5_ugf_20u_tt``
+
+Run times in CI on af23895
+   The transient runs of CI on a clean clone of af23895, on eight cores with every bench in
+   parallel, read from each run's ngspice log (accepted and rejected time points and transient
+   CPU time of the judged run; the converter's start search is not counted). All are schematic
+   with the error amplifier, ring VCO and trim DAC extracted, at nominal devices. ``bias_start``
+   took 5.3 to 5.5 s at each corner, and ``amp_slew`` about a minute at ss in this session's own run
+   (``build/c7_amp_ss``). The start-up runs at ss
+   have no line, since none ran to its end (see "Start-up runs in CI").
+
+   ========================  ======  ==========  ==========  ==========
+   Bench                     Corner  Accepted    Rejected    CPU (s)
+   ========================  ======  ==========  ==========  ==========
+   converter                 tt      34,776      7,758       507
+   converter                 ss      48,418      14,221      839
+   converter                 ff      30,823      5,921       417
+   light_load                tt      145,850     2,597       1,313
+   light_load                ss      151,105     5,211       1,417
+   light_load                ff      144,255     1,895       1,235
+   ugf_20u, converter run    tt      88,517      3,810       808
+   ugf_20u, converter run    ss      96,395      7,657       1,012
+   ugf_20u, converter run    ff      86,270      2,749       794
+   load_step                 tt      52,452      8,133       682
+   load_step                 ss      64,377      13,828      970
+   load_step                 ff      49,024      6,787       626
+   startup, start-up deck    tt      51,484      7,824       520
+   startup, 1 mA run         tt      15,726      3,493       242
+   startup, start-up deck    ff      46,375      5,432       417
+   startup, 1 mA run         ff      13,884      2,685       201
+   ========================  ======  ==========  ==========  ==========
 
 Steps spent at the phase-driver edges
    With the repaired amplifier the 1 mA run at tt accepted 70,074 time points and rejected

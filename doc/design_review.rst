@@ -15,47 +15,47 @@ open items are listed in ``signoff/pending``.
      - Severity
      - Fix as built
      - Covered by
-   * - Loop margin at light and medium load: gm K dV / C_c is only 3.5 w_p at 5 uA, about 30 degrees
+   * - 1. Loop margin at light and medium load: gm K dV / C_c is only 3.5 w_p at 5 uA, about 30 degrees
      - high
      - Type-II compensation in ``error_amp`` with a zero device on the adaptive bias, a small share of the bias in the input pair
      - The model's phase margin against load (own row ``model_loop_margin``, open: 36 degrees at tt and 23 at ff, at 5 uA with AWAKE high) and the ``load_step`` bench (settles at every corner with the extracted amplifier since R_b; its end-level row stays open)
-   * - Start-up cannot settle at ff within 25 us with an integrator alone
+   * - 2. Start-up cannot settle at ff within 25 us with an integrator alone
      - high
      - The compensation zero, soft start as a closed-loop ramp on a second input device of ``error_amp``
      - The ``startup`` row at every corner, which still misses (listed); the model's start-up was not made a row, since the model does not hold the boost's large-signal behaviour (``doc/model.rst``, "Results")
-   * - Controller charge of 8 pC a cycle gives 57% at ss
+   * - 3. Controller charge of 8 pC a cycle gives 57% at ss
      - high
      - The VCO and clock shifters are budgeted at 1.5 pC a cycle
      - ``converter`` prints ``avin_ua`` at 1 mA; the ``vco`` block bench prints the charge per cycle
-   * - Trim decisions read a stale sign from a railed VCTRL
+   * - 4. Trim decisions read a stale sign from a railed VCTRL
      - high
      - During CAL VCTRL is cut from C_c, the VCO and shifter mirrors and the adaptive device; each step starts with a precharge to the sense trip point (PRE) and is latched at its end; 00000 or 11111 sets ``trim_fault``
      - ``startup`` prints ``trim_code`` for every mismatch sample; the ``trim_search`` row compares the code with a DC search of all 32 codes (listed), and ``logic_bench`` runs the search with SENSE stuck at 0 and at 1
-   * - S3 body at VOUT forward-biased by 0.9 V
+   * - 5. S3 body at VOUT forward-biased by 0.9 V
      - high
      - S2 and S3 in isolated p-wells (``isolbox``), S2 body at VOUT, S3 body on its own bottom plate
      - The ``converter`` and ``stage`` benches at ss
-   * - Bottom plate pulled below ground when S2 closes before S4
+   * - 6. Bottom plate pulled below ground when S2 closes before S4
      - high
      - S4 has 3.1 times the conductance of S2 and closes 0.2 to 0.3 ns before it in every parallel phase
      - Own rows ``bottom_plate`` (``converter``) and ``bottom_plate_startup`` (``startup``), held at -0.3 V or higher
-   * - VOUT headroom at ss with 3 ns of dead time
+   * - 7. VOUT headroom at ss with 3 ns of dead time
      - high
      - Dead time of 1.43 ns at ss and 0.83 ns at ff from the ``stage`` bench
      - ``converter`` at ss, and the model's fsw at 1 mA against the transistors' (``doc/model.rst``); the run with VREF raised by 10 mV was not made
-   * - AWAKE adds gm but no slew
+   * - 8. AWAKE adds gm but no slew
      - high
      - BOOST arms the slew boost in ``error_amp``, which drives C_c in proportion to the error beyond a band of about 40 mV
      - Own rows ``amp_slew_up`` and ``amp_slew_down``; ``load_step`` at every corner
-   * - HOLD released with CAL while VCTRL is high
+   * - 9. HOLD released with CAL while VCTRL is high
      - medium
      - PARK state in ``hatchpump_ctrl`` releases HOLD only once SENSE reads VCTRL low, or at a park limit of 16 cycles after a search that ended at 00000 or 11111
      - ``startup`` prints ``vout_max_v`` and ``pvin_peak_ma``; ``logic_bench`` checks the order of CAL, SENSE and HOLD in every start-up
-   * - Nine controls, eight shifters
+   * - 10. Nine controls, eight shifters
      - medium
      - Ten ``bit_shifter`` copies (T0 to T4, HOLD, CAL, BOOST, SOFT and PRE)
      - Own row ``control_swing`` (``controls`` bench) at every corner
-   * - Run time of the start-up benches
+   * - 11. Run time of the start-up benches
      - medium
      - The ring stops during calibration and each run ends once its figures are taken
      - The run time of one ss start-up run is in the design notes
@@ -99,47 +99,47 @@ level").
      - Severity
      - Fix as built
      - Covered by
-   * - R_z saturates near 0.6 of the tail, so large currents skip C_c and VCTRL jumps from 0.6 V to 2.2 V in 100 ns
+   * - 12. R_z saturates near 0.6 of the tail, so large currents skip C_c and VCTRL jumps from 0.6 V to 2.2 V in 100 ns
      - high
      - R_z is a triode copy of a diode that carries half the tail (gm R_z near 0.5 in every mode); the folding sources are half the tail, below R_z's limit; bypass devices 2.5 times the boost outputs carry the boost current past R_z while the boost drives C_c, the pull-up's following a copy of the pull-up mirror so that it lets go last; the floor's sense node shorts R_z while the floor lifts VCTRL. The bypass reaches ground through R_b (see the next review)
      - Own rows ``amp_slew_up`` and ``amp_slew_down`` and the zero-node peak printed by ``amp_slew`` (292 to 512 mV with R_b, at a firing from rest; 45 to 48 mV before R_b); ``load_step`` and ``startup``
-   * - The slew detector compares VOUT with VREF alone and pulls VCTRL up with 47 uA as soon as HOLD falls
+   * - 13. The slew detector compares VOUT with VREF alone and pulls VCTRL up with 47 uA as soon as HOLD falls
      - high
      - A soft-start twin (XDS) of the detector's VREF device, so the detector sees the lower of SS and VREF, as the input pair does
      - ``startup`` at every corner
-   * - BOOST scales the bias line 31 times and the tail 3 times, which moves the offset by up to ten times its trimmed value
+   * - 14. BOOST scales the bias line 31 times and the tail 3 times, which moves the offset by up to ten times its trimmed value
      - high
      - BOOST opens two of the three master units of the bias line, so the tail, the folding sources, the zero device's bias and the trim units all scale by 3
      - Own row ``trim_search`` (``trim_check``: the calibration code against the best code at the RUN bias, 4 samples a corner)
-   * - Offset sigma of 8.6 mV against a trim range of +16.3/-15.2 mV
+   * - 15. Offset sigma of 8.6 mV against a trim range of +16.3/-15.2 mV
      - high
      - Mirror bottom devices of 16 um / 4 um (64 um2) carrying the tail, with folding sources of half the tail
      - Own row ``amp_offset`` (sigma over 8 samples at tt); the 100-seed run at tt is in the design notes
-   * - The band is narrower than one packet at ff and 2.4 V, so the boost fires on ripple
+   * - 16. The band is narrower than one packet at ff and 2.4 V, so the boost fires on ripple
      - high
      - The detector's tail is four PMOS reference units and each sink three NMOS units, so a side fires at 0.75 of the tail, about 40 mV of error
      - ``load_step`` at every corner
-   * - RAMP starts from VCTRL = 0 V, where the amplifier alone moves C_c at about 1 mV/us
+   * - 17. RAMP starts from VCTRL = 0 V, where the amplifier alone moves C_c at about 1 mV/us
      - high
      - BOOST is high from reset through RAMP; each detector side's current beyond its sink feeds a firing diode that the boost mirrors, so the pull-up acts from the first RAMP cycle in proportion to the error; the soft-start node rounds into VREF through an NMOS steering pair, on a 0.66 pF capacitor that the gates on it cannot pull
      - ``startup`` (open: the start-up still relaxes, design notes "Start-up relaxes instead of ramping")
-   * - C_c is one MIM of 33,306 um2 against the 5,625 um2 of rule MIM.g, and its 0.4 pF bottom plate is missing
+   * - 18. C_c is one MIM of 33,306 um2 against the 5,625 um2 of rule MIM.g, and its 0.4 pF bottom plate is missing
      - high, for the core
      - C_c is six cap_cmim units of 75 um square, with a 405 fF Metal5 estimate on the zero node
      - ``signoff/error_amp.toml``: the drawn amplifier is DRC clean and LVS matched, with its own phase-margin row on the extracted netlist, and the main configuration simulates it extracted
-   * - The sense shifter draws 0.62 uA at tt and up to 16 uA at ff in RUN
+   * - 19. The sense shifter draws 0.62 uA at tt and up to 16 uA at ff in RUN
      - low
      - The sense comparator runs from HOLD_H, so it has no supply once HOLD has fallen, and its outputs are parked low
      - Own row ``sense_idle`` (``sense`` bench, every corner) and the planted fault ``sense_comparator_on_vddl``
-   * - Run time: 11.6 to 13.5 minutes for a 16 us converter run, 11 of 12 start-up runs at the 15-minute limit, 34 minutes of CI
+   * - 20. Run time: 11.6 to 13.5 minutes for a 16 us converter run, 11 of 12 start-up runs at the 15-minute limit, 34 minutes of CI
      - medium
      - Time steps and CPU time are recorded for each bench and corner, and each change of step limit or deck length is judged by its figures and its time together
      - The run-time table in the design notes and CI's wall time
-   * - Two phase margins measured at the wrong operating point (VCTRL railed at 2.19 V at tt, 0.087 V at ss)
+   * - 21. Two phase margins measured at the wrong operating point (VCTRL railed at 2.19 V at tt, 0.087 V at ss)
      - high
      - ``amp_ac`` holds VCTRL at its target through a DC-only path, finds the input that gives zero output current by a DC sweep and runs AC there
      - Own rows ``amp_op_min`` and ``amp_op_max`` (within 10 mV), every corner (0.009 mV at most)
-   * - Steady-state windows read a transient: VOUT 48 mV low and still creeping at 0.85 mV/us
+   * - 22. Steady-state windows read a transient: VOUT 48 mV low and still creeping at 0.85 mV/us
      - high
      - ``converter``, ``light_load`` and the 20 uA run print the slope of VOUT over whole switching periods of their window
      - Own rows ``converter_drift``, ``light_load_drift`` and ``ugf_20u_drift`` (0.2 mV/us or less), every corner; those still missed are listed in ``signoff/pending``
