@@ -98,7 +98,8 @@ off.
 
 Run the whole converter on transistors at one corner. This first draws the layout core (a few
 seconds), since the error amplifier, ring VCO and trim DAC are simulated from their extracted
-layouts, and the converter run itself takes 13 to 15 minutes of CPU:
+layouts, and the converter run itself takes about 9 minutes of CPU at tt and 15 at ss (runs
+`build/cs6_conv_tt` and `build/cs6_conv_ss`, schematic with the core extracted):
 
     make sim CORNER=tt VIN=2.2 ILOAD=1m
 
@@ -110,7 +111,8 @@ more than 24 us of run, and the bench stops with an error that names the light-l
 Run the VIN ramp, the offset calibration and the soft start with the logic in d_cosim, then the
 converter at 1 mA at the code that the calibration latched. signoff draws a chosen mismatch seed
 only as two samples beside the nominal run, so this makes three runs in parallel and reports the
-first sample. At tt and ff the nominal run ends in about 10 to 13 minutes of CPU; at ss the runs still
+first sample. In CI on a clean clone of af23895 (schematic with the core extracted) the nominal run
+ended in about 10 to 13 minutes of CPU at tt and ff; at ss the runs still
 reach the start-up bench's 15-minute limit, and some mismatch samples at every corner stop with
 "timestep too small", so the command can print an error for each missing figure (design notes,
 "Start-up runs in CI", and `signoff/pending`):
