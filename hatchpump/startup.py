@@ -26,13 +26,24 @@ def compose(path, header, netlist):
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body])
 
 
-def startup_deck(header, netlist, controller):
-    """The start-up deck, with the controller's simulation file at the path given."""
-    text = compose(STARTUP_DECK, header, netlist)
+def startup_deck(header, netlist, controller, deck=STARTUP_DECK):
+    """A start-up deck, with the controller's simulation file at the path given."""
+    text = compose(deck, header, netlist)
     text, count = re.subn(r'"\$ROOT/build/rtl/hatchpump_ctrl\.vvp"', f'"{controller}"', text)
     if count != 1:
-        raise MeasureError(f"{STARTUP_DECK.name} names the controller's simulation file {count} times, not once")
+        raise MeasureError(f"{deck.name} names the controller's simulation file {count} times, not once")
     return text
+
+
+def link_controller(folder):
+    """Link the controller into the run folder and return the link's name.
+
+    ngspice lowers the case of a path in sim_args, so the deck names a link beside it.
+    """
+    link = Path(folder) / "ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(VVP)
+    return "./ctrl.vvp"
 
 
 def level_deck(header, netlist, code):
@@ -81,15 +92,9 @@ def main():
         return 1
     folder = Path(folder)
     try:
-        # Link the controller into the run folder
-        # ngspice lowers the case of a path in sim_args, so the deck names a link beside it.
-        link = folder / "ctrl.vvp"
-        link.unlink(missing_ok=True)
-        link.symlink_to(VVP)
-
         # Run the start-up up to its settling window's end
         print("start-up with the controller in d_cosim", flush=True)
-        log = simulate(startup_deck(header, netlist, "./ctrl.vvp"), folder, "startup")
+        log = simulate(startup_deck(header, netlist, link_controller(folder)), folder, "startup")
         text = log.read_text(errors="replace")
         start = parse_figures(text, STARTUP_FIGURES, log)
         seconds, final = settle_time(*read_record(folder / "vout.txt"), start["t0_s"], start["tawake_s"])

@@ -65,3 +65,28 @@ def test_both_decks_hold_the_same_instances():
     start = startup.startup_deck("header.spice", "cells.spice", "./ctrl.vvp")
     level = startup.level_deck("header.spice", "cells.spice", 3)
     assert instances(start) == instances(level) and instances(start)
+
+
+def test_loaded_startup_deck_names_the_link_and_the_load():
+    print("writing the start-up deck into 900 ohm with the controller linked beside it")
+    from hatchpump import startup_load
+    text = startup.startup_deck("header.spice", "cells.spice", "./ctrl.vvp", startup_load.DECK)
+    assert 'sim_args=["./ctrl.vvp"]' in text and "$ROOT" not in text
+    assert re.search(r"(?m)^\.param rload=900\b", text)
+    assert re.search(r"(?m)^RLOAD VOUT 0 \{rload\}", text)
+
+
+def test_loaded_startup_deck_measures_from_ready():
+    print("checking that the loaded start-up's window starts 0.5 us after READY")
+    from hatchpump import startup_load
+    text = startup_load.DECK.read_text()
+    assert "let from = ready_s + 0.5u" in text
+    assert re.search(r"(?m)^meas tran vout_mean_v avg v\(VOUT\) from=\$&from to=\$&tend$", text)
+
+
+def test_a_deck_without_the_controller_is_refused(tmp_path):
+    print("refusing a deck that does not name the controller's simulation file")
+    deck = tmp_path / "plain.sp"
+    deck.write_text("* plain deck\nR1 A 0 1k\n.end\n")
+    with pytest.raises(MeasureError):
+        startup.startup_deck("header.spice", "cells.spice", "./ctrl.vvp", deck)
