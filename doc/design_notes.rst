@@ -631,6 +631,87 @@ No output at the top of the VCTRL range
    A long series NMOS with its gate on AVIN now limits the sink near 50 uA, and the shifter
    toggles at 187 MHz with VCTRL = 1.8 V (VCO and shifters alone, tt).
 
+Ring VCO ceiling
+----------------
+
+The stage's current at a fixed VOUT rises with fsw only up to a peak, since the dead time and the
+gate edges take a growing share of each half period beyond it. Slow devices on 2.0 V at 85 C have
+the lowest peak, 1.20 mA near 28 MHz against a ring that runs to 134 MHz with VCTRL at the top of
+its range. ``ring_vco`` therefore holds VCTRL at a ceiling where the ring runs below the peak. A
+copy of MNC is compared with the current of a long PMOS at full drive, whose fall with temperature
+follows the phase drivers' speed, and above the ceiling the difference charges CY, whose NMOS
+sinks VCTRL. The sink acts on VCTRL itself, so the clock shifters and the amplifier's adaptive
+copy are held with the ring, and it works through a device on the ring's gate, which keeps it
+from pulling VCTRL below about one threshold and leaves only a drain on VCTRL in calibration.
+At light load and in calibration the ceiling draws nothing; at 1 mA it adds 0.30 uA to AVIN at tt
+(``converter`` at tt, 6.44 against 6.14 uA and 73.75 against 73.79% in ``build/cv_new_tt`` and the
+unchanged design's ``cv_old_tt``, schematic with the core extracted).
+
+The table compares the stage's current against fsw (``stage`` bench, ideal clock through 500 ohm,
+both cells, VOUT held at 0.90 V, schematic) with the ring's frequency at the ceiling (``vco_range``
+through ``benches/crossings.toml``, VCTRL pulled up through 10 kohm, extracted ring, runs
+``build/vr_final``). The peak is the highest point of a sweep at 10, 15, 20, 25, 30, 40, 50, 60,
+80, 100 and 130 MHz, with 1 or 2 MHz steps near the peak at ss on 2.0 V (runs
+``build/scratch/stage8``, ``stage3``, ``stagefine``, ``stagefine2``, ``stagefine3`` and
+``build/stage_tt_cross``).
+
+===================  ==================  ================  ==========================
+Condition            Stage peak          Ring at ceiling   Stage current at 130 MHz
+===================  ==================  ================  ==========================
+ss, 2.0 V, 85 C      28 MHz, 1.20 mA     24.6 MHz          0.23 mA
+ss, 2.0 V, -20 C     36 MHz, 1.53 mA     33.2 MHz          0.65 mA
+ss, 2.4 V, 85 C      40 MHz, 5.52 mA     37.2 MHz          3.50 mA
+ss, 2.4 V, -20 C     60 MHz, 7.36 mA     50.8 MHz          5.74 mA
+ff, 2.0 V, 85 C      40 MHz, 1.64 mA     35.7 MHz          0.92 mA
+ff, 2.0 V, -20 C     60 MHz, 2.22 mA     47.1 MHz          1.66 mA
+ff, 2.4 V, 85 C      60 MHz, 7.00 mA     48.1 MHz          5.74 mA
+ff, 2.4 V, -20 C     80 MHz, 9.54 mA     62.7 MHz          8.87 mA
+tt, 2.2 V, 27 C      50 MHz, 4.20 mA     41.4 MHz          3.01 mA
+tt, 2.0 V, 85 C      35 MHz, 1.42 mA     29.5 MHz          1.09 mA at 80 MHz
+tt, 2.0 V, -20 C     40 MHz, 1.87 mA     38.5 MHz          1.66 mA at 80 MHz
+tt, 2.4 V, 85 C      50 MHz, 6.26 mA     43.7 MHz          5.89 mA at 80 MHz
+tt, 2.4 V, -20 C     60 MHz, 8.42 mA     57.7 MHz          8.40 mA at 80 MHz
+ss, 2.0 V, -20 C,    40 MHz, 1.49 mA     33.1 MHz          0.71 mA
+passives bcs
+ff, 2.4 V, 85 C,     60 MHz, 7.21 mA     48.6 MHz          5.68 mA
+passives wcs
+===================  ==================  ================  ==========================
+
+Start-up into 1 mA latched at ss, 2.0 V and 85 C
+   A start-up into 900 ohm with slow devices on 2.0 V at 85 C held VOUT at 0.80 V with VCTRL at
+   the top of its range. Above the stage's current peak a higher VCTRL delivers less current, so
+   once the boost in RAMP had carried VCTRL past the peak the loop's sign was reversed, and the
+   boost held VCTRL at the top while VOUT stayed low. The ceiling above fixes it. The
+   ``top_release`` row runs the same fault at every corner in CI, and ``startup_load`` in
+   ``benches/crossings.toml`` runs the start-up itself at that crossing. With the ceiling,
+   ``top_release`` at 2.0 V and 85 C reads 0.9000 V (tt), 0.8971 V (ss) and 0.8993 V (ff), with
+   VCTRL settled at 0.731, 0.783 and 0.678 V (``build/tr_final``, schematic with the core
+   extracted). At ss VOUT is still rising by 0.26 mV/us through the window, from a dip to 0.823 V
+   just after the release, so ``top_release_drift`` misses there and stays on the pending list.
+
+Ceiling sink left VCTRL at the floor
+   The first ceiling sank VCTRL directly, and its reference ran only as far as the copy of MNC let
+   it, so nothing flowed at light load. With VCTRL released from above the ceiling, CY stayed high,
+   the sink pulled VCTRL and C_c to the floor, and with the copy off nothing discharged CY, so VOUT
+   fell to 0.15 V (``build/scratch/tr_g4``, schematic ring, ss, 2.0 V, 85 C). The reference now
+   also runs while CY is up, and the sink works through a device on the ring's gate, so it never
+   pulls VCTRL below about one threshold.
+
+A PMOS follower could not hold the ceiling
+   A PMOS follower from VCTRL, with its gate level-shifted down from the comparison node, needed
+   0.75 to 0.8 V of gate drive at ss, within 0.15 V of the ceiling itself, so it gave way above
+   30 uA of pull-up and VCTRL oscillated by up to 0.16 V (``build/scratch/f1``). Its well on VCTRL
+   would also have doubled the sense node's load in calibration. An NMOS sink replaced it.
+
+Slow release after a held boost
+   With the sink in deep triode under 100 uA of pull-up, CY stood 0.9 V above the sink's threshold
+   and took about 1 us to come down once the pull-up stopped, while VCTRL sat at the sink's lower
+   limit and VOUT fell 70 mV (``build/scratch/trd1``). A sink four times wider keeps CY within about
+   0.3 V of its threshold. A faster CY, with twice the mirror currents or a resistor in series with
+   its capacitor, oscillated with VCTRL held through 10 kohm (``build/scratch/g9``, ``g11``). With
+   the wider sink, VOUT dips to 0.846 V (tt), 0.823 V (ss) and 0.806 V (ff) after the release in
+   ``top_release`` (``build/tr_final``).
+
 Converter benches
 -----------------
 
@@ -2524,7 +2605,7 @@ Cell       Area       DRC   LVS   Wiring    Own row
 ========== ========== ===== ===== ========= ==========================================================
 error_amp  114309 um2 clean match 2741 fF   phase margin at maximum bias: 119.3 (tt), 120.4 (ss), 118.2 (ff) deg
 trim_dac   4975 um2   clean match 369 fF    mid-scale step error: -0.14 to 0.07 steps, 8 samples a corner
-ring_vco   535 um2    clean match 31 fF     f at VCTRL = VIN - 0.4 V: 189 (tt), 149 (ss), 215 (ff) MHz
+ring_vco   5551 um2   clean match 162 fF    f at VCTRL = VIN - 0.4 V: 41.4 (tt), 33.2 (ss), 48.1 (ff) MHz
 ========== ========== ===== ===== ========= ==========================================================
 
 The error_amp row is from the CI run of ``.ci/run`` on a clean clone of commit 2e9e420, which drew
@@ -2533,7 +2614,8 @@ R_b and ordered the tracks (``build/signoff/error_amp`` of that clone); the ampl
 the outline unchanged (110,844 um2 with and without it, before R_b). The trim_dac row is from
 its sign-off with the pull-downs on the bit sources (``build/trim_dac_pulldown``). Most of the
 amplifier's wiring capacitance is the Metal5 plate under C_c, and most of the trim DAC's is
-IREF_TRIM under the gate plate. The ring runs at 7.3 MHz (tt), 2.2 MHz (ss) and
+IREF_TRIM under the gate plate. The ring_vco row is from its sign-off with the ceiling
+(``build/signoff/ring_vco``), where the top frequency is the ceiling's. The ring runs at 7.3 MHz (tt), 2.2 MHz (ss) and
 16.6 MHz (ff) at VCTRL = 0.7 V. With a line current of 400 nA, one trim step is 1.08 to 1.10 nA
 at ff, 1.22 to 1.25 nA at tt and 1.35 to 1.38 nA at ss over the mismatch samples, which is 1.07
 to 1.39% of a tail unit.
@@ -2542,7 +2624,10 @@ Floor plans
 ~~~~~~~~~~~
 
 The ring's 15 stages sit in one row beside MNC, with the first-stage load after stage 1 and the
-calibration inverter and pass devices at the left end.
+calibration inverter and pass devices at the left end. The ceiling's devices sit in an NMOS row
+and a PMOS row above the ring, placed as the amplifier's rows are, with C_Y above them, and its
+nets come down to the ring's on Metal3 buses left of both. The 44 um reference PMOS sets the
+cell's width.
 
 The 47 trim units are rows of one 86 um gate plate. B0 sits at the centre, every other bit and the
 fixed half-scale units are mirrored about it, and two dummy rows close each end. The dummies tie

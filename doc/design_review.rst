@@ -250,3 +250,7 @@ changes, and each fault was checked against the RTL and the netlists.
      - medium
      - The floor runs the ring at 4.7 to 14 kHz, below every corner's 5 uA frequency
      - ``light_load`` at every corner (0.899, 0.898 and 0.901 V)
+   * - 37. Start-up into 1 mA at ss, 2.0 V, 85 C latched at 0.80 V, VCTRL above the stage's current peak
+     - high
+     - A ceiling in ``ring_vco`` keeps the ring below the peak
+     - ``top_release``; ``startup_load`` at that crossing

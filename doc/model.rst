@@ -28,7 +28,8 @@ and its supply current rise in proportion to fsw above a floor, because the adap
 copy of MNC, and BOOST multiplies gm by ``boost_ratio``. With BOOST high, an error beyond
 ``band`` adds a slew current (``slew_gain`` per volt beyond the band, up to ``slew_up`` or
 ``slew_down``) and passes through R_b (``r_b``, 3 kohm) in place of R_z, the proportional term
-of the circuit's boost. VCTRL has a floor at ``v_floor`` outside the search.
+of the circuit's boost. VCTRL has a floor at ``v_floor`` outside the search, and the ring's
+ceiling holds VCTRL and C_c at or below ``v_ceiling``, which also bounds the operating-point search.
 
 In calibration (``cal`` high) the amplifier's inputs are shorted, so its error is the offset
 ``offset`` less (code - 16) times ``trim_step``, the ring stops, and VCTRL is cut from C_c onto
@@ -69,6 +70,9 @@ models at the corner's supply and temperature, one thread each.
    * - ``vco_*``: seven VCTRL levels from 20 mV below the 5 uA level to 0.12 V above the 1 mA level
      - ring_vco, two clock_shifter, the phase drivers' input inverters
      - ``vco_scale``, ``vco_vth``, ``vco_slope``, ``q_vco``, ``i_vco_static``
+   * - ``vco_ceiling``: VCTRL pulled up to AVIN through 10 kohm, measured after 1.5 us
+     - ring_vco, two clock_shifter, the phase drivers' input inverters
+     - ``v_ceiling`` (``f_ceiling`` is printed beside it)
    * - ``amp_floor``, ``amp_*``: four VCTRL levels, BOOST low and high, and one wide error sweep
      - error_amp, trim_dac
      - ``gm_floor``, ``gm_per_hz``, ``amp_floor``, ``amp_per_hz``, ``boost_ratio``, ``c_c``, ``rz_gm``, ``go_ratio``, ``v_linear``, ``band``, ``slew_*``, ``v_floor``

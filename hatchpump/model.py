@@ -158,7 +158,8 @@ def fit_stage(points, vdd, vref):
 RING_NODES = ("N1", "N2", "N3", "CLK1R", "N5", "N6", "N7", "N8", "N9", "N10", "N11", "CLK2R", "N13", "N14", "N15")
 
 
-def vco_deck(header, netlist, vdd, control, stop, limit=None):
+def vco_deck(header, netlist, vdd, control, stop, limit=None, drive=100, start=0.0):
+    """The ring and its shifters at one VCTRL source, measured over the periods after start."""
     wavefront = " ".join(f"v({node if node.startswith('CLK') else 'xvco.' + node})={vdd if index % 2 == 0 else 0}"
                          for index, node in enumerate(RING_NODES))
     half = vdd / 2
@@ -168,7 +169,7 @@ def vco_deck(header, netlist, vdd, control, stop, limit=None):
         f"VAVIN AVIN 0 {vdd}",
         f"VPD PDRV 0 {vdd}",
         f"VCTL VCS 0 {control}",
-        "RCTL VCS VCTRL 100",
+        f"RCTL VCS VCTRL {drive:g}",
         "XCCT VCTRL 0 cparasitic c=10p",
         "VCAL CAL_H 0 0",
         "",
@@ -191,12 +192,13 @@ def vco_deck(header, netlist, vdd, control, stop, limit=None):
         ".control",
         "set num_threads=1",
         f"tran {stop / 4000:.6g} {stop:.6g}" + (f" 0 {limit:.6g}" if limit else ""),
-        f"meas tran t_first when v(CLK1)={half} rise=2",
-        f"meas tran t_last when v(CLK1)={half} rise={2 + VCO_PERIODS}",
+        f"meas tran t_first when v(CLK1)={half} rise=2 td={start:.6g}",
+        f"meas tran t_last when v(CLK1)={half} rise={2 + VCO_PERIODS} td={start:.6g}",
         "meas tran iavin avg i(VAVIN) from=$&t_first to=$&t_last",
+        "meas tran vctrl_v avg v(VCTRL) from=$&t_first to=$&t_last",
         f"let fsw_hz = {VCO_PERIODS} / (t_last - t_first)",
         "let iavin_a = -iavin",
-        "print fsw_hz iavin_a",
+        "print fsw_hz iavin_a vctrl_v",
         "rusage trantime",
         "quit",
         ".endc",
@@ -239,6 +241,21 @@ def run_vco(header, netlist, folder, vdd):
             slope = max(slope, 1.3 * math.log(points[-2][1] / points[-1][1]) / step)
         stop = (VCO_PERIODS + 2) / (figures["fsw_hz"] * math.exp(-slope * step))
     return points
+
+
+def run_ceiling(header, netlist, folder, vdd):
+    """VCTRL and fsw where the ring's ceiling holds VCTRL against a pull-up to the supply.
+
+    The pull-up through 10 kohm draws more than the amplifier's boost, so the run reads the
+    top of VCTRL's range. The ceiling settles within about a microsecond, so the periods are
+    taken after that.
+    """
+    print(f"ring and shifters against a pull-up to {vdd:.4g} V through 10 kohm", flush=True)
+    log = simulate(vco_deck(header, netlist, vdd, vdd, 2.5e-6, drive=10e3, start=1.5e-6), folder, "vco_ceiling")
+    figures = parse_figures(log.read_text(errors="replace"), ["fsw_hz", "vctrl_v"], log)
+    if not figures["fsw_hz"] > 0:
+        raise MeasureError("vco_ceiling: no clock against the pull-up")
+    return {"v_ceiling": figures["vctrl_v"], "f_ceiling": figures["fsw_hz"]}
 
 
 def ekv(control, scale, vth, slope):
@@ -594,7 +611,7 @@ def main():
         return 1
     try:
         stage = fit_stage(run_stage(header, netlist, folder, vdd, vref), vdd, vref)
-        vco = fit_vco(run_vco(header, netlist, folder, vdd))
+        vco = fit_vco(run_vco(header, netlist, folder, vdd)) | run_ceiling(header, netlist, folder, vdd)
         v_floor, amplifier_points = run_amplifier(header, netlist, folder, vdd, vref)
         amplifier = fit_amplifier(v_floor, amplifier_points, vco, folder)
         shifters = run_shifters(header, netlist, folder, vdd, vlogic)

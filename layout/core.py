@@ -84,6 +84,14 @@ NTAP_Y = 12.6
 COLUMN = 1.5
 
 
+# Rows of the ring's VCTRL ceiling above the ring, from the bottom
+CEILING_Y = NTAP_Y + 3.0
+CEILING_ROWS = [
+    ("n", ["XMCC", "XMRN", "XMRS", "XMYN", "XMCR", "XMSK", "XMSD"]),
+    ("p", ["XMCD", "XMCM", "XMRE", "XMRH", "XMYP", "XMRP"]),
+]
+
+
 def column(sheet, x, nmos, pmos):
     """An NMOS below a PMOS on one gate, with the output strip and the gate contact between."""
     n = Mos(sheet, "n", x, NMOS_TOP - nmos[0], *nmos)
@@ -201,7 +209,20 @@ def ring_vco():
     sheet.label("AVIN", METAL1, width / 2, NTAP_Y + 0.5)
     sheet.rect(NWELL, -0.62, PMOS_BOTTOM - 0.62, width + 0.62, NTAP_Y + 1.62)
     sheet.rect(PSD, -0.18, PMOS_BOTTOM - 0.4, width + 0.18, PMOS_BOTTOM + 3.4)
-    sheet.rect(THICK_OXIDE, -0.9, TAP_Y - 0.6, width + 0.9, NTAP_Y + 2.0)
+
+    # Place the ceiling above the ring, with C_Y above its rows
+    devices = subcircuit(os.path.join(os.path.dirname(__file__), "..", "circuits", "ring_vco.spice"), "ring_vco")
+    channels, top, right = place_rows(sheet, CEILING_ROWS, devices, CEILING_Y)
+    pins = mim(sheet, 8.0, top + 4.0, devices["XCY"]["w"], *devices["XCY"]["nets"][:2])
+
+    # Bring the ceiling's nets down to the ring's on buses left of both
+    gate_x = pass_c + 1.0
+    for x, y in ((gate_x, GATE_Y), (0.3, TAP_Y + 0.39), (0.3, NTAP_Y + 0.5)):
+        sheet.via(x, y)
+    pins += [("GATE", gate_x, GATE_Y), ("GND", 0.3, TAP_Y + 0.39), ("AVIN", 0.3, NTAP_Y + 0.5),
+             ("VCTRL", xb + 0.15, TRACKS[0]), ("CAL_H", gate_a, TRACKS[1])]
+    buses = route(sheet, channels, pins, ())
+    sheet.rect(THICK_OXIDE, min(buses.values()) - 1.0, TAP_Y - 0.6, max(width, right) + 0.9, top + 1.0)
     return sheet
 
 
@@ -478,58 +499,42 @@ def fold_resistor(sheet, device, kind, left, bottom):
     return pins
 
 
-def error_amp():
-    sheet = Sheet("error_amp")
-    devices = subcircuit(os.path.join(os.path.dirname(__file__), "..", "circuits", "error_amp.spice"), "error_amp")
-
-    # Place the rows, each with its channel above
-    channels, bottom, width = [], 0.0, 0.0
-    for kind, entries in AMP_ROWS:
+def place_rows(sheet, rows, devices, bottom=0.0):
+    """Place rows of devices upward from bottom, each with its channel of tracks; return channels, top and width."""
+    channels, width = [], 0.0
+    for kind, entries in rows:
         channel, top, right = amp_row(sheet, kind, entries, devices, bottom)
         count = len(channel.nets())
         tracks = {net: top + 1.2 + PITCH * index for index, net in enumerate(spread(channel.nets()))}
         channels.append((channel, tracks))
         bottom = top + 1.2 + PITCH * count + 1.0
         width = max(width, right)
-    height = bottom
+    return channels, bottom, width
 
-    # Place C_c as six units, bottom plates joined on Metal5 and top plates on TopMetal1
-    pins = []
-    units = [(6.0 + 80.0 * (index % 3), -170.0 + 80.0 * (index // 3)) for index in range(6)]
-    for x, y in units:
-        sheet.place("cmim", x, y, w="75u", l="75u")
-    sheet.rect(METAL5, 4.0, -171.0, 6.0 + 160.0 + 76.0, -14.0)
-    for y in (-170.0, -90.0):
-        sheet.rect(TOP_METAL1, 2.0, y + 35.0, 6.0 + 160.0 + 74.0, y + 40.0)
-    sheet.rect(TOP_METAL1, 6.0 + 35.0, -170.0 + 40.0, 6.0 + 40.0, -90.0 + 35.0)
-    sheet.place("via_stack", 2.5, -170.0 + 37.5, b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
-    sheet.rect(METAL5, 4.0, -14.0, 12.0, -10.0)
-    sheet.place("via_stack", 8.0, -12.0, b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
-    pins += [("CCT", 2.5, -170.0 + 37.5), ("CCB", 8.0, -12.0)]
 
-    # Place the soft-start and kick capacitors below C_c
-    for name, x, y, size in (("XCSS", 110.0, -225.0, 45.0), ("XSK1", 40.0, -220.0, 6.0)):
-        top_net, bottom_net = devices[name]["nets"][:2]
-        sheet.place("cmim", x, y, w=f"{size}u", l=f"{size}u")
-        sheet.rect(TOP_METAL1, x + 0.48, y + size / 2 - 1.0, x - 4.0, y + size / 2 + 1.0)
-        sheet.place("via_stack", x - 4.0, y + size / 2, b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
-        sheet.rect(METAL5, x - 0.6, y - 4.0, x + 2.0, y - 0.6)
-        sheet.place("via_stack", x + 1.0, y - 3.0, b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
-        pins += [(top_net, x - 4.0, y + size / 2), (bottom_net, x + 1.0, y - 3.0)]
+def mim(sheet, x, y, size, top_net, bottom_net):
+    """One MIM square, its plates brought down to Metal2 pins left of it; return the pins."""
+    sheet.place("cmim", x, y, w=f"{size}u", l=f"{size}u")
+    sheet.rect(TOP_METAL1, x + 0.48, y + size / 2 - 1.0, x - 4.0, y + size / 2 + 1.0)
+    sheet.place("via_stack", x - 4.0, y + size / 2, b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+    sheet.rect(METAL5, x - 0.6, y - 4.0, x + 2.0, y - 0.6)
+    sheet.place("via_stack", x + 1.0, y - 3.0, b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
+    return [(top_net, x - 4.0, y + size / 2), (bottom_net, x + 1.0, y - 3.0)]
 
-    # Fold the core and soft-start resistors into series segments
-    # Each sits on its own tap, the second below the first, so that their tracks do not cross.
-    for name, kind, left, bottom in (("XRC", "rhigh", 60.0, -240.0), ("XRSS", "rppd", 160.0, -250.0)):
-        pins += fold_resistor(sheet, devices[name], kind, left, bottom)
 
-    # Run each net's track, and a bus for nets that leave their channel
+def route(sheet, channels, pins, ports):
+    """Run each net's track, and a Metal3 bus left of the rows for each net that leaves its channel.
+
+    Pins are further points of a net on Metal2, each reached by a track from the net's bus.
+    Return the buses' x.
+    """
     places = {}
     for channel, tracks in channels:
         for net in tracks:
             places[net] = places.get(net, 0) + 1
     for net, _, _ in pins:
         places[net] = places.get(net, 0) + 1
-    shared = spread([net for net in places if places[net] > 1 or net in AMP_PORTS])
+    shared = spread([net for net in places if places[net] > 1 or net in ports])
     buses = {net: -1.0 - 0.8 * index for index, net in enumerate(shared)}
     spans = {}
     for channel, tracks in channels:
@@ -548,8 +553,43 @@ def error_amp():
         spans.setdefault(net, []).append(y)
     for net, x in buses.items():
         sheet.rect(METAL3, x - 0.13, min(spans[net]) - 0.145, x + 0.13, max(spans[net]) + 0.145)
-        if net in AMP_PORTS:
+        if net in ports:
             sheet.label(net, METAL3, x, max(spans[net]))
+    return buses
+
+
+def error_amp():
+    sheet = Sheet("error_amp")
+    devices = subcircuit(os.path.join(os.path.dirname(__file__), "..", "circuits", "error_amp.spice"), "error_amp")
+
+    # Place the rows, each with its channel above
+    channels, height, width = place_rows(sheet, AMP_ROWS, devices)
+
+    # Place C_c as six units, bottom plates joined on Metal5 and top plates on TopMetal1
+    pins = []
+    units = [(6.0 + 80.0 * (index % 3), -170.0 + 80.0 * (index // 3)) for index in range(6)]
+    for x, y in units:
+        sheet.place("cmim", x, y, w="75u", l="75u")
+    sheet.rect(METAL5, 4.0, -171.0, 6.0 + 160.0 + 76.0, -14.0)
+    for y in (-170.0, -90.0):
+        sheet.rect(TOP_METAL1, 2.0, y + 35.0, 6.0 + 160.0 + 74.0, y + 40.0)
+    sheet.rect(TOP_METAL1, 6.0 + 35.0, -170.0 + 40.0, 6.0 + 40.0, -90.0 + 35.0)
+    sheet.place("via_stack", 2.5, -170.0 + 37.5, b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+    sheet.rect(METAL5, 4.0, -14.0, 12.0, -10.0)
+    sheet.place("via_stack", 8.0, -12.0, b_layer="Metal2", t_layer="Metal5", vn_columns=2, vn_rows=2)
+    pins += [("CCT", 2.5, -170.0 + 37.5), ("CCB", 8.0, -12.0)]
+
+    # Place the soft-start and kick capacitors below C_c
+    for name, x, y, size in (("XCSS", 110.0, -225.0, 45.0), ("XSK1", 40.0, -220.0, 6.0)):
+        pins += mim(sheet, x, y, size, *devices[name]["nets"][:2])
+
+    # Fold the core and soft-start resistors into series segments
+    # Each sits on its own tap, the second below the first, so that their tracks do not cross.
+    for name, kind, left, bottom in (("XRC", "rhigh", 60.0, -240.0), ("XRSS", "rppd", 160.0, -250.0)):
+        pins += fold_resistor(sheet, devices[name], kind, left, bottom)
+
+    # Run each net's track, and a bus for nets that leave their channel
+    buses = route(sheet, channels, pins, AMP_PORTS)
 
     sheet.rect(THICK_OXIDE, min(buses.values()) - 1.0, -256.0, width + 2.0, height + 1.0)
     return sheet

@@ -51,6 +51,7 @@ module hatchpump_model (
   real slew_up = 50e-6;
   real slew_down = 40e-6;
   real v_floor = 0.38;
+  real v_ceiling = 1.0;
 
   // Calibration
   real offset = 0.0;
@@ -105,6 +106,7 @@ module hatchpump_model (
     slew_up = read_real("slew_up", slew_up);
     slew_down = read_real("slew_down", slew_down);
     v_floor = read_real("v_floor", v_floor);
+    v_ceiling = read_real("v_ceiling", v_ceiling);
     offset = read_real("offset", offset);
     trim_step = read_real("trim_step", trim_step);
     v_trip = read_real("v_trip", v_trip);
@@ -162,11 +164,13 @@ module hatchpump_model (
   endfunction
 
   // Operating point: fsw that carries the load at VOUT = VREF
-  // R_out falls with fsw until the dead time takes over, so the search stays below that knee.
+  // R_out falls with fsw until the dead time takes over, so the search stays below that knee,
+  // and the ring's ceiling holds fsw below it too.
   function automatic real fsw_for(input real load, input real supply);
     real low, high, middle;
     low = 1.0;
     high = 1.0 / (2.0 * t_dead) / 3.0;
+    if (fsw_at(v_ceiling) < high) high = fsw_at(v_ceiling);
     if ((supply / 2.0 - vref) / r_out(high) < load) return -1.0;
     repeat (200) begin
       middle = $sqrt(low * high);
@@ -316,6 +320,10 @@ module hatchpump_model (
       if (v_cc < v_floor) v_cc = v_floor;
       vctrl = v_cc + rz * amp_out;
       if (vctrl < v_floor) vctrl = v_floor;
+
+      // The ring's ceiling sinks whatever lifts VCTRL past it
+      if (v_cc > v_ceiling) v_cc = v_ceiling;
+      if (vctrl > v_ceiling) vctrl = v_ceiling;
     end
     if (vctrl < 0.0) vctrl = 0.0;
     if (vctrl > vin) vctrl = vin;
