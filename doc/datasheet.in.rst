@@ -81,7 +81,7 @@ converter after ``rst_n`` rises (which the system releases when VIN reaches 2.0 
      - 2 cycles or more
    * - RAMP
      - hold low, boost high, soft still high: the soft-start node charges from VREF through R_SS with the loop closed
-     - 44 cycles
+     - 56 cycles
    * - RUN
      - ready high, soft low, which lifts the soft-start node past VREF; boost stays high for 32 more cycles, then equals ``awake`` through a path that needs no clock
      - until reset
