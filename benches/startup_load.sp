@@ -5,7 +5,9 @@
 * the mean VOUT from 0.5 us after READY to that end.
 .param tramp=2u t0={tramp*2.0/vdd} tend={t0+19.5u}
 .param tclock=125n
-.param rload=900 tmax=1n
+* A 1 ns step limit stopped the run at VREF with "timestep too small" 7.65 us in, with slow
+* devices on 2.0 V at 85 C; 0.8 ns ran to the end.
+.param rload=900 tmax=0.8n
 .include ../circuits/hatchpump.spice
 
 * Supplies and reference

@@ -636,8 +636,8 @@ Ring VCO ceiling
 
 The stage's current at a fixed VOUT rises with fsw only up to a peak, since the dead time and the
 gate edges take a growing share of each half period beyond it. Slow devices on 2.0 V at 85 C have
-the lowest peak, 1.20 mA near 28 MHz against a ring that runs to 134 MHz with VCTRL at the top of
-its range. ``ring_vco`` therefore holds VCTRL at a ceiling where the ring runs below the peak. A
+the lowest peak, 1.20 mA near 28 MHz, while the ring without a limit runs to 134 MHz with VCTRL
+at the top of its range. ``ring_vco`` therefore holds VCTRL at a ceiling where the ring runs below the peak. A
 copy of MNC is compared with the current of a long PMOS at full drive, whose fall with temperature
 follows the phase drivers' speed, and above the ceiling the difference charges CY, whose NMOS
 sinks VCTRL. The sink acts on VCTRL itself, so the clock shifters and the amplifier's adaptive
@@ -688,6 +688,10 @@ Start-up into 1 mA latched at ss, 2.0 V and 85 C
    VCTRL settled at 0.731, 0.783 and 0.678 V (``build/tr_final``, schematic with the core
    extracted). At ss VOUT is still rising by 0.26 mV/us through the window, from a dip to 0.823 V
    just after the release, so ``top_release_drift`` misses there and stays on the pending list.
+   ``startup_load`` at ``ss_low_hot`` reads 0.905 V, with VCTRL at 0.82 V and at most 0.83 V in
+   its window, and READY at 16.27 us (``build/sl_g10_08``, schematic with the core extracted,
+   100 minutes of CPU with a 0.8 ns step limit). In RAMP, VCTRL sits at the ceiling near 0.91 V
+   while VOUT stays below 0.12 V from 11 to 15 us, and VOUT then reaches 0.90 V by 16 us.
 
 Ceiling sink left VCTRL at the floor
    The first ceiling sank VCTRL directly, and its reference ran only as far as the copy of MNC let

@@ -146,6 +146,12 @@ The block benches `benches/stage.sp` (power cell and phase driver) and `benches/
 
     signoff sim benches/crossings.toml stage --corner ss_high_cold,ff_low_hot
 
+The start-up into 1 mA (900 ohm) runs at `ss_low_hot`, slow devices on 2.0 V at 85 C, where the
+stage's current peaks lowest. It takes about 100 minutes of CPU (run `build/sl_g10_08`,
+schematic with the core extracted):
+
+    signoff sim benches/crossings.toml startup_load --corner ss_low_hot
+
 ## Layout of the project
 
 | Folder | Contents |
