@@ -138,7 +138,7 @@ Each block is one SPICE subcircuit in ``circuits/``; ``circuits/hatchpump.spice`
      - a higher code moves VCTRL down, about 1 mV a step
    * - ``ring_vco``
      - AVIN GND VCTRL CAL_H CLK1R CLK2R
-     - CAL_H cuts MNC's gate from VCTRL and grounds it, which stops the ring
+     - CAL_H cuts MNC's gate from VCTRL and grounds it, which stops the ring; a ceiling sinks VCTRL where the ring would pass the stage's current peak (24.6 MHz at ss, 2.0 V and 85 C, 41.4 MHz at tt), so the ring, the shifters and the amplifier's bias stop there together; drawn (``signoff/ring_vco.toml``)
    * - ``clock_shifter``
      - AVIN GND VCTRL CAL_H IN OUT
      - OUT is the inverse of IN; CAL_H cuts its bias mirror from VCTRL
@@ -583,13 +583,13 @@ Area
      - 0.0050
      - drawn, ``signoff/trim_dac.toml`` (PASS)
    * - ``ring_vco``
-     - 0.0005
+     - 0.0056
      - drawn, ``signoff/ring_vco.toml`` (PASS)
    * - power stage, tank, drivers, shifters
      - 2.060
      - estimated from the schematics
    * - total
-     - 2.186
+     - 2.191
      -
 
 The MIM plates add up to 1.903 mm2, which is 10.9 times the kit's recommended total per chip (rule MIM.gR, 0.175 mm2). The estimate of a part that is not drawn is 1.1 times its MIM plates plus 3 times the area of its gates with 0.6 um of diffusion on each side.
