@@ -108,15 +108,22 @@ def status_of(row, items):
 
 
 def corner_cells(row, values):
+    """One cell a corner; a row held at set conditions, such as "tt temp=85 vdd=2.0", gives the span of its values."""
     cells = {corner: "" for corner in CORNERS}
+    spans = {}
     for entry in values.get(row["name"], []):
         where = entry["where"]
-        corner = where.split(",")[0].strip()
-        text = number(entry["value"])
-        if "," in where:
-            text += f" ({where.split(',', 1)[1].strip()})"
-        if corner in cells:
-            cells[corner] = text
+        head, _, statistic = where.partition(",")
+        corner = head.split()[0] if head.split() else ""
+        if corner not in cells:
+            continue
+        if statistic:
+            cells[corner] = f"{number(entry['value'])} ({statistic.strip()})"
+        else:
+            spans.setdefault(corner, []).append(float(entry["value"]))
+    for corner, found in spans.items():
+        low, high = min(found), max(found)
+        cells[corner] = number(low) if low == high else f"{number(low)} to {number(high)}"
     return cells
 
 

@@ -20,6 +20,13 @@ def test_corner_cells_keep_the_statistic():
     assert cells == {"tt": "3.697 (sigma of 8 samples)", "ss": "", "ff": ""}
 
 
+def test_corner_cells_read_rows_held_at_conditions():
+    values = {"top_release_drift": [{"where": "tt temp=85 vdd=2.0", "value": "0.04761", "netlist": "schematic"},
+                                    {"where": "ss temp=85 vdd=2.0", "value": "0.2631", "netlist": "schematic"}]}
+    cells = datasheet.corner_cells({"name": "top_release_drift"}, values)
+    assert cells == {"tt": "0.04761", "ss": "0.2631", "ff": ""}
+
+
 def test_status_names_open_rows():
     items = {"a": {"status": "fail", "pending": "reason"}, "b": {"status": "pass"}, "c": {"status": "error"}}
     assert datasheet.status_of({"name": "a"}, items) == "open"
