@@ -1640,6 +1640,28 @@ Run times in CI on af23895
    startup, 1 mA run         ff      13,884      2,685       201
    ========================  ======  ==========  ==========  ==========
 
+Run times in CI on b89eca4
+   The CI run on a clean clone of b89eca4, with the ring's ceiling, ran on a slower machine, on
+   eight cores with every bench in parallel and up to three other runs beside it for its first
+   80 minutes. Read from each run's ngspice log as above; schematic with the core extracted. The
+   converter at ss, light_load at tt, ugf_20u at every corner and most start-up runs reached their
+   limits there, so they have no line. The counts of the runs that ended match those of af23895
+   within 0.5%, so the ceiling adds no time points; the CPU is 2.2 to 2.8 times as long. The
+   ``startup_load`` line is the crossing run ``build/sl_g10_08``, alone beside three others.
+
+   ========================  =================  ==========  ==========  ==========
+   Bench                     Corner             Accepted    Rejected    CPU (s)
+   ========================  =================  ==========  ==========  ==========
+   converter                 tt                 34,786      7,805       1,437
+   converter                 ff                 30,802      5,908       1,164
+   load_step                 tt                 52,671      8,314       1,290
+   load_step                 ff                 49,058      6,921       1,123
+   top_release               tt, 2.0 V, 85 C    37,098      11,805      1,465
+   top_release               ss, 2.0 V, 85 C    35,768      11,438      1,265
+   top_release               ff, 2.0 V, 85 C    35,188      11,129      1,232
+   startup_load              ss_low_hot         157,662     67,229      6,012
+   ========================  =================  ==========  ==========  ==========
+
 Steps spent at the phase-driver edges
    With the repaired amplifier the 1 mA run at tt accepted 70,074 time points and rejected
    19,134 in 12.7 minutes of CPU (``build/c1_conv_tt``, schematic with the ring VCO and trim DAC
