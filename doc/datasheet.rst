@@ -138,7 +138,7 @@ Each block is one SPICE subcircuit in ``circuits/``; ``circuits/hatchpump.spice`
      - a higher code moves VCTRL down, about 1 mV a step
    * - ``ring_vco``
      - AVIN GND VCTRL CAL_H CLK1R CLK2R
-     - CAL_H cuts MNC's gate from VCTRL and grounds it, which stops the ring; a ceiling sinks VCTRL where the ring would pass the stage's current peak (24.6 MHz at ss, 2.0 V and 85 C, 41.4 MHz at tt), so the ring, the shifters and the amplifier's bias stop there together; drawn (``signoff/ring_vco.toml``)
+     - CAL_H cuts MNC's gate from VCTRL and grounds it, which stops the ring; a ceiling sinks VCTRL where the ring would pass the stage's current peak (extracted ring: 24.6 MHz at ss, 2.0 V and 85 C in ``vco_range``, run ``build/vr_final``, and 41.4 MHz at tt in its sign-off), so the ring, the shifters and the amplifier's bias stop there together; drawn (``signoff/ring_vco.toml``)
    * - ``clock_shifter``
      - AVIN GND VCTRL CAL_H IN OUT
      - OUT is the inverse of IN; CAL_H cuts its bias mirror from VCTRL

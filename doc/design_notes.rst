@@ -704,17 +704,19 @@ Ceiling sink left VCTRL at the floor
 A PMOS follower could not hold the ceiling
    A PMOS follower from VCTRL, with its gate level-shifted down from the comparison node, needed
    0.75 to 0.8 V of gate drive at ss, within 0.15 V of the ceiling itself, so it gave way above
-   30 uA of pull-up and VCTRL oscillated by up to 0.16 V (``build/scratch/f1``). Its well on VCTRL
-   would also have doubled the sense node's load in calibration. An NMOS sink replaced it.
+   30 uA of pull-up and VCTRL oscillated by up to 0.16 V (``build/scratch/f1``, schematic ring). Its
+   well on VCTRL would also have doubled the sense node's load in calibration. An NMOS sink replaced
+   it.
 
 Slow release after a held boost
    With the sink in deep triode under 100 uA of pull-up, CY stood 0.9 V above the sink's threshold
    and took about 1 us to come down once the pull-up stopped, while VCTRL sat at the sink's lower
-   limit and VOUT fell 70 mV (``build/scratch/trd1``). A sink four times wider keeps CY within about
-   0.3 V of its threshold. A faster CY, with twice the mirror currents or a resistor in series with
-   its capacitor, oscillated with VCTRL held through 10 kohm (``build/scratch/g9``, ``g11``). With
-   the wider sink, VOUT dips to 0.846 V (tt), 0.823 V (ss) and 0.806 V (ff) after the release in
-   ``top_release`` (``build/tr_final``).
+   limit and VOUT fell 70 mV (``build/scratch/trd1``, schematic ring, amplifier and trim DAC
+   extracted). A sink four times wider keeps CY within about 0.3 V of its threshold. A faster CY,
+   with twice the mirror currents or a resistor in series with its capacitor, oscillated with VCTRL
+   held through 10 kohm (``build/scratch/g9``, ``g11``, schematic ring). With the wider sink, VOUT
+   dips to 0.846 V (tt), 0.823 V (ss) and 0.806 V (ff) after the release in ``top_release``
+   (``build/tr_final``, schematic with the core extracted).
 
 Converter benches
 -----------------
