@@ -41,7 +41,7 @@ cal: rtl layout
 	@mkdir -p build
 	@echo "start-up at $(CORNER), mismatch seed $(SEED)"
 	@signoff sim $(CONFIG) startup --corner $(CORNER) --samples 2 --seed $(SEED) -j 3 --out build/cal > build/cal.log 2>&1 || { cat build/cal.log; exit 1; }
-	@$(PYTHON) -m hatchpump.report build/cal startup trim_code settle_us vout_1m_v vout_1m_drift_mv_per_us bottom_min_v --first-sample
+	@$(PYTHON) -m hatchpump.report build/cal startup trim_code vout_1m_v vout_1m_drift_mv_per_us level_bottom_min_v --first-sample
 
 # Run the controller through the kit's OpenROAD flow
 flow:

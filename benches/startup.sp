@@ -6,6 +6,9 @@
 .param tramp=5u t0={tramp*2.0/vdd} tawake={t0+27u} tend={tawake+20n}
 .param tclock=125n
 .param rload={vref/100u}
+* A mismatch sample needs only the code, which the sequence holds once HOLD falls, so its runs
+* set settle to 0 and end there
+.param settle=1
 .include ../circuits/hatchpump.spice
 
 * Supplies and reference
@@ -53,10 +56,13 @@ CFAULT FAULT 0 5f
 XDUT PVIN AVIN VOUT 0 VREF VDDL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HOLD CAL BOOST SOFT PRE SENSE hatchpump
 RLOAD VOUT 0 {rload}
 
-* Relax the step control and factor with KLU
+* Integrate by Gear and factor with KLU
 * Trapezoids stopped the calibration with "timestep too small" at VREF, and a change to them
 * when HOLD fell stopped the ff run in an isolbox diode (design notes, "Start-up run time").
-.option method=gear reltol=3e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12 klu
+* reltol = 3e-4 stopped the calibration at VREF 6 ns after the first bit's decision at tt and
+* ff, and 1e-4 runs through it at about the same CPU (design notes, "Calibration stopped at
+* VREF").
+.option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 rshunt=1e12 klu
 .save v(VOUT) v(xdut.VCTRL) v(PVIN) i(VPIN) v(TRIM4) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(READY) v(FAULT) v(HOLD) v(RSTN)
 .save v(xdut.xpc1.bota) v(xdut.xpc1.botb) v(xdut.xpc2.bota) v(xdut.xpc2.botb)
 * Limit the step to 1 ns
@@ -69,6 +75,7 @@ RLOAD VOUT 0 {rload}
 .csparam tawake={tawake}
 .csparam tend={tend}
 .csparam vhalf={vlogic/2}
+.csparam settle={settle}
 
 .control
 * Take the CPU time at the end of each phase
@@ -80,11 +87,38 @@ stop when v(RSTN) > 0.5
 run
 echo phase ramp
 rusage trantime traniter tranpoints accept rejected
+* End the run where a phase stopped short of its stop, since resume would start the transient
+* again from 0 with the controller's Icarus already finished
+let last = length(time) - 1
+if v(RSTN)[last] < 0.5
+  echo error: the ramp ended before reset was released
+  print time[last]
+  quit
+end
 delete all
 stop when v(HOLD) < 0.5
 resume
 echo phase calibration
 rusage trantime traniter tranpoints accept rejected
+let last = length(time) - 1
+if v(HOLD)[last] > 0.5
+  echo error: the calibration ended before HOLD fell
+  print time[last]
+  quit
+end
+
+* Read the code and the fault flag where HOLD fell, and end a run without the settling
+if settle < 0.5
+  let late = time[last] - 1e-9
+  meas tran b4 find v(TRIM4) at=$&late
+  meas tran b3 find v(TRIM3) at=$&late
+  meas tran b2 find v(TRIM2) at=$&late
+  meas tran b1 find v(TRIM1) at=$&late
+  meas tran b0 find v(TRIM0) at=$&late
+  meas tran fault_v find v(FAULT) at=$&late
+  echo the run ends where HOLD fell, without the settling
+  quit
+end
 delete all
 resume
 echo phase settling

@@ -7,14 +7,14 @@ from pathlib import Path
 
 from .drift import measure_folder
 from .measure import MeasureError, parse_figures, read_record, settle_time
-from .trim_check import calibration_code
+from .trim_check import VVP, calibration_code, link_controller
 from .ugf import ROOT, inline, simulate
 
 STARTUP_DECK = ROOT / "benches/startup.sp"
 LEVEL_DECK = ROOT / "benches/startup_1m.sp"
-VVP = ROOT / "build/rtl/hatchpump_ctrl.vvp"
 PHASES = ("ramp", "calibration", "settling")
 PLATES = ("bot1a", "bot1b", "bot2a", "bot2b")
+CODE_FIGURES = ["b4", "b3", "b2", "b1", "b0", "fault_v"]
 STARTUP_FIGURES = ["b4", "b3", "b2", "b1", "b0", "fault_v", "hold_fall_s", "vctrl_hold_v", "vout_max_v", "ipvin_peak", *PLATES, "t0_s", "tawake_s"]
 USAGE = {"trantime": "Transient analysis time", "traniter": "Transient iterations",
          "tranpoints": "Transient timepoints", "accept": "Accepted timepoints", "rejected": "Rejected timepoints"}
@@ -26,24 +26,20 @@ def compose(path, header, netlist):
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body])
 
 
-def startup_deck(header, netlist, controller, deck=STARTUP_DECK):
-    """A start-up deck, with the controller's simulation file at the path given."""
+def startup_deck(header, netlist, controller, deck=STARTUP_DECK, settle=True):
+    """A start-up deck, with the controller's simulation file at the path given.
+
+    Without settle the run ends where HOLD falls, with the code read there.
+    """
     text = compose(deck, header, netlist)
     text, count = re.subn(r'"\$ROOT/build/rtl/hatchpump_ctrl\.vvp"', f'"{controller}"', text)
     if count != 1:
         raise MeasureError(f"{deck.name} names the controller's simulation file {count} times, not once")
+    if not settle:
+        text, count = re.subn(r"(?m)^\.param settle=1[ \t]*$", ".param settle=0", text)
+        if count != 1:
+            raise MeasureError(f"{deck.name} sets settle {count} times on a line of its own, not once")
     return text
-
-
-def link_controller(folder):
-    """Link the controller into the run folder and return the link's name.
-
-    ngspice lowers the case of a path in sim_args, so the deck names a link beside it.
-    """
-    link = Path(folder) / "ctrl.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(VVP)
-    return "./ctrl.vvp"
 
 
 def level_deck(header, netlist, code):
@@ -91,16 +87,23 @@ def main():
         print(f"error: {VVP} is missing; run make rtl", file=sys.stderr)
         return 1
     folder = Path(folder)
+
+    # A mismatch sample is judged only on the 1 mA level at its code, so its start-up ends where
+    # HOLD falls; the settling figures come from the nominal runs
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
+    phases = PHASES[:2] if sample else PHASES
+    figures = CODE_FIGURES if sample else STARTUP_FIGURES
     try:
-        # Run the start-up up to its settling window's end
-        print("start-up with the controller in d_cosim", flush=True)
-        log = simulate(startup_deck(header, netlist, link_controller(folder)), folder, "startup")
+        # Run the start-up up to its settling window's end, or to HOLD's fall
+        print("start-up with the controller in d_cosim" + (", up to HOLD's fall" if sample else ""), flush=True)
+        log = simulate(startup_deck(header, netlist, link_controller(folder), settle=not sample), folder, "startup")
         text = log.read_text(errors="replace")
-        start = parse_figures(text, STARTUP_FIGURES, log)
-        seconds, final = settle_time(*read_record(folder / "vout.txt"), start["t0_s"], start["tawake_s"])
-        usage = phase_usage(text, log)
+        start = parse_figures(text, figures, log)
+        usage = phase_usage(text, log, phases)
         code = calibration_code({f"cal_b{bit}": start[f"b{bit}"] for bit in range(5)}, vlogic)
-        start_bottom = min(start[name] for name in PLATES)
+        if not sample:
+            seconds, final = settle_time(*read_record(folder / "vout.txt"), start["t0_s"], start["tawake_s"])
+            start_bottom = min(start[name] for name in PLATES)
 
         # Run the converter at 1 mA at the calibrated code
         print(f"converter at 1 mA with trim code {code}", flush=True)
@@ -115,16 +118,18 @@ def main():
 
     print(f"trim_code = {code}")
     print(f"trim_fault = {int(start['fault_v'] > vlogic / 2)}")
-    print(f"hold_fall_us = {(start['hold_fall_s'] - start['t0_s']) * 1e6:.4f}")
-    print(f"settle_us = {seconds * 1e6:.4f}")
-    print(f"vout_100u_v = {final:.5f}")
-    print(f"vctrl_hold_v = {start['vctrl_hold_v']:.5f}")
-    print(f"vout_max_v = {start['vout_max_v']:.5f}")
-    print(f"overshoot_mv = {(start['vout_max_v'] - final) * 1e3:.3f}")
-    print(f"pvin_peak_ma = {-start['ipvin_peak'] * 1e3:.4f}")
-    print(f"startup_bottom_min_v = {start_bottom:.5f}")
+    if not sample:
+        print(f"hold_fall_us = {(start['hold_fall_s'] - start['t0_s']) * 1e6:.4f}")
+        print(f"settle_us = {seconds * 1e6:.4f}")
+        print(f"vout_100u_v = {final:.5f}")
+        print(f"vctrl_hold_v = {start['vctrl_hold_v']:.5f}")
+        print(f"vout_max_v = {start['vout_max_v']:.5f}")
+        print(f"overshoot_mv = {(start['vout_max_v'] - final) * 1e3:.3f}")
+        print(f"pvin_peak_ma = {-start['ipvin_peak'] * 1e3:.4f}")
+        print(f"startup_bottom_min_v = {start_bottom:.5f}")
     print(f"level_bottom_min_v = {level['level_bottom_min_v']:.5f}")
-    print(f"bottom_min_v = {min(start_bottom, level['level_bottom_min_v']):.5f}")
+    if not sample:
+        print(f"bottom_min_v = {min(start_bottom, level['level_bottom_min_v']):.5f}")
     print(f"vout_1m_v = {level['vout_1m_v']:.5f}")
     print(f"vctrl_1m_v = {level['vctrl_1m_v']:.5f}")
     print(f"drift_periods = {periods}")
@@ -135,7 +140,6 @@ def main():
         print(f"{name}_rejected = {found['rejected']:.0f}")
         print(f"{name}_cpu_s = {found['trantime']:.1f}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

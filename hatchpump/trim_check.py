@@ -10,7 +10,9 @@ from .ugf import ROOT, simulate
 VVP = ROOT / "build/rtl/hatchpump_ctrl.vvp"
 CODES = range(32)
 SWEEP_MV = 60
-STEP_MV = 0.25
+# The crossing is interpolated on a current close to linear within a step, so 0.5 mV steps find
+# every code's offset within 0.0004 mV of 0.25 mV steps, in half the DC points
+STEP_MV = 0.5
 SWEEP_STEPS = round(2 * SWEEP_MV / STEP_MV)
 
 
@@ -22,6 +24,17 @@ STEP_CYCLES = (6, 6, 7, 7, 7)
 
 # Latch of the last bit, counted from the first clock edge after reset
 SEARCH_END_CYCLES = 1 + WAIT_CYCLES + sum(STEP_CYCLES)
+
+
+def link_controller(folder):
+    """Link the controller into the run folder and return the link's name.
+
+    ngspice lowers the case of a path in sim_args, so the deck names a link beside it.
+    """
+    link = Path(folder) / "ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(VVP)
+    return "./ctrl.vvp"
 
 
 def run_vctrl(vdd):
@@ -37,12 +50,13 @@ def cal_vctrl(vdd):
     return 0.42 - 0.585 * (vdd - 2.2)
 
 
-def deck(header, netlist, vdd, vlogic, vref, part):
+def deck(header, netlist, vdd, vlogic, vref, part, controller="./ctrl.vvp"):
     """One of the trim check's two decks: "search" runs the calibration with the controller in
     d_cosim, and "codes" searches every code in DC with static drivers and no co-simulation.
 
     Both decks hold the same subcircuit instances in the same order, so that one seed draws the
-    same mismatch in both. The controller and its bridges draw nothing.
+    same mismatch in both. The controller and its bridges draw nothing. The search deck names
+    the controller's simulation file by the path given, relative to the run folder.
     """
     search = part == "search"
     ramp = 2e-6
@@ -82,7 +96,7 @@ def deck(header, netlist, vdd, vlogic, vref, part):
     if search:
         lines += [
         "* Controller in Icarus",
-        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{VVP}"]',
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{controller}"]',
         "* Read each input at one threshold, since Verilog takes 0 to X and X to 1 as two edges",
         f".model tolog adc_bridge in_low={0.5 * vlogic} in_high={0.5 * vlogic} rise_delay=50p fall_delay=50p",
         f".model toana dac_bridge out_low=0 out_high={vlogic} t_rise=0.2n t_fall=0.2n",
@@ -272,7 +286,7 @@ def main():
         # The DC sweeps run in a second ngspice without the co-simulation: in one process each
         # analysis after the transient started Icarus again, and some runs then never exited.
         print("calibration search with the controller in d_cosim", flush=True)
-        log = simulate(deck(header, netlist, vdd, vlogic, vref, "search"), folder, "trim")
+        log = simulate(deck(header, netlist, vdd, vlogic, vref, "search", link_controller(folder)), folder, "trim")
         text = log.read_text(errors="replace")
         print("all 32 codes in DC at the RUN bias and with BOOST high", flush=True)
         simulate(deck(header, netlist, vdd, vlogic, vref, "codes"), folder, "codes")

@@ -58,6 +58,57 @@ def test_startup_deck_names_the_link():
     assert "XDUT PVIN AVIN VOUT" in text
 
 
+def test_sample_deck_ends_where_hold_falls():
+    print("writing the start-up deck of a mismatch sample, which ends where HOLD falls")
+    whole = startup.startup_deck("header.spice", "cells.spice", "./ctrl.vvp")
+    short = startup.startup_deck("header.spice", "cells.spice", "./ctrl.vvp", settle=False)
+    assert re.findall(r"(?m)^\.param settle=\d", whole) == [".param settle=1"]
+    assert re.findall(r"(?m)^\.param settle=\d", short) == [".param settle=0"]
+    assert ".csparam settle={settle}" in short and "if settle < 0.5" in short
+
+
+def test_deck_ends_a_phase_that_stopped_short():
+    print("checking that the deck quits where a phase stopped short, rather than resume from 0")
+    text = startup.startup_deck("header.spice", "cells.spice", "./ctrl.vvp")
+    control = text.split(".control", 1)[1]
+    ramp, calibration = control.index("if v(RSTN)[last] < 0.5"), control.index("if v(HOLD)[last] > 0.5")
+    resumes = [match.start() for match in re.finditer(r"(?m)^resume\s*$", control)]
+    assert len(resumes) == 2 and ramp < resumes[0] < calibration < resumes[1]
+
+
+def fake_runs(folder, startup_text, calls):
+    """A simulate() that writes the start-up and level logs and records that it was called."""
+    def fake(deck, run_folder, name):
+        calls.append((name, deck))
+        path = folder / f"{name}.log"
+        usage = "Transient analysis time = 1\nTransient iterations = 1\nTransient timepoints = 1\nAccepted timepoints = 1\nRejected timepoints = 0\n"
+        if name == "startup":
+            path.write_text(startup_text.replace("USAGE", usage))
+        else:
+            path.write_text("phase level\n" + usage + "vout_1m_v = 0.9\nvctrl_1m_v = 0.7\nlevel_bottom_min_v = -0.1\n")
+        return path
+    return fake
+
+
+def test_sample_reads_only_the_code_and_the_level(tmp_path, monkeypatch, capsys):
+    print("running a mismatch sample on simulated logs")
+    calls = []
+    text = "phase ramp\nUSAGE" + "phase calibration\nUSAGE" + "b4 = 1.2\nb3 = 0\nb2 = 0\nb1 = 1.2\nb0 = 0\nfault_v = 0\n"
+    monkeypatch.setattr(startup, "simulate", fake_runs(tmp_path, text, calls))
+    monkeypatch.setattr(startup, "measure_folder", lambda *args: (1e2, 3))
+    monkeypatch.setattr(startup, "VVP", tmp_path / "ctrl.txt")
+    (tmp_path / "ctrl.txt").write_text("")
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VLOGIC", "1.2")
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert startup.main() == 0
+    out = capsys.readouterr().out
+    assert "trim_code = 18" in out and "vout_1m_v = 0.90000" in out and "vout_1m_drift_mv_per_us = 0.1" in out
+    assert "settle_us" not in out and "bottom_min_v = " not in out.replace("level_bottom_min_v = ", "")
+    assert [name for name, _ in calls] == ["startup", "level"] and ".param settle=0" in calls[0][1]
+
+
 def test_both_decks_hold_the_same_instances():
     print("checking that both decks instantiate the same subcircuits in the same order")
     def instances(text):

@@ -133,6 +133,13 @@ def test_main_reports_the_distance(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "cal_code = 17" in out and "\nbest_code = 18" in out and "boost_best_code = 17" in out
     assert "trim_error_codes = 1" in out
+    assert (tmp_path / "ctrl.vvp").is_symlink()
+
+
+def test_search_deck_names_the_link():
+    print("checking that the search deck names the controller's link, since ngspice lowers the case of the path")
+    search = trim_check.deck("/h/header.spice", "/h/cells.spice", 2.2, 1.2, 0.9, "search", "./ctrl.vvp")
+    assert 'sim_args=["./ctrl.vvp"]' in search and str(trim_check.VVP) not in search
 
 
 
@@ -143,8 +150,8 @@ def test_search_and_code_decks_split_the_run():
     assert "d_cosim" in search and "tran 1n" in search and "dc VX" not in search
     assert "d_cosim" not in codes and "tran " not in codes and "alter RL" not in codes
     assert "RSTRIM4 STRIM4 TRIM4 200" in codes and "RLTRIM4 LT4 TRIM4 200" in search
-    assert "dc VX 0 480 1 VCODE 0 31 1" in codes
-    assert "VX X 0 dc 240" in codes
+    assert f"dc VX 0 {trim_check.SWEEP_STEPS} 1 VCODE 0 31 1" in codes and trim_check.SWEEP_STEPS == 240
+    assert "VX X 0 dc 120" in codes and "(0.5m*v(X)-60m)" in codes
     assert "VHOLD VH 0 dc 0.688" in codes
     assert "alter VHOLD dc = 0.42" in codes
     assert codes.count("dc VX") == 2
