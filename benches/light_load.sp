@@ -1,6 +1,6 @@
 * Converter at light load, controller current
 
-.param iload=5u trim=16 awake=0 vctrl0={0.42-(vdd-2.2)*(0.71+0.19*(vdd-2.2))} tsettle=60u tmeas=150u tmax=1.5n
+.param iload=5u trim=16 awake=0 vctrl0={0.42-(vdd-2.2)*(0.71+0.19*(vdd-2.2))} tsettle=60u tmeas=150u tmax=3n
 .param tstop={tsettle+tmeas} trelease=1u
 .param t4={floor(trim/16)} t3={floor(trim/8)-2*floor(trim/16)} t2={floor(trim/4)-2*floor(trim/8)}
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
@@ -15,11 +15,14 @@ ILOAD VOUT 0 pwl(0 0 {trelease} 0 {trelease+10n} {iload})
 * so the window read a recovery. The operating point holds the initial conditions and solves the
 * rest. gmin is the default 1e-12 rather than the core's 1e-10, so that junction shunts add
 * nothing noticeable to the controller's current.
-* With the drawn amplifier's wiring reordered, the 5 uA run at tt stopped at 115.6 us with
-* "timestep too small" in an isolbox diode at a 2 ns step limit, so the limit is 1.5 ns.
 * With the default trtol of 7 the runs entered a switching edge with a whole step and then failed
 * to converge at every shorter step, naming an isolbox diode on VOUT, so trtol is 1.
-.option gmin=1e-12 trtol=1
+* Integrate by Gear, whose steps between packets may be longer
+* The step limit sets nearly every step between the packets. By trapezoids the 5 uA run at tt
+* stopped at 115.6 us in an isolbox diode at a 2 ns limit, and 1.5 ns ran. By Gear the 3 ns
+* limit runs at every corner with 43 to 47% fewer points and the same figures (design notes,
+* "Light-load runs by Gear").
+.option gmin=1e-12 trtol=1 method=gear
 .tran {tmax} {tstop}
 
 * Operating point at the start

@@ -10,8 +10,12 @@
 .param t1={floor(trim/2)-2*floor(trim/4)} t0={trim-2*floor(trim/2)}
 .include converter_core.inc
 
-* Relax the step control and factor with KLU, as the converter bench does
-.option reltol=3e-4 klu
+* Relax the step control and factor with KLU
+* This run gives the level at the code that each mismatch sample latched. At reltol = 1e-3
+* rather than the converter bench's 3e-4 the tt sample 2 run read its level 0.07 mV higher, its
+* drift 0.002 mV/us higher and its lowest plate 0.45 mV lower, in 27% fewer iterations (design
+* notes, "Level runs at reltol 1e-3").
+.option reltol=1e-3 klu
 
 * AWAKE and load, on from the operating point
 VBST LBOOST 0 {awake*vlogic}

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -30,6 +31,10 @@ VCO_RMS = 0.15
 GM_RMS = 0.2
 
 TRIP_SWEEP_STEP = 2e-3
+
+# Block runs side by side, each in an ngspice of its own on one thread: the ring's walk down
+# VCTRL takes longest, and the amplifier, the ceiling and the five stage runs fill three more
+CHARACTERISERS = 4
 
 
 class FitError(MeasureError):
@@ -103,17 +108,14 @@ def stage_deck(header, netlist, vdd, vref, fsw):
     return title_deck(f"* Power cell and phase driver at {fsw / 1e6:g} MHz", header, netlist, lines)
 
 
-def run_stage(header, netlist, folder, vdd, vref):
-    points = []
-    for fsw in STAGE_FSW:
-        print(f"stage at {fsw / 1e6:g} MHz, VOUT held at {vref} V", flush=True)
-        name = f"stage_{fsw / 1e6:g}mhz".replace(".", "p")
-        log = simulate(stage_deck(header, netlist, vdd, vref, fsw), folder, name)
-        figures = parse_figures(log.read_text(errors="replace"), ["dead_ns", "iout_a", "ipin_a", "idrv_a"], log)
-        if figures["iout_a"] <= 0:
-            raise MeasureError(f"{name}: the stage delivers {figures['iout_a']:.3g} A into the held output")
-        points.append((fsw, figures))
-    return points
+def run_stage_point(header, netlist, folder, vdd, vref, fsw):
+    print(f"stage at {fsw / 1e6:g} MHz, VOUT held at {vref} V", flush=True)
+    name = f"stage_{fsw / 1e6:g}mhz".replace(".", "p")
+    log = simulate(stage_deck(header, netlist, vdd, vref, fsw), folder, name)
+    figures = parse_figures(log.read_text(errors="replace"), ["dead_ns", "iout_a", "ipin_a", "idrv_a"], log)
+    if figures["iout_a"] <= 0:
+        raise MeasureError(f"{name}: the stage delivers {figures['iout_a']:.3g} A into the held output")
+    return fsw, figures
 
 
 def r_out(fsw, c_fly, tau, t_dead):
@@ -610,11 +612,20 @@ def main():
         print(f"error: {missing} is not set as a number; run this as a signoff command bench", file=sys.stderr)
         return 1
     try:
-        stage = fit_stage(run_stage(header, netlist, folder, vdd, vref), vdd, vref)
-        vco = fit_vco(run_vco(header, netlist, folder, vdd)) | run_ceiling(header, netlist, folder, vdd)
-        v_floor, amplifier_points = run_amplifier(header, netlist, folder, vdd, vref)
+        # Run the blocks side by side; each run writes files of its own names
+        with ThreadPoolExecutor(CHARACTERISERS) as pool:
+            vco_runs = pool.submit(run_vco, header, netlist, folder, vdd)
+            amplifier_runs = pool.submit(run_amplifier, header, netlist, folder, vdd, vref)
+            ceiling_run = pool.submit(run_ceiling, header, netlist, folder, vdd)
+            stage_runs = [pool.submit(run_stage_point, header, netlist, folder, vdd, vref, fsw) for fsw in STAGE_FSW]
+            shifter_run = pool.submit(run_shifters, header, netlist, folder, vdd, vlogic)
+
+        # Fit each block from its runs
+        stage = fit_stage([run.result() for run in stage_runs], vdd, vref)
+        vco = fit_vco(vco_runs.result()) | ceiling_run.result()
+        v_floor, amplifier_points = amplifier_runs.result()
         amplifier = fit_amplifier(v_floor, amplifier_points, vco, folder)
-        shifters = run_shifters(header, netlist, folder, vdd, vlogic)
+        shifters = shifter_run.result()
 
         # Two power cells and two phase drivers make the converter
         parameters = {"vref": vref, "vlogic": vlogic, "c_fly": 2 * stage["c_cell"], "tau": stage["tau"],

@@ -12,9 +12,14 @@ from .measure import MeasureError, read_figures
 ROOT = Path(__file__).resolve().parent.parent
 
 # The window holds three periods or more at the lowest fsw of the 20 uA plan (80 kHz), counted
-# from the first clock edge inside it.
+# from the first clock edge inside it, and ends on the record's 1.5 ns grid.
+# The 20 uA run takes Gear at its own 1.5 ns limit, where the 5 uA deck takes 3 ns: by Gear at
+# 2 ns it stopped at tt and by trapezoids at 1.5 ns at ss, and by Gear at 1.5 ns it ran at every
+# corner with the figures of trapezoids at 1 ns (design notes, "Light-load runs by Gear"). The
+# last .option line sets the method.
 CONVERTER_TAIL = "\n".join([
-    ".param iload=20u vctrl0={0.47-(vdd-2.2)*(0.675+0.125*(vdd-2.2))} tmax=1n tsettle=30u tmeas=50u",
+    ".param iload=20u vctrl0={0.47-(vdd-2.2)*(0.675+0.125*(vdd-2.2))} tmax=1.5n tsettle=30u tmeas=49.5u",
+    ".option method=gear",
     ".control", "run",
     "wrdata converter_steps.txt v(xdut.CLK1)",
     "linearize v(VOUT) v(xdut.CLK1) v(xdut.VCTRL)",

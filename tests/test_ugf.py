@@ -1,5 +1,7 @@
 """Tests of the deck handling and ratio of the 20 uA bench."""
 
+import re
+
 import pytest
 
 from hatchpump import ugf
@@ -95,3 +97,13 @@ def test_converter_deck_starts_from_an_operating_point():
     assert runs and all("uic" not in line.lower() for line in runs)
     assert "VPIN PVIN 0 {vdd}" in deck
     assert "trtol=1" in deck
+
+
+def test_converter_deck_sets_its_own_limit_and_method():
+    print("checking that the 20 uA deck ends with Gear and its own 1.5 ns limit, on whose grid its window ends")
+    body = ugf.deck_body(ugf.ROOT / "benches/light_load.sp")
+    deck = ugf.compose("* title", "header.spice", "netlist.spice", body, ugf.CONVERTER_TAIL)
+    methods = re.findall(r"(?im)^\.option\b.*\bmethod=(\w+)", deck)
+    assert methods[-1].lower() == "gear"
+    last = re.findall(r"(?m)^\.param iload=20u.*$", deck)[-1]
+    assert "tmax=1.5n" in last and "tsettle=30u" in last and "tmeas=49.5u" in last
