@@ -107,7 +107,7 @@ sweep-eff: model
 	@$(PYTHON) -m hatchpump.model_sweep build/model --table doc/efficiency_sweep.rst --plot doc/efficiency_sweep.png
 
 # Write the datasheet and the README's results table from the last sign-off run
-# A fresh checkout has no run yet, so the sign-off runs first (about 70 minutes on 8 cores).
+# A fresh checkout has no run yet, so the sign-off runs first (over an hour on 8 cores).
 datasheet:
 	@test -f build/signoff/hatchpump/report.json || $(MAKE) signoff
 	@$(PYTHON) -m hatchpump.plot_step build/signoff/hatchpump/spec/load_step/tt doc/load_step_tt.png --title "load step at tt, schematic with the core extracted (build/signoff/hatchpump)"

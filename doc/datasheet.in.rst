@@ -201,11 +201,12 @@ VOUT and VCTRL through the load step at tt (schematic with the core extracted), 
    :alt: VOUT during start-up at tt
 
 VOUT through start-up at tt with nominal devices and 100 uA of load (schematic with the core
-extracted, the start-up run of CI on a clean clone of af23895), made by ``python3 -m
-hatchpump.plot`` from that run's record. The calibration runs until HOLD falls 9.35 us after VIN
-reaches 2.0 V; the first packets then lift VOUT to about 0.74 V within a microsecond, the soft
-start carries it into its 2% band 17.8 us after VIN reaches 2.0 V, and it settles at 0.916 V. The
-dotted line is the end of the run. No start-up run at ss has finished within its time limit yet.
+extracted, with the ring's ceiling, run ``build/su5_tt``), made by ``python3 -m hatchpump.plot``
+from that run's record. The calibration runs until HOLD falls 9.35 us after VIN reaches 2.0 V; the
+first packets then lift VOUT to about 0.74 V within a microsecond, the soft start carries it into
+its 2% band 16.3 us after VIN reaches 2.0 V, past a peak of 0.921 V, and it settles at 0.897 V.
+The dotted line is the end of the run. No start-up run at ss has finished within its time limit
+yet.
 
 .. image:: core_layout.png
    :alt: layout of the controller core

@@ -524,8 +524,8 @@ Open items of the amplifier:
   sits 96 mV of VCTRL below the 5 uA level.
 - The start-up still relaxes (see "Start-up relaxes instead of ramping").
 
-Sense shifter
--------------
+Sense and bit shifters
+----------------------
 
 Sense shifter drew current in RUN
    In RUN VCTRL sits near the sense inverter's trip point, where the first circuit drew 0.62 uA
@@ -558,6 +558,16 @@ Precharge too weak at ss
    fails ``sense_idle`` with 1.46 uA (tt), 0.63 uA (ss) and 2.43 uA (ff)
    (``build/sense_hv_fault_*``). The crossing runs below were made with the earlier sense
    shifter.
+
+Bit shifter idle current
+   The sense shifter's idle current has its own row, and the bit shifters had none: a fault that
+   makes a bit shifter draw from VIN showed only through the model's efficiency at 20 uA, whose
+   fault run reruns the model's block runs at three corners. ``bit_idle`` (``benches/bit_idle.sp``)
+   takes the VIN current of one shifter with its input low and one with it high at the operating
+   point: 0.0003 nA (tt), 0.000007 nA (ss) and 0.076 nA (ff) (``build/bit_idle``), against 50 nA.
+   With the planted fault ``bit_shifter_pulldown_on_input`` applied to a scratch copy, the shifter
+   with its input high drew 24,313 nA at tt (``build/bit_idle_fault`` of that copy), and the fault
+   check now names this row.
 
 Crossing corners
 ----------------
@@ -823,6 +833,48 @@ Light-load runs stopped at a switching edge
    so a tenth of it is 0.018 mV/us; no
    figure moved by as much, and the change is kept at a cost of 6 to 7 minutes of CPU at ss and ff.
 
+Light-load runs by Gear
+   Nearly every step of the 5 uA run sits at the step limit between the packets, so the run's
+   points follow the limit: 145,850 at tt in CI on a clean clone of af23895 (1,313 s of CPU),
+   and on this machine CI on a clean clone of def2a6c stopped the run at every corner at
+   signoff's 30 minutes. By Gear at a 3 ns limit, with trtol = 1 as before, the runs in
+   a scratch copy of the checkout (``build/trials/ll_gear3``, beside up to eleven other runs)
+   reached their end at every corner, against the trapezoidal runs at 1.5 ns of CI on af23895:
+
+   ======================================  =================  =================  =================
+   Figure, trapezoids 1.5 ns / Gear 3 ns   tt                 ss                 ff
+   ======================================  =================  =================  =================
+   Accepted points                         145,850 / 78,779   151,105 / 86,260   144,255 / 76,395
+   Controller current (uA)                 0.6845 / 0.6858    not a row          not a row
+   Drift over the window (mV/us)           0.0243 / 0.0243    0.0233 / 0.0233    0.0368 / 0.0366
+   fsw (kHz)                               30.5 / 30.6        54.0 / 53.9        not measured
+   ======================================  =================  =================  =================
+
+   The controller current moved by 0.0013 uA against a margin of 0.315 uA, and the drifts by
+   0.0002 mV/us at most, so the 5 uA deck now runs by Gear at 3 ns; at 5 ns the ss run stopped
+   with "timestep too small" 1.84 us in, at the VDDL source (``build/trials/ll_gear5``). The fsw figures before are
+   those of "Light-load results".
+
+   The 20 uA run of ``ugf_20u`` shares the deck's body and sets its own limit. By trapezoids at
+   1.5 ns it stopped at ss at 24.3 us in ``xpc1.xia3`` (``build/trials/ugf_trap15``), and by
+   Gear at 2 ns at tt at 24.2 us, naming VREF (``build/trials/ugf_gear2``). By Gear at 1.5 ns
+   (``build/trials/ugf_gear15``, beside up to seven other runs) it ran at every corner, against
+   the trapezoidal runs at 1 ns of CI on a clean clone of def2a6c (tt, ff) and the af23895
+   record (ss):
+
+   ======================================  =================  =================  =================
+   Figure, trapezoids 1 ns / Gear 1.5 ns   tt                 ss                 ff
+   ======================================  =================  =================  =================
+   Accepted points                         88,519 / 65,758    96,395 / 76,912    86,272 / 62,581
+   fsw (kHz)                               119.32 / 119.32    not kept / 219.1   89.635 / 89.635
+   Drift over the window (mV/us)           0.1110 / 0.1111    0.0266 / 0.0267    0.0211 / 0.0211
+   Mean VOUT (V)                           0.89393 / 0.89393  not kept / 0.8982  0.90027 / 0.90027
+   ======================================  =================  =================  =================
+
+   The trial's window ran to 80 us, off the 1.5 ns grid of the record, so the drift above was
+   fitted to 79.9995 us by hand; the run now ends at 79.5 us, on the grid. The 20 uA run now
+   takes Gear at 1.5 ns.
+
 Light-load results
    The runs below are of the present decks, from the schematic with the ring VCO and trim DAC
    extracted. Every window holds two whole CLK1 periods or more, and VCTRL moves by 3 mV or less
@@ -1038,6 +1090,26 @@ Trim check runs that never exited
    sample 1), after ngspice had fallen back to a transient operating point at several codes. The
    split deck holds HOLD low, where the one-process deck left it to the controller; whether that
    or the amplifier's new wiring makes the ss sweep harder was not looked into.
+
+Controller not found from a path with capitals
+   In the CI runs of this machine on clean clones in ``/tmp/ci.K4xO`` (b89eca4) and
+   ``/tmp/ci2.WnYp`` (def2a6c), 11 of the 12 search runs ended with no figure, since the measure
+   ``trip_v`` (VCTRL where PRE falls) was out of interval. ngspice lowers the case of a path in
+   ``sim_args``, so Icarus could not open ``/tmp/ci2.wnyp/build/rtl/hatchpump_ctrl.vvp``
+   ("Unable to open input file"), every controller output stayed low and PRE never fell; tt
+   sample 2 sat in ngspice until the bench's limit. The start-up bench had met the same case
+   and names a link beside its deck. The search deck now does the same (``link_controller`` in
+   ``hatchpump/trim_check.py``, which the start-up benches share). The CI runs on record gave a
+   figure in every sample, so their checkout paths had no capitals.
+
+Code sweeps at 0.5 mV
+   With the controller found again, a sample of the trim check took 3.5 minutes for the search
+   and 5.7 for the DC sweeps of the 32 codes at 0.25 mV steps (``build/tc_link_tt``, tt sample 1,
+   beside up to seven other runs). The crossing of each code is interpolated on a current that
+   is close to linear within a step, as in ``amp_trim``. The same sweeps at 0.5 mV steps
+   (``build/trials/tc_step05``) took 3.1 minutes and gave every code's offset within 0.0004 mV of
+   the 0.25 mV sweeps, in both the RUN and the BOOST sweep, with the same best codes (14 and 14),
+   so the sweeps now take 0.5 mV steps.
 
 Calibration search ends at one code
    All four mismatch samples at tt end their search at code 28 (11100), while the best codes at
@@ -1663,6 +1735,32 @@ Run times in CI on b89eca4
    top_release               ff, 2.0 V, 85 C    35,188      11,129      1,232
    startup_load              ss_low_hot         157,662     67,229      6,012
    ========================  =================  ==========  ==========  ==========
+
+CI past its time on a slower machine
+   CI on 9f7d026 did not end within its 7,200 s. On this machine (eight 2.0 GHz cores) the CI
+   run on a clean clone of def2a6c spent 5,836 s in the converter's spec check alone, and the
+   fault check then reran the model for 22 minutes. Its runs took 1.5 to 2.8 times the CPU of
+   the af23895 record, and six kinds of run reached signoff's 30-minute limit: the converter at
+   ss, the 5 uA runs at every corner, the 20 uA run at ss and every start-up run that went on
+   past the calibration. Four things made it longer than it needed to be:
+
+   - signoff starts runs in the order of the rows that ask for them, the locked rows first. The
+     5 uA runs at ss and ff and the load steps, which only the project's own rows ask for, came
+     65 minutes into the check, behind the short block benches.
+   - A start-up run that stopped in the calibration began again from 0 and spent the rest of its
+     limit on nothing (see "Start-up deck began again from 0 after a stop").
+   - Every mismatch sample ran the 17 us of soft start and settling that only the nominal run is
+     judged on (see "Mismatch samples end where HOLD falls").
+   - The model ran its block runs one after another (see "Block runs one after another"), and
+     the fault check reran it at three corners on two cores for the planted bit-shifter fault.
+
+   The project's rows that ask for the longest runs now come first among its own, the benches
+   whose runs take longest on this machine stop a run at 60 minutes (the start-up bench at 50)
+   rather than 30, so that each run ends by its own simulated time, and the 5 uA deck runs by
+   Gear at a 3 ns limit (see "Light-load runs by Gear"). The planted bit-shifter fault is caught
+   by the bit shifter's own idle-current row, a DC run of seconds (see "Bit shifter idle
+   current"), and the trim check sweeps its codes at 0.5 mV steps (see "Code sweeps at 0.5 mV").
+   The three cells' own configurations run beside the converter's in ``.ci/run``.
 
 Steps spent at the phase-driver edges
    With the repaired amplifier the 1 mA run at tt accepted 70,074 time points and rejected
@@ -2425,6 +2523,88 @@ Start-up runs in CI
    stopped at the same times as before, so the node's own capacitance is not the cause, and the
    bench is unchanged. The cause is open, as for the DC sweeps of ``trim_check`` that stop at VREF.
 
+Start-up deck began again from 0 after a stop
+   In CI on a clean clone of def2a6c (``/tmp/ci2.WnYp`` on this machine), the runs that stopped
+   with "timestep too small" in the calibration went on to the deck's next ``resume``, which
+   started the transient again from 0 with the controller's Icarus already ended ("This VVP
+   simulation has already run"). Every controller output then stayed low, HOLD never fell, and
+   the run spent the rest of the bench's limit on nothing: the nominal tt run took 975 s of
+   transient CPU that way after its stop at 10.28 us. The deck now ends the run where the ramp
+   or the calibration stopped short of its stop (RSTN high, HOLD low) and says which, so the
+   bench fails at once: the tt runs that stop at VREF now end after about five minutes
+   (``build/su_s_tt``).
+
+Mismatch samples end where HOLD falls
+   The rows over mismatch samples, ``vout_1m`` and ``vout_1m_drift``, read only the code that the
+   calibration latched and the 1 mA run at that code; the start-up's settling, its overshoot and
+   its bottom plates are judged at the nominal corners. The controller changes the trim bits only
+   in its search and at reset, so the code at HOLD's fall is the code for good. A sample's
+   start-up deck now ends where HOLD falls and reads the code there (``settle`` set to 0 by
+   ``hatchpump/startup.py`` when signoff names a seed), which leaves out the 17 us of soft start and
+   settling, about 1,000 s of the nominal run's CPU on this machine. In ``build/su5_tt`` (tt, beside
+   up to six other runs) sample 2 took 142 s to reset's release, 260 s of calibration and 533 s
+   at 1 mA, and read code 15, 0.9024 V and 0.076 mV/us; the nominal run took 136 s, 266 s and
+   1,019 s for the start-up with HOLD falling 9.35 us after VIN reached 2.0 V, and then its 1 mA
+   run.
+
+Level runs at reltol 1e-3
+   Each start-up run ends with a converter run at 1 mA at its latched code (``startup_1m.sp``),
+   533 s of the 935 s that a mismatch sample took in ``build/su5_tt``. The same run of tt
+   sample 2 at reltol = 1e-3 in place of 3e-4 (``build/trials/lvl_r3``) read 0.90245 V against
+   0.90238 V, 0.0784 against 0.0762 mV/us of drift and -0.1008 against -0.1004 V at the lowest
+   plate, in 47,889 iterations against 65,909 (307 against 533 s of CPU, under a lighter load).
+   The rows over samples judge the level (margin 22 mV) and the drift (margin 0.12 mV/us), and
+   both moved by far less than a tenth of their margin, so the 1 mA run now takes 1e-3.
+   ``bottom_plate_startup`` takes the lower of the start-up deck's plates and this run's, and in
+   the nominal tt run of ``build/su5_tt`` the start-up deck's was lower by 87 mV (-0.187 against
+   -0.100 V).
+
+Start-up overshoot at tt with the ceiling (open)
+   The nominal tt start-up with the ring's ceiling (``build/su5_tt``, reltol = 1e-4) settles
+   16.3 us after VIN reaches 2.0 V and at 0.897 V, past a peak of 0.921 V at 20.7 us, so
+   ``startup_overshoot`` reads 23.7 mV against its 18 mV, where CI on af23895 read 8.3 mV at tt.
+   The same deck with the ring of 02b6d38, without the ceiling, drawn and extracted in a scratch
+   copy of the checkout (``build/trials/su_oldring_tt``), settles 17.4 us after VIN reaches
+   2.0 V at 0.921 V past a peak of 0.930 V, 9.2 mV above its final level. The ceiling thus lowers
+   the peak by 9 mV and the level at the end of the window by 24 mV, to 3 mV from VREF, and the
+   row, which takes its overshoot above that level, misses by 5.7 mV at tt. How the ceiling moves
+   the end of the soft start (VCTRL was not saved in these runs) is not looked into yet.
+
+Calibration stopped at VREF (open)
+   The stops named node VREF and came 6 ns after the clock edge at which the first bit is
+   decided: 10.276 us at tt and 9.901 us at ff, the same time to five digits in every run of a
+   corner that stopped. The deck of tt sample 1 at reltol = 1e-4, cut to end where HOLD falls,
+   with VREF, SENSE, PRE and the trim nets saved (``build/vref_diag``), shows the event: PRE and TRIM3 rise
+   and TRIM4 falls at 10.272 us, T4_H falls from 2.2 V to 0 V within 0.3 ns, and TRIMP, the
+   drain of the trim pair whose gate is VREF, swings from 0.03 V to 0.70 V within 2.5 ns. VREF,
+   held through the bench's 10 kohm, follows it up by 11 mV, and Newton stops there. On the tt
+   nominal deck cut at HOLD's fall (``build/vref_trials``), SENSE read through 1 ohm and 5 fF
+   as the trim check does (``v2``) and the deck without KLU (``v3``) stopped at the same time,
+   while reltol = 1e-4 in place of 3e-4 (``v1``) ran through, with the calibration at 254 s of
+   CPU against 273 s for a sample that ran through at 3e-4 beside it. Of the eight runs below,
+   six stopped at 3e-4 (CI on a clean clone of def2a6c) and two at 1e-4 (``build/su4_tt``,
+   ``build/su4_ff``, with ``build/vref_trials/v1`` for the tt nominal deck):
+
+   ===========  ===========  ============
+   Run          3e-4         1e-4
+   ===========  ===========  ============
+   tt           stopped      code 13
+   tt sample 1  stopped      stopped
+   tt sample 2  ran through  code 15
+   tt sample 3  ran through  stopped
+   tt sample 4  stopped      code 15
+   ff           stopped      ran through
+   ff sample 1  stopped      code 12
+   ff sample 2  stopped      code 14
+   ===========  ===========  ============
+
+   The codes are those of CI on af23895 where that run gave one (tt 13, tt sample 2 15, ff
+   sample 2 14). With the controller's output bridges rising and falling in 1 ns rather than
+   0.2 ns (``build/vref_edge``, reltol = 1e-4), tt sample 1 still stopped at 10.277 us and sample
+   3 ran through to code 15, and with a 2 ns step limit up to HOLD's fall four of eight samples at
+   tt and ss stopped there (``build/trials/su2n``). The start-up deck now runs at reltol = 1e-4. The stop follows the swing of
+   TRIMP when a trim unit is switched off, and is left open.
+
 Controller flow
 ---------------
 
@@ -2593,6 +2773,20 @@ VCO runs stopped with a step too small
    stop now and then, at an edge or in the first step from the starting wavefront, so the bench
    reruns a stopped run with its step held to 1/20000 of the run and then 5 mV higher, and fails
    when all four attempts stop.
+
+Block runs one after another
+   The ``model`` bench ran its 25 or so block runs (stage at five frequencies, the ring at seven
+   levels and against the pull-up, the amplifier at eight points, the shifters) one after
+   another: 596 to 733 s a corner in CI on a clean clone of def2a6c, and the planted fault
+   ``bit_shifter_pulldown_on_input`` reran the bench at three corners on two cores, which took
+   22 minutes of the CI on b89eca4 after every other check had ended (that fault is now caught
+   by ``bit_idle``, see "Bit shifter idle current"). The runs now go four at
+   a time, each in an ngspice of its own on one thread, and the fits follow once all have ended;
+   the ring's walk down VCTRL, whose runs follow one another, is then the longest part. At tt the
+   command took 3 min 46 s of wall time with four at a time (``build/m_par4_tt``, 11 min of CPU
+   beside other runs) and 4 min 46 s with three (``build/m_par_tt``), and every figure came out
+   as before: 69.30 % at 20 uA, 59.18 % at 5 uA, 73.40 % at 1 mA, 89.2 mV of undershoot and
+   35.8 degrees of loop margin.
 
 Phase margin at 5 uA with AWAKE high (open)
    The model's loop gain gives 36 degrees of phase margin at 5 uA with AWAKE high at tt, against

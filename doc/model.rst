@@ -95,7 +95,9 @@ and writes ``doc/efficiency_sweep.rst`` and ``doc/efficiency_sweep.png``. To run
 
     signoff sim signoff/hatchpump.toml model --corner tt --samples 0 --out build/model_tt
 
-One corner takes about five minutes of CPU on the shared machine, most of it in the VCO runs.
+One corner takes about 11 minutes of CPU, in block runs that go four at a time, each in an
+ngspice of its own; the ring's walk down VCTRL, whose runs follow one another, sets the wall time
+of about 4 minutes (``build/m_par4_tt``, tt, beside other runs on 8 cores).
 
 To run the model by hand, pass the parameters that a run printed (``fit_c_fly`` as
 ``+c_fly=...``) and the supply:

@@ -108,14 +108,15 @@ then runs from there, so any VIN from 2.0 to 2.4 V and any temperature from -20 
 its own start. Its window holds ten switching periods. Below a few hundred microamps that needs
 more than 24 us of run, and the bench stops with an error that names the light-load benches.
 
-Run the VIN ramp, the offset calibration and the soft start with the logic in d_cosim, then the
-converter at 1 mA at the code that the calibration latched. signoff draws a chosen mismatch seed
-only as two samples beside the nominal run, so this makes three runs in parallel and reports the
-first sample. In CI on a clean clone of af23895 (schematic with the core extracted) the nominal run
-ended in about 10 to 13 minutes of CPU at tt and ff; at ss the runs still
-reach the start-up bench's 15-minute limit, and some mismatch samples at every corner stop with
-"timestep too small", so the command can print an error for each missing figure (design notes,
-"Start-up runs in CI", and `signoff/pending`):
+Run the VIN ramp and the offset calibration with the logic in d_cosim, then the converter at 1 mA
+at the code that the calibration latched. signoff draws a chosen mismatch seed only as two samples
+beside the nominal run, so this makes three runs in parallel and reports the first sample's code
+and 1 mA level. A mismatch sample's start-up ends where HOLD falls, and took about 16 minutes of
+CPU with its 1 mA run at reltol 3e-4 (now 1e-3); the nominal run goes on through the soft start and its settling window,
+about 31 minutes at tt (run `build/su5_tt`, schematic with the core extracted, beside up to six
+other runs). Some runs at tt stop with "timestep too small" at VREF in the calibration, so the
+command can print an error for a missing figure (design notes, "Calibration stopped at VREF", and
+`signoff/pending`):
 
     make cal CORNER=ss SEED=3
 
@@ -129,9 +130,9 @@ Other targets:
 |---|---|
 | `make layout` | draws the ring VCO, trim DAC and error amplifier into `build/layout_gds` with the kit's PCells |
 | `make core` | draws the core, signs off `signoff/ring_vco.toml`, `signoff/trim_dac.toml` and `signoff/error_amp.toml` (DRC, LVS, extraction, each cell's own row at three corners), reruns the converter at `CORNER` and checks that it ran all three cells extracted |
-| `make signoff` | `signoff run` on each configuration in `signoff/` (about 70 minutes on 8 cores) |
+| `make signoff` | `signoff run` on each configuration in `signoff/` (about 70 minutes on the 8 cores of the machine that ran CI on af23895, and well over an hour and a half on eight 2.0 GHz cores; see the design notes, "CI past its time on a slower machine") |
 | `make flow` | runs `hatchpump_ctrl` through the kit's OpenROAD flow at the slow and fast corners into `build/flow` and prints its worst slacks and route violations (about a minute on two threads) |
-| `make model` | fits the real-number model from block runs at tt, ss and ff into `build/model` and prints its parameters and figures (about 5 minutes of CPU a corner, see `doc/model.rst`) |
+| `make model` | fits the real-number model from block runs at tt, ss and ff into `build/model` and prints its parameters and figures (about 4 minutes a corner, in block runs four at a time, see `doc/model.rst`) |
 | `make model-startup` | runs the model's start-up with the controller at `CORNER` from the parameters of the last `make model` and prints its trim code, HOLD time, settling time and highest VOUT (a second) |
 | `make sweep-eff` | runs `make model`, then writes the model's efficiency from 5 uA to 1 mA to `doc/efficiency_sweep.rst` and `doc/efficiency_sweep.png` (installs matplotlib where it is missing) |
 | `make datasheet` | writes `doc/datasheet.rst` from `doc/datasheet.in.rst` and the README's results table from the last `signoff run` (running `make signoff` first where there is none), with the load-step plot of that run |
