@@ -174,7 +174,7 @@ bcs).
 Results
 -------
 
-The table below is from the ``signoff run`` of ``signoff/hatchpump.toml`` in ``build/signoff/hatchpump``, finished 2026-12-23 22:58 UTC with the verdict OPEN, in a checkout at commit af23895. A row marked open is on the list of open items
+The table below is from the ``signoff run`` of ``signoff/hatchpump.toml`` in ``/tmp/ci4/build/signoff/hatchpump``, finished 2026-12-25 14:15 UTC with the verdict OPEN, in a checkout at commit 8cf4126. A row marked open is on the list of open items
 (``signoff/pending``) with its reason, and a stretch row is printed but gates nothing. Figures in
 parentheses name the mismatch statistic of the row, or how many of its runs gave a value, since a
 run that stops or times out gives none.
@@ -202,35 +202,35 @@ run that stops or times out gives none.
      - 0.875 to 0.925 V
      - 0.9
      - 0.9004
-     - 0.9012
+     - 0.9011
      - met
      - schematic, core extracted
    * - mean VOUT at 1 mA after calibration, with mismatch (``vout_1m``)
      - 0.875 to 0.925 V
-     - 0.9021 to 0.9028 (2 of 5 runs)
-     - no value
-     - 0.8973 to 0.9045 (4 of 5 runs)
+     - 0.9024 to 0.9029 (3 of 5 runs)
+     - 0.9025 (1 of 5 runs)
+     - 0.9022 to 0.9037 (4 of 5 runs)
      - open
      - schematic, core extracted
    * - efficiency at 1 mA (``efficiency_1m``)
      - 60 % or more
-     - 73.79
-     - 75.25
-     - 68.65
+     - 73.75
+     - 75.19
+     - 68.55
      - met
      - schematic, core extracted
    * - output ripple at 1 mA, peak to peak (``ripple_1m``)
      - 30 mV or less
-     - 12.97
-     - 3.649
-     - 21.99
+     - 13
+     - 3.671
+     - 22.06
      - met
      - schematic, core extracted
    * - VOUT within 2% of final, from VIN at 2.0 V, calibration included, 100 uA load (``startup``)
      - 25 us or less
-     - 16.9 to 17.82 (2 of 5 runs)
+     - 16.32 (1 of 5 runs)
      - no value
-     - 17.28 to 23.33 (4 of 5 runs)
+     - 17.44 (1 of 5 runs)
      - open
      - schematic, core extracted
    * - amplifier phase margin at minimum bias (``pm_min_bias``)
@@ -249,23 +249,23 @@ run that stops or times out gives none.
      - schematic, core extracted
    * - switching frequency over amplifier unity-gain frequency at 20 uA (``ugf_20u``)
      - 10 or more
-     - 61.76
-     - 115.4
-     - 41.16
+     - 61.77
+     - 115.5
+     - 41.12
      - met
      - schematic, core extracted
    * - controller current at 5 uA load, AWAKE low (``controller_5u``)
      - 1 uA or less
-     - 0.6845
+     - 0.6858
      -
      -
      - met
      - schematic, core extracted
    * - efficiency at 20 uA (model) (``efficiency_20u``)
      - 55 % or more
-     - 69.38
-     - 73.68
-     - 61.71
+     - 69.3
+     - 73.6
+     - 61.65
      - met
      - model
    * - amplifier supply current after a slow VIN ramp, AWAKE low, minimum bias (``bias_start``)
@@ -277,7 +277,7 @@ run that stops or times out gives none.
      - schematic, core extracted
    * - efficiency 1m tt (``efficiency_1m_tt``)
      - printed
-     - 73.79
+     - 73.75
      -
      -
      - printed (stretch)
@@ -285,7 +285,7 @@ run that stops or times out gives none.
    * - efficiency 1m ss (``efficiency_1m_ss``)
      - printed
      -
-     - 75.25
+     - 75.19
      -
      - printed (stretch)
      - schematic, core extracted
@@ -293,12 +293,12 @@ run that stops or times out gives none.
      - printed
      -
      -
-     - 68.65
+     - 68.55
      - printed (stretch)
      - schematic, core extracted
    * - model efficiency 1m tt (``model_efficiency_1m_tt``)
      - printed
-     - 73.44
+     - 73.4
      -
      -
      - printed (stretch)
@@ -306,7 +306,7 @@ run that stops or times out gives none.
    * - model efficiency 1m ss (``model_efficiency_1m_ss``)
      - printed
      -
-     - 75.31
+     - 75.24
      -
      - printed (stretch)
      - model
@@ -314,21 +314,21 @@ run that stops or times out gives none.
      - printed
      -
      -
-     - 68.36
+     - 68.33
      - printed (stretch)
      - model
    * - undershoot for a 20 uA to 1 mA step, AWAKE raised 2 us early (model) (``undershoot_step``)
      - 120 mV or less
      - 89.17
      - 91.37
-     - 94.03
+     - 94
      - printed (stretch)
      - model
    * - efficiency at 5 uA (model) (``efficiency_5u``)
      - 50 % or more
-     - 59.32
-     - 67.42
-     - 47.54
+     - 59.18
+     - 67.31
+     - 47.45
      - printed (stretch)
      - model
    * - failures in the self-checking logic bench (``logic_bench``)
@@ -366,25 +366,88 @@ run that stops or times out gives none.
      -
      - met
      - routed (OpenROAD)
+   * - slope of VOUT over the 5 uA window, fitted to whole switching periods (``light_load_drift``)
+     - 0.2 mV/us or less
+     - 0.02433
+     - 0.02333
+     - 0.03663
+     - met
+     - schematic, core extracted
+   * - VOUT peak to peak over the last 2 us at 1 mA after a step from 20 uA (``load_step_limit_cycle``)
+     - 30 mV or less
+     - 15.86
+     - 8.018
+     - 22.58
+     - met
+     - schematic, core extracted
+   * - lowest VOUT from 6 us after the step to 1 mA until the release (``load_step_band_low``)
+     - 0.875 V or more
+     - 0.8851
+     - 0.8852
+     - 0.889
+     - met
+     - schematic, core extracted
+   * - highest VOUT from 6 us after the step to 1 mA until the release (``load_step_band_high``)
+     - 0.925 V or less
+     - 0.9009
+     - 0.8933
+     - 0.9115
+     - met
+     - schematic, core extracted
+   * - lowest VOUT after AWAKE falls during the release overshoot (``load_step_awake_low``)
+     - 0.875 V or more
+     - 0.9731
+     - 0.9534
+     - 0.9916
+     - met
+     - schematic, core extracted
+   * - mean VOUT over the last 1 us of the load-step run, which must be back in its band for the row above to count (``load_step_end``)
+     - 0.875 to 0.925 V
+     - 1.089
+     - 0.994
+     - 1.183
+     - open
+     - schematic, core extracted
+   * - mean VOUT at 1 mA from 4 to 6 us after VCTRL is released from the top of its range, AWAKE high, 2.0 V and 85 C (``top_release``)
+     - 0.875 to 0.925 V
+     - 0.9
+     - 0.8971
+     - 0.8993
+     - met
+     - schematic, core extracted
+   * - slope of VOUT over the top_release window, fitted to whole switching periods (``top_release_drift``)
+     - 0.2 mV/us or less
+     - 0.04761
+     - 0.2631
+     - 0.1566
+     - open
+     - schematic, core extracted
+   * - distance of the calibration code from the best code at the RUN bias (``trim_search``)
+     - 1 codes or less
+     - 2 to 3
+     - 2 to 3
+     - 3 to 4
+     - open
+     - schematic, core extracted
    * - lowest bottom-plate voltage at 1 mA (``bottom_plate``)
      - -0.3 V or more
-     - -0.1007
-     - -0.06696
+     - -0.1008
+     - -0.06694
      - -0.1778
      - met
      - schematic, core extracted
    * - lowest bottom-plate voltage through start-up and the 1 mA run at the calibrated code (``bottom_plate_startup``)
      - -0.3 V or more
-     - -0.1944 to -0.1944 (2 of 5 runs)
+     - -0.1874 (1 of 5 runs)
      - no value
-     - -0.2985 to -0.2306 (4 of 5 runs)
+     - -0.232 (1 of 5 runs)
      - open
      - schematic, core extracted
    * - least swing of the ten VIN-domain control nets when each logic control toggles (``control_swing``)
      - 1.8 V or more
-     - 2.216
-     - 2.014
-     - 2.416
+     - 2.215
+     - 2.013
+     - 2.415
      - met
      - schematic, core extracted
    * - sense shifter supply current from VDDL once HOLD has fallen, VCTRL anywhere from 0 V to VIN (leakage only; the first circuit drew 0.62 uA at tt) (``sense_idle``)
@@ -392,6 +455,13 @@ run that stops or times out gives none.
      - 0.05844
      - 0.001351
      - 4.398
+     - met
+     - schematic, core extracted
+   * - bit shifter supply current from VIN with its input held low or high, once flipped (leakage only) (``bit_idle``)
+     - 50 nA or less
+     - 0.000331
+     - 6.9e-06
+     - 0.07553
      - met
      - schematic, core extracted
    * - upward VCTRL slew from 0.55 V to 0.95 V with the boost firing, 100 mV of error (``amp_slew_up``)
@@ -431,91 +501,42 @@ run that stops or times out gives none.
      - schematic, core extracted
    * - slope of VOUT over the 1 mA window, fitted to whole switching periods (``converter_drift``)
      - 0.2 mV/us or less
-     - 0.006833
-     - 0.02934
-     - 0.0466
+     - 0.005039
+     - 0.03041
+     - 0.05823
      - met
      - schematic, core extracted
    * - highest VOUT after the soft-start ramp above the final 100 uA level (``startup_overshoot``)
      - 18 mV or less
-     - 8.341 to 11.41 (2 of 5 runs)
+     - 23.74 (1 of 5 runs)
      - no value
-     - 11.79 to 36.74 (4 of 5 runs)
+     - 15.46 (1 of 5 runs)
      - open
      - schematic, core extracted
    * - slope of VOUT over the vout_1m window at the calibrated code, fitted to whole switching periods (``vout_1m_drift``)
      - 0.2 mV/us or less
-     - 0.1468 to 0.2121 (2 of 5 runs)
-     - no value
-     - 0.1352 to 1.274 (4 of 5 runs)
+     - 0.06879 to 0.2157 (3 of 5 runs)
+     - 0.1548 (1 of 5 runs)
+     - 0.08118 to 0.3564 (4 of 5 runs)
      - open
-     - schematic, core extracted
-   * - slope of VOUT over the 5 uA window, fitted to whole switching periods (``light_load_drift``)
-     - 0.2 mV/us or less
-     - 0.0243
-     - 0.0233
-     - 0.03682
-     - met
      - schematic, core extracted
    * - slope of VOUT over the 20 uA window, fitted to whole switching periods (``ugf_20u_drift``)
      - 0.2 mV/us or less
-     - 0.1108
-     - 0.02659
-     - 0.02118
+     - 0.1111
+     - 0.02665
+     - 0.02105
      - met
-     - schematic, core extracted
-   * - VOUT peak to peak over the last 2 us at 1 mA after a step from 20 uA (``load_step_limit_cycle``)
-     - 30 mV or less
-     - 16.27
-     - 7.932
-     - 22.28
-     - met
-     - schematic, core extracted
-   * - lowest VOUT from 6 us after the step to 1 mA until the release (``load_step_band_low``)
-     - 0.875 V or more
-     - 0.8834
-     - 0.8854
-     - 0.8887
-     - met
-     - schematic, core extracted
-   * - highest VOUT from 6 us after the step to 1 mA until the release (``load_step_band_high``)
-     - 0.925 V or less
-     - 0.8997
-     - 0.8933
-     - 0.911
-     - met
-     - schematic, core extracted
-   * - lowest VOUT after AWAKE falls during the release overshoot (``load_step_awake_low``)
-     - 0.875 V or more
-     - 0.9717
-     - 0.9531
-     - 0.9966
-     - met
-     - schematic, core extracted
-   * - mean VOUT over the last 1 us of the load-step run, which must be back in its band for the row above to count (``load_step_end``)
-     - 0.875 to 0.925 V
-     - 1.089
-     - 0.994
-     - 1.183
-     - open
-     - schematic, core extracted
-   * - distance of the calibration code from the best code at the RUN bias (``trim_search``)
-     - 1 codes or less
-     - 2 to 3 (4 of 4 runs)
-     - 2 to 3 (4 of 4 runs)
-     - 3 to 4 (4 of 4 runs)
-     - open
      - schematic, core extracted
    * - least loop phase margin from 5 uA to 1 mA, AWAKE low and high (model) (``model_loop_margin``)
      - 50 deg or more
      - 35.84
      - 55.14
-     - 22.56
+     - 22.45
      - open
      - model
    * - model gap tt pp (``model_gap_tt_pp``)
      - 3 or less
-     - 0.3494
+     - 0.3456
      -
      -
      - met
@@ -523,7 +544,7 @@ run that stops or times out gives none.
    * - model gap ss pp (``model_gap_ss_pp``)
      - 3 or less
      -
-     - 0.05368
+     - 0.05045
      -
      - met
      - goal
@@ -531,7 +552,7 @@ run that stops or times out gives none.
      - 3 or less
      -
      -
-     - 0.2885
+     - 0.2124
      - met
      - goal
 

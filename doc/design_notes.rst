@@ -1111,6 +1111,15 @@ Code sweeps at 0.5 mV
    the 0.25 mV sweeps, in both the RUN and the BOOST sweep, with the same best codes (14 and 14),
    so the sweeps now take 0.5 mV steps.
 
+Code sweeps within 10 mV
+   A code moves the offset by about 1.1 mV, and in the CI run on a clean clone of 8cf4126 the
+   codes spanned -18.5 to +21 mV while the best code of every sample lay within 0.56 mV of zero
+   (``/tmp/ci4``, this machine). The sweeps therefore run from -10 to +10 mV: a code whose
+   offset lies outside has none, and the best code, whose offset lies within half a code of
+   zero, is always inside. The four ss samples (``build/trials/tc_w10_ss``) give the same
+   calibration, best and BOOST codes and the same offsets to 0.0001 mV as the +/-60 mV sweeps of
+   that CI run, and their DC runs take 113 to 120 s of CPU against 251 to 269 s.
+
 Calibration search ends at one code
    All four mismatch samples at tt end their search at code 28 (11100), while the best codes at
    the RUN bias are 24, 14, 18 and 27 and those with BOOST high are 26, 15, 19 and 31, so
@@ -1761,6 +1770,17 @@ CI past its time on a slower machine
    by the bit shifter's own idle-current row, a DC run of seconds (see "Bit shifter idle
    current"), and the trim check sweeps its codes at 0.5 mV steps (see "Code sweeps at 0.5 mV").
    The three cells' own configurations run beside the converter's in ``.ci/run``.
+
+   CI on a clean clone of 8cf4126 ran on this machine, now eight 2.45 GHz AMD EPYC cores
+   (``/tmp/ci4``, empty HOME), in 3,541 s, with 3,518 s in the converter's spec check. Its runs
+   took about 416 minutes of CPU, so the eight workers were busy for all but the last few
+   minutes. The longest runs were the converter at ss (21 minutes), the load step at ss (22), the
+   5 uA and 20 uA runs at ss (20 each) and the nominal start-up at tt (18). A start-up mismatch
+   sample that ran through took 60 s to reset's release, 134 s of calibration and 183 s at 1 mA,
+   about half the CPU of the same sample on the 2.0 GHz cores. The trim check's twelve samples
+   came last and their ss samples, 9 to 10 minutes each, ended the check. Their DC sweeps now
+   span +/-10 mV (see "Code sweeps within 10 mV"), and the trim check's row follows the
+   top-of-range release, ahead of the short block benches.
 
 Steps spent at the phase-driver edges
    With the repaired amplifier the 1 mA run at tt accepted 70,074 time points and rejected
@@ -2570,6 +2590,16 @@ Start-up overshoot at tt with the ceiling (open)
    row, which takes its overshoot above that level, misses by 5.7 mV at tt. How the ceiling moves
    the end of the soft start (VCTRL was not saved in these runs) is not looked into yet.
 
+   CI on a clean clone of 8cf4126 (``/tmp/ci4``) gave the same tt run to the digit, 23.7 mV, and
+   15.5 mV at ff, where af23895 read 36.7 mV; ss stopped in its calibration. Averaged over 0.5 us,
+   VOUT at tt rises from 0.73 V at 17 us to a mean of 0.914 V at 20.5 us, just before RUN, falls
+   to 0.890 V at 26.5 us and climbs back to 0.898 V by the final window, 29.5 to 31.5 us, so the
+   window still moves up by about 1 mV/us. The mean peak stands 17 mV above the final level and
+   the 100 uA ripple, about 14 mV from peak to peak, adds half of that. The run without the
+   ceiling ended at 0.921 V, 21 mV above VREF, still on the tail of its own overshoot, so its
+   9.2 mV was read against a level the loop had not reached; its peak stood 30 mV above VREF,
+   against 21 mV with the ceiling.
+
 Calibration stopped at VREF (open)
    The stops named node VREF and came 6 ns after the clock edge at which the first bit is
    decided: 10.276 us at tt and 9.901 us at ff, the same time to five digits in every run of a
@@ -2604,6 +2634,14 @@ Calibration stopped at VREF (open)
    3 ran through to code 15, and with a 2 ns step limit up to HOLD's fall four of eight samples at
    tt and ss stopped there (``build/trials/su2n``). The start-up deck now runs at reltol = 1e-4. The stop follows the swing of
    TRIMP when a trim unit is switched off, and is left open.
+
+   In CI on a clean clone of 8cf4126 (``/tmp/ci4``, this machine, reltol = 1e-4) the ss nominal
+   run and ss samples 1 to 3 stopped at VREF 10.652 us into the run, tt samples 1 and 3 at
+   10.276 us, and ff sample 3 ran its calibration through but stopped at VREF 1.30 us into its
+   1 mA run. The decks of tt sample 1 and ss sample 1, rerun with 100 Newton iterations a time
+   point in place of 10 (``itl4``), with Gear held to second order (``maxord = 2``), and with
+   both (``build/trials/vref``), stopped at the same times to five digits, so the stop does not
+   come from the iteration limit or the order of the method.
 
 Controller flow
 ---------------

@@ -9,7 +9,9 @@ from .ugf import ROOT, simulate
 
 VVP = ROOT / "build/rtl/hatchpump_ctrl.vvp"
 CODES = range(32)
-SWEEP_MV = 60
+# A code moves the offset by about 1.1 mV, so the best code lies within 0.6 mV of zero and a
+# sweep of +/-10 mV finds it; codes whose offset lies outside the sweep have none
+SWEEP_MV = 10
 # The crossing is interpolated on a current close to linear within a step, so 0.5 mV steps find
 # every code's offset within 0.0004 mV of 0.25 mV steps, in half the DC points
 STEP_MV = 0.5
@@ -78,7 +80,7 @@ def deck(header, netlist, vdd, vlogic, vref, part, controller="./ctrl.vvp"):
         "",
         "* Output node, swept about VREF in DC through the tank's wiring",
         "* Even codes sweep up and odd codes down, so that every DC point starts from its neighbour.",
-        "* A sweep from -60 mV after each code's +60 mV stopped with \"timestep too small\".",
+        "* A sweep from its low end after each code's high end stopped with \"timestep too small\".",
         f"VX X 0 dc {SWEEP_STEPS // 2}",
         f"BSW SWP REFS v=(1-2*(v(CODE)-2*floor((v(CODE)+0.25)/2)))*({STEP_MV}m*v(X)-{SWEEP_MV}m)",
         "RSW SWP VOUT 1k",

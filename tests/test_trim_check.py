@@ -59,8 +59,8 @@ def write_codes(folder, offset_of, name="code", codes=trim_check.CODES):
 def test_sweep_turns_at_every_code():
     print("checking that even codes sweep up, odd codes down, and each starts where the last ended")
     last = range(trim_check.SWEEP_STEPS + 1)
-    assert trim_check.sweep_volts(0, [0, trim_check.SWEEP_STEPS]) == pytest.approx([-0.06, 0.06])
-    assert trim_check.sweep_volts(1, [0, trim_check.SWEEP_STEPS]) == pytest.approx([0.06, -0.06])
+    assert trim_check.sweep_volts(0, [0, trim_check.SWEEP_STEPS]) == pytest.approx([-0.01, 0.01])
+    assert trim_check.sweep_volts(1, [0, trim_check.SWEEP_STEPS]) == pytest.approx([0.01, -0.01])
     for code in range(1, 32):
         assert trim_check.sweep_volts(code, [0])[0] == pytest.approx(trim_check.sweep_volts(code - 1, last)[-1])
 
@@ -150,8 +150,8 @@ def test_search_and_code_decks_split_the_run():
     assert "d_cosim" in search and "tran 1n" in search and "dc VX" not in search
     assert "d_cosim" not in codes and "tran " not in codes and "alter RL" not in codes
     assert "RSTRIM4 STRIM4 TRIM4 200" in codes and "RLTRIM4 LT4 TRIM4 200" in search
-    assert f"dc VX 0 {trim_check.SWEEP_STEPS} 1 VCODE 0 31 1" in codes and trim_check.SWEEP_STEPS == 240
-    assert "VX X 0 dc 120" in codes and "(0.5m*v(X)-60m)" in codes
+    assert f"dc VX 0 {trim_check.SWEEP_STEPS} 1 VCODE 0 31 1" in codes and trim_check.SWEEP_STEPS == 40
+    assert "VX X 0 dc 20" in codes and "(0.5m*v(X)-10m)" in codes
     assert "VHOLD VH 0 dc 0.688" in codes
     assert "alter VHOLD dc = 0.42" in codes
     assert codes.count("dc VX") == 2

@@ -38,54 +38,57 @@ an extracted cell, the model, the controller's RTL or its routed layout. CI reru
 | Row | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|
 | mean VOUT at 1 mA, typical corner (`function_tt`) | 0.875 to 0.925 V | 0.9 |  |  | met | schematic, core extracted |
-| mean VOUT at 1 mA, nominal devices (`function`) | 0.875 to 0.925 V | 0.9 | 0.9004 | 0.9012 | met | schematic, core extracted |
-| mean VOUT at 1 mA after calibration, with mismatch (`vout_1m`) | 0.875 to 0.925 V | 0.9021 to 0.9028 (2 of 5 runs) | no value | 0.8973 to 0.9045 (4 of 5 runs) | open | schematic, core extracted |
-| efficiency at 1 mA (`efficiency_1m`) | 60 % or more | 73.79 | 75.25 | 68.65 | met | schematic, core extracted |
-| output ripple at 1 mA, peak to peak (`ripple_1m`) | 30 mV or less | 12.97 | 3.649 | 21.99 | met | schematic, core extracted |
-| VOUT within 2% of final, from VIN at 2.0 V, calibration included, 100 uA load (`startup`) | 25 us or less | 16.9 to 17.82 (2 of 5 runs) | no value | 17.28 to 23.33 (4 of 5 runs) | open | schematic, core extracted |
+| mean VOUT at 1 mA, nominal devices (`function`) | 0.875 to 0.925 V | 0.9 | 0.9004 | 0.9011 | met | schematic, core extracted |
+| mean VOUT at 1 mA after calibration, with mismatch (`vout_1m`) | 0.875 to 0.925 V | 0.9024 to 0.9029 (3 of 5 runs) | 0.9025 (1 of 5 runs) | 0.9022 to 0.9037 (4 of 5 runs) | open | schematic, core extracted |
+| efficiency at 1 mA (`efficiency_1m`) | 60 % or more | 73.75 | 75.19 | 68.55 | met | schematic, core extracted |
+| output ripple at 1 mA, peak to peak (`ripple_1m`) | 30 mV or less | 13 | 3.671 | 22.06 | met | schematic, core extracted |
+| VOUT within 2% of final, from VIN at 2.0 V, calibration included, 100 uA load (`startup`) | 25 us or less | 16.32 (1 of 5 runs) | no value | 17.44 (1 of 5 runs) | open | schematic, core extracted |
 | amplifier phase margin at minimum bias (`pm_min_bias`) | 60 deg or more | 113.5 | 113.7 | 111.3 | met | schematic, core extracted |
 | amplifier phase margin at maximum bias (`pm_max_bias`) | 60 deg or more | 119.3 | 120.3 | 118.2 | met | schematic, core extracted |
-| switching frequency over amplifier unity-gain frequency at 20 uA (`ugf_20u`) | 10 or more | 61.76 | 115.4 | 41.16 | met | schematic, core extracted |
-| controller current at 5 uA load, AWAKE low (`controller_5u`) | 1 uA or less | 0.6845 |  |  | met | schematic, core extracted |
-| efficiency at 20 uA (model) (`efficiency_20u`) | 55 % or more | 69.38 | 73.68 | 61.71 | met | model |
+| switching frequency over amplifier unity-gain frequency at 20 uA (`ugf_20u`) | 10 or more | 61.77 | 115.5 | 41.12 | met | schematic, core extracted |
+| controller current at 5 uA load, AWAKE low (`controller_5u`) | 1 uA or less | 0.6858 |  |  | met | schematic, core extracted |
+| efficiency at 20 uA (model) (`efficiency_20u`) | 55 % or more | 69.3 | 73.6 | 61.65 | met | model |
 | amplifier supply current after a slow VIN ramp, AWAKE low, minimum bias (`bias_start`) | 50 nA or more | 455.6 | 340.9 | 618.6 | met | schematic, core extracted |
-| efficiency 1m tt (`efficiency_1m_tt`) | printed | 73.79 |  |  | printed (stretch) | schematic, core extracted |
-| efficiency 1m ss (`efficiency_1m_ss`) | printed |  | 75.25 |  | printed (stretch) | schematic, core extracted |
-| efficiency 1m ff (`efficiency_1m_ff`) | printed |  |  | 68.65 | printed (stretch) | schematic, core extracted |
-| model efficiency 1m tt (`model_efficiency_1m_tt`) | printed | 73.44 |  |  | printed (stretch) | model |
-| model efficiency 1m ss (`model_efficiency_1m_ss`) | printed |  | 75.31 |  | printed (stretch) | model |
-| model efficiency 1m ff (`model_efficiency_1m_ff`) | printed |  |  | 68.36 | printed (stretch) | model |
-| undershoot for a 20 uA to 1 mA step, AWAKE raised 2 us early (model) (`undershoot_step`) | 120 mV or less | 89.17 | 91.37 | 94.03 | printed (stretch) | model |
-| efficiency at 5 uA (model) (`efficiency_5u`) | 50 % or more | 59.32 | 67.42 | 47.54 | printed (stretch) | model |
+| efficiency 1m tt (`efficiency_1m_tt`) | printed | 73.75 |  |  | printed (stretch) | schematic, core extracted |
+| efficiency 1m ss (`efficiency_1m_ss`) | printed |  | 75.19 |  | printed (stretch) | schematic, core extracted |
+| efficiency 1m ff (`efficiency_1m_ff`) | printed |  |  | 68.55 | printed (stretch) | schematic, core extracted |
+| model efficiency 1m tt (`model_efficiency_1m_tt`) | printed | 73.4 |  |  | printed (stretch) | model |
+| model efficiency 1m ss (`model_efficiency_1m_ss`) | printed |  | 75.24 |  | printed (stretch) | model |
+| model efficiency 1m ff (`model_efficiency_1m_ff`) | printed |  |  | 68.33 | printed (stretch) | model |
+| undershoot for a 20 uA to 1 mA step, AWAKE raised 2 us early (model) (`undershoot_step`) | 120 mV or less | 89.17 | 91.37 | 94 | printed (stretch) | model |
+| efficiency at 5 uA (model) (`efficiency_5u`) | 50 % or more | 59.18 | 67.31 | 47.45 | printed (stretch) | model |
 | failures in the self-checking logic bench (`logic_bench`) | 0 or less | 0 |  |  | met | RTL (Icarus) |
 | logic outputs unknown after reset, Icarus (`logic_reset`) | 0 or less | 0 |  |  | met | RTL (Icarus) |
 | worst setup slack at the slow and fast corners, 5% derate (`flow_setup`) | 0 ns or more | 73.88 |  |  | met | routed (OpenROAD) |
 | worst hold slack at the slow and fast corners, 5% derate (`flow_hold`) | 0 ns or more | 0.0986 |  |  | met | routed (OpenROAD) |
 | violations after detailed routing (`flow_route`) | 0 or less | 0 |  |  | met | routed (OpenROAD) |
-| lowest bottom-plate voltage at 1 mA (`bottom_plate`) | -0.3 V or more | -0.1007 | -0.06696 | -0.1778 | met | schematic, core extracted |
-| lowest bottom-plate voltage through start-up and the 1 mA run at the calibrated code (`bottom_plate_startup`) | -0.3 V or more | -0.1944 to -0.1944 (2 of 5 runs) | no value | -0.2985 to -0.2306 (4 of 5 runs) | open | schematic, core extracted |
-| least swing of the ten VIN-domain control nets when each logic control toggles (`control_swing`) | 1.8 V or more | 2.216 | 2.014 | 2.416 | met | schematic, core extracted |
+| slope of VOUT over the 5 uA window, fitted to whole switching periods (`light_load_drift`) | 0.2 mV/us or less | 0.02433 | 0.02333 | 0.03663 | met | schematic, core extracted |
+| VOUT peak to peak over the last 2 us at 1 mA after a step from 20 uA (`load_step_limit_cycle`) | 30 mV or less | 15.86 | 8.018 | 22.58 | met | schematic, core extracted |
+| lowest VOUT from 6 us after the step to 1 mA until the release (`load_step_band_low`) | 0.875 V or more | 0.8851 | 0.8852 | 0.889 | met | schematic, core extracted |
+| highest VOUT from 6 us after the step to 1 mA until the release (`load_step_band_high`) | 0.925 V or less | 0.9009 | 0.8933 | 0.9115 | met | schematic, core extracted |
+| lowest VOUT after AWAKE falls during the release overshoot (`load_step_awake_low`) | 0.875 V or more | 0.9731 | 0.9534 | 0.9916 | met | schematic, core extracted |
+| mean VOUT over the last 1 us of the load-step run, which must be back in its band for the row above to count (`load_step_end`) | 0.875 to 0.925 V | 1.089 | 0.994 | 1.183 | open | schematic, core extracted |
+| mean VOUT at 1 mA from 4 to 6 us after VCTRL is released from the top of its range, AWAKE high, 2.0 V and 85 C (`top_release`) | 0.875 to 0.925 V | 0.9 | 0.8971 | 0.8993 | met | schematic, core extracted |
+| slope of VOUT over the top_release window, fitted to whole switching periods (`top_release_drift`) | 0.2 mV/us or less | 0.04761 | 0.2631 | 0.1566 | open | schematic, core extracted |
+| distance of the calibration code from the best code at the RUN bias (`trim_search`) | 1 codes or less | 2 to 3 | 2 to 3 | 3 to 4 | open | schematic, core extracted |
+| lowest bottom-plate voltage at 1 mA (`bottom_plate`) | -0.3 V or more | -0.1008 | -0.06694 | -0.1778 | met | schematic, core extracted |
+| lowest bottom-plate voltage through start-up and the 1 mA run at the calibrated code (`bottom_plate_startup`) | -0.3 V or more | -0.1874 (1 of 5 runs) | no value | -0.232 (1 of 5 runs) | open | schematic, core extracted |
+| least swing of the ten VIN-domain control nets when each logic control toggles (`control_swing`) | 1.8 V or more | 2.215 | 2.013 | 2.415 | met | schematic, core extracted |
 | sense shifter supply current from VDDL once HOLD has fallen, VCTRL anywhere from 0 V to VIN (leakage only; the first circuit drew 0.62 uA at tt) (`sense_idle`) | 50 nA or less | 0.05844 | 0.001351 | 4.398 | met | schematic, core extracted |
+| bit shifter supply current from VIN with its input held low or high, once flipped (leakage only) (`bit_idle`) | 50 nA or less | 0.000331 | 6.9e-06 | 0.07553 | met | schematic, core extracted |
 | upward VCTRL slew from 0.55 V to 0.95 V with the boost firing, 100 mV of error (`amp_slew_up`) | 0.5 V/us or more | 1.173 | 0.759 | 1.505 | met | schematic, core extracted |
 | downward VCTRL slew from 0.95 V to 0.55 V with the boost firing, 100 mV of error (`amp_slew_down`) | 0.1 V/us or more | 0.5667 | 0.3351 | 0.8114 | met | schematic, core extracted |
 | error of the amplifier's operating point at minimum bias against its target VCTRL (`amp_op_min`) | 10 mV or less | 0.0012 | 0.0013 | 0.0138 | met | schematic, core extracted |
 | error of the amplifier's operating point at maximum bias against its target VCTRL (`amp_op_max`) | 10 mV or less | 0.0001 | 0.0002 | 0.0002 | met | schematic, core extracted |
 | input-referred offset at trim code 10000 and the calibration bias, sigma over mismatch samples (`amp_offset`) | 5 mV or less | 2.535 (sigma of 8 samples) |  |  | met | schematic, core extracted |
-| slope of VOUT over the 1 mA window, fitted to whole switching periods (`converter_drift`) | 0.2 mV/us or less | 0.006833 | 0.02934 | 0.0466 | met | schematic, core extracted |
-| highest VOUT after the soft-start ramp above the final 100 uA level (`startup_overshoot`) | 18 mV or less | 8.341 to 11.41 (2 of 5 runs) | no value | 11.79 to 36.74 (4 of 5 runs) | open | schematic, core extracted |
-| slope of VOUT over the vout_1m window at the calibrated code, fitted to whole switching periods (`vout_1m_drift`) | 0.2 mV/us or less | 0.1468 to 0.2121 (2 of 5 runs) | no value | 0.1352 to 1.274 (4 of 5 runs) | open | schematic, core extracted |
-| slope of VOUT over the 5 uA window, fitted to whole switching periods (`light_load_drift`) | 0.2 mV/us or less | 0.0243 | 0.0233 | 0.03682 | met | schematic, core extracted |
-| slope of VOUT over the 20 uA window, fitted to whole switching periods (`ugf_20u_drift`) | 0.2 mV/us or less | 0.1108 | 0.02659 | 0.02118 | met | schematic, core extracted |
-| VOUT peak to peak over the last 2 us at 1 mA after a step from 20 uA (`load_step_limit_cycle`) | 30 mV or less | 16.27 | 7.932 | 22.28 | met | schematic, core extracted |
-| lowest VOUT from 6 us after the step to 1 mA until the release (`load_step_band_low`) | 0.875 V or more | 0.8834 | 0.8854 | 0.8887 | met | schematic, core extracted |
-| highest VOUT from 6 us after the step to 1 mA until the release (`load_step_band_high`) | 0.925 V or less | 0.8997 | 0.8933 | 0.911 | met | schematic, core extracted |
-| lowest VOUT after AWAKE falls during the release overshoot (`load_step_awake_low`) | 0.875 V or more | 0.9717 | 0.9531 | 0.9966 | met | schematic, core extracted |
-| mean VOUT over the last 1 us of the load-step run, which must be back in its band for the row above to count (`load_step_end`) | 0.875 to 0.925 V | 1.089 | 0.994 | 1.183 | open | schematic, core extracted |
-| distance of the calibration code from the best code at the RUN bias (`trim_search`) | 1 codes or less | 2 to 3 (4 of 4 runs) | 2 to 3 (4 of 4 runs) | 3 to 4 (4 of 4 runs) | open | schematic, core extracted |
-| least loop phase margin from 5 uA to 1 mA, AWAKE low and high (model) (`model_loop_margin`) | 50 deg or more | 35.84 | 55.14 | 22.56 | open | model |
-| model gap tt pp (`model_gap_tt_pp`) | 3 or less | 0.3494 |  |  | met | goal |
-| model gap ss pp (`model_gap_ss_pp`) | 3 or less |  | 0.05368 |  | met | goal |
-| model gap ff pp (`model_gap_ff_pp`) | 3 or less |  |  | 0.2885 | met | goal |
+| slope of VOUT over the 1 mA window, fitted to whole switching periods (`converter_drift`) | 0.2 mV/us or less | 0.005039 | 0.03041 | 0.05823 | met | schematic, core extracted |
+| highest VOUT after the soft-start ramp above the final 100 uA level (`startup_overshoot`) | 18 mV or less | 23.74 (1 of 5 runs) | no value | 15.46 (1 of 5 runs) | open | schematic, core extracted |
+| slope of VOUT over the vout_1m window at the calibrated code, fitted to whole switching periods (`vout_1m_drift`) | 0.2 mV/us or less | 0.06879 to 0.2157 (3 of 5 runs) | 0.1548 (1 of 5 runs) | 0.08118 to 0.3564 (4 of 5 runs) | open | schematic, core extracted |
+| slope of VOUT over the 20 uA window, fitted to whole switching periods (`ugf_20u_drift`) | 0.2 mV/us or less | 0.1111 | 0.02665 | 0.02105 | met | schematic, core extracted |
+| least loop phase margin from 5 uA to 1 mA, AWAKE low and high (model) (`model_loop_margin`) | 50 deg or more | 35.84 | 55.14 | 22.45 | open | model |
+| model gap tt pp (`model_gap_tt_pp`) | 3 or less | 0.3456 |  |  | met | goal |
+| model gap ss pp (`model_gap_ss_pp`) | 3 or less |  | 0.05045 |  | met | goal |
+| model gap ff pp (`model_gap_ff_pp`) | 3 or less |  |  | 0.2124 | met | goal |
 
 <!-- end of results table -->
 
@@ -130,7 +133,7 @@ Other targets:
 |---|---|
 | `make layout` | draws the ring VCO, trim DAC and error amplifier into `build/layout_gds` with the kit's PCells |
 | `make core` | draws the core, signs off `signoff/ring_vco.toml`, `signoff/trim_dac.toml` and `signoff/error_amp.toml` (DRC, LVS, extraction, each cell's own row at three corners), reruns the converter at `CORNER` and checks that it ran all three cells extracted |
-| `make signoff` | `signoff run` on each configuration in `signoff/` (about 70 minutes on the 8 cores of the machine that ran CI on af23895, and well over an hour and a half on eight 2.0 GHz cores; see the design notes, "CI past its time on a slower machine") |
+| `make signoff` | `signoff run` on each configuration in `signoff/` (about an hour on eight 2.45 GHz cores in CI on a clean clone of 8cf4126, and about twice as long on eight 2.0 GHz cores; see the design notes, "CI past its time on a slower machine") |
 | `make flow` | runs `hatchpump_ctrl` through the kit's OpenROAD flow at the slow and fast corners into `build/flow` and prints its worst slacks and route violations (about a minute on two threads) |
 | `make model` | fits the real-number model from block runs at tt, ss and ff into `build/model` and prints its parameters and figures (about 4 minutes a corner, in block runs four at a time, see `doc/model.rst`) |
 | `make model-startup` | runs the model's start-up with the controller at `CORNER` from the parameters of the last `make model` and prints its trim code, HOLD time, settling time and highest VOUT (a second) |
