@@ -141,5 +141,6 @@ def main():
         print(f"{name}_cpu_s = {found['trantime']:.1f}")
     return 0
 
+
 if __name__ == "__main__":
     sys.exit(main())
