@@ -1745,6 +1745,42 @@ Run times in CI on b89eca4
    startup_load              ss_low_hot         157,662     67,229      6,012
    ========================  =================  ==========  ==========  ==========
 
+Run times in CI on 427cc9b
+   The CI run on a clean clone of 427cc9b (``/tmp/ci5``) used eight 2.45 GHz cores with every
+   bench in parallel, the cells' own configurations beside it for the first minutes. The figures
+   are read from each run's ngspice log as above, and every run is schematic with the core
+   extracted. A start-up mismatch sample ends where HOLD falls, and its line adds its 1 mA run.
+   The ss start-up runs have no line, since the nominal run and three samples stopped at VREF
+   (see "Calibration stopped at VREF"). The trim check's search is a d_cosim transient, which
+   prints its CPU alone: 143 s at tt, 275 s at ss and 158 s at ff (sample 1).
+
+   ==========================  ======  ==========  ==========  ==========
+   Bench                       Corner  Accepted    Rejected    CPU (s)
+   ==========================  ======  ==========  ==========  ==========
+   converter                   tt      34,786      7,805       660
+   converter                   ss      48,664      14,168      1,231
+   converter                   ff      30,802      5,908       537
+   light_load                  tt      78,779      3,861       1,340
+   light_load                  ss      86,260      7,345       1,278
+   light_load                  ff      76,395      2,679       1,036
+   ugf_20u, converter run      tt      65,425      5,670       1,235
+   ugf_20u, converter run      ss      76,579      10,585      1,568
+   ugf_20u, converter run      ff      61,937      3,892       1,082
+   load_step                   tt      52,671      8,314       894
+   load_step                   ss      64,166      13,825      1,294
+   load_step                   ff      49,058      6,921       758
+   top_release, 2.0 V, 85 C    tt      37,098      11,805      826
+   top_release, 2.0 V, 85 C    ss      35,768      11,438      804
+   top_release, 2.0 V, 85 C    ff      35,188      11,129      799
+   startup, start-up deck      tt      59,543      10,332      1,067
+   startup, 1 mA run           tt      11,539      1,688       257
+   startup, start-up deck      ff      54,293      7,488       965
+   startup, 1 mA run           ff      10,808      1,100       217
+   startup, sample 2           tt      30,665      2,853       429
+   startup, sample 4           ss      33,584      4,444       546
+   startup, sample 1           ff      29,805      2,301       400
+   ==========================  ======  ==========  ==========  ==========
+
 CI past its time on a slower machine
    CI on 9f7d026 did not end within its 7,200 s. On this machine (eight 2.0 GHz cores) the CI
    run on a clean clone of def2a6c spent 5,836 s in the converter's spec check alone, and the
@@ -2825,6 +2861,18 @@ Block runs one after another
    beside other runs) and 4 min 46 s with three (``build/m_par_tt``), and every figure came out
    as before: 69.30 % at 20 uA, 59.18 % at 5 uA, 73.40 % at 1 mA, 89.2 mV of undershoot and
    35.8 degrees of loop margin.
+
+Stage runs start from the transient fallback
+   In CI on a clean clone of 427cc9b (``/tmp/ci5``) every stage run of the model at tt and ss
+   found no DC operating point, since gmin and source stepping failed, and started from
+   ngspice's transient fallback; at ff source stepping converged. The stage's figures are
+   averaged over the last third of 24 periods, so the start only matters if it has not died
+   away by then. The 6 MHz decks of tt and ss run for 48 periods and read over the same span
+   48 periods late (``build/trials/stage_uic``, schematic) give the same figures. The output
+   current is 476.96 uA against 476.95 uA in CI at tt, and 259.76 against 259.74 uA at ss. The
+   input and driver currents agree within 0.02%. Started from zero (``uic``) the same long
+   decks end at these values too, though they have not settled by the CI window. The fallback
+   only sets where the switching begins, and the benches are unchanged.
 
 Phase margin at 5 uA with AWAKE high (open)
    The model's loop gain gives 36 degrees of phase margin at 5 uA with AWAKE high at tt, against
