@@ -179,6 +179,13 @@ The table below is from the ``signoff run`` of ``signoff/hatchpump.toml`` in ``/
 parentheses name the mismatch statistic of the row, or how many of its runs gave a value, since a
 run that stops or times out gives none.
 
+The start-up rows (``startup``, ``startup_overshoot``) take VOUT's final level over the last 2 us
+before 27 us after reset. At 100 uA with BOOST low the loop has not settled there: at ff VOUT
+sinks on from 0.917 V to 0.9105 V 57 us after reset, and against that level the ff start-up
+reads 20.29 us and 22.2 mV, so its overshoot is not met although the table prints 15.5 mV
+(``build/trials/os/long_ff``, schematic with the core extracted; ``signoff/pending``,
+``startup-final-level``).
+
 .. results table: written by make datasheet
 
 .. list-table::

@@ -2615,26 +2615,59 @@ Level runs at reltol 1e-3
    the nominal tt run of ``build/su5_tt`` the start-up deck's was lower by 87 mV (-0.187 against
    -0.100 V).
 
-Start-up overshoot at tt with the ceiling (open)
-   The nominal tt start-up with the ring's ceiling (``build/su5_tt``, reltol = 1e-4) settles
-   16.3 us after VIN reaches 2.0 V and at 0.897 V, past a peak of 0.921 V at 20.7 us, so
-   ``startup_overshoot`` reads 23.7 mV against its 18 mV, where CI on af23895 read 8.3 mV at tt.
-   The same deck with the ring of 02b6d38, without the ceiling, drawn and extracted in a scratch
-   copy of the checkout (``build/trials/su_oldring_tt``), settles 17.4 us after VIN reaches
-   2.0 V at 0.921 V past a peak of 0.930 V, 9.2 mV above its final level. The ceiling thus lowers
-   the peak by 9 mV and the level at the end of the window by 24 mV, to 3 mV from VREF, and the
-   row, which takes its overshoot above that level, misses by 5.7 mV at tt. How the ceiling moves
-   the end of the soft start (VCTRL was not saved in these runs) is not looked into yet.
+Start-up overshoot and the level at 100 uA (open)
+   ``startup_overshoot`` takes the highest VOUT after the ramp above the mean of the last 2 us
+   of the start-up run, which ends 27 us after reset is released. At 100 uA that mean is not
+   yet the level the loop settles to. The nominal decks of CI, rerun with VCTRL, SS and the detector's firing diodes
+   saved (``build/trials/os/base``, tt) and then 30 us longer (``build/trials/os/long_tt``,
+   ``long_ff``, schematic with the core extracted), show why:
 
-   CI on a clean clone of 8cf4126 (``/tmp/ci4``) gave the same tt run to the digit, 23.7 mV, and
-   15.5 mV at ff, where af23895 read 36.7 mV; ss stopped in its calibration. Averaged over 0.5 us,
-   VOUT at tt rises from 0.73 V at 17 us to a mean of 0.914 V at 20.5 us, just before RUN, falls
-   to 0.890 V at 26.5 us and climbs back to 0.898 V by the final window, 29.5 to 31.5 us, so the
-   window still moves up by about 1 mV/us. The mean peak stands 17 mV above the final level and
-   the 100 uA ripple, about 14 mV from peak to peak, adds half of that. The run without the
-   ceiling ended at 0.921 V, 21 mV above VREF, still on the tail of its own overshoot, so its
-   9.2 mV was read against a level the loop had not reached; its peak stood 30 mV above VREF,
-   against 21 mV with the ceiling.
+   - At the end of RAMP VOUT runs ahead of the target. VCTRL sits near 0.57 V after the pull-up's
+     firing early in the ramp, and the amplifier inside the band takes it down only at about
+     8 mV/us as the ramp slows, so the 0.5-us mean of VOUT at tt reaches 0.914 V at 20.5 us,
+     about 38 mV above the ramp's own target, which with SS at VREF sits n UT ln 2 (about 24 mV)
+     below VREF. The pull-down fires, and VOUT comes back to 0.900 V in the 4 us of RUN with
+     BOOST held.
+   - When BOOST falls, VCTRL dips by about 19 mV for about a microsecond and VOUT sags to 0.890 V
+     at 26.5 us. With BOOST low the amplifier at 100 uA moves VCTRL by about 1 mV/us, so VOUT
+     climbs back over about 20 us.
+   - At tt the 27-us window reads 0.897 V, still rising, and the longer run settles at 0.9004 V by
+     45 us. Against that level the settling time is 16.23 us and the overshoot 20.5 mV, against
+     16.32 us and 23.7 mV in CI.
+   - At ff VOUT stays near 0.917 V from 25 to 33 us and then sinks by about 0.2 mV/us to 0.9105 V
+     57 us after reset, still moving. CI's ff figures, 17.44 us and 15.5 mV, are read against
+     0.917 V; against the level 57 us after reset they are 20.29 us and 22.2 mV, so the ff overshoot is not met either.
+
+   The ring without the ceiling ended its window at 0.921 V, still on the tail of its own
+   overshoot, and read 8 to 9 mV at tt; its peak stood 30 mV above VREF, against 21 mV with the
+   ceiling.
+
+   Five trials changed the end of the ramp in copies of CI's extracted netlist, at tt and in two
+   cases at ff. Each moved where VOUT stood when BOOST fell, and with it the reading, but none
+   brought the peak within 18 mV of a settled level. The final level is the bench's, the mean of
+   the last 2 us before 27 us after reset:
+
+   ================================  ============  ===========  ==========  ==================
+   Trial (``build/trials/os/``)      Peak (V)      Final (V)    Row (mV)    Peak above VREF
+                                                                            (mV)
+   ================================  ============  ===========  ==========  ==================
+   as built, tt (``base``)           0.9209        0.8970       23.9        20.9
+   C_SS 1.35 times (``c135``)        0.9346        0.9240       10.6        34.6
+   C_SS 1.7 times (``c170``)         0.9281        0.9211       7.0         28.1
+   SS twins 1.5 times (``tw15_tt``)  0.9064        0.8885       17.9        6.4
+   same at ff (``tw15_ff``)          0.9534        0.9412       12.2        53.4
+   SS twins 2 times (``tw2_tt``)     0.9236        0.9167       7.0         23.6
+   same at ff (``tw2_ff``)           0.9297        0.9180       11.7        29.7
+   SS twins 3 times (``tw3_tt``)     0.9200        0.9124       7.7         20.0
+   ================================  ============  ===========  ==========  ==================
+
+   A slower ramp (C_SS larger) and wider soft-start twins in the input pair and the detector
+   (a lower ramp target) gave readings under 18 mV only because VOUT stood 12 to 24 mV above
+   VREF when BOOST fell and stayed there. With the twins 1.5 times as wide the tt peak fell to 6 mV
+   above VREF, but the pull-down then took VCTRL to 0.52 V, VOUT fell to 0.88 V and was
+   still rising at the end, and at ff the ramp ended in a relay that left VOUT at 0.94 V. None
+   was taken into the design. Meeting the row needs the loop at 100 uA to settle before BOOST
+   falls and BOOST's fall not to move VCTRL, which is a change to the amplifier, not to the ramp.
 
 Calibration stopped at VREF (open)
    The stops named node VREF and came 6 ns after the clock edge at which the first bit is
