@@ -1745,40 +1745,41 @@ Run times in CI on b89eca4
    startup_load              ss_low_hot         157,662     67,229      6,012
    ========================  =================  ==========  ==========  ==========
 
-Run times in CI on 427cc9b
-   The CI run on a clean clone of 427cc9b (``/tmp/ci5``) used eight 2.45 GHz cores with every
-   bench in parallel, the cells' own configurations beside it for the first minutes. The figures
-   are read from each run's ngspice log as above, and every run is schematic with the core
-   extracted. A start-up mismatch sample ends where HOLD falls, and its line adds its 1 mA run.
-   The ss start-up runs have no line, since the nominal run and three samples stopped at VREF
-   (see "Calibration stopped at VREF"). The trim check's search is a d_cosim transient, which
-   prints its CPU alone: 143 s at tt, 275 s at ss and 158 s at ff (sample 1).
+Run times in CI on 19755af
+   The CI run on a clean clone of 19755af (``/tmp/tmp.WBVaN93EoW``, 3,480 s) used eight
+   2.45 GHz cores with every bench in parallel, the cells' own configurations beside it for the
+   first minutes. The figures are read from each run's ngspice log as above, and every run is
+   schematic with the core extracted. A start-up mismatch sample ends where HOLD falls, and its
+   line adds its 1 mA run. The ss start-up runs have no line, since the nominal run and samples 1
+   to 3 stopped at VREF, as did tt samples 1 and 3 (see "Calibration stopped at VREF"). The trim
+   check's search is a d_cosim transient, which prints its CPU alone: 128 s at tt, 265 s at ss and
+   136 s at ff (sample 1).
 
    ==========================  ======  ==========  ==========  ==========
    Bench                       Corner  Accepted    Rejected    CPU (s)
    ==========================  ======  ==========  ==========  ==========
-   converter                   tt      34,786      7,805       660
-   converter                   ss      48,664      14,168      1,231
-   converter                   ff      30,802      5,908       537
-   light_load                  tt      78,779      3,861       1,340
-   light_load                  ss      86,260      7,345       1,278
-   light_load                  ff      76,395      2,679       1,036
-   ugf_20u, converter run      tt      65,425      5,670       1,235
-   ugf_20u, converter run      ss      76,579      10,585      1,568
-   ugf_20u, converter run      ff      61,937      3,892       1,082
-   load_step                   tt      52,671      8,314       894
-   load_step                   ss      64,166      13,825      1,294
-   load_step                   ff      49,058      6,921       758
-   top_release, 2.0 V, 85 C    tt      37,098      11,805      826
-   top_release, 2.0 V, 85 C    ss      35,768      11,438      804
-   top_release, 2.0 V, 85 C    ff      35,188      11,129      799
-   startup, start-up deck      tt      59,543      10,332      1,067
+   converter                   tt      34,786      7,805       654
+   converter                   ss      48,664      14,168      1,142
+   converter                   ff      30,802      5,908       549
+   light_load                  tt      78,779      3,861       1,215
+   light_load                  ss      86,260      7,345       1,225
+   light_load                  ff      76,395      2,679       1,025
+   ugf_20u, converter run      tt      65,425      5,670       1,040
+   ugf_20u, converter run      ss      76,579      10,585      1,392
+   ugf_20u, converter run      ff      61,937      3,892       986
+   load_step                   tt      52,671      8,314       872
+   load_step                   ss      64,166      13,825      1,270
+   load_step                   ff      49,058      6,921       750
+   top_release, 2.0 V, 85 C    tt      37,098      11,805      811
+   top_release, 2.0 V, 85 C    ss      35,768      11,438      801
+   top_release, 2.0 V, 85 C    ff      35,188      11,129      747
+   startup, start-up deck      tt      59,543      10,332      999
    startup, 1 mA run           tt      11,539      1,688       257
-   startup, start-up deck      ff      54,293      7,488       965
-   startup, 1 mA run           ff      10,808      1,100       217
-   startup, sample 2           tt      30,665      2,853       429
-   startup, sample 4           ss      33,584      4,444       546
-   startup, sample 1           ff      29,805      2,301       400
+   startup, start-up deck      ff      54,293      7,488       916
+   startup, 1 mA run           ff      10,808      1,100       186
+   startup, sample 2           tt      30,665      2,853       473
+   startup, sample 4           ss      33,584      4,444       544
+   startup, sample 1           ff      29,805      2,301       394
    ==========================  ======  ==========  ==========  ==========
 
 CI past its time on a slower machine
