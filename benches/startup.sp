@@ -3,7 +3,9 @@
 * Sequence and clock
 * The run ends once the settling window has been taken. The level at 1 mA comes from a converter
 * run at the calibrated code, which settles sooner than the start-up's own step to 1 mA.
-.param tramp=5u t0={tramp*2.0/vdd} tawake={t0+27u} tend={tawake+20n}
+.param tramp=5u
+.param tsettle=27u
+.param t0={tramp*2.0/vdd} tawake={t0+tsettle} tend={tawake+20n}
 .param tclock=125n
 .param rload={vref/100u}
 * A mismatch sample needs only the code, which the sequence holds once HOLD falls, so its runs

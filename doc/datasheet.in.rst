@@ -179,12 +179,13 @@ The table below is from @RUN@. A row marked open is on the list of open items
 parentheses name the mismatch statistic of the row, or how many of its runs gave a value, since a
 run that stops or times out gives none.
 
-The start-up rows (``startup``, ``startup_overshoot``) take VOUT's final level over the last 2 us
-before 27 us after reset. At 100 uA with BOOST low the loop has not settled there: at ff VOUT
-sinks on from 0.917 V to 0.9105 V 57 us after reset, and against that level the ff start-up
-reads 20.29 us and 22.2 mV, so its overshoot is not met although the table prints 15.5 mV
-(``build/trials/os/long_ff``, schematic with the core extracted; ``signoff/pending``,
-``startup-final-level``).
+The start-up at ff into 100 uA fails. With a 3 us VIN ramp VOUT stands at 0.93 V when BOOST
+falls and is still at 0.922 V, falling, 42 us after reset, so it stays within 2% of that level
+only from 30.7 us after VIN reaches 2.0 V. With 2 us and 5 us ramps the same run enters its band
+at 18.1 and 19.7 us (crossing row ``startup_settled``, run ``build/settled_base``, schematic
+with the core extracted). The table's start-up rows (``startup``, ``startup_overshoot``) run a
+5 us ramp alone and read their level 27 us after reset, where the loop at 100 uA with BOOST low
+may still be moving, so the ff start-up figures in the table are not a pass.
 
 .. results table: written by make datasheet
 .. end of results table
@@ -211,9 +212,11 @@ VOUT through start-up at tt with nominal devices and 100 uA of load (schematic w
 extracted, with the ring's ceiling, run ``build/su5_tt``), made by ``python3 -m hatchpump.plot``
 from that run's record. The calibration runs until HOLD falls 9.35 us after VIN reaches 2.0 V; the
 first packets then lift VOUT to about 0.74 V within a microsecond, the soft start carries it into
-its 2% band 16.3 us after VIN reaches 2.0 V, past a peak of 0.921 V, and it settles at 0.897 V.
-The dotted line is the end of the run. No start-up run at ss has finished within its time limit
-yet.
+its 2% band 16.3 us after VIN reaches 2.0 V, past a peak of 0.921 V, and it ends the run at
+0.897 V, still rising. The dotted line is the end of the run. The nominal start-up run at ss
+stops in the calibration in CI. The crossing run at ss with a 2 us VIN ramp stays within 2% of
+its last 5 us from 20.3 us after VIN reaches 2.0 V, but that level, 0.922 V, is still falling by
+about 0.5 mV/us (``build/settled_base``, schematic with the core extracted).
 
 .. image:: core_layout.png
    :alt: layout of the controller core

@@ -2670,6 +2670,43 @@ Start-up overshoot and the level at 100 uA (open)
    was taken into the design. Meeting the row needs the loop at 100 uA to settle before BOOST
    falls and BOOST's fall not to move VCTRL, which is a change to the amplifier, not to the ramp.
 
+Start-up at ff against its settled level (open)
+   The crossing bench ``startup_settled`` (``benches/crossings.toml``) runs the start-up deck 42 us
+   past reset with 2, 3 and 5 us VIN ramps and judges VOUT against the mean of its last 5 us. At ff
+   with a 3 us ramp it misses (``build/settled_base``, schematic with the core extracted). VOUT
+   overruns the soft-start node early in RAMP (0.874 V against 0.835 V), the pull-down takes VCTRL
+   to 0.37 V, and VOUT sags to 0.84 V, 50 mV below the node. After READY the pull-up carries VOUT to
+   0.93 V, inside the detector's band of about 40 mV, and BOOST falls there. With BOOST low the loop
+   at 100 uA moved VCTRL by only 6 mV in 20 us, so VOUT is still 0.922 V and falling 42 us after
+   reset and stays within 2% of that level only from 30.67 us. With 2 and 5 us ramps the same run
+   reads 18.06 and 19.71 us, and a 1 us ramp and a clock 50 ns later read 22.73 and 17.91 us
+   (``build/trials/i25/p_r1_ff``, ``p_ck_ff2``). At tt with a 5 us ramp the crossing reads 16.26 us,
+   and at ss with a 2 us ramp 20.35 us against 0.9217 V, still falling. Four of its nine runs stop
+   with "timestep too small" (``signoff/pending``). Inside the band only the amplifier's integrator
+   moves C_c, at a rate set by the low bias that the controller-current and unity-gain rows call
+   for, so a residual left when BOOST falls decays over tens of microseconds.
+
+   Three changes were tried on the 3 us ff case, on copies of the start-up deck with the extracted
+   cells (``build/trials/i25``, figures against the last 5 us of a 42 us run):
+
+   ===================================  ==================  ===========  =======================
+   Trial                                Run                 Settling     Level (V)
+   ===================================  ==================  ===========  =======================
+   as built                             ``p_r3_ff``         30.67 us     0.9218, falling
+   BOOST held 63 cycles after READY     ``a1_s63_ff3``      24.93 us     0.9170, falling
+   detector sinks of 2.5 units, band    ``a2_band_ff3``     none         0.7645
+   about 20 mV
+   C_c of 25 pF                         ``a3_cc25_ff3``     none         0.388, falling
+   ===================================  ==================  ===========  =======================
+
+   The longer boost held VOUT near 0.935 V for 4 us, since the error stayed inside the band, and
+   its figure is read against a level still falling by 0.44 mV/us. The narrower band fired the
+   pull-down at 20 mV, VCTRL stood at 0.34 V when BOOST fell, and VOUT fell to 0.75 V with VCTRL
+   at 0.37 to 0.39 V. With C_c halved the pull-down took VCTRL to 0.05 V, below the floor, and
+   VOUT fell by 17 mV/us at the end of the run; with a 2 us ramp it was at 0.54 V and falling
+   (``a3_cc25_ff2``). None was taken. The row needs the error at BOOST's fall to be within about
+   1% of the settled level, which the relay of the boost with a band of 40 mV does not give.
+
 Calibration stopped at VREF (open)
    The stops named node VREF and came 6 ns after the clock edge at which the first bit is
    decided: 10.276 us at tt and 9.901 us at ff, the same time to five digits in every run of a
@@ -2711,7 +2748,10 @@ Calibration stopped at VREF (open)
    1 mA run. The decks of tt sample 1 and ss sample 1, rerun with 100 Newton iterations a time
    point in place of 10 (``itl4``), with Gear held to second order (``maxord = 2``), and with
    both (``build/trials/vref``), stopped at the same times to five digits, so the stop does not
-   come from the iteration limit or the order of the method.
+   come from the iteration limit or the order of the method. A 1 pF capacitor from VREF to ground
+   beside the bench's 10 kohm did not move it either: the 42-us start-up deck with a 2 us ramp at
+   tt and with a 5 us ramp at ss stopped 7.526 and 10.652 us into the run, as without it
+   (``build/trials/i25/cref_tt2``, ``cref_ss5``).
 
 Controller flow
 ---------------

@@ -254,3 +254,7 @@ changes, and each fault was checked against the RTL and the netlists.
      - high
      - A ceiling in ``ring_vco`` keeps the ring below the peak
      - ``top_release``; ``startup_load`` at that crossing
+   * - 38. Start-up at ff, 3 us VIN ramp: BOOST falls with VOUT 30 mV high, and the 100 uA loop leaves it outside 2% past 25 us
+     - high
+     - None yet; three attempts failed
+     - Crossing row ``startup_settled`` (listed)

@@ -26,19 +26,30 @@ def compose(path, header, netlist):
     return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body])
 
 
-def startup_deck(header, netlist, controller, deck=STARTUP_DECK, settle=True):
+def set_param(text, name, value, deck):
+    """A deck's text with one parameter, set on a line of its own, given a new value."""
+    text, count = re.subn(rf"(?m)^\.param {name}=\S+[ \t]*$", f".param {name}={value}", text)
+    if count != 1:
+        raise MeasureError(f"{deck.name} sets {name} {count} times on a line of its own, not once")
+    return text
+
+
+def startup_deck(header, netlist, controller, deck=STARTUP_DECK, settle=True, tramp_us=None, tsettle_us=None):
     """A start-up deck, with the controller's simulation file at the path given.
 
-    Without settle the run ends where HOLD falls, with the code read there.
+    Without settle the run ends where HOLD falls, with the code read there. tramp_us and
+    tsettle_us replace the VIN ramp's length and the run's length after reset.
     """
     text = compose(deck, header, netlist)
     text, count = re.subn(r'"\$ROOT/build/rtl/hatchpump_ctrl\.vvp"', f'"{controller}"', text)
     if count != 1:
         raise MeasureError(f"{deck.name} names the controller's simulation file {count} times, not once")
     if not settle:
-        text, count = re.subn(r"(?m)^\.param settle=1[ \t]*$", ".param settle=0", text)
-        if count != 1:
-            raise MeasureError(f"{deck.name} sets settle {count} times on a line of its own, not once")
+        text = set_param(text, "settle", 0, deck)
+    if tramp_us is not None:
+        text = set_param(text, "tramp", f"{tramp_us:g}u", deck)
+    if tsettle_us is not None:
+        text = set_param(text, "tsettle", f"{tsettle_us:g}u", deck)
     return text
 
 
@@ -76,17 +87,27 @@ def phase_usage(text, source, phases=PHASES):
     return usage
 
 
-def main():
+def bench_environment(*numbers):
+    """The run folder, header and netlist that signoff gives a command bench, then the named numbers.
+
+    A missing setting, or a missing simulation file of the controller, raises.
+    """
     try:
         folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        vlogic = float(os.environ["SIGNOFF_VLOGIC"])
+        values = [float(os.environ[name]) for name in numbers]
     except (KeyError, ValueError) as missing:
-        print(f"error: {missing} is not set as expected; run this as a signoff command bench", file=sys.stderr)
-        return 1
+        raise MeasureError(f"{missing} is not set as expected; run this as a signoff command bench") from None
     if not VVP.is_file():
-        print(f"error: {VVP} is missing; run make rtl", file=sys.stderr)
+        raise MeasureError(f"{VVP} is missing; run make rtl")
+    return (Path(folder), header, netlist, *values)
+
+
+def main():
+    try:
+        folder, header, netlist, vlogic = bench_environment("SIGNOFF_VLOGIC")
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
-    folder = Path(folder)
 
     # A mismatch sample is judged only on the 1 mA level at its code, so its start-up ends where
     # HOLD falls; the settling figures come from the nominal runs

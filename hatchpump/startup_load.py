@@ -1,11 +1,9 @@
 """Start-up into a 1 mA load, and the level after READY."""
 
-import os
 import sys
-from pathlib import Path
 
 from .measure import MeasureError, parse_figures
-from .startup import VVP, link_controller, startup_deck
+from .startup import bench_environment, link_controller, startup_deck
 from .ugf import ROOT, simulate
 
 DECK = ROOT / "benches/startup_load.sp"
@@ -15,17 +13,11 @@ FIGURES = ["hold_fall_us", "ready_us", "vout_mean_v", "vout_low_v", "vctrl_mean_
 
 def main():
     try:
-        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        print(f"error: {missing} is not set; run this as a signoff command bench", file=sys.stderr)
-        return 1
-    if not VVP.is_file():
-        print(f"error: {VVP} is missing; run make rtl", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist = bench_environment()
+
         # Run the ramp, the calibration and the soft start into the load
         print("start-up into 900 ohm with the controller in d_cosim", flush=True)
-        log = simulate(startup_deck(header, netlist, link_controller(folder), DECK), Path(folder), "startup_load")
+        log = simulate(startup_deck(header, netlist, link_controller(folder), DECK), folder, "startup_load")
         figures = parse_figures(log.read_text(errors="replace"), FIGURES, log)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

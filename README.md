@@ -33,12 +33,8 @@ Each row says whether its figure comes from the schematic (with the controller c
 an extracted cell, the model, the controller's RTL or its routed layout. CI reruns every row, and
 `signoff/pending` lists what is not met and why.
 
-The start-up rows (`startup`, `startup_overshoot`) take VOUT's final level over the last 2 us
-before 27 us after reset. At 100 uA with BOOST low the loop has not settled there: at ff VOUT
-sinks on from 0.917 V to 0.9105 V 57 us after reset, and against that level the ff start-up
-reads 20.29 us and 22.2 mV, so its overshoot is not met although the table prints 15.5 mV
-(`build/trials/os/long_ff`, schematic with the core extracted; `signoff/pending`,
-`startup-final-level`).
+The start-up at ff into 100 uA fails although the table's ff start-up figures are inside their
+limits. The datasheet's results section gives the level it reaches.
 
 <!-- results table: written by make datasheet -->
 
