@@ -3,11 +3,10 @@
 import os
 import re
 import sys
-from pathlib import Path
 
 from .drift import measure_folder
 from .measure import MeasureError, parse_figures, read_record, settle_time
-from .trim_check import VVP, calibration_code, link_controller
+from .trim_check import bench_environment, calibration_code, link_controller
 from .ugf import ROOT, inline, simulate
 
 STARTUP_DECK = ROOT / "benches/startup.sp"
@@ -85,21 +84,6 @@ def phase_usage(text, source, phases=PHASES):
         usage[name] = {key: found[key] - before[key] for key in USAGE}
         before = found
     return usage
-
-
-def bench_environment(*numbers):
-    """The run folder, header and netlist that signoff gives a command bench, then the named numbers.
-
-    A missing setting, or a missing simulation file of the controller, raises.
-    """
-    try:
-        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        values = [float(os.environ[name]) for name in numbers]
-    except (KeyError, ValueError) as missing:
-        raise MeasureError(f"{missing} is not set as expected; run this as a signoff command bench") from None
-    if not VVP.is_file():
-        raise MeasureError(f"{VVP} is missing; run make rtl")
-    return (Path(folder), header, netlist, *values)
 
 
 def main():

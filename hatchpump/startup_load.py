@@ -3,7 +3,8 @@
 import sys
 
 from .measure import MeasureError, parse_figures
-from .startup import bench_environment, link_controller, startup_deck
+from .startup import startup_deck
+from .trim_check import bench_environment, link_controller
 from .ugf import ROOT, simulate
 
 DECK = ROOT / "benches/startup_load.sp"

@@ -3,7 +3,8 @@
 import sys
 
 from .measure import MeasureError, mean, parse_figures, read_record, settle_time
-from .startup import bench_environment, link_controller, startup_deck
+from .startup import startup_deck
+from .trim_check import bench_environment, link_controller
 from .ugf import simulate
 
 # The run goes on 42 us past reset, and its level is the mean of the last 5 us

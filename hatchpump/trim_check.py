@@ -28,6 +28,21 @@ STEP_CYCLES = (6, 6, 7, 7, 7)
 SEARCH_END_CYCLES = 1 + WAIT_CYCLES + sum(STEP_CYCLES)
 
 
+def bench_environment(*numbers):
+    """The run folder, header and netlist that signoff gives a command bench, then the named numbers.
+
+    A missing setting, or a missing simulation file of the controller, raises.
+    """
+    try:
+        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        values = [float(os.environ[name]) for name in numbers]
+    except (KeyError, ValueError) as missing:
+        raise MeasureError(f"{missing} is not set as expected; run this as a signoff command bench") from None
+    if not VVP.is_file():
+        raise MeasureError(f"{VVP} is missing; run make rtl")
+    return (Path(folder), header, netlist, *values)
+
+
 def link_controller(folder):
     """Link the controller into the run folder and return the link's name.
 
@@ -275,15 +290,8 @@ def calibration_code(figures, vlogic):
 
 def main():
     try:
-        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        vdd, vlogic, vref = (float(os.environ[name]) for name in ("SIGNOFF_VDD", "SIGNOFF_VLOGIC", "SIGNOFF_VREF"))
-    except (KeyError, ValueError) as missing:
-        print(f"error: {missing} is not set as a number; run this as a signoff command bench", file=sys.stderr)
-        return 1
-    if not VVP.is_file():
-        print(f"error: {VVP} is missing; run make rtl", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist, vdd, vlogic, vref = bench_environment("SIGNOFF_VDD", "SIGNOFF_VLOGIC", "SIGNOFF_VREF")
+
         # Run the search with the controller in d_cosim
         # The DC sweeps run in a second ngspice without the co-simulation: in one process each
         # analysis after the transient started Icarus again, and some runs then never exited.

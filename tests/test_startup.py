@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hatchpump import startup
+from hatchpump import startup, trim_check
 from hatchpump.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -96,7 +96,7 @@ def test_sample_reads_only_the_code_and_the_level(tmp_path, monkeypatch, capsys)
     text = "phase ramp\nUSAGE" + "phase calibration\nUSAGE" + "b4 = 1.2\nb3 = 0\nb2 = 0\nb1 = 1.2\nb0 = 0\nfault_v = 0\n"
     monkeypatch.setattr(startup, "simulate", fake_runs(tmp_path, text, calls))
     monkeypatch.setattr(startup, "measure_folder", lambda *args: (1e2, 3))
-    monkeypatch.setattr(startup, "VVP", tmp_path / "ctrl.txt")
+    monkeypatch.setattr(trim_check, "VVP", tmp_path / "ctrl.txt")
     (tmp_path / "ctrl.txt").write_text("")
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path))
