@@ -179,13 +179,17 @@ The table below is from @RUN@. A row marked open is on the list of open items
 parentheses name the mismatch statistic of the row, or how many of its runs gave a value, since a
 run that stops or times out gives none.
 
-The start-up at ff into 100 uA fails. With a 3 us VIN ramp VOUT stands at 0.93 V when BOOST
-falls and is still at 0.922 V, falling, 42 us after reset, so it stays within 2% of that level
-only from 30.7 us after VIN reaches 2.0 V. With 2 us and 5 us ramps the same run enters its band
-at 18.1 and 19.7 us (crossing row ``startup_settled``, run ``build/settled_base``, schematic
-with the core extracted). The table's start-up rows (``startup``, ``startup_overshoot``) run a
-5 us ramp alone and read their level 27 us after reset, where the loop at 100 uA with BOOST low
-may still be moving, so the ff start-up figures in the table are not a pass.
+The start-up at ff into 100 uA fails (crossing row ``startup_settled``, schematic with the core
+extracted). With the start-up deck's tolerances and a 3 us VIN ramp, VOUT stands at 0.93 V when
+BOOST falls and is still at 0.922 V, falling, 42 us after reset, so it stays within 2% of that level
+only from 30.7 us after VIN reaches 2.0 V (run ``build/settled_base``). No VIN ramp is a pass at ff,
+since the result moves with small changes to the run. With ngspice's default tolerances the 5 us
+ramp also fails: VOUT settles from below, to 0.891 V and still rising, and stays within 2% of it
+only from 29.6 us. With them the 2 us ramp peaks at 0.979 V and ends at 0.678 V, still falling (run
+``build/trials/deftol_ff``). VOUT can thus settle to its level from above or from below. The table's
+start-up rows (``startup``, ``startup_overshoot``) run a 5 us ramp alone and read their level 27 us
+after reset, where the loop at 100 uA with BOOST low may still be moving, so the ff start-up figures
+in the table are not a pass.
 
 .. results table: written by make datasheet
 .. end of results table

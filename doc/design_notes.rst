@@ -2677,8 +2677,11 @@ Start-up at ff against its settled level (open)
    to 0.37 V, and VOUT sags to 0.84 V, 50 mV below the node. After READY the pull-up carries VOUT to
    0.93 V, inside the detector's band of about 40 mV, and BOOST falls there. With BOOST low the loop
    at 100 uA moved VCTRL by only 6 mV in 20 us, so VOUT is still 0.922 V and falling 42 us after
-   reset and stays within 2% of that level only from 30.67 us. With 2 and 5 us ramps the same run
-   reads 18.06 and 19.71 us, and a 1 us ramp and a clock 50 ns later read 22.73 and 17.91 us
+   reset and stays within 2% of that level only from 30.67 us. With 2 and 5 us ramps the same deck
+   reads 18.06 and 19.71 us, but with ngspice's default tolerances and matrix solver in place of its
+   vntol, abstol, rshunt and KLU the 5 us ramp misses (29.63 us, VOUT settling from below to 0.891
+   V) and the 2 us ramp peaks at 0.979 V and ends at 0.678 V (``build/trials/deftol_ff``), so no
+   ramp is safe at ff. A 1 us ramp and a clock 50 ns later read 22.73 and 17.91 us
    (``build/trials/i25/p_r1_ff``, ``p_ck_ff2``). At tt with a 5 us ramp the crossing reads 16.26 us,
    and at ss with a 2 us ramp 20.35 us against 0.9217 V, still falling. Four of its nine runs stop
    with "timestep too small" (``signoff/pending``). Inside the band only the amplifier's integrator
