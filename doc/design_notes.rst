@@ -1745,40 +1745,40 @@ Run times in CI on b89eca4
    startup_load              ss_low_hot         157,662     67,229      6,012
    ========================  =================  ==========  ==========  ==========
 
-Run times in CI on e3918a0
-   The CI run on a clean clone of e3918a0 (``/tmp/tmp.nKihrrNCiY``, about 4,780 s) used eight
+Run times in CI on 8997a58
+   The CI run on a clean clone of 8997a58 (``/tmp/tmp.JErPP8lwuI``, about 3,350 s) used eight
    2.45 GHz cores with every bench in parallel, the cells' own configurations after it. The
    figures are read from each run's ngspice log, and every run is schematic with the core
    extracted. A start-up mismatch sample ends where HOLD falls, and its line adds its 1 mA run.
    The ss start-up runs have no line, since the nominal run and samples 1 to 3 stopped at VREF,
    as did tt samples 1 and 3 (see "Calibration stopped at VREF"). Every run took the same time
-   steps as in CI on 19755af, and 1.3 to 1.6 times its CPU, on a machine of the same kind.
+   steps as in CI on e3918a0, and 0.60 to 0.83 times its CPU, on a machine of the same kind.
 
    ==========================  ======  ==========  ==========  ==========
    Bench                       Corner  Accepted    Rejected    CPU (s)
    ==========================  ======  ==========  ==========  ==========
-   converter                   tt      34,786      7,805       904
-   converter                   ss      48,664      14,168      1,506
-   converter                   ff      30,802      5,908       772
-   light_load                  tt      78,779      3,861       1,578
-   light_load                  ss      86,260      7,345       1,789
-   light_load                  ff      76,395      2,679       1,430
-   ugf_20u, converter run      tt      65,425      5,670       1,358
-   ugf_20u, converter run      ss      76,579      10,585      1,922
-   ugf_20u, converter run      ff      61,937      3,892       1,290
-   load_step                   tt      52,671      8,314       1,325
-   load_step                   ss      64,166      13,825      1,818
-   load_step                   ff      49,058      6,921       1,079
-   top_release, 2.0 V, 85 C    tt      37,098      11,805      1,218
-   top_release, 2.0 V, 85 C    ss      35,768      11,438      1,158
-   top_release, 2.0 V, 85 C    ff      35,188      11,129      1,163
-   startup, start-up deck      tt      59,543      10,332      1,252
-   startup, 1 mA run           tt      11,539      1,688       300
-   startup, start-up deck      ff      54,293      7,488       1,123
-   startup, 1 mA run           ff      10,808      1,100       234
-   startup, sample 2           tt      30,665      2,853       649
-   startup, sample 4           ss      33,584      4,444       729
-   startup, sample 1           ff      29,805      2,301       491
+   converter                   tt      34,786      7,805       638
+   converter                   ss      48,664      14,168      1,238
+   converter                   ff      30,802      5,908       564
+   light_load                  tt      78,779      3,861       1,134
+   light_load                  ss      86,260      7,345       1,214
+   light_load                  ff      76,395      2,679       974
+   ugf_20u, converter run      tt      65,425      5,670       1,100
+   ugf_20u, converter run      ss      76,579      10,585      1,416
+   ugf_20u, converter run      ff      61,937      3,892       1,020
+   load_step                   tt      52,671      8,314       864
+   load_step                   ss      64,166      13,825      1,157
+   load_step                   ff      49,058      6,921       733
+   top_release, 2.0 V, 85 C    tt      37,098      11,805      785
+   top_release, 2.0 V, 85 C    ss      35,768      11,438      755
+   top_release, 2.0 V, 85 C    ff      35,188      11,129      698
+   startup, start-up deck      tt      59,543      10,332      1,002
+   startup, 1 mA run           tt      11,539      1,688       210
+   startup, start-up deck      ff      54,293      7,488       873
+   startup, 1 mA run           ff      10,808      1,100       180
+   startup, sample 2           tt      30,665      2,853       422
+   startup, sample 4           ss      33,584      4,444       546
+   startup, sample 1           ff      29,805      2,301       409
    ==========================  ======  ==========  ==========  ==========
 
 CI past its time on a slower machine
